@@ -1,0 +1,15 @@
+* farrail regulator
+
+.include core.spice
+.include ea.spice
+.include nul.spice
+.include pd.spice
+.include cc.spice
+.include pass.spice
+.include div.spice
+
+.subckt farrail VIN VSS VOUT VREF IBIAS EN
+Xcore VIN VSS VREF FB GATE VOUT IBIAS EN farrail_core
+Xpass VIN GATE VOUT farrail_pass
+Xdiv VOUT FB VSS farrail_div
+.ends farrail

@@ -1,0 +1,26 @@
+* farrail nulling resistor and its replica bias
+* M_z is a triode PMOS from MIL to VOUT. Its gate ZG sits one Vsg(M10) below VOUT, where M10 carries
+* a 1/N copy of the pass current, so R_z follows 1/gm of the pass device over load and temperature.
+
+.subckt farrail_nul VIN VSS GATE VOUT MIL ZG
+
+* replica of the pass device, N = 100
+XM11 RN GATE VIN VIN sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* sink mirror, copies I_p/N into ZG
+XMNA RN RN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNB ZG RN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bias diode, n-well at VOUT
+* (W/L)_10 = n^2 (W/L)_p / N, where the weak and strong inversion sizings of M_z agree
+XM10 ZG ZG VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* nulling device, n-well at VOUT
+* (W/L)_z = sqrt(N (W/L)_p (W/L)_10) = N (W/L)_10 / n = 1300
+XMZ MIL ZG VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=455 l=0.35 nf=35 ad=68.6 as=68.6 pd=475.3 ps=475.3
+
+* estimated wire loads
+CWZ ZG VSS 20f
+CWR RN VSS 5f
+
+.ends farrail_nul

@@ -1,0 +1,12 @@
+* farrail pass device
+
+.subckt farrail_pass VIN GATE VOUT
+
+* W sets Vsg(2 mA) at ss, -40 C, 1.62 V (window 3); L = 0.5 for leakage
+XMP VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=60 ad=43.5 as=43.5 pd=317.4 ps=317.4
+
+* estimated wire loads
+CWG GATE 0 40f
+CWO VOUT 0 80f
+
+.ends farrail_pass
