@@ -11,24 +11,22 @@ XMB  IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd
 XMR  PBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail mirror
-* diode and four equal units give 20 uA; wide for a small Vdsat at ss, -40 C, 1.62 V
+* diode and two equal units give 10 uA; wide for a small Vdsat at ss, -40 C, 1.62 V
 XMPR PBIAS PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMT1 TAIL PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMT2 TAIL PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMT3 TAIL PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMT4 TAIL PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * input pair, ABBA halves
 * lvt at L = 2 keeps the common source inside window 1 and lifts it for window 2
-XM1A DIO INP TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM2A OUT INN TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM2B OUT INN TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM1B DIO INP TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM1A DIO INP TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2A OUT INN TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2B OUT INN TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM1B DIO INP TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * mirror load
 * W/L = 5 keeps Vdsat near 0.1 V for window 3; long L for gain and matching
-XM3 DIO DIO VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XM4 OUT DIO VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM3 DIO DIO VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM4 OUT DIO VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * estimated wire loads
 CWT TAIL VSS 10f

@@ -13,7 +13,7 @@ XMNB ZG RN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 
 
 * bias diode, n-well at VOUT
 * (W/L)_10 = n^2 (W/L)_p / N, where the weak and strong inversion sizings of M_z agree
-XM10 ZG ZG VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM10 ZG ZG VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * nulling device, n-well at VOUT
 * (W/L)_z = sqrt(N (W/L)_p (W/L)_10) = N (W/L)_10 / n = 1300

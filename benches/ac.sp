@@ -1,0 +1,61 @@
+farrail loop gain and supply rejection
+.include ../cells/farrail.spice
+.param iload=2m
+
+* supplies, reference and bias
+VIN vin 0 dc {vdd} ac 0
+VREFS vrefs 0 0.6
+RREF vrefs vref 10k
+VBR vbr 0 1.8
+IB vbr ibias 5u
+RB vbr ibias 10meg
+VEN ens 0 1.8
+REN ens en 100
+
+* decoupling, 200 pF of MIM
+XCD1 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCD2 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCD3 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCD4 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCD5 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCD6 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCD7 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCD8 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCD9 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCD10 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+ILD vout 0 {iload}
+
+* regulator with the loop broken at the feedback input
+* The divider stays in place, so its current and loading are in the loop. The
+* injection source sits ahead of a gate, so the return ratio is exact.
+Xcore vin 0 vref fbin gate vout ibias en farrail_core
+Xpass vin gate vout farrail_pass
+Xdiv vout fbret 0 farrail_div
+VINJ fbin fbret dc 0 ac 1
+
+.control
+set num_threads=1
+save v(fbin) v(fbret) v(vout) v(vin)
+op
+let gm_pass = @m.xpass.xmp.msky130_fd_pr__pfet_01v8[gm]
+let gds_null = @m.xcore.xnul.xmz.msky130_fd_pr__pfet_01v8_lvt[gds]
+let rz_gm = gm_pass / gds_null
+print gm_pass gds_null rz_gm
+
+* loop gain
+ac dec 20 10 1g
+let tloop = -v(fbret) / v(fbin)
+let loop_db = db(tloop)
+let loop_deg = 180 / pi * cph(tloop)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat loop_db loop_deg
+
+* supply rejection with the loop closed
+alter VINJ acmag=0
+alter VIN acmag=1
+ac dec 20 10 1g
+let psrr_db = -db(v(vout) / v(vin))
+wrdata psrr.dat psrr_db
+.endc
+.end

@@ -1,0 +1,286 @@
+# Bench figures from ngspice data
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval bench {
+    variable notes {}
+    variable nominal 1.2
+}
+
+proc bench::note {text} {
+    variable notes
+    lappend notes "note: $text"
+}
+
+proc bench::fail {message} {
+    measure::fail $message
+}
+
+# Loop gain, margins and supply rejection
+proc bench::ac {folder} {
+    set loop [measure::read_table [file join $folder loop.dat] {loop_db loop_deg}]
+    set psrr [measure::read_table [file join $folder psrr.dat] {psrr_db}]
+    foreach table [list $loop $psrr] {
+        measure::require_increasing $table
+        if {[lindex [dict get $table scale] 0] <= 0} {
+            fail "[dict get $table file]: frequency must be positive"
+        }
+    }
+    set log_frequency [lmap f [dict get $loop scale] {expr {log10($f)}}]
+    set gain [dict get $loop loop_db]
+    set phase [dict get $loop loop_deg]
+
+    # Reject an inverted loop gain, which would shift every margin by 180 deg
+    set start_phase [lindex $phase 0]
+    if {abs($start_phase) >= 135} {
+        fail "loop.dat: loop_deg starts at $start_phase deg instead of near 0 (check the sign of the loop gain)"
+    }
+
+    # Interpolate at the unity-gain crossing
+    set unity [lindex [measure::crossings $gain 0.0 fall] 0]
+    if {$unity eq ""} {
+        fail "loop.dat: loop_db never falls through 0 dB"
+    }
+    set ugf [expr {10 ** [measure::at $log_frequency $unity]}]
+    set pm [expr {180 + [measure::at $phase $unity]}]
+    set figures [list pm_deg $pm ugf_hz $ugf]
+
+    # Interpolate at the phase crossover when there is one
+    set crossover [lindex [measure::crossings $phase -180.0 fall] 0]
+    if {$crossover eq ""} {
+        note "loop_deg stays above -180 deg up to [format %.4g [lindex [dict get $loop scale] end]] Hz, no gain margin"
+    } else {
+        lappend figures gm_db [expr {-[measure::at $gain $crossover]}]
+    }
+    lappend figures dc_gain_db [lindex $gain 0]
+
+    # Read supply rejection at 100 kHz
+    set log_frequency [lmap f [dict get $psrr scale] {expr {log10($f)}}]
+    if {[lindex $log_frequency 0] > 5.0 || [lindex $log_frequency end] < 5.0} {
+        fail "psrr.dat: 100 kHz is outside the sweep"
+    }
+    lappend figures psrr_100k_db [measure::value_at $log_frequency [dict get $psrr psrr_db] 5.0]
+    return $figures
+}
+
+# Output range and load regulation over the DC load sweep
+proc bench::dc {folder} {
+    set table [measure::read_table [file join $folder dc.dat] {vout}]
+    set load [dict get $table scale]
+    set vout [dict get $table vout]
+
+    # Find the rows at the lightest and heaviest load
+    set light 0
+    set heavy 0
+    set count [llength $load]
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $load $i] < [lindex $load $light]} {
+            set light $i
+        }
+        if {[lindex $load $i] > [lindex $load $heavy]} {
+            set heavy $i
+        }
+    }
+    set span_ma [expr {1000 * ([lindex $load $heavy] - [lindex $load $light])}]
+    if {$span_ma <= 0} {
+        fail "dc.dat: the load current is not swept"
+    }
+    set regulation [expr {1000 * ([lindex $vout $light] - [lindex $vout $heavy]) / $span_ma}]
+    return [list vout_min [tcl::mathfunc::min {*}$vout] vout_max [tcl::mathfunc::max {*}$vout] \
+        load_reg_mv_ma $regulation]
+}
+
+# Undershoot and settling after a load step
+proc bench::step {folder} {
+    variable nominal
+    set table [measure::read_table [file join $folder step.dat] {vout iload}]
+    measure::require_increasing $table
+    set time [dict get $table scale]
+    set vout [dict get $table vout]
+    set load [dict get $table iload]
+
+    # Locate the step at a tenth of its height
+    set initial [lindex $load 0]
+    set peak [tcl::mathfunc::max {*}$load]
+    if {$peak - $initial <= 1e-3 * abs($peak)} {
+        fail "step.dat: iload never steps up"
+    }
+    set threshold [expr {$initial + 0.1 * ($peak - $initial)}]
+    set start [measure::at $time [lindex [measure::crossings $load $threshold rise] 0]]
+    set before [measure::value_at $time $vout $start]
+
+    # Take the lowest VOUT from the step onwards
+    set lowest $before
+    foreach t $time v $vout {
+        if {$t >= $start && $v < $lowest} {
+            set lowest $v
+        }
+    }
+
+    # Settle into a band of 1 % of nominal around the final value
+    set final [lindex $vout end]
+    set band [expr {0.01 * $nominal}]
+    set stop [lindex $time end]
+    set tail [expr {$stop - 0.1 * ($stop - [lindex $time 0])}]
+    if {![measure::within $time $vout $final $band $tail]} {
+        fail "step.dat: VOUT has not settled within 12 mV over the last 10 % of the record"
+    }
+    set settled [measure::last_outside $time $vout $final $band $start]
+    set settle_us [expr {$settled eq "" ? 0.0 : 1e6 * ($settled - $start)}]
+    return [list undershoot_mv [expr {1000 * ($before - $lowest)}] settle_us $settle_us]
+}
+
+# Wake-up time and peak after the last enable edge
+proc bench::wake {folder} {
+    variable nominal
+    set table [measure::read_table [file join $folder wake.dat] {vout en}]
+    measure::require_increasing $table
+    measure::require_floor $table
+    set time [dict get $table scale]
+    set vout [dict get $table vout]
+    set edge [measure::last_rising_edge $table en]
+
+    # Refuse a record in which the regulator never came up
+    set final [lindex $vout end]
+    if {$final < 0.5 * $nominal} {
+        fail "wake.dat: VOUT ends at $final V, below half of $nominal V"
+    }
+
+    # Take the peak from the edge onwards
+    set peak [measure::value_at $time $vout $edge]
+    foreach t $time v $vout {
+        if {$t >= $edge && $v > $peak} {
+            set peak $v
+        }
+    }
+
+    # Settle into a band of 2 % of the final value
+    set band [expr {0.02 * $final}]
+    set stop [lindex $time end]
+    set tail [expr {$stop - 0.1 * ($stop - [lindex $time 0])}]
+    if {![measure::within $time $vout $final $band $tail]} {
+        fail "wake.dat: VOUT has not settled within 2 % over the last 10 % of the record"
+    }
+    set settled [measure::last_outside $time $vout $final $band $edge]
+    set wake_us [expr {$settled eq "" ? 0.0 : 1e6 * ($settled - $edge)}]
+    return [list t_wake_us $wake_us vout_peak_v $peak]
+}
+
+proc bench::rewake {folder} {
+    return [wake $folder]
+}
+
+# Current drawn from VIN while powered down
+proc bench::pd {folder} {
+    set table [measure::read_table [file join $folder pd.dat] {ivin vout}]
+    measure::require_increasing $table
+    measure::require_floor $table
+    set time [dict get $table scale]
+    set stop [lindex $time end]
+    set start [expr {$stop - 0.25 * ($stop - [lindex $time 0])}]
+    return [list ipd_ua [expr {1e6 * [measure::mean_over $time [dict get $table ivin] $start $stop]}]]
+}
+
+# Quiescent current of VIN and the bias input
+proc bench::iq {folder} {
+    set table [measure::read_table [file join $folder iq.dat] {ivin ibias}]
+    measure::require_increasing $table
+    set time [dict get $table scale]
+    set total [lmap supply [dict get $table ivin] bias [dict get $table ibias] {
+        expr {$supply + $bias}
+    }]
+    set stop [lindex $time end]
+    set start [expr {$stop - 0.25 * ($stop - [lindex $time 0])}]
+    return [list iq_ua [expr {1e6 * [measure::mean_over $time $total $start $stop]}]]
+}
+
+# Output error on each load plateau after the last enable edge
+proc bench::tran {folder} {
+    variable nominal
+    set table [measure::read_table [file join $folder tran.dat] {vout iload en}]
+    measure::require_increasing $table
+    measure::require_floor $table
+    set time [dict get $table scale]
+    set vout [dict get $table vout]
+    set load [dict get $table iload]
+    set edge [measure::last_rising_edge $table en]
+    set first 0
+    while {[lindex $time $first] < $edge} {
+        incr first
+    }
+
+    # Cut plateaus backwards from the end, each matched to its last sample
+    set tolerance [expr {0.01 * max(abs([tcl::mathfunc::min {*}$load]), abs([tcl::mathfunc::max {*}$load]))}]
+    set plateaus {}
+    set end [expr {[llength $time] - 1}]
+    while {$end >= $first} {
+        set begin $end
+        set level [lindex $load $end]
+        while {$begin > $first && abs([lindex $load $begin-1] - $level) <= $tolerance} {
+            incr begin -1
+        }
+        if {[lindex $time $end] - [lindex $time $begin] >= 2e-6} {
+            set plateaus [linsert $plateaus 0 [list $begin $end]]
+        }
+        set end [expr {$begin - 1}]
+    }
+    if {[llength $plateaus] < 2} {
+        fail "tran.dat: [llength $plateaus] load plateaus of at least 2 us after the enable edge, 2 are needed"
+    }
+
+    # Check each plateau has settled and take its worst error
+    set worst 0.0
+    set listing {}
+    foreach plateau $plateaus {
+        lassign $plateau begin end
+        set t_begin [lindex $time $begin]
+        set t_end [lindex $time $end]
+        set window [expr {$t_end - 0.1 * ($t_end - $t_begin)}]
+        if {[measure::spread $time $vout $window $t_end] > 0.001 * $nominal} {
+            fail "tran.dat: VOUT has not settled on the plateau ending at [format %.4g [expr {$t_end * 1e6}]] us"
+        }
+        set level [lindex $vout $end]
+        set error_pct [expr {abs($level - $nominal) / $nominal * 100}]
+        set worst [expr {max($worst, $error_pct)}]
+        lappend listing [format "%.4g uA %.5f V" [expr {[lindex $load $end] * 1e6}] $level]
+    }
+    note "plateau loads and VOUT: [join $listing {, }]"
+    return [list vout_err_pct $worst]
+}
+
+# Run one bench and print its figures only when all were found
+proc bench::main {arguments} {
+    variable notes
+    if {[llength $arguments] < 1 || [llength $arguments] > 2} {
+        puts stderr "usage: tclsh benches/post/figures.tcl BENCH \[FOLDER\]"
+        exit 2
+    }
+    set name [lindex $arguments 0]
+    try {
+        if {[llength $arguments] == 2} {
+            set folder [lindex $arguments 1]
+        } elseif {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+            set folder $::env(SIGNOFF_DIR)
+        } else {
+            fail "SIGNOFF_DIR is not set and no folder was given"
+        }
+        if {$name ni {ac dc step wake rewake pd iq tran}} {
+            fail "unknown bench"
+        }
+        set figures [$name $folder]
+    } trap MEASURE {message} {
+        puts stderr "figures.tcl $name: $message"
+        exit 1
+    } on error {message} {
+        puts stderr "figures.tcl $name: [lindex [split $message \n] 0]"
+        exit 1
+    }
+    foreach line $notes {
+        puts $line
+    }
+    foreach {figure value} $figures {
+        puts "$figure = [format %.8g $value]"
+    }
+}
+
+bench::main $argv

@@ -1,0 +1,227 @@
+# Measurements on ngspice data files
+
+namespace eval measure {}
+
+# Raise a failure that names no figure
+proc measure::fail {message} {
+    throw MEASURE $message
+}
+
+# Read a wrdata table and keep the scale and the named columns
+proc measure::read_table {path columns} {
+    set name [file tail $path]
+    if {![file isfile $path]} {
+        fail "$name: no such file in [file dirname $path]"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # Refuse a file cut short, since its last number may still parse
+    if {$text ne "" && [string index $text end] ne "\n"} {
+        fail "$name: the last line is incomplete"
+    }
+
+    # Parse every row, numbers only
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set header {}
+    set rows {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+        if {![llength $header]} {
+            if {[regexp $number [lindex $fields 0]]} {
+                fail "$name: no header line of column names"
+            }
+            set header $fields
+            continue
+        }
+        if {[llength $fields] != [llength $header]} {
+            fail "$name line $line_number: [llength $fields] fields where the header has [llength $header]"
+        }
+        set row {}
+        foreach field $fields {
+            # Reject nan and inf too, since scan would take them
+            if {![regexp $number $field] || [scan $field %g value] != 1 || abs($value) > 1e300} {
+                fail "$name line $line_number: non-numeric field '$field'"
+            }
+            lappend row $value
+        }
+        lappend rows $row
+    }
+    if {![llength $header]} {
+        fail "$name: empty file"
+    }
+    if {[llength $rows] < 3} {
+        fail "$name: [llength $rows] rows, at least 3 are needed"
+    }
+
+    # Pick the columns by name, the first one being the scale
+    set table [dict create scale [lmap row $rows {lindex $row 0}]]
+    foreach column $columns {
+        set found [lsearch -exact -all [lrange $header 1 end] $column]
+        if {![llength $found]} {
+            fail "$name: no column '$column' (columns: [join $header {, }])"
+        }
+        if {[llength $found] > 1} {
+            # A complex vector is written as two columns under one name
+            fail "$name: column '$column' appears [llength $found] times (complex vector?)"
+        }
+        set index [expr {[lindex $found 0] + 1}]
+        dict set table $column [lmap row $rows {lindex $row $index}]
+    }
+    dict set table file $name
+    return $table
+}
+
+# Check that the scale never decreases and spans a range
+proc measure::require_increasing {table} {
+    set xs [dict get $table scale]
+    set previous [lindex $xs 0]
+    foreach x [lrange $xs 1 end] {
+        if {$x < $previous} {
+            fail "[dict get $table file]: scale decreases at $x"
+        }
+        set previous $x
+    }
+    if {[lindex $xs end] <= [lindex $xs 0]} {
+        fail "[dict get $table file]: scale spans no range"
+    }
+}
+
+# Interpolate ys linearly at x
+proc measure::value_at {xs ys x} {
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        fail "$x is outside the record ([lindex $xs 0] to [lindex $xs end])"
+    }
+    set count [llength $xs]
+    for {set i 1} {$i < $count} {incr i} {
+        set x1 [lindex $xs $i]
+        if {$x1 >= $x} {
+            set x0 [lindex $xs $i-1]
+            set y0 [lindex $ys $i-1]
+            set y1 [lindex $ys $i]
+            if {$x1 == $x0} {
+                return $y1
+            }
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    return [lindex $ys end]
+}
+
+# List the crossings of a level as pairs of a sample index and a fraction
+proc measure::crossings {ys level direction} {
+    set found {}
+    set count [llength $ys]
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set y0 [lindex $ys $i]
+        set y1 [lindex $ys $i+1]
+        if {$direction eq "rise"} {
+            set crossed [expr {$y0 < $level && $y1 >= $level}]
+        } else {
+            set crossed [expr {$y0 > $level && $y1 <= $level}]
+        }
+        if {$crossed} {
+            lappend found [list $i [expr {($level - $y0) / ($y1 - $y0)}]]
+        }
+    }
+    return $found
+}
+
+# Evaluate a column at a crossing
+proc measure::at {ys crossing} {
+    lassign $crossing i fraction
+    set y0 [lindex $ys $i]
+    return [expr {$y0 + $fraction * ([lindex $ys $i+1] - $y0)}]
+}
+
+# Find the last time at or after a start where ys is outside a band
+proc measure::last_outside {xs ys center band start} {
+    set last [expr {[llength $xs] - 1}]
+    for {set j $last} {$j >= 0 && [lindex $xs $j] >= $start} {incr j -1} {
+        set y0 [lindex $ys $j]
+        set deviation [expr {$y0 - $center}]
+        if {abs($deviation) <= $band} {
+            continue
+        }
+        if {$j == $last} {
+            return [lindex $xs $j]
+        }
+
+        # Interpolate to where it enters the band
+        set target [expr {$deviation > 0 ? $center + $band : $center - $band}]
+        set y1 [lindex $ys $j+1]
+        set x0 [lindex $xs $j]
+        set fraction [expr {($y0 - $target) / ($y0 - $y1)}]
+        return [expr {$x0 + $fraction * ([lindex $xs $j+1] - $x0)}]
+    }
+    return {}
+}
+
+# Check that ys stays within a band from a time to the end
+proc measure::within {xs ys center band start} {
+    foreach x $xs y $ys {
+        if {$x >= $start && abs($y - $center) > $band} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Average ys over a time window, weighted by time
+proc measure::mean_over {xs ys start stop} {
+    set area 0.0
+    set count [llength $xs]
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set x0 [lindex $xs $i]
+        set x1 [lindex $xs $i+1]
+        if {$x1 <= $start || $x0 >= $stop || $x1 == $x0} {
+            continue
+        }
+        set y0 [lindex $ys $i]
+        set slope [expr {([lindex $ys $i+1] - $y0) / ($x1 - $x0)}]
+        set left [expr {max($x0, $start)}]
+        set right [expr {min($x1, $stop)}]
+        set y_left [expr {$y0 + $slope * ($left - $x0)}]
+        set y_right [expr {$y0 + $slope * ($right - $x0)}]
+        set area [expr {$area + 0.5 * ($y_left + $y_right) * ($right - $left)}]
+    }
+    return [expr {$area / ($stop - $start)}]
+}
+
+# Give the spread of ys over a time window
+proc measure::spread {xs ys start stop} {
+    set values [list [value_at $xs $ys $start]]
+    foreach x $xs y $ys {
+        if {$x >= $start && $x <= $stop} {
+            lappend values $y
+        }
+    }
+    return [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+}
+
+# Find the last rising edge of a control through half its peak
+proc measure::last_rising_edge {table column} {
+    set xs [dict get $table scale]
+    set ys [dict get $table $column]
+    set peak [tcl::mathfunc::max {*}$ys]
+    set edges [crossings $ys [expr {0.5 * $peak}] rise]
+    if {$peak <= 0 || ![llength $edges]} {
+        fail "[dict get $table file]: $column never rises through half of its peak"
+    }
+    return [at $xs [lindex $edges end]]
+}
+
+# Fail when VOUT dips below -50 mV anywhere
+proc measure::require_floor {table} {
+    foreach x [dict get $table scale] y [dict get $table vout] {
+        if {$y < -0.05} {
+            fail "[dict get $table file]: VOUT went below -50 mV ($y V at [format %.4g [expr {$x * 1e6}]] us)"
+        }
+    }
+}
