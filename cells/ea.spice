@@ -11,10 +11,12 @@ XMB  IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd
 XMR  PBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail mirror
-* diode and two equal units give 10 uA; wide for a small Vdsat at ss, -40 C, 1.62 V
+* diode and four equal units give 20 uA; wide for a small Vdsat at ss, -40 C, 1.62 V
 XMPR PBIAS PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMT1 TAIL PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMT2 TAIL PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMT3 TAIL PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMT4 TAIL PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * input pair, ABBA halves
 * lvt at L = 2 keeps the common source inside window 1 and lifts it for window 2
