@@ -26,25 +26,37 @@ XCD10 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 ILD vout 0 {iload}
 
 * regulator with the loop broken at the feedback input
-* The divider stays in place, so its current and loading are in the loop. The
-* injection source sits ahead of a gate, so the return ratio is exact.
+* The divider stays in place, so its current and loading are in the loop. Voltage
+* and current are injected in turn and combined, because the pair's input
+* capacitance against the divider makes voltage injection alone read high above
+* a few MHz.
 Xcore vin 0 vref fbin gate vout ibias en farrail_core
 Xpass vin gate vout farrail_pass
 Xdiv vout fbret 0 farrail_div
 VINJ fbin fbret dc 0 ac 1
+IINJ 0 fbret dc 0 ac 0
 
 .control
 set num_threads=1
-save v(fbin) v(fbret) v(vout) v(vin)
+save v(fbin) v(fbret) v(vout) v(vin) i(VINJ)
 op
 let gm_pass = @m.xpass.xmp.msky130_fd_pr__pfet_01v8[gm]
 let gds_null = @m.xcore.xnul.xmz.msky130_fd_pr__pfet_01v8_lvt[gds]
 let rz_gm = gm_pass / gds_null
+let cgg_pass = @m.xpass.xmp.msky130_fd_pr__pfet_01v8[cgg]
+let cgd_pass = @m.xpass.xmp.msky130_fd_pr__pfet_01v8[cgd]
+print cgg_pass cgd_pass
 print gm_pass gds_null rz_gm
 
-* loop gain
+* loop gain, voltage then current injection
 ac dec 20 10 1g
-let tloop = -v(fbret) / v(fbin)
+let tv = -v(fbret) / v(fbin)
+alter VINJ acmag=0
+alter IINJ acmag=1
+ac dec 20 10 1g
+let ix = -i(VINJ)
+let ti = (1 - ix) / ix
+let tloop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let loop_db = db(tloop)
 let loop_deg = 180 / pi * cph(tloop)
 set wr_singlescale
@@ -52,7 +64,7 @@ set wr_vecnames
 wrdata loop.dat loop_db loop_deg
 
 * supply rejection with the loop closed
-alter VINJ acmag=0
+alter IINJ acmag=0
 alter VIN acmag=1
 ac dec 20 10 1g
 let psrr_db = -db(v(vout) / v(vin))

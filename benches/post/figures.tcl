@@ -16,43 +16,72 @@ proc bench::fail {message} {
     measure::fail $message
 }
 
-# Loop gain, margins and supply rejection
-proc bench::ac {folder} {
-    set loop [measure::read_table [file join $folder loop.dat] {loop_db loop_deg}]
-    set psrr [measure::read_table [file join $folder psrr.dat] {psrr_db}]
-    foreach table [list $loop $psrr] {
-        measure::require_increasing $table
-        if {[lindex [dict get $table scale] 0] <= 0} {
-            fail "[dict get $table file]: frequency must be positive"
-        }
+# Measure margins of one loop-gain file, names ending in a suffix
+proc bench::margins {path {suffix {}}} {
+    set loop [measure::read_table $path {loop_db loop_deg}]
+    measure::require_increasing $loop
+    if {[lindex [dict get $loop scale] 0] <= 0} {
+        fail "[dict get $loop file]: frequency must be positive"
     }
     set log_frequency [lmap f [dict get $loop scale] {expr {log10($f)}}]
     set gain [dict get $loop loop_db]
     set phase [dict get $loop loop_deg]
+    set name [file tail $path]
 
     # Reject an inverted loop gain, which would shift every margin by 180 deg
     set start_phase [lindex $phase 0]
     if {abs($start_phase) >= 135} {
-        fail "loop.dat: loop_deg starts at $start_phase deg instead of near 0 (check the sign of the loop gain)"
+        fail "$name: loop_deg starts at $start_phase deg instead of near 0 (check the sign of the loop gain)"
+    }
+
+    # Refuse a wrapped phase, which would hide the crossover at -180 deg
+    foreach f [lrange [dict get $loop scale] 1 end] previous [lrange $phase 0 end-1] next [lrange $phase 1 end] {
+        if {abs($next - $previous) > 180} {
+            fail "$name: loop_deg jumps from $previous to $next deg at $f Hz (wrapped phase?)"
+        }
     }
 
     # Interpolate at the unity-gain crossing
     set unity [lindex [measure::crossings $gain 0.0 fall] 0]
     if {$unity eq ""} {
-        fail "loop.dat: loop_db never falls through 0 dB"
+        fail "$name: loop_db never falls through 0 dB"
     }
     set ugf [expr {10 ** [measure::at $log_frequency $unity]}]
     set pm [expr {180 + [measure::at $phase $unity]}]
-    set figures [list pm_deg $pm ugf_hz $ugf]
+    set figures [list pm${suffix}_deg $pm ugf${suffix}_hz $ugf]
 
     # Interpolate at the phase crossover when there is one
     set crossover [lindex [measure::crossings $phase -180.0 fall] 0]
     if {$crossover eq ""} {
-        note "loop_deg stays above -180 deg up to [format %.4g [lindex [dict get $loop scale] end]] Hz, no gain margin"
+        note "$name: loop_deg stays above -180 deg up to [format %.4g [lindex [dict get $loop scale] end]] Hz, no gain margin"
     } else {
-        lappend figures gm_db [expr {-[measure::at $gain $crossover]}]
+        lappend figures gm${suffix}_db [expr {-[measure::at $gain $crossover]}]
     }
-    lappend figures dc_gain_db [lindex $gain 0]
+
+    # Take -135 deg as the second pole, true while the first lies far below it
+    set second [lindex [measure::crossings $phase -135.0 fall] 0]
+    if {$second eq ""} {
+        note "$name: loop_deg stays above -135 deg, no second-pole estimate"
+    } else {
+        lappend figures p2${suffix}_hz [expr {10 ** [measure::at $log_frequency $second]}]
+    }
+
+    # Read the phase at 10 MHz, where the nulling zero shows
+    if {[lindex $log_frequency 0] <= 7.0 && [lindex $log_frequency end] >= 7.0} {
+        lappend figures phase_10meg${suffix}_deg [measure::value_at $log_frequency $phase 7.0]
+    }
+    lappend figures dc_gain${suffix}_db [lindex $gain 0]
+    return $figures
+}
+
+# Measure loop gain, margins and supply rejection
+proc bench::ac {folder} {
+    set figures [margins [file join $folder loop.dat]]
+    set psrr [measure::read_table [file join $folder psrr.dat] {psrr_db}]
+    measure::require_increasing $psrr
+    if {[lindex [dict get $psrr scale] 0] <= 0} {
+        fail "psrr.dat: frequency must be positive"
+    }
 
     # Read supply rejection at 100 kHz
     set log_frequency [lmap f [dict get $psrr scale] {expr {log10($f)}}]
@@ -63,7 +92,13 @@ proc bench::ac {folder} {
     return $figures
 }
 
-# Output range and load regulation over the DC load sweep
+# Compare the loop with the nulling device in place and shorted
+proc bench::zero {folder} {
+    return [concat [margins [file join $folder loop.dat]] \
+        [margins [file join $folder loop_shorted.dat] _shorted]]
+}
+
+# Measure output range and load regulation over the load sweep
 proc bench::dc {folder} {
     set table [measure::read_table [file join $folder dc.dat] {vout}]
     set load [dict get $table scale]
@@ -90,7 +125,7 @@ proc bench::dc {folder} {
         load_reg_mv_ma $regulation]
 }
 
-# Undershoot and settling after a load step
+# Measure undershoot and settling after a load step
 proc bench::step {folder} {
     variable nominal
     set table [measure::read_table [file join $folder step.dat] {vout iload}]
@@ -130,7 +165,7 @@ proc bench::step {folder} {
     return [list undershoot_mv [expr {1000 * ($before - $lowest)}] settle_us $settle_us]
 }
 
-# Wake-up time and peak after the last enable edge
+# Measure wake-up time and peak after the last enable edge
 proc bench::wake {folder} {
     variable nominal
     set table [measure::read_table [file join $folder wake.dat] {vout en}]
@@ -163,14 +198,36 @@ proc bench::wake {folder} {
     }
     set settled [measure::last_outside $time $vout $final $band $edge]
     set wake_us [expr {$settled eq "" ? 0.0 : 1e6 * ($settled - $edge)}]
-    return [list t_wake_us $wake_us vout_peak_v $peak]
+
+    # Take the steepest rise over 50 ns as the output slew rate
+    set window 50e-9
+    set slew 0.0
+    set count [llength $time]
+    set ahead 0
+    for {set i 0} {$i < $count} {incr i} {
+        set t [lindex $time $i]
+        set target [expr {$t + $window}]
+        if {$t < $edge || $target > $stop} {
+            continue
+        }
+        while {[lindex $time $ahead] < $target} {
+            incr ahead
+        }
+        set t1 [lindex $time $ahead]
+        set t0 [lindex $time $ahead-1]
+        set v1 [lindex $vout $ahead]
+        set v0 [lindex $vout $ahead-1]
+        set later [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($target - $t0) / ($t1 - $t0)}]
+        set slew [expr {max($slew, ($later - [lindex $vout $i]) / $window)}]
+    }
+    return [list t_wake_us $wake_us vout_peak_v $peak slew_v_us [expr {1e-6 * $slew}]]
 }
 
 proc bench::rewake {folder} {
     return [wake $folder]
 }
 
-# Current drawn from VIN while powered down
+# Average the current drawn from VIN while powered down
 proc bench::pd {folder} {
     set table [measure::read_table [file join $folder pd.dat] {ivin vout}]
     measure::require_increasing $table
@@ -181,7 +238,7 @@ proc bench::pd {folder} {
     return [list ipd_ua [expr {1e6 * [measure::mean_over $time [dict get $table ivin] $start $stop]}]]
 }
 
-# Quiescent current of VIN and the bias input
+# Average the quiescent current of VIN and the bias input
 proc bench::iq {folder} {
     set table [measure::read_table [file join $folder iq.dat] {ivin ibias}]
     measure::require_increasing $table
@@ -194,7 +251,7 @@ proc bench::iq {folder} {
     return [list iq_ua [expr {1e6 * [measure::mean_over $time $total $start $stop]}]]
 }
 
-# Output error on each load plateau after the last enable edge
+# Find the output error on each load plateau after the last enable edge
 proc bench::tran {folder} {
     variable nominal
     set table [measure::read_table [file join $folder tran.dat] {vout iload en}]
@@ -264,7 +321,7 @@ proc bench::main {arguments} {
         } else {
             fail "SIGNOFF_DIR is not set and no folder was given"
         }
-        if {$name ni {ac dc step wake rewake pd iq tran}} {
+        if {$name ni {ac zero dc step wake rewake pd iq tran}} {
             fail "unknown bench"
         }
         set figures [$name $folder]

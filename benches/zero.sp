@@ -1,0 +1,94 @@
+farrail nulling zero, nulling device in place and shorted
+.include ../cells/farrail.spice
+.param iload=1m
+
+* supplies, reference and bias
+VIN vin 0 {vdd}
+VREFS vrefs 0 0.6
+VBR vbr 0 1.8
+VEN ens 0 1.8
+REN ens en 100
+
+* regulator as built, loop broken at the feedback input
+* Voltage and current are injected in turn and combined, as in the ac testbench.
+RREF vrefs vref 10k
+IB vbr ibias 5u
+RB vbr ibias 10meg
+Xea vin 0 fbin vref gate ibias pbias farrail_ea
+Xnul vin 0 gate vout mil zg farrail_nul
+Xpd vin 0 en pbias gate mil vout zg ibias farrail_pd
+Xcc gate mil farrail_cc
+Xpass vin gate vout farrail_pass
+Xdiv vout fbret 0 farrail_div
+VINJ fbin fbret dc 0 ac 1
+IINJ 0 fbret dc 0 ac 0
+XCD1 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCD2 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCD3 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCD4 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCD5 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCD6 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCD7 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCD8 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCD9 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCD10 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+ILD vout 0 {iload}
+
+* the same regulator with MIL shorted to VOUT
+* The short is a bench element on purpose: it sets R_z to zero and brings back
+* the right-half-plane zero gm_p / (2 pi Cc) for comparison.
+RREFS vrefs vrefs2 10k
+IBS vbr ibias2 5u
+RBS vbr ibias2 10meg
+Xeas vin 0 fbin2 vrefs2 gate2 ibias2 pbias2 farrail_ea
+Xnuls vin 0 gate2 vout2 mil2 zg2 farrail_nul
+Xpds vin 0 en pbias2 gate2 mil2 vout2 zg2 ibias2 farrail_pd
+Xccs gate2 mil2 farrail_cc
+Xpasss vin gate2 vout2 farrail_pass
+Xdivs vout2 fbret2 0 farrail_div
+VINJS fbin2 fbret2 dc 0 ac 1
+IINJS 0 fbret2 dc 0 ac 0
+RSHORT mil2 vout2 1m
+XCS1 vout2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCS2 vout2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCS3 vout2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCS4 vout2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCS5 vout2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCS6 vout2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCS7 vout2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCS8 vout2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCS9 vout2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCS10 vout2 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+ILDS vout2 0 {iload}
+
+.control
+set num_threads=1
+save v(fbin) v(fbret) v(fbin2) v(fbret2) i(VINJ) i(VINJS)
+
+* inject voltage, then current
+ac dec 20 10 1g
+let tv = -v(fbret) / v(fbin)
+let tv_shorted = -v(fbret2) / v(fbin2)
+alter VINJ acmag=0
+alter VINJS acmag=0
+alter IINJ acmag=1
+alter IINJS acmag=1
+ac dec 20 10 1g
+
+* combine and write both loop gains
+let ix = -i(VINJ)
+let ti = (1 - ix) / ix
+let tloop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let loop_db = db(tloop)
+let loop_deg = 180 / pi * cph(tloop)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat loop_db loop_deg
+let ix = -i(VINJS)
+let ti = (1 - ix) / ix
+let tloop = (ac1.tv_shorted * ti - 1) / (ac1.tv_shorted + ti + 2)
+let loop_db = db(tloop)
+let loop_deg = 180 / pi * cph(tloop)
+wrdata loop_shorted.dat loop_db loop_deg
+.endc
+.end

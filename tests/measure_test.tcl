@@ -1,0 +1,601 @@
+# Bench figure script tests
+
+set root [pwd]
+set script [file join $root benches post figures.tcl]
+set cases [file join $root tests cases measure]
+set tclsh [info nameofexecutable]
+set pi [expr {acos(-1)}]
+unset -nocomplain env(SIGNOFF_DIR)
+
+# Make a scratch folder, falling back to /tmp where file tempdir is missing
+if {[catch {file tempdir measure_test} scratch]} {
+    set scratch [file join /tmp measure_test_[pid]_[clock clicks]]
+    file mkdir $scratch
+}
+set passed 0
+set failed 0
+set serial 0
+
+proc folder {} {
+    global scratch serial
+    set path [file join $scratch case[incr serial]]
+    file mkdir $path
+    return $path
+}
+
+# Write a table the way wrdata lays it out, keeping garbled fields as given
+proc field {value} {
+    if {[catch {format %.8e $value} text] || [string match -nocase *nan* $text]} {
+        return $value
+    }
+    return $text
+}
+
+# Write a table the way wrdata lays it out
+proc write_table {folder name header rows} {
+    set channel [open [file join $folder $name] w]
+    puts $channel " [join [lmap word $header {format %-15s $word}] { }]"
+    foreach row $rows {
+        puts $channel " [join [lmap value $row {field $value}] { }]"
+    }
+    close $channel
+}
+
+proc grid {start stop step} {
+    set count [expr {round(($stop - $start) / $step)}]
+    set points {}
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend points [expr {$start + $k * $step}]
+    }
+    return $points
+}
+
+# Run the script and collect its status and output
+proc run {bench args} {
+    global tclsh script scratch
+    set errors [file join $scratch stderr.txt]
+    set status 0
+    if {[catch {exec $tclsh $script $bench {*}$args 2> $errors} output options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    set channel [open $errors r]
+    set stderr [string trim [read $channel]]
+    close $channel
+    return [dict create status $status stdout $output stderr $stderr]
+}
+
+proc figures_of {output} {
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc report {title problems} {
+    global passed failed
+    if {[llength $problems]} {
+        incr failed
+        puts "FAIL $title: [join $problems {; }]"
+    } else {
+        incr passed
+        puts "ok   $title"
+    }
+}
+
+# Compare figures against expected values within tolerances
+proc expect {title bench folder expected {absent {}} {pattern {}}} {
+    set result [run $bench $folder]
+    set problems {}
+    if {[dict get $result status] != 0} {
+        lappend problems "exit [dict get $result status]: [dict get $result stderr]"
+    } else {
+        set figures [figures_of [dict get $result stdout]]
+        foreach {name value tolerance} $expected {
+            if {![dict exists $figures $name]} {
+                lappend problems "no $name"
+            } elseif {abs([dict get $figures $name] - $value) > $tolerance} {
+                lappend problems "$name is [dict get $figures $name], expected $value"
+            }
+        }
+        foreach name $absent {
+            if {[dict exists $figures $name]} {
+                lappend problems "$name printed"
+            }
+        }
+        if {$pattern ne "" && ![regexp $pattern [dict get $result stdout]]} {
+            lappend problems "output does not match '$pattern'"
+        }
+    }
+    report $title $problems
+}
+
+# Require exit status 1, a one-line message and no figure
+proc expect_failure {title bench folder {pattern {}}} {
+    set result [run $bench $folder]
+    set problems {}
+    if {[dict get $result status] != 1} {
+        lappend problems "exit [dict get $result status]"
+    }
+    if {[string first " = " [dict get $result stdout]] >= 0} {
+        lappend problems "printed a figure"
+    }
+    set message [dict get $result stderr]
+    if {$message eq "" || [string first \n $message] >= 0} {
+        lappend problems "message is not one line: '$message'"
+    }
+    if {$pattern ne "" && ![regexp $pattern $message]} {
+        lappend problems "message '$message' does not match '$pattern'"
+    }
+    report $title $problems
+}
+
+# Loop gain of real poles, magnitude in dB and phase in degrees
+proc loop_gain {gain poles frequency} {
+    global pi
+    set db [expr {20 * log10($gain)}]
+    set deg 0.0
+    foreach pole $poles {
+        set ratio [expr {$frequency / $pole}]
+        set db [expr {$db - 10 * log10(1 + $ratio * $ratio)}]
+        set deg [expr {$deg - atan($ratio) * 180 / $pi}]
+    }
+    return [list $db $deg]
+}
+
+# Bisect in log frequency for a falling quantity
+proc solve {gain poles index level} {
+    set low 0.0
+    set high 9.0
+    for {set k 0} {$k < 100} {incr k} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[lindex [loop_gain $gain $poles [expr {10 ** $middle}]] $index] > $level} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {10 ** $low}]
+}
+
+proc write_loop {folder gain poles {sign 1}} {
+    set rows {}
+    for {set k 0} {$k <= 450} {incr k} {
+        set frequency [expr {10 ** ($k / 50.0)}]
+        lassign [loop_gain $gain $poles $frequency] db deg
+        if {$sign < 0} {
+            set deg [expr {$deg + 180}]
+        }
+        lappend rows [list $frequency $db $deg]
+    }
+    write_table $folder loop.dat {frequency loop_db loop_deg} $rows
+}
+
+# Supply rejection rising 10 dB a decade, -20 dB at 100 kHz
+proc write_psrr {folder {top 7}} {
+    set rows {}
+    for {set k 0} {$k <= $top} {incr k} {
+        set frequency [expr {3 * 10 ** $k}]
+        lappend rows [list $frequency [expr {-70 + 10 * log10($frequency)}]]
+    }
+    write_table $folder psrr.dat {frequency psrr_db} $rows
+}
+
+puts "figures script tests in $scratch"
+try {
+
+    # Check a two-pole loop against its analytic margins
+    set path [folder]
+    write_loop $path 1e4 {100 1e6}
+    write_psrr $path
+    set ugf [solve 1e4 {100 1e6} 0 0.0]
+    set pm [expr {180 + [lindex [loop_gain 1e4 {100 1e6} $ugf] 1]}]
+    expect "ac two-pole loop" ac $path [list ugf_hz $ugf [expr {0.002 * $ugf}] pm_deg $pm 0.1 \
+        dc_gain_db [lindex [loop_gain 1e4 {100 1e6} 1.0] 0] 1e-6 psrr_100k_db -20 1e-6] \
+        gm_db {loop_deg stays above -180}
+
+    # Check a three-pole loop with a phase crossover
+    set path [folder]
+    set poles {1e3 1e5 1e6}
+    write_loop $path 100 $poles
+    write_psrr $path
+    set ugf [solve 100 $poles 0 0.0]
+    set pm [expr {180 + [lindex [loop_gain 100 $poles $ugf] 1]}]
+    set gm [expr {-[lindex [loop_gain 100 $poles [solve 100 $poles 1 -180.0]] 0]}]
+    expect "ac three-pole loop" ac $path [list ugf_hz $ugf [expr {0.002 * $ugf}] pm_deg $pm 0.1 \
+        gm_db $gm 0.05 dc_gain_db 40 0.001]
+
+    # Interpolate in log frequency on a coarse grid, exact for an integrator
+    set path [folder]
+    set rows {}
+    for {set k 0} {$k <= 27} {incr k} {
+        set frequency [expr {10 ** ($k / 3.0 + 0.1)}]
+        lappend rows [list $frequency {*}[loop_gain 1e9 1e-3 $frequency]]
+    }
+    write_table $path loop.dat {frequency loop_db loop_deg} $rows
+    write_psrr $path
+    expect "ac integrator on a coarse grid" ac $path {ugf_hz 1e6 1 pm_deg 90 1e-3}
+
+    # Refuse loops without a crossing or with the wrong sign
+    set path [folder]
+    write_loop $path 0.5 {100 1e6}
+    write_psrr $path
+    expect_failure "ac without a 0 dB crossing" ac $path {0 dB}
+
+    set path [folder]
+    write_loop $path 1e4 {100 1e6} -1
+    write_psrr $path
+    expect_failure "ac with an inverted loop gain" ac $path {sign}
+
+    set path [folder]
+    set poles {1e3 1e5 1e6}
+    set rows {}
+    for {set k 0} {$k <= 450} {incr k} {
+        set frequency [expr {10 ** ($k / 50.0)}]
+        lassign [loop_gain 100 $poles $frequency] db deg
+        lappend rows [list $frequency $db [expr {$deg < -180 ? $deg + 360 : $deg}]]
+    }
+    write_table $path loop.dat {frequency loop_db loop_deg} $rows
+    write_psrr $path
+    expect_failure "ac with a wrapped phase" ac $path {wrapped}
+
+    set path [folder]
+    write_loop $path 1e4 {100 1e6}
+    write_psrr $path 3
+    expect_failure "ac with 100 kHz outside the PSRR sweep" ac $path {100 kHz}
+
+    set path [folder]
+    write_loop $path 1e4 {100 1e6}
+    expect_failure "ac without psrr.dat" ac $path {psrr.dat}
+
+    # Place the second pole where the two-pole phase passes -135 deg
+    set path [folder]
+    write_loop $path 1e4 {100 1e6}
+    write_psrr $path
+    expect "ac second pole of a two-pole loop" ac $path \
+        [list p2_hz [solve 1e4 {100 1e6} 1 -135.0] 2000.0 phase_10meg_deg [lindex [loop_gain 1e4 {100 1e6} 1e7] 1] 0.01]
+
+    # Keep the nulled and shorted loops apart
+    set path [folder]
+    write_loop $path 1e4 {100 1e6}
+    file rename [file join $path loop.dat] [file join $path loop_shorted.dat]
+    write_loop $path 1e4 {100 4e6}
+    set pm [expr {180 + [lindex [loop_gain 1e4 {100 4e6} [solve 1e4 {100 4e6} 0 0.0]] 1]}]
+    set pm_shorted [expr {180 + [lindex [loop_gain 1e4 {100 1e6} [solve 1e4 {100 1e6} 0 0.0]] 1]}]
+    expect "zero with the nulling device in place and shorted" zero $path \
+        [list pm_deg $pm 0.1 pm_shorted_deg $pm_shorted 0.1 \
+            phase_10meg_deg [lindex [loop_gain 1e4 {100 4e6} 1e7] 1] 0.01 \
+            phase_10meg_shorted_deg [lindex [loop_gain 1e4 {100 1e6} 1e7] 1] 0.01]
+
+    set path [folder]
+    write_loop $path 1e4 {100 1e6}
+    expect_failure "zero without loop_shorted.dat" zero $path {loop_shorted.dat}
+
+    # Read a DC sweep written by ngspice
+    expect "dc from an ngspice file" dc [file join $cases dc] \
+        {vout_min 1.196 1e-9 vout_max 1.1998 1e-9 load_reg_mv_ma 2.0 1e-6}
+
+    # Find the extremes and end points in either sweep direction
+    proc droop {load} {
+        return [expr {1.2005 - 2 * $load - 250 * $load * $load}]
+    }
+    set rows {}
+    for {set k 1} {$k <= 20} {incr k} {
+        set load [expr {$k * 1e-4}]
+        lappend rows [list $load [droop $load]]
+    }
+    set expected [list vout_min [droop 2e-3] 1e-9 vout_max [droop 1e-4] 1e-9 \
+        load_reg_mv_ma [expr {([droop 1e-4] - [droop 2e-3]) / 1.9e-3}] 1e-6]
+    set path [folder]
+    write_table $path dc.dat {i-sweep vout} $rows
+    expect "dc sweep rising" dc $path $expected
+    set path [folder]
+    write_table $path dc.dat {v-sweep vout} [lreverse $rows]
+    expect "dc sweep falling" dc $path $expected
+
+    # Keep the sign of a rising output and inner extremes
+    set rows {}
+    for {set k 1} {$k <= 20} {incr k} {
+        set load [expr {$k * 1e-4}]
+        set vout [expr {1.199 + 1.5 * $load}]
+        if {$k == 7} {
+            set vout 1.215
+        }
+        if {$k == 13} {
+            set vout 1.185
+        }
+        lappend rows [list $load $vout]
+    }
+    set path [folder]
+    write_table $path dc.dat {i-sweep vout} $rows
+    expect "dc rising output with inner extremes" dc $path \
+        {vout_min 1.185 1e-9 vout_max 1.215 1e-9 load_reg_mv_ma -1.5 1e-6}
+
+    # Refuse missing and garbled DC data
+    expect_failure "dc without a data file" dc [folder] {no such file}
+
+    set path [folder]
+    write_table $path dc.dat {i-sweep v(out)} $rows
+    expect_failure "dc without the vout column" dc $path {vout}
+
+    set path [folder]
+    write_table $path dc.dat {i-sweep vout} [lrange $rows 0 1]
+    expect_failure "dc with two rows" dc $path {rows}
+
+    set path [folder]
+    write_table $path dc.dat {i-sweep vout} $rows
+    set channel [open [file join $path dc.dat] r]
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $path dc.dat] w]
+    puts -nonewline $channel [string range $text 0 end-12]
+    close $channel
+    expect_failure "dc with a truncated file" dc $path {incomplete}
+
+    set path [folder]
+    write_table $path dc.dat {i-sweep vout} [lreplace $rows end end 2e-3]
+    expect_failure "dc with a short last row" dc $path {fields}
+
+    set path [folder]
+    write_table $path dc.dat {i-sweep vout} [lreplace $rows 4 4 {5e-4 1.2x}]
+    expect_failure "dc with a non-numeric field" dc $path {non-numeric}
+
+    set path [folder]
+    write_table $path dc.dat {i-sweep vout} [lreplace $rows 4 4 {5e-4 nan}]
+    expect_failure "dc with nan" dc $path {non-numeric}
+
+    set path [folder]
+    set channel [open [file join $path dc.dat] w]
+    foreach row $rows {
+        puts $channel $row
+    }
+    close $channel
+    expect_failure "dc without a header" dc $path {header}
+
+    # Read the folder from SIGNOFF_DIR
+    set env(SIGNOFF_DIR) [file join $cases dc]
+    set result [run dc]
+    unset env(SIGNOFF_DIR)
+    report "dc from SIGNOFF_DIR" [expr {[dict get $result status] == 0 &&
+        [dict get [figures_of [dict get $result stdout]] vout_min] == 1.196 ? {} : [list $result]}]
+    set result [run dc]
+    report "dc without a folder" [expr {[dict get $result status] == 1 ? {} : [list $result]}]
+
+    # Measure a step with a linear dip and an exponential recovery, after a deeper glitch
+    set time [grid 0 60e-6 0.05e-6]
+    set rows {}
+    foreach t $time {
+        set load [expr {$t <= 10e-6 ? 1e-4 : ($t >= 10.1e-6 ? 1e-3 : 1e-4 + 9e-4 * ($t - 10e-6) / 0.1e-6)}]
+        if {$t <= 10e-6} {
+            set vout [expr {abs($t - 5e-6) < 0.5e-6 ? 1.1 : 1.2}]
+        } elseif {$t <= 11e-6} {
+            set vout [expr {1.2 - 0.05 * ($t - 10e-6) / 1e-6}]
+        } else {
+            set vout [expr {1.198 - 0.048 * exp(-($t - 11e-6) / 3e-6)}]
+        }
+        lappend rows [list $t $vout $load]
+    }
+    set path [folder]
+    write_table $path step.dat {time vout iload} $rows
+    expect "step with an exponential recovery" step $path \
+        [list undershoot_mv 49.5 0.01 settle_us [expr {11 + 3 * log(4) - 10.01}] 0.01]
+
+    # Take the deeper of two dips in either order
+    foreach {first second settle} {0.050 0.030 30.59 0.030 0.050 30.75} {
+        set rows {}
+        foreach t $time {
+            set load [expr {$t <= 10e-6 ? 1e-4 : ($t >= 10.1e-6 ? 1e-3 : 1e-4 + 9e-4 * ($t - 10e-6) / 0.1e-6)}]
+            set vout [expr {$t <= 10e-6 ? 1.2 : ($t >= 10.1e-6 ? 1.198 : 1.2 - 0.002 * ($t - 10e-6) / 0.1e-6)}]
+            foreach depth [list $first $second] center {20e-6 40e-6} {
+                set distance [expr {abs($t - $center) / 1e-6}]
+                if {$distance < 1} {
+                    set vout [expr {$vout - $depth * (1 - $distance)}]
+                }
+            }
+            lappend rows [list $t $vout $load]
+        }
+        set path [folder]
+        write_table $path step.dat {time vout iload} $rows
+        expect "step with dips of $first V then $second V" step $path \
+            [list undershoot_mv 51.8 1e-6 settle_us $settle 1e-6]
+    }
+
+    # Refuse a falling load and an unsettled step
+    set rows {}
+    foreach t $time {
+        lappend rows [list $t 1.2 [expr {$t < 10e-6 ? 1e-3 : 1e-4}]]
+    }
+    set path [folder]
+    write_table $path step.dat {time vout iload} $rows
+    expect_failure "step with iload falling only" step $path {never steps}
+
+    set rows {}
+    foreach t $time {
+        set load [expr {$t < 10e-6 ? 1e-4 : 1e-3}]
+        set vout [expr {$t < 10e-6 ? 1.2 : 1.198 - 0.03 * sin(2 * $pi * ($t - 10e-6) / 2e-6) * exp(-($t - 10e-6) / 100e-6)}]
+        lappend rows [list $t $vout $load]
+    }
+    set path [folder]
+    write_table $path step.dat {time vout iload} $rows
+    expect_failure "step that still rings" step $path {settled}
+
+    # Wake with an exponential rise from the enable edge
+    proc wake_rows {time tau {extra {}}} {
+        set rows {}
+        foreach t $time {
+            set enable [expr {$t <= 5e-6 ? 0.0 : ($t >= 5.01e-6 ? 1.8 : 1.8 * ($t - 5e-6) / 0.01e-6)}]
+            set vout [expr {$t <= 5.005e-6 ? 0.0 : 1.2 * (1 - exp(-($t - 5.005e-6) / $tau))}]
+            foreach {center height} $extra {
+                set distance [expr {abs($t - $center) / 0.5e-6}]
+                if {$distance < 1} {
+                    set vout [expr {$vout + $height * (1 - $distance)}]
+                }
+            }
+            lappend rows [list $t $vout $enable]
+        }
+        return $rows
+    }
+    set time [grid 0 40e-6 0.01e-6]
+    # Read the output slew from a 2 V/us ramp
+    set path [folder]
+    set rows {}
+    foreach t [grid 0 20e-6 5e-9] {
+        set enable [expr {$t < 5e-6 ? 0.0 : 1.8}]
+        set vout [expr {$t < 5e-6 ? 0.0 : min(1.2, 2e6 * ($t - 5e-6))}]
+        lappend rows [list $t $vout $enable]
+    }
+    write_table $path wake.dat {time vout en} $rows
+    expect "wake ramp of 2 V/us" wake $path {slew_v_us 2.0 1e-6 vout_peak_v 1.2 1e-9}
+
+    set path [folder]
+    write_table $path wake.dat {time vout en} [wake_rows $time 2e-6]
+    set final [expr {1.2 * (1 - exp(-(40e-6 - 5.005e-6) / 2e-6))}]
+    expect "wake with a 2 us time constant" wake $path \
+        [list t_wake_us [expr {2 * log(50)}] 0.005 vout_peak_v $final 1e-6]
+
+    # Take the higher overshoot in either order, ignoring one before the edge
+    foreach {first second} {0.06 0.03 0.03 0.06} {
+        set path [folder]
+        write_table $path wake.dat {time vout en} [wake_rows $time 0.5e-6 [list 2e-6 1.35 10e-6 $first 20e-6 $second]]
+        set center [expr {$first > $second ? 10e-6 : 20e-6}]
+        set peak [expr {1.2 * (1 - exp(-($center - 5.005e-6) / 0.5e-6)) + 0.06}]
+        expect "wake with overshoots of $first V then $second V" wake $path [list vout_peak_v $peak 1e-6]
+    }
+
+    # Measure from the last of two enable edges
+    set rows {}
+    set time [grid 0 60e-6 0.01e-6]
+    set high [expr {1.2 * (1 - exp(-(15e-6 - 2.005e-6) / 1e-6))}]
+    set low [expr {$high * exp(-(25.005e-6 - 15e-6) / 3e-6)}]
+    foreach t $time {
+        if {$t <= 2e-6} {
+            set enable 0.0
+        } elseif {$t < 2.01e-6} {
+            set enable [expr {1.8 * ($t - 2e-6) / 0.01e-6}]
+        } elseif {$t < 15e-6} {
+            set enable 1.8
+        } elseif {$t <= 25e-6} {
+            set enable 0.0
+        } else {
+            set enable [expr {$t >= 25.01e-6 ? 1.8 : 1.8 * ($t - 25e-6) / 0.01e-6}]
+        }
+        if {$t <= 2.005e-6} {
+            set vout 0.0
+        } elseif {$t <= 15e-6} {
+            set vout [expr {1.2 * (1 - exp(-($t - 2.005e-6) / 1e-6))}]
+        } elseif {$t <= 25.005e-6} {
+            set vout [expr {$high * exp(-($t - 15e-6) / 3e-6)}]
+        } else {
+            set vout [expr {1.2 - (1.2 - $low) * exp(-($t - 25.005e-6) / 2e-6)}]
+        }
+        lappend rows [list $t $vout $enable]
+    }
+    set path [folder]
+    write_table $path wake.dat {time vout en} $rows
+    expect "rewake from the second edge" rewake $path \
+        [list t_wake_us [expr {2 * log((1.2 - $low) / (0.02 * 1.2))}] 0.005]
+
+    # Refuse a slow, a negative and an absent wake
+    set time [grid 0 40e-6 0.01e-6]
+    set path [folder]
+    write_table $path wake.dat {time vout en} [wake_rows $time 30e-6]
+    expect_failure "wake that has not settled" wake $path {settled}
+
+    set path [folder]
+    write_table $path wake.dat {time vout en} [wake_rows $time 2e-6 {1e-6 -0.08}]
+    expect_failure "wake with VOUT below -50 mV" wake $path {below -50 mV}
+
+    set path [folder]
+    write_table $path wake.dat {time vout en} [lmap row [wake_rows $time 2e-6] {lreplace $row 2 2 0.0}]
+    expect_failure "wake without an enable edge" rewake $path {never rises}
+
+    set path [folder]
+    write_table $path wake.dat {time vout en} [lmap row [wake_rows $time 2e-6] {lreplace $row 1 1 0.0}]
+    expect_failure "wake that never comes up" wake $path {VOUT ends}
+
+    # Weight the power-down current by time over the last quarter
+    set points {0 100 10 100 11 3 27 3 28 1 33 1 37.9 1 38 5}
+    foreach t [grid 38.1 40 0.1] {
+        lappend points $t 5
+    }
+    set rows [lmap {t current} $points {list [expr {$t * 1e-6}] [expr {$current * 1e-6}] 0.001}]
+    set path [folder]
+    write_table $path pd.dat {time ivin vout} $rows
+    expect "pd with uneven steps" pd $path {ipd_ua 1.82 1e-6}
+
+    set path [folder]
+    write_table $path pd.dat {time ivin vout} [lreplace $rows 1 1 {10e-6 100e-6 -0.06}]
+    expect_failure "pd with VOUT below -50 mV" pd $path {below -50 mV}
+
+    # Add the bias input to the supply current
+    set rows {}
+    foreach t [concat [grid 0 89e-6 1e-6] [grid 90e-6 100e-6 0.1e-6]] {
+        set supply [expr {$t < 75e-6 ? 80e-6 : 40e-6 + 20e-6 * ($t - 75e-6) / 25e-6}]
+        lappend rows [list $t $supply 5e-6]
+    }
+    set path [folder]
+    write_table $path iq.dat {time ivin ibias} $rows
+    expect "iq with a rising supply current" iq $path {iq_ua 55 1e-6}
+
+    set path [folder]
+    write_table $path iq.dat {time ivin} [lmap row $rows {lrange $row 0 1}]
+    expect_failure "iq without the ibias column" iq $path {ibias}
+
+    # Settle VOUT toward one level for each load plateau
+    proc tran_rows {targets {drift 0}} {
+        set rows {}
+        set vout 0.0
+        set previous 0.0
+        foreach t [grid 0 62e-6 0.05e-6] {
+            set enable [expr {$t <= 6e-6 ? 0.0 : ($t >= 6.01e-6 ? 1.8 : 1.8 * ($t - 6e-6) / 0.01e-6)}]
+            if {$t < 5e-6} {
+                set load 1e-3
+            } elseif {$t < 20e-6} {
+                set load [expr {$t >= 5.1e-6 ? 1e-4 : 1e-3 - 9e-4 * ($t - 5e-6) / 0.1e-6}]
+            } elseif {$t < 40e-6} {
+                set load [expr {$t >= 20.1e-6 ? 2e-3 : 1e-4 + 1.9e-3 * ($t - 20e-6) / 0.1e-6}]
+            } else {
+                set load [expr {$t >= 40.1e-6 ? 1e-3 : 2e-3 - 1e-3 * ($t - 40e-6) / 0.1e-6}]
+            }
+            if {$t > 6.005e-6} {
+                set target [lindex $targets [expr {$t <= 20e-6 ? 0 : ($t <= 40e-6 ? 1 : 2)}]]
+                set vout [expr {$target + ($vout - $target) * exp(-($t - $previous) / 1e-6)}]
+            }
+            set previous $t
+            set level [expr {$t > 40.1e-6 ? $vout + $drift * ($t - 40.1e-6) : $vout}]
+            lappend rows [list $t $level $load $enable]
+        }
+        return $rows
+    }
+    set path [folder]
+    write_table $path tran.dat {time vout iload en} [tran_rows {1.2012 1.197 1.194}]
+    expect "tran with the worst plateau last" tran $path {vout_err_pct 0.5 1e-4} {} \
+        {note: plateau loads and VOUT: 100 uA 1.2012\d* V, 2000 uA 1.1970\d* V, 1000 uA 1.1940\d* V}
+
+    set path [folder]
+    write_table $path tran.dat {time vout iload en} [tran_rows {1.2072 1.1976 1.2012}]
+    expect "tran with the worst plateau first" tran $path {vout_err_pct 0.6 1e-4}
+
+    # Refuse unsettled, flat and negative records
+    set path [folder]
+    write_table $path tran.dat {time vout iload en} [tran_rows {1.2012 1.197 1.194} 1000]
+    expect_failure "tran with a drifting plateau" tran $path {settled}
+
+    set path [folder]
+    write_table $path tran.dat {time vout iload en} [lmap row [tran_rows {1.2 1.2 1.2}] {lreplace $row 2 2 1e-3}]
+    expect_failure "tran with one plateau" tran $path {plateaus}
+
+    set path [folder]
+    write_table $path tran.dat {time vout iload en} [lreplace [tran_rows {1.2 1.2 1.2}] 20 20 {1e-6 -0.07 1e-3 0}]
+    expect_failure "tran with VOUT below -50 mV" tran $path {below -50 mV}
+
+    expect_failure "unknown bench" nobench [folder] {unknown}
+} finally {
+    file delete -force $scratch
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
