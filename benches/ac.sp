@@ -39,14 +39,16 @@ IINJ 0 fbret dc 0 ac 0
 .control
 set num_threads=1
 save v(fbin) v(fbret) v(vout) v(vin) i(VINJ)
+
+* operating point of the pass device, the pair and the nulling device
+* Device names are those of the schematic, so these lines need the schematic netlist.
 op
 let gm_pass = @m.xpass.xmp.msky130_fd_pr__pfet_01v8[gm]
 let gds_null = @m.xcore.xnul.xmz.msky130_fd_pr__pfet_01v8_lvt[gds]
 let rz_gm = gm_pass / gds_null
 let cgg_pass = @m.xpass.xmp.msky130_fd_pr__pfet_01v8[cgg]
-let cgd_pass = @m.xpass.xmp.msky130_fd_pr__pfet_01v8[cgd]
-print cgg_pass cgd_pass
-print gm_pass gds_null rz_gm
+let gm_pair = @m.xcore.xea.xm2a.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xcore.xea.xm2b.msky130_fd_pr__pfet_01v8_lvt[gm]
+print gm_pass gm_pair cgg_pass rz_gm
 
 * loop gain, voltage then current injection
 ac dec 20 10 1g

@@ -2,7 +2,7 @@ farrail wake-up at 1 mA
 .include ../cells/farrail.spice
 .param iload=1m
 
-* supply, reference and bias
+* feed supply, reference and bias
 VIN vin 0 {vdd}
 VREFS vrefs 0 0.6
 RREF vrefs vref 10k
@@ -10,11 +10,11 @@ VBR vbr 0 1.8
 IB vbr ibias 5u
 RB vbr ibias 10meg
 
-* enable, rising at 1 us
+* enable at 1 us
 VEN ens 0 pulse(0 1.8 1u 1n 1n 100u 200u)
 REN ens en 100
 
-* decoupling, 200 pF
+* decouple the output, 200 pF
 XC1 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XC2 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XC3 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
@@ -26,7 +26,9 @@ XC8 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XC9 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XC10 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
-* load sink, a 1:20 mirror that collapses as VOUT nears 0 V
+* sink the load
+* The sink is a 1:20 mirror from the bench rail, so it collapses near 0 V and cannot pull VOUT
+* negative while the regulator is off.
 ILREF vbr lref {iload/20}
 XMLR lref lref 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMLD vout lref 0 0 sky130_fd_pr__nfet_01v8 w=100 l=1 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
@@ -35,7 +37,7 @@ XDUT vin 0 vout vref ibias en farrail
 
 .control
 set num_threads=1
-save v(vout) v(en) v(xdut.gate) v(xdut.xcore.mil) v(xdut.xcore.zg)
+save v(vout) v(en)
 tran 2n 12u 0 2n
 
 * write the waveforms
@@ -43,9 +45,6 @@ set wr_singlescale
 set wr_vecnames
 let vout = v(vout)
 let en = v(en)
-let gate = v(xdut.gate)
-let mil = v(xdut.xcore.mil)
-let zg = v(xdut.xcore.zg)
-wrdata wake.dat vout en gate mil zg
+wrdata wake.dat vout en
 .endc
 .end

@@ -14,9 +14,9 @@ REN ens en 100
 RREF vrefs vref 10k
 IB vbr ibias 5u
 RB vbr ibias 10meg
-Xea vin 0 fbin vref gate ibias pbias farrail_ea
+Xea vin 0 fbin vref gate ibias pbias foot farrail_ea
 Xnul vin 0 gate vout mil zg farrail_nul
-Xpd vin 0 en pbias gate mil vout zg ibias farrail_pd
+Xpd vin 0 en pbias gate mil vout zg ibias foot farrail_pd
 Xcc gate mil farrail_cc
 Xpass vin gate vout farrail_pass
 Xdiv vout fbret 0 farrail_div
@@ -40,9 +40,9 @@ ILD vout 0 {iload}
 RREFS vrefs vrefs2 10k
 IBS vbr ibias2 5u
 RBS vbr ibias2 10meg
-Xeas vin 0 fbin2 vrefs2 gate2 ibias2 pbias2 farrail_ea
+Xeas vin 0 fbin2 vrefs2 gate2 ibias2 pbias2 foot2 farrail_ea
 Xnuls vin 0 gate2 vout2 mil2 zg2 farrail_nul
-Xpds vin 0 en pbias2 gate2 mil2 vout2 zg2 ibias2 farrail_pd
+Xpds vin 0 en pbias2 gate2 mil2 vout2 zg2 ibias2 foot2 farrail_pd
 Xccs gate2 mil2 farrail_cc
 Xpasss vin gate2 vout2 farrail_pass
 Xdivs vout2 fbret2 0 farrail_div

@@ -1,8 +1,8 @@
 * farrail drawn core
 
 .subckt farrail_core VIN VSS VREF FB GATE VOUT IBIAS EN
-Xea VIN VSS FB VREF GATE IBIAS PBIAS farrail_ea
+Xea VIN VSS FB VREF GATE IBIAS PBIAS FOOT farrail_ea
 Xnul VIN VSS GATE VOUT MIL ZG farrail_nul
-Xpd VIN VSS EN PBIAS GATE MIL VOUT ZG IBIAS farrail_pd
+Xpd VIN VSS EN PBIAS GATE MIL VOUT ZG IBIAS FOOT farrail_pd
 Xcc GATE MIL farrail_cc
 .ends farrail_core

@@ -1,28 +1,44 @@
 * farrail power-down switches
 
-.subckt farrail_pd VIN VSS EN PBIAS GATE MIL VOUT ZG IBIAS
+.subckt farrail_pd VIN VSS EN PBIAS GATE MIL VOUT ZG IBIAS FOOT
 
 * enable buffer on VIN
+* near-minimum inverters, since each drives only a few small gates
 XIP1 ENB EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIP2 ENI ENB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN2 ENI ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * tail cut
+* nothing fights it, because the reference leg is off once IBIAS is low
 XSPB PBIAS ENI VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* IBIAS diverted to VSS so that the reference leg draws nothing from VIN
+
+* IBIAS diverted to VSS
+* The bias source keeps flowing in power-down, so it is sunk here and never taken from VIN.
+* w = 1 sinks the 5 uA at a few mV, far below the threshold of the bias diode.
 XSIB IBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pass-gate pull-up
+* w = 2 takes GATE within 0.1 V of VIN in 50 to 80 ns, against the pass gate and Cc
 XSPG GATE ENI VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* mirror foot switch
+* With GATE pulled to VIN the output-side pair devices conduct backwards into TAIL, and the
+* mirror would then sink the pull-up current. Opening the mirror's sources breaks that path.
+* w = 10 drops under 2 mV at the 20 uA tail current.
+XSFT FOOT ENI VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * nulling-bias cut, n-well at VOUT like M_z
+* same flavour and L as M10, small because the replica sink is already off
 XSZG ZG ENI VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MIL keeper
-* Holds MIL at VOUT while M_z has no bias. 9.3 kohm is over 20 R_z at 0.1 mA, and the tail
-* current drops at most 0.19 V across it, so MIL never floats and never reaches VIN.
-XRK MIL VOUT VSS sky130_fd_pr__res_high_po_0p69 l=20
+* Holds MIL at VOUT while M_z has no bias, so MIL never floats. MIL is not pre-charged to VIN,
+* because M_z's drain would then forward-bias into its VOUT n-well.
+* l = 40 gives 16 to 23 kohm over the corners, at least 24 R_z at 0.1 mA, so the nulling is
+* not disturbed. The tail current then drops at most 0.5 V across it during wake-up, and MIL
+* steps back to VOUT when M_z takes over, which lifts GATE once by up to 0.15 V.
+XRK MIL VOUT VSS sky130_fd_pr__res_high_po_0p69 l=40
 
 * estimated wire loads
 CWE ENI VSS 5f
