@@ -4,7 +4,7 @@ CONFIG  := signoff/farrail.toml
 CORNER  ?= tt_25_1v80
 LOAD    ?= 1m
 CORNERS := $(shell sed -n 's/^name = "\(.*_.*_.*\)"$$/\1/p' signoff/farrail.limits.toml)
-LOADED  := ac wake noise
+LOADED  := ac zero wake noise
 FIXED   := dc step rewake pd iq tran windows
 
 .PHONY: sim test test-measure signoff layout extract model datasheet check-args clean

@@ -65,6 +65,14 @@ ILDS vout2 0 {iload}
 set num_threads=1
 save v(fbin) v(fbret) v(fbin2) v(fbret2) i(VINJ) i(VINJS)
 
+* print the operating point that the pole and zero equations use
+op
+let gm_pass = @m.xpass.xmp.msky130_fd_pr__pfet_01v8[gm]
+let gm_pair = @m.xea.xm2a.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xea.xm2b.msky130_fd_pr__pfet_01v8_lvt[gm]
+let cgg_pass = @m.xpass.xmp.msky130_fd_pr__pfet_01v8[cgg]
+let rz_gm = gm_pass / @m.xnul.xmz.msky130_fd_pr__pfet_01v8_lvt[gds]
+print gm_pass gm_pair cgg_pass rz_gm
+
 * inject voltage, then current
 ac dec 20 10 1g
 let tv = -v(fbret) / v(fbin)
