@@ -1,0 +1,60 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from the
+schematic, run with `signoff sim` at the corner named.
+
+## The pass device's threshold is near 1 V
+
+The first probe of pfet_01v8 at L = 0.5 um showed Vsg of 1.10 V at 0.13 mA for W = 100 um at
+typical, and 1.60 V at 2 mA at ss_-40. The plan had assumed a threshold near 0.5 V. With that
+threshold, window 3 (the gate must stay 0.15 V above ground at 2 mA, ss_-40, 1.62 V) sets
+W = 300 um, and window 2 turns negative at ff_125_1v98 (R1). The pair was chosen as
+pfet_01v8_lvt from the window table. No fix within the five blocks closes window 2.
+
+## First-stage gain of 55 to 80
+
+With the pair at W = 20, L = 2 um a side the first stage gave A1 of 55 to 80 across the gate
+range at typical, and the output moved 8 to 12 mV between the supply ends. The output
+conductance of the nfet_01v8 mirror hardly falls with L (0.62, 0.50 and 0.38 uS at 10 uA for
+L = 4, 8 and 16 um), so the gain was raised on the pair's side instead: W = 40, L = 4 um a side,
+near weak inversion, gives A1 of 95 to 115.
+
+## Mirror doublet at 3 MHz
+
+Taking the mirror to W = 80, L = 8 um to reduce its conductance put its pole near 3 MHz, and
+the phase margin at 0.1 mA fell from 56 to 52 deg for 1.5 mV of accuracy. The mirror went back
+to W = 20, L = 4 um, and the margin came back to 59 deg.
+
+## Loop gain read high above 3 MHz
+
+Voltage injection alone at the feedback input showed the loop gain rising again above 3 MHz,
+to +18 dB at 1 GHz. The pair's input capacitance against the divider's 6.7 kohm carries the
+injected signal straight to the return side. The ac and zero benches now inject voltage and
+current in turn and combine them (T = (Tv Ti - 1) / (Tv + Ti + 2)), and the loop gain then falls
+monotonically to -117 dB at 1 GHz.
+
+## Undershoot of 185 mV at ss_125_1v62
+
+A 10 uA tail with Cc = 5 pF gave 185 mV for the 0.1 to 1 mA step at ss_125_1v62. The first
+stage slews GATE during the 100 ns edge, so its current counts. The tail went back to 20 uA with
+Cc = 7 pF (the same UGB), which gives 175 mV there.
+
+## Wrong state in power-down
+
+In power-down, the pull-up raises GATE, which is also the first stage's output. The output-side
+pair devices then conduct backwards into TAIL, M1 passes the current to the mirror and M4 pulls
+GATE down against the pull-up. GATE latched near 1.58 V and 40 to 190 uA flowed from VIN. A foot
+switch under the mirror, driven from the enable buffer, now opens the mirror's sources in
+power-down, and the supply current is 0.21 uA at ff_125_1v98.
+
+## Keeper too small for R_z at cold
+
+At 20 um the MIL keeper (about 9 kohm) was only 12 times R_z at 0.1 mA at ss_-40, where R_z gm_p
+is 2.4. It was lengthened to 40 um. Note that R_z gm_p spreads from 0.8 (125 C) to 2.4 (-40 C)
+at 0.1 mA, and from 0.9 to 1.2 at 2 mA, because M10 and M_z sit in moderate inversion at light
+load. The zero bench shows that this moves the phase margin by under 2 deg.
+
+## Noise run aborted
+
+The first noise deck stopped with "ac input not found", since the reference source had no AC
+value. VREFS now carries `ac 1`, and the output noise is 93 uV rms at typical.
