@@ -1,0 +1,182 @@
+## Swing windows
+
+The first stage drives the pass gate, and its output cannot rise above the pair's common source,
+VREF + Vsg_in. At light load the gate must still reach VIN - Vsg_p(I_min), so the pair, the tail,
+the mirror load and the pass device together must leave four windows open at every corner and at
+both supply ends (VREF = 0.60 V, VOUT = 1.20 V, 10 uA a side of the 20 uA tail). Each window is a
+margin that must not be negative.
+
+| window | margin | binding case |
+| --- | --- | --- |
+| 1, tail | VIN - (VREF + Vsg_in) - Vdsat_tail | ss, -40 C, 1.62 V |
+| 2, high swing | (VREF + Vsg_in - Vdsat2) - (VIN - Vsg_p(I_min)) | 125 C, 1.98 V |
+| 3, low swing | (VIN - Vsg_p(2 mA)) - Vdsat4 - 0.05 V | ss, 1.62 V |
+| 4, nulling bias | VOUT - Vsg10(I_p/N) - Vdsat(sink) | ss, -40 C, 2 mA |
+
+I_min is 0.1 mA + I_div + I_p/N, with I_p/N = I_min / 100. Vsg_in is taken at 10 uA with the gate
+at 0.60 V and the n-well at VIN, so its body effect follows the supply. Vsg_p is taken with the
+drain at 1.20 V and the source and n-well at VIN.
+
+### How the table is made
+
+The windows testbench simulates the devices alone, at both supply ends in one run, and prints
+every figure below. All figures are from the schematic, one `signoff sim` run of the windows
+bench at each of the five corners, with DC analyses only. You can repeat a corner with
+`signoff sim signoff/farrail.toml windows --corner ss_-40_1v62`. Each device carries its own
+current and is biased the way its cell biases it.
+
+| device | size | current | bias |
+| --- | --- | --- | --- |
+| pair candidate, one side | two halves of W/2, W = 20 um | 10 uA from an ideal source | gate at 0.60 V, n-well at VIN, drain on a diode-connected mirror load |
+| tail unit | pfet_01v8, W = 16 um, L = 1 um | 5 uA, a quarter of the tail | gate from its own diode |
+| mirror load M4 | nfet_01v8, W = 20 um, L = 4 um | 10 uA | gate from its diode |
+| M10 | pfet_01v8_lvt, W = 5 um, L = 0.35 um | I_p/N at 0.1 mA and 2 mA of load | diode-connected, source and n-well at 1.20 V |
+| sink | nfet_01v8, W = 2 um, L = 1 um | I_p/N at 0.1 mA and 2 mA of load | gate from its diode |
+| pass device | farrail_pass cell, W = 300 um, L = 0.5 um | 2 mA + I_div + I_p/N, and I_min | drain at 1.20 V, gate swept |
+| divider | farrail_div cell | I_div at 1.20 V | |
+
+The pair as drawn (lvt, W = 40 um, L = 4 um a side) is included for reference. The other pass
+widths are read from the W = 300 um cell at 300/W times the current. I_div is taken from the
+divider cell at each corner, so I_min follows the divider's own resistance (23 to 33 kohm). Over
+the corners I_div is 36 to 52 uA and I_min is 138 to 154 uA.
+
+Each Vdsat is the |Vds| at which the device's current falls 5 % below its saturation line, the
+straight line through its currents at |Vds| = 0.9 V and 1.0 V, with the gate held at the bias of
+its own current. The line is used because drain-induced barrier lowering keeps raising the current
+of the short devices well past saturation, so a single reference current would report Vdsat
+values near 0.9 V for them.
+
+A1 is read on the farrail_ea cell itself, with 5 uA into IBIAS, INN at 0.60 V, FOOT on VSS and OUT
+unloaded. INP is swept in 100 uV steps to find where OUT equals each gate end, then in 5 uV steps
+around that point, and A1 is the slope of OUT against INP there.
+
+### Windows 1 and 2
+
+The columns give each corner's process and temperature, and each cell the margin in mV at
+VIN = 1.62 V / 1.98 V.
+
+Window 1:
+
+| pair (W = 20 a side) | tt_25_1v80 | ss_-40_1v62 | ss_125_1v62 | ff_-40_1v98 | ff_125_1v98 |
+| --- | --- | --- | --- | --- | --- |
+| lvt, L = 0.5 | 326 / 637 | 160 / 468 | 374 / 682 | 316 / 629 | 528 / 839 |
+| lvt, L = 1 | 229 / 533 | 84 / 385 | 269 / 572 | 224 / 530 | 411 / 717 |
+| lvt, L = 2 | 163 / 466 | 26 / 327 | 202 / 503 | 158 / 465 | 336 / 640 |
+| lvt, L = 4 | 91 / 398 | -27 / 278 | 119 / 422 | 95 / 406 | 243 / 551 |
+| lvt, L = 4, W = 40 (drawn) | 163 / 467 | 32 / 334 | 201 / 502 | 159 / 466 | 329 / 633 |
+| pfet_01v8, L = 0.15 | 150 / 470 | -21 / 294 | 251 / 562 | 104 / 433 | 400 / 725 |
+| pfet_01v8, L = 0.25 | -26 / 269 | -138 / 157 | 95 / 386 | -103 / 194 | 134 / 427 |
+| pfet_01v8, L = 0.5 | -131 / 159 | -225 / 64 | -22 / 267 | -200 / 91 | 5 / 295 |
+
+Window 2, with the pass device at W = 300 um:
+
+| pair (W = 20 a side) | tt_25_1v80 | ss_-40_1v62 | ss_125_1v62 | ff_-40_1v98 | ff_125_1v98 |
+| --- | --- | --- | --- | --- | --- |
+| lvt, L = 0.5 | 371 / 61 | 697 / 390 | 115 / -193 | 510 / 198 | -74 / -385 |
+| lvt, L = 1 | 456 / 152 | 764 / 463 | 208 / -96 | 589 / 284 | 29 / -279 |
+| lvt, L = 2 | 507 / 205 | 814 / 514 | 255 / -46 | 643 / 339 | 80 / -223 |
+| lvt, L = 4 | 541 / 237 | 840 / 538 | 293 / -9 | 673 / 366 | 123 / -183 |
+| lvt, L = 4, W = 40 (drawn) | 518 / 215 | 820 / 519 | 268 / -34 | 653 / 347 | 97 / -207 |
+| pfet_01v8, L = 0.15 | n/a | n/a | n/a | n/a | n/a |
+| pfet_01v8, L = 0.25 | 809 / 513 | 1085 / 789 | 489 / 195 | 1010 / 712 | 409 / 112 |
+| pfet_01v8, L = 0.5 | 889 / 595 | 1133 / 840 | 575 / 282 | 1082 / 789 | 520 / 226 |
+
+The pfet_01v8 pair at L = 0.15 um never saturates. Its current rises about eightfold from
+|Vds| = 0.1 V to 1.0 V at tt_25_1v80, its saturation line crosses zero, and its Vdsat2 has no
+meaning. Even with Vdsat2 taken as zero its window 2 is -50 mV at ff_125_1v98 and 1.98 V.
+
+Worst case over the five corners and both supplies:
+
+| pair | worst window 1 (mV) | at | worst window 2 (mV) | at | worst of both (mV) |
+| --- | --- | --- | --- | --- | --- |
+| lvt, L = 0.5 | 160 | ss_-40_1v62, 1.62 V | -385 | ff_125_1v98, 1.98 V | -385 |
+| lvt, L = 1 | 84 | ss_-40_1v62, 1.62 V | -279 | ff_125_1v98, 1.98 V | -279 |
+| lvt, L = 2 | 26 | ss_-40_1v62, 1.62 V | -223 | ff_125_1v98, 1.98 V | -223 |
+| lvt, L = 4 | -27 | ss_-40_1v62, 1.62 V | -183 | ff_125_1v98, 1.98 V | -183 |
+| lvt, L = 4, W = 40 (drawn) | 32 | ss_-40_1v62, 1.62 V | -207 | ff_125_1v98, 1.98 V | -207 |
+| pfet_01v8, L = 0.15 | -21 | ss_-40_1v62, 1.62 V | below -50 | ff_125_1v98, 1.98 V | below -50 |
+| pfet_01v8, L = 0.25 | -138 | ss_-40_1v62, 1.62 V | 112 | ff_125_1v98, 1.98 V | -138 |
+| pfet_01v8, L = 0.5 | -225 | ss_-40_1v62, 1.62 V | 226 | ff_125_1v98, 1.98 V | -225 |
+
+By margin alone the pfet_01v8 pair at L = 0.25 um is the best candidate, at -138 mV, set by
+window 1 at ss_-40_1v62 and 1.62 V. Its current rises 25 % from |Vds| = 0.5 V to 1.0 V at
+tt_25_1v80, against under 2 % for lvt at L = 4 um, so it gives far less gain than the A1 target
+of 120. Among the lvt candidates L = 4 um is best, at -183 mV, and the drawn pair is at -207 mV.
+No candidate leaves both windows open everywhere.
+
+Window 2 is negative for every lvt candidate at 125 C and 1.98 V. At ff_125_1v98 it is -183 mV
+(L = 4), -223 mV (L = 2), -279 mV (L = 1) and -385 mV (L = 0.5), and -207 mV for the drawn pair.
+At ss_125_1v62 run at 1.98 V it is -9, -46, -96 and -193 mV, and -34 mV for the drawn pair. The
+lvt pair at L = 0.5 um also loses 74 mV at ff_125_1v98 and 1.62 V. The pfet_01v8 pairs at
+L = 0.25 and 0.5 um keep window 2 at 112 mV or more, but lose window 1 by 138 and 225 mV at
+ss_-40_1v62 and 1.62 V.
+
+Note that a shift of Vsg_in by the same amount at every corner moves windows 1 and 2 in opposite
+directions, so the sum of a candidate's worst windows 1 and 2 depends only on how Vsg_in and
+Vdsat2 move with process and temperature. The pfet_01v8 pairs track the pass device, and their
+sums are -25 mV (L = 0.25) and about 0 mV (L = 0.5). The lvt pairs sum to -175 to -225 mV, so no
+shift of their Vsg_in can open both windows.
+
+### Window 3 and the pass device
+
+Vsg_p at 2 mA / I_min, in V, at VIN = 1.62 V (the values at 1.98 V are 3 to 17 mV lower):
+
+| W (um) | tt_25_1v80 | ss_-40_1v62 | ss_125_1v62 | ff_-40_1v98 | ff_125_1v98 |
+| --- | --- | --- | --- | --- | --- |
+| 200 | 1.372 / 1.048 | 1.463 / 1.174 | 1.275 / 0.886 | 1.425 / 1.147 | 1.229 / 0.857 |
+| 300 | 1.292 / 1.020 | 1.392 / 1.151 | 1.180 / 0.853 | 1.356 / 1.124 | 1.137 / 0.823 |
+| 400 | 1.246 / 1.002 | 1.350 / 1.136 | 1.125 / 0.830 | 1.315 / 1.108 | 1.084 / 0.801 |
+| 600 | 1.191 / 0.977 | 1.301 / 1.115 | 1.061 / 0.800 | 1.267 / 1.088 | 1.022 / 0.770 |
+
+Window 3 in mV at VIN = 1.62 V / 1.98 V:
+
+| W (um) | tt_25_1v80 | ss_-40_1v62 | ss_125_1v62 | ff_-40_1v98 | ff_125_1v98 |
+| --- | --- | --- | --- | --- | --- |
+| 200 | 59 / 430 | -12 / 357 | 123 / 500 | 26 / 396 | 170 / 546 |
+| 300 | 139 / 507 | 59 / 426 | 218 / 588 | 96 / 463 | 261 / 631 |
+| 400 | 185 / 552 | 101 / 467 | 273 / 641 | 137 / 503 | 314 / 682 |
+| 600 | 240 / 605 | 151 / 515 | 337 / 703 | 185 / 550 | 377 / 743 |
+
+W = 300 um is the narrowest of the four widths that keeps window 3 open everywhere, by 59 mV at
+ss_-40_1v62. W = 200 um misses by 12 mV there. A wider device costs window 2 the fall in
+Vsg_p(I_min), 22 mV at W = 400 um and 53 mV at W = 600 um at 125 C, while W = 200 um would gain
+33 mV.
+
+### Window 4
+
+Window 4 at VOUT = 1.20 V, and the VOUT above which it holds (M_z conducts only above it):
+
+| load | tt_25_1v80 | ss_-40_1v62 | ss_125_1v62 | ff_-40_1v98 | ff_125_1v98 |
+| --- | --- | --- | --- | --- | --- |
+| 0.1 mA, Vsg10 (V) | 0.326 | 0.542 | 0.250 | 0.352 | 0.091 |
+| 0.1 mA, window 4 (mV) | 713 | 511 | 772 | 697 | 927 |
+| 0.1 mA, holds above VOUT (V) | 0.487 | 0.689 | 0.428 | 0.503 | 0.273 |
+| 2 mA, Vsg10 (V) | 0.547 | 0.729 | 0.505 | 0.542 | 0.334 |
+| 2 mA, window 4 (mV) | 348 | 200 | 336 | 387 | 512 |
+| 2 mA, holds above VOUT (V) | 0.852 | 1.000 | 0.864 | 0.813 | 0.688 |
+
+Window 4 holds at 1.20 V at every corner, by 200 mV or more. During wake-up the nulling device
+is biased only once VOUT passes 0.27 to 0.69 V at light load, and 0.69 to 1.00 V at 2 mA.
+
+### First-stage gain at the gate ends
+
+A1 of the drawn first stage, given as gate voltage (V) / A1, at the gate ends for the W = 300 um
+pass device. The rows marked 20 mV give OUT with INP 20 mV above INN, near the top of the stage's
+range.
+
+| VIN, gate end | tt_25_1v80 | ss_-40_1v62 | ss_125_1v62 | ff_-40_1v98 | ff_125_1v98 |
+| --- | --- | --- | --- | --- | --- |
+| 1.62 V, 2 mA | 0.33 / 83 | 0.23 / 63 | 0.44 / 93 | 0.26 / 73 | 0.48 / 89 |
+| 1.62 V, I_min | 0.60 / 110 | 0.47 / 110 | 0.77 / 90 | 0.50 / 106 | 0.80 / 34 |
+| 1.62 V, OUT at INP - INN = 20 mV | 1.19 | 1.36 | 1.10 | 1.22 | 0.96 |
+| 1.98 V, 2 mA | 0.70 / 115 | 0.60 / 120 | 0.81 / 97 | 0.63 / 115 | 0.85 / 36 |
+| 1.98 V, I_min | 0.96 / 86 | 0.83 / 123 | 1.13 / 7 | 0.86 / 110 | 1.16 / not reached |
+| 1.98 V, OUT at INP - INN = 20 mV | 1.25 | 1.42 | 1.16 | 1.28 | 1.02 |
+
+A1 reaches 120 only at ss_-40_1v62 run at 1.98 V. At tt_25_1v80 and at -40 C it is 63 to 115,
+and at ss_125_1v62 it is 90 to 97 except at the light-load end at 1.98 V. At ff_125_1v98 it is 89
+at the heavy-load end for 1.62 V, but 34 at the light-load end for 1.62 V and 36 at the heavy-load
+end for 1.98 V, because those gate voltages (0.80 and 0.85 V) already sit near the top of the
+stage's range. At 125 C and 1.98 V the light-load gate end lies where the stage has run out of
+swing (A1 = 7 at ss_125_1v62) or beyond its reach (ff_125_1v98, where OUT tops out near 1.02 V
+against the 1.16 V needed), which is window 2 seen on the real cell.
