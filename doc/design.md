@@ -1,3 +1,115 @@
+# farrail design
+
+farrail is a two-stage regulator. The first stage is a PMOS pair (lvt, n-well at VIN) with an
+NMOS mirror load and a PMOS tail mirror fed from IBIAS. It compares FB = VOUT/2 with VREF and
+drives the gate of the pass device, a pfet_01v8 common-source stage that is the second stage.
+The Miller capacitor Cc runs from the pass gate (GATE) to an internal node MIL, and MIL reaches
+VOUT through M_z, a pfet_01v8_lvt in triode that is the nulling resistor. The chip's 200 pF MIM
+decoupling is the output load.
+
+M_z's gate ZG sits one Vsg below VOUT. M10, a diode-connected pfet_01v8_lvt with its source at
+VOUT, sets that Vsg while it carries I_p/N, a copy of the pass current made by the replica M11
+(the pass device's width over N = 100, same gate) and an NMOS mirror. R_z therefore moves with
+the pass current as 1/gm_p does. The technique follows "Lecture 23: MOS R and Slew Rate
+(revisited)", sections "Nulling Resistor in Series w/ Cc" and "Actual Implementation".
+
+## Small-signal model
+
+The first stage has transconductance gm1 (one side of the pair) and output resistance
+R1 = 1/(gds2 + gds4) at GATE, where C1 collects the pass device's gate capacitance, the
+drains of M2 and M4, the replica's gate and the wiring. The second stage has gm_p and
+R2 = 1/(gds_p + 1/R_L + 1/R_div) at VOUT, loaded by C2, the 200 pF decoupling. Cc in series
+with R_z ties GATE to VOUT. The divider gives beta = 0.5.
+
+Writing the node equations at GATE and VOUT, as in "Two-stage CMOS op amp (lecture notes)",
+section "Freq response", with R_z added in series with Cc, the loop gain is
+
+    T(s) = beta gm1 R1 gm_p R2 (1 - s Cc (1/gm_p - R_z)) / ((1 + s/p1)(1 + s/p2)(1 + s/p3))
+
+with, in rad/s,
+
+    p1 = 1 / (gm_p R2 R1 Cc)
+    p2 = gm_p Cc / (C1 C2 + Cc (C1 + C2))  ~  gm_p / (C2 (1 + C1/Cc))
+    p3 = 1 / (R_z C1)
+    z  = 1 / (Cc (1/gm_p - R_z))
+
+For R_z = 1/gm_p the zero moves to infinity. For R_z above 1/gm_p it becomes a left-half-plane
+zero, which adds phase. The unity-gain frequency lies above p1 and below p2, where
+|T| = beta gm1 / (s Cc), so
+
+    UGB = beta gm1 / (2 pi Cc)
+    PM  = 90 deg - atan(UGB/p2) - atan(UGB/p3) - atan(UGB/z)
+
+with z counted positive in the right half plane ("Two-stage CMOS op amp (lecture notes)",
+section "Phase margin"). UGB does not depend on the load, but p2 does, through gm_p, so the
+phase margin is least at 0.1 mA.
+
+## The nulling device
+
+M_z works at Vds = 0, so its resistance is
+
+    R_z = 1 / (mu Cox (W/L)_z (Vsg_z - |Vt|))
+
+and Vsg_z = Vsg10 because both sources sit at VOUT. In square law, M10 at I_p/N gives
+Vsg10 - |Vt| = sqrt(2 I_p / (N mu Cox (W/L)_10)) while gm_p = sqrt(2 mu Cox (W/L)_p I_p). Setting
+R_z gm_p = 1 gives
+
+    (W/L)_z = sqrt(N (W/L)_p (W/L)_10)
+
+the result of "Lecture 23", section "Actual Implementation", for the zero moved to infinity.
+The pass device works near weak inversion at light load, where gm_p = I_p / (n_p kT/q) and a
+triode device at Vds = 0 conducts I_sat/(kT/q), with I_sat the current of a saturated device at
+the same Vsg. The same condition then reads
+
+    (W/L)_z = N (W/L)_10 / n_p
+
+Both sizings agree when (W/L)_10 = n_p^2 (W/L)_p / N. With (W/L)_p = 600, N = 100 and
+n_p = 2.2 (the pass device's measured slope of 133 mV a decade at 25 C) this gives
+(W/L)_10 = 29 and (W/L)_z = 1300. In simulation R_z gm_p came out near 2.6 at 0.1 mA with
+(W/L)_10 = 29, so M10 was halved to W/L = 14, which gives 1.5 at 0.1 mA and 1.1 at 2 mA at
+typical. Over temperature it spreads from 0.8 (125 C) to 2.4 (-40 C) at 0.1 mA, because M10 and
+M_z sit in moderate inversion at 1 uA. The zero then stays between 50 and 100 MHz or beyond, and
+the margin moves by under 2 deg, as the table at the end shows.
+
+## Slew rate and load steps
+
+When the pair is fully steered, the tail current charges Cc, and the output ramps at
+
+    SR = I_tail / Cc
+
+("Two-stage CMOS op amp (lecture notes)", section "Slew-rate"). At wake-up GATE first falls
+from VIN at about I_tail / (Cc + C1), because MIL is held at VOUT, until the pass device
+conducts. VOUT then ramps at SR to its final value and settles at the UGB.
+
+For a load step faster than the loop, Cc holds GATE to VOUT. The pass device must find the extra
+current from Vsg alone, so the output falls by about
+
+    dV = dVsg_p(0.1 -> 1 mA) (1 + C1/Cc)
+
+less what the first stage slews GATE during the 100 ns edge. Supply rejection at 100 kHz is
+about |1 + T|, since GATE is referred to ground through the mirror and the pass device passes
+the supply ripple to VOUT with a gain near one.
+
+## First-cut sizing
+
+| Device | Size (um) | Reason |
+|---|---|---|
+| pass M_p, pfet_01v8 | W = 300, L = 0.5, 60 fingers | narrowest width that keeps window 3 open at ss_-40_1v62; L = 0.5 for leakage |
+| pair M1, M2, pfet_01v8_lvt | W = 40, L = 4 a side, two halves each | best windows 1 and 2 of the lvt candidates with the highest gain |
+| mirror M3, M4, nfet_01v8 | W = 20, L = 4 | Vdsat near 0.1 V for window 3; a larger mirror puts a doublet near 3 MHz |
+| tail, pfet_01v8 | four units W = 16, L = 1 from a W = 16 diode | 20 uA with a small Vdsat for window 1 |
+| Cc, cap_mim_m3_1 | four 30 x 29.2 units, 7.0 pF | UGB near 1 MHz at typical and 0.75 MHz at ss_125_1v62 (2 mA); C1/Cc = 0.13 |
+| M11 replica, pfet_01v8 | W = 3, L = 0.5 | W_p / N with N = 100 |
+| M10, pfet_01v8_lvt | W = 5, L = 0.35 | R_z gm_p near 1 over the load range at typical |
+| M_z, pfet_01v8_lvt | W = 455, L = 0.35, 35 fingers | (W/L)_z = 1300 |
+| divider, res_high_po | two strings of four 2.85 x 29 units | 45 uA, which lifts gm_p at light load; 330 um2 a string for matching |
+| MIL keeper, res_high_po | 0.69 x 40 | at least 24 R_z at 0.1 mA |
+
+UGB was set from the floor of 0.7 MHz that supply rejection needs at ss_125_1v62 (16 dB needs
+|1 + T(100 kHz)| of 6.3), then checked against p2 at 0.1 mA at every corner. The quiescent
+current is the tail (20 uA), the divider (45 uA), the reference leg (5 uA) and the IBIAS input
+(5 uA), 74.9 uA at typical.
+
 ## Swing windows
 
 The first stage drives the pass gate, and its output cannot rise above the pair's common source,
@@ -180,3 +292,44 @@ end for 1.98 V, because those gate voltages (0.80 and 0.85 V) already sit near t
 stage's range. At 125 C and 1.98 V the light-load gate end lies where the stage has run out of
 swing (A1 = 7 at ss_125_1v62) or beyond its reach (ff_125_1v98, where OUT tops out near 1.02 V
 against the 1.16 V needed), which is window 2 seen on the real cell.
+
+## Equations against simulation
+
+The table compares the equations above with the schematic at tt_25_1v80 and 1.8 V. The
+simulated figures come from `signoff sim signoff/farrail.toml zero --corner tt_25_1v80 --at
+iload=0.1m` (and 2m) and from the wake bench at the same corner and loads. The equations take
+gm_p, gm1 and the pass device's gate capacitance from the operating point printed by the zero
+bench, Cc = 7.01 pF (four 30 x 29.2 um units at 2 fF/um2), C2 = 200 pF, and C1 as the pass gate
+capacitance plus 0.12 pF of drains, replica gate and wiring.
+
+| Quantity | 0.1 mA, equation | 0.1 mA, simulated | 2 mA, equation | 2 mA, simulated |
+|---|---|---|---|---|
+| operating point | gm_p 2.23 mS, gm1 96 uS, C1 0.80 pF, R_z gm_p 1.52 | | gm_p 12.3 mS, gm1 96 uS, C1 0.97 pF, R_z gm_p 1.09 | |
+| UGB | 1.09 MHz | 0.90 MHz | 1.09 MHz | 1.03 MHz |
+| p2 | 1.58 MHz | 1.37 MHz | 8.5 MHz | 4.5 MHz |
+| zero, M_z shorted | 50.5 MHz, right half plane | | 278 MHz, right half plane | |
+| zero, M_z in place | 98 MHz, left half plane | | 3.1 GHz, left half plane | |
+| loop phase at 10 MHz, in place less shorted | +15.0 deg | +15.0 deg | +1.9 deg | +2.2 deg |
+| PM, in place less shorted | +1.4 deg | +1.5 deg | +0.2 deg | +0.2 deg |
+| PM | 56 deg | 57.7 deg | 82 deg | 79.2 deg |
+| SR at wake-up | 2.85 V/us | 2.59 V/us | 2.85 V/us | 2.56 V/us |
+
+Notes on reading the table:
+- The simulated p2 is the frequency at which the loop phase passes -135 deg. That is p2 only
+  while every other pole lies far above it. At 2 mA the mirror's pole-zero pair and the
+  feedback-node pole add about 20 deg near 4.5 MHz, so the reading falls well below the
+  equation.
+- The simulated UGB at 0.1 mA sits below beta gm1 / (2 pi Cc), because p2 lies only 1.6 times
+  above it and already lowers |T| there.
+- The phase difference at 10 MHz is the zero's move. The equation counts the right-half-plane
+  zero of the shorted case (-11.2 deg), the left-half-plane zero with M_z in place (+5.8 deg)
+  and p3 = 1/(2 pi R_z C1) at 292 MHz (-2.0 deg).
+- PM from the equation uses the equation's UGB and p2 and the zero and p3 above. It ignores
+  the higher poles, which the simulation includes.
+- The simulated SR is the steepest rise of VOUT over 50 ns during wake-up. It falls below
+  I_tail / Cc because part of the tail current charges C1 and the keeper's share of MIL.
+
+The zero bench also shows why the nulling resistor matters little here. The right-half-plane
+zero of the uncompensated stage lies 50 times above the UGB at light load, so removing it gains
+1.5 deg of margin. The technique holds the zero out of the way as gm_p moves over a factor of 5.5
+with load.
