@@ -310,8 +310,8 @@ capacitance plus 0.12 pF of drains, replica gate and wiring.
 | zero, M_z shorted | 50.5 MHz, right half plane | | 278 MHz, right half plane | |
 | zero, M_z in place | 98 MHz, left half plane | | 3.1 GHz, left half plane | |
 | loop phase at 10 MHz, in place less shorted | +15.0 deg | +15.0 deg | +1.9 deg | +2.2 deg |
-| PM, in place less shorted | +1.4 deg | +1.5 deg | +0.2 deg | +0.2 deg |
-| PM | 56 deg | 57.7 deg | 82 deg | 79.2 deg |
+| PM, in place less shorted | +1.7 deg | +1.5 deg | +0.2 deg | +0.2 deg |
+| PM | 56 deg | 57.7 deg | 83 deg | 79.2 deg |
 | SR at wake-up | 2.85 V/us | 2.59 V/us | 2.85 V/us | 2.56 V/us |
 
 Notes on reading the table:
