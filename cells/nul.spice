@@ -12,11 +12,12 @@ XMNA RN RN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 
 XMNB ZG RN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bias diode, n-well at VOUT
-* (W/L)_10 = n^2 (W/L)_p / N, where the weak and strong inversion sizings of M_z agree
+* Half of n^2 (W/L)_p / N, the width at which the weak and strong inversion sizings of M_z
+* agree, which brings R_z gm_p to 1.1 to 1.5 at typical.
 XM10 ZG ZG VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * nulling device, n-well at VOUT
-* (W/L)_z = sqrt(N (W/L)_p (W/L)_10) = N (W/L)_10 / n = 1300
+* (W/L)_z = 1300, from sqrt(N (W/L)_p (W/L)_10) at (W/L)_10 = 29
 XMZ MIL ZG VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=455 l=0.35 nf=35 ad=68.6 as=68.6 pd=475.3 ps=475.3
 
 * estimated wire loads

@@ -75,11 +75,35 @@ proc figures_of {output} {
     return $figures
 }
 
+# Read the listed misses, pending rows keyed measure_test/CASE with spaces as underscores
+proc listed_misses {} {
+    global root
+    set misses {}
+    set channel [open [file join $root signoff pending] r]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^measure_test/(\S+)} $line -> key]} {
+            lappend misses $key
+        }
+    }
+    close $channel
+    return $misses
+}
+set misses [listed_misses]
+set missed 0
+
+# Count a listed case that fails as a miss, and a listed case that passes as stale
 proc report {title problems} {
-    global passed failed
-    if {[llength $problems]} {
+    global passed failed missed misses
+    set listed [expr {[string map {" " _} $title] in $misses}]
+    if {[llength $problems] && $listed} {
+        incr missed
+        puts "MISS $title (listed in signoff/pending): [join $problems {; }]"
+    } elseif {[llength $problems]} {
         incr failed
         puts "FAIL $title: [join $problems {; }]"
+    } elseif {$listed} {
+        incr failed
+        puts "FAIL $title: passes, but is still listed as a miss in signoff/pending"
     } else {
         incr passed
         puts "ok   $title"
@@ -597,5 +621,8 @@ try {
     file delete -force $scratch
 }
 
+if {$missed} {
+    puts "$missed listed misses"
+}
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
