@@ -24,9 +24,11 @@ the testbench or run that covers it. Every covering bench named here runs in
      - Breaks vout_high, function, undershoot and the re-enable peak at ff_125_1v98.
      - No stage is added, because the specification fixes the five blocks. The window
        table was simulated before sizing and the pair chosen from it (lvt, long L,
-       n-well at VIN). Window 2 stays negative at ff_125_1v98 by about 60 mV, so those
-       rows are pending with the table as their analysis. ss_125 at 1.98 V holds, 0.6 mV
-       inside the limit at 3 sigma.
+       n-well at VIN). Every candidate leaves window 2 negative at 125 C and 1.98 V: the
+       drawn pair by 207 mV at ff_125_1v98 on the table's 5 % Vdsat, and by about 60 mV
+       in the closed loop, where the gate tops out at 1.17 V. Those rows are pending with
+       the table as their analysis. ss_125 at 1.98 V holds, 0.6 mV inside the limit at
+       3 sigma.
      - windows bench at every corner (both supplies in one run); dc bench at both
        supply ends with 30 mismatch samples.
    * - R2
@@ -58,7 +60,7 @@ the testbench or run that covers it. Every covering bench named here runs in
        near the ends of the gate range was under-counted.
      - Breaks vout_low and vout_high.
      - Divider strings of four 2.85 x 29 um res_high_po units, 330 um2 a string. The
-       first stage gain is 95 to 115 at typical. It falls short of 120 because the
+       first stage gain is 83 to 115 over the gate range at typical. It falls short of 120 because the
        nfet_01v8 mirror's output conductance hardly falls with L, so the systematic
        error is carried in the budget instead (under 9 mV at every corner but
        ff_125_1v98 at 1.98 V).

@@ -17,7 +17,7 @@ With the pair at W = 20, L = 2 um a side the first stage gave A1 of 55 to 80 acr
 range at typical, and the output moved 8 to 12 mV between the supply ends. The output
 conductance of the nfet_01v8 mirror hardly falls with L (0.62, 0.50 and 0.38 uS at 10 uA for
 L = 4, 8 and 16 um), so the gain was raised on the pair's side instead: W = 40, L = 4 um a side,
-near weak inversion, gives A1 of 95 to 115.
+near weak inversion, gives A1 of 83 to 115 over the gate range at typical.
 
 ## Mirror doublet at 3 MHz
 
