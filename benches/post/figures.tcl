@@ -153,16 +153,8 @@ proc bench::step {folder} {
     }
 
     # Settle into a band of 1 % of nominal around the final value
-    set final [lindex $vout end]
-    set band [expr {0.01 * $nominal}]
-    set stop [lindex $time end]
-    set tail [expr {$stop - 0.1 * ($stop - [lindex $time 0])}]
-    if {![measure::within $time $vout $final $band $tail]} {
-        fail "step.dat: VOUT has not settled within 12 mV over the last 10 % of the record"
-    }
-    set settled [measure::last_outside $time $vout $final $band $start]
-    set settle_us [expr {$settled eq "" ? 0.0 : 1e6 * ($settled - $start)}]
-    return [list undershoot_mv [expr {1000 * ($before - $lowest)}] settle_us $settle_us]
+    set settle [measure::settling $time $vout [expr {0.01 * $nominal}] $start "step.dat: VOUT in a 12 mV band"]
+    return [list undershoot_mv [expr {1000 * ($before - $lowest)}] settle_us [expr {1e6 * $settle}]]
 }
 
 # Measure wake-up time and peak after the last enable edge
@@ -190,14 +182,8 @@ proc bench::wake {folder} {
     }
 
     # Settle into a band of 2 % of the final value
-    set band [expr {0.02 * $final}]
+    set wake_us [expr {1e6 * [measure::settling $time $vout [expr {0.02 * $final}] $edge "wake.dat: VOUT in a 2 % band"]}]
     set stop [lindex $time end]
-    set tail [expr {$stop - 0.1 * ($stop - [lindex $time 0])}]
-    if {![measure::within $time $vout $final $band $tail]} {
-        fail "wake.dat: VOUT has not settled within 2 % over the last 10 % of the record"
-    }
-    set settled [measure::last_outside $time $vout $final $band $edge]
-    set wake_us [expr {$settled eq "" ? 0.0 : 1e6 * ($settled - $edge)}]
 
     # Take the steepest rise over 50 ns as the output slew rate
     set window 50e-9

@@ -163,6 +163,18 @@ proc measure::last_outside {xs ys center band start} {
     return {}
 }
 
+# Time from a start until ys stays within a band around its last value
+# The last 10 % of the record must already lie in the band, or the record has not settled.
+proc measure::settling {xs ys band start label} {
+    set final [lindex $ys end]
+    set stop [lindex $xs end]
+    if {![within $xs $ys $final $band [expr {$stop - 0.1 * ($stop - [lindex $xs 0])}]]} {
+        fail "$label: not settled over the last 10 % of the record"
+    }
+    set settled [last_outside $xs $ys $final $band $start]
+    return [expr {$settled eq "" ? 0.0 : $settled - $start}]
+}
+
 # Check that ys stays within a band from a time to the end
 proc measure::within {xs ys center band start} {
     foreach x $xs y $ys {
