@@ -51,19 +51,21 @@ let gm_pair = @m.xcore.xea.xm2a.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xcore.xea.
 print gm_pass gm_pair cgg_pass rz_gm
 
 * loop gain, voltage then current injection
+* The figures script combines Tv and the current towards the pair into the loop gain.
 ac dec 20 10 1g
 let tv = -v(fbret) / v(fbin)
 alter VINJ acmag=0
 alter IINJ acmag=1
 ac dec 20 10 1g
+let tv = ac1.tv
 let ix = -i(VINJ)
-let ti = (1 - ix) / ix
-let tloop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
-let loop_db = db(tloop)
-let loop_deg = 180 / pi * cph(tloop)
+let tv_db = db(tv)
+let tv_deg = 180 / pi * cph(tv)
+let ix_db = db(ix)
+let ix_deg = 180 / pi * cph(ix)
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat loop_db loop_deg
+wrdata loop.dat tv_db tv_deg ix_db ix_deg
 
 * supply rejection with the loop closed
 alter IINJ acmag=0

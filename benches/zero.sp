@@ -74,6 +74,7 @@ let rz_gm = gm_pass / @m.xnul.xmz.msky130_fd_pr__pfet_01v8_lvt[gds]
 print gm_pass gm_pair cgg_pass rz_gm
 
 * inject voltage, then current
+* The figures script combines them into the loop gain.
 ac dec 20 10 1g
 let tv = -v(fbret) / v(fbin)
 let tv_shorted = -v(fbret2) / v(fbin2)
@@ -83,20 +84,22 @@ alter IINJ acmag=1
 alter IINJS acmag=1
 ac dec 20 10 1g
 
-* combine and write both loop gains
+* write both sets of injection ratios for the figures script
+let tv = ac1.tv
 let ix = -i(VINJ)
-let ti = (1 - ix) / ix
-let tloop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
-let loop_db = db(tloop)
-let loop_deg = 180 / pi * cph(tloop)
+let tv_db = db(tv)
+let tv_deg = 180 / pi * cph(tv)
+let ix_db = db(ix)
+let ix_deg = 180 / pi * cph(ix)
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat loop_db loop_deg
+wrdata loop.dat tv_db tv_deg ix_db ix_deg
+let tv = ac1.tv_shorted
 let ix = -i(VINJS)
-let ti = (1 - ix) / ix
-let tloop = (ac1.tv_shorted * ti - 1) / (ac1.tv_shorted + ti + 2)
-let loop_db = db(tloop)
-let loop_deg = 180 / pi * cph(tloop)
-wrdata loop_shorted.dat loop_db loop_deg
+let tv_db = db(tv)
+let tv_deg = 180 / pi * cph(tv)
+let ix_db = db(ix)
+let ix_deg = 180 / pi * cph(ix)
+wrdata loop_shorted.dat tv_db tv_deg ix_db ix_deg
 .endc
 .end

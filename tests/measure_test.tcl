@@ -5,6 +5,7 @@ set script [file join $root benches post figures.tcl]
 set cases [file join $root tests cases measure]
 set tclsh [info nameofexecutable]
 set pi [expr {acos(-1)}]
+source [file join $root benches post measure.tcl]
 unset -nocomplain env(SIGNOFF_DIR)
 
 # Make a scratch folder, falling back to /tmp where file tempdir is missing
@@ -185,17 +186,32 @@ proc solve {gain poles index level} {
     return [expr {10 ** $low}]
 }
 
-proc write_loop {folder gain poles {sign 1}} {
+# Injection ratios that a loop gain T gives behind a loading k = j f / loading:
+# A = -T (1 + k), Tv = -A + k, Ti = (1 - A) / k and ix = 1 / (1 + Ti), phases left wrapped
+proc injection_rows {frequencies gain poles {sign 1} {loading 3e7}} {
+    global pi
     set rows {}
-    for {set k 0} {$k <= 450} {incr k} {
-        set frequency [expr {10 ** ($k / 50.0)}]
+    foreach frequency $frequencies {
         lassign [loop_gain $gain $poles $frequency] db deg
-        if {$sign < 0} {
-            set deg [expr {$deg + 180}]
-        }
-        lappend rows [list $frequency $db $deg]
+        set magnitude [expr {$sign * 10 ** ($db / 20.0)}]
+        set loop [list [expr {$magnitude * cos($deg * $pi / 180)}] [expr {$magnitude * sin($deg * $pi / 180)}]]
+        set k [list 0.0 [expr {$frequency / $loading}]]
+        set forward [measure::multiply $loop [measure::add {1.0 0.0} $k]]
+        set tv [measure::add $forward $k]
+        set ti [measure::divide [measure::add {1.0 0.0} $forward] $k]
+        set ix [measure::divide {1.0 0.0} [measure::add {1.0 0.0} $ti]]
+        lappend rows [list $frequency {*}[measure::to_db_deg $tv] {*}[measure::to_db_deg $ix]]
     }
-    write_table $folder loop.dat {frequency loop_db loop_deg} $rows
+    return $rows
+}
+
+proc write_loop {folder gain poles {sign 1} {loading 3e7} {name loop.dat}} {
+    set frequencies {}
+    for {set k 0} {$k <= 450} {incr k} {
+        lappend frequencies [expr {10 ** ($k / 50.0)}]
+    }
+    write_table $folder $name {frequency tv_db tv_deg ix_db ix_deg} \
+        [injection_rows $frequencies $gain $poles $sign $loading]
 }
 
 # Supply rejection rising 10 dB a decade, -20 dB at 100 kHz
@@ -219,7 +235,7 @@ try {
     set pm [expr {180 + [lindex [loop_gain 1e4 {100 1e6} $ugf] 1]}]
     expect "ac two-pole loop" ac $path [list ugf_hz $ugf [expr {0.002 * $ugf}] pm_deg $pm 0.1 \
         dc_gain_db [lindex [loop_gain 1e4 {100 1e6} 1.0] 0] 1e-6 psrr_100k_db -20 1e-6] \
-        gm_db {loop_deg stays above -180}
+        gm_db {loop phase stays above -180}
 
     # Check a three-pole loop with a phase crossover
     set path [folder]
@@ -234,14 +250,22 @@ try {
 
     # Interpolate in log frequency on a coarse grid, exact for an integrator
     set path [folder]
-    set rows {}
+    set frequencies {}
     for {set k 0} {$k <= 27} {incr k} {
-        set frequency [expr {10 ** ($k / 3.0 + 0.1)}]
-        lappend rows [list $frequency {*}[loop_gain 1e9 1e-3 $frequency]]
+        lappend frequencies [expr {10 ** ($k / 3.0 + 0.1)}]
     }
-    write_table $path loop.dat {frequency loop_db loop_deg} $rows
+    write_table $path loop.dat {frequency tv_db tv_deg ix_db ix_deg} [injection_rows $frequencies 1e9 1e-3]
     write_psrr $path
     expect "ac integrator on a coarse grid" ac $path {ugf_hz 1e6 1 pm_deg 90 1e-3}
+
+    # Recover the loop gain behind a heavily loaded injection point
+    # Voltage injection alone would read the margin 18 deg high here.
+    set path [folder]
+    write_loop $path 1e4 {100 1e6} 1 2e6
+    write_psrr $path
+    set ugf [solve 1e4 {100 1e6} 0 0.0]
+    set pm [expr {180 + [lindex [loop_gain 1e4 {100 1e6} $ugf] 1]}]
+    expect "ac behind a loaded injection point" ac $path [list ugf_hz $ugf [expr {0.002 * $ugf}] pm_deg $pm 0.1]
 
     # Refuse loops without a crossing or with the wrong sign
     set path [folder]
@@ -255,16 +279,10 @@ try {
     expect_failure "ac with an inverted loop gain" ac $path {sign}
 
     set path [folder]
-    set poles {1e3 1e5 1e6}
-    set rows {}
-    for {set k 0} {$k <= 450} {incr k} {
-        set frequency [expr {10 ** ($k / 50.0)}]
-        lassign [loop_gain 100 $poles $frequency] db deg
-        lappend rows [list $frequency $db [expr {$deg < -180 ? $deg + 360 : $deg}]]
-    }
-    write_table $path loop.dat {frequency loop_db loop_deg} $rows
+    write_table $path loop.dat {frequency tv_db tv_deg ix_db ix_deg} \
+        [injection_rows {1 1e2 1e4 1e6 1e8} 100 {1e3 1e5 1e6}]
     write_psrr $path
-    expect_failure "ac with a wrapped phase" ac $path {wrapped}
+    expect_failure "ac on too coarse a sweep" ac $path {coarse}
 
     set path [folder]
     write_loop $path 1e4 {100 1e6}
@@ -284,8 +302,7 @@ try {
 
     # Keep the nulled and shorted loops apart
     set path [folder]
-    write_loop $path 1e4 {100 1e6}
-    file rename [file join $path loop.dat] [file join $path loop_shorted.dat]
+    write_loop $path 1e4 {100 1e6} 1 3e7 loop_shorted.dat
     write_loop $path 1e4 {100 4e6}
     set pm [expr {180 + [lindex [loop_gain 1e4 {100 4e6} [solve 1e4 {100 4e6} 0 0.0]] 1]}]
     set pm_shorted [expr {180 + [lindex [loop_gain 1e4 {100 1e6} [solve 1e4 {100 1e6} 0 0.0]] 1]}]

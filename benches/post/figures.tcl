@@ -16,35 +16,65 @@ proc bench::fail {message} {
     measure::fail $message
 }
 
+# Combine voltage and current injection into the loop gain
+# With Tv = -v(return)/v(injected) and Ti = (1 - ix)/ix for 1 A injected, of which ix flows
+# towards the pair, T = (Tv Ti - 1) / (Tv + Ti + 2) holds whatever loads the injection point.
+proc bench::loop_gain {loop} {
+    set gain {}
+    set phase {}
+    set previous {}
+    foreach frequency [dict get $loop scale] tv_db [dict get $loop tv_db] tv_deg [dict get $loop tv_deg] \
+            ix_db [dict get $loop ix_db] ix_deg [dict get $loop ix_deg] {
+        set tv [measure::polar $tv_db $tv_deg]
+        set ix [measure::polar $ix_db $ix_deg]
+        set ti [measure::divide [measure::subtract {1.0 0.0} $ix] $ix]
+        set loop_gain [measure::divide \
+            [measure::subtract [measure::multiply $tv $ti] {1.0 0.0}] \
+            [measure::add [measure::add $tv $ti] {2.0 0.0}]]
+        lassign [measure::to_db_deg $loop_gain] db deg
+
+        # Stop below -140 dB, where the data's ten digits no longer resolve T
+        if {$db < -140} {
+            note "[file tail [dict get $loop file]]: loop gain below -140 dB above [format %.4g $frequency] Hz is not used"
+            break
+        }
+
+        # Unwrap the phase from point to point
+        if {$previous ne ""} {
+            set deg [expr {$deg + 360.0 * round(($previous - $deg) / 360.0)}]
+            if {abs($deg - $previous) > 90} {
+                fail "[dict get $loop file]: the loop phase moves [format %.0f [expr {$deg - $previous}]] deg between two points, too coarse a sweep"
+            }
+        }
+        set previous $deg
+        lappend gain $db
+        lappend phase $deg
+    }
+    return [list $gain $phase]
+}
+
 # Measure margins of one loop-gain file, names ending in a suffix
 proc bench::margins {path {suffix {}}} {
-    set loop [measure::read_table $path {loop_db loop_deg}]
+    set loop [measure::read_table $path {tv_db tv_deg ix_db ix_deg}]
     measure::require_increasing $loop
     if {[lindex [dict get $loop scale] 0] <= 0} {
         fail "[dict get $loop file]: frequency must be positive"
     }
-    set log_frequency [lmap f [dict get $loop scale] {expr {log10($f)}}]
-    set gain [dict get $loop loop_db]
-    set phase [dict get $loop loop_deg]
+    lassign [loop_gain $loop] gain phase
+    set frequencies [lrange [dict get $loop scale] 0 [llength $gain]-1]
+    set log_frequency [lmap f $frequencies {expr {log10($f)}}]
     set name [file tail $path]
 
     # Reject an inverted loop gain, which would shift every margin by 180 deg
     set start_phase [lindex $phase 0]
     if {abs($start_phase) >= 135} {
-        fail "$name: loop_deg starts at $start_phase deg instead of near 0 (check the sign of the loop gain)"
-    }
-
-    # Refuse a wrapped phase, which would hide the crossover at -180 deg
-    foreach f [lrange [dict get $loop scale] 1 end] previous [lrange $phase 0 end-1] next [lrange $phase 1 end] {
-        if {abs($next - $previous) > 180} {
-            fail "$name: loop_deg jumps from $previous to $next deg at $f Hz (wrapped phase?)"
-        }
+        fail "$name: the loop phase starts at [format %.1f $start_phase] deg instead of near 0 (check the sign of the loop gain)"
     }
 
     # Interpolate at the unity-gain crossing
     set unity [lindex [measure::crossings $gain 0.0 fall] 0]
     if {$unity eq ""} {
-        fail "$name: loop_db never falls through 0 dB"
+        fail "$name: the loop gain never falls through 0 dB"
     }
     set ugf [expr {10 ** [measure::at $log_frequency $unity]}]
     set pm [expr {180 + [measure::at $phase $unity]}]
@@ -53,7 +83,7 @@ proc bench::margins {path {suffix {}}} {
     # Interpolate at the phase crossover when there is one
     set crossover [lindex [measure::crossings $phase -180.0 fall] 0]
     if {$crossover eq ""} {
-        note "$name: loop_deg stays above -180 deg up to [format %.4g [lindex [dict get $loop scale] end]] Hz, no gain margin"
+        note "$name: the loop phase stays above -180 deg up to [format %.4g [lindex $frequencies end]] Hz, no gain margin"
     } else {
         lappend figures gm${suffix}_db [expr {-[measure::at $gain $crossover]}]
     }
@@ -61,7 +91,7 @@ proc bench::margins {path {suffix {}}} {
     # Take -135 deg as the second pole, true while the first lies far below it
     set second [lindex [measure::crossings $phase -135.0 fall] 0]
     if {$second eq ""} {
-        note "$name: loop_deg stays above -135 deg, no second-pole estimate"
+        note "$name: the loop phase stays above -135 deg, no second-pole estimate"
     } else {
         lappend figures p2${suffix}_hz [expr {10 ** [measure::at $log_frequency $second]}]
     }

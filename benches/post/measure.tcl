@@ -93,6 +93,46 @@ proc measure::require_increasing {table} {
     }
 }
 
+# Complex numbers as {real imaginary}
+proc measure::polar {db deg} {
+    set magnitude [expr {10 ** ($db / 20.0)}]
+    set angle [expr {$deg * acos(-1) / 180.0}]
+    return [list [expr {$magnitude * cos($angle)}] [expr {$magnitude * sin($angle)}]]
+}
+
+proc measure::add {a b} {
+    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
+}
+
+proc measure::subtract {a b} {
+    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
+}
+
+proc measure::multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc measure::divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set denominator [expr {$br * $br + $bi * $bi}]
+    if {$denominator == 0} {
+        fail "division by zero in the loop gain"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $denominator}] [expr {($ai * $br - $ar * $bi) / $denominator}]]
+}
+
+proc measure::to_db_deg {a} {
+    lassign $a re im
+    set magnitude [expr {hypot($re, $im)}]
+    if {$magnitude == 0} {
+        fail "the loop gain is zero"
+    }
+    return [list [expr {20 * log10($magnitude)}] [expr {atan2($im, $re) * 180 / acos(-1)}]]
+}
+
 # Interpolate ys linearly at x
 proc measure::value_at {xs ys x} {
     if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
