@@ -58,3 +58,18 @@ load. The zero bench shows that this moves the phase margin by under 2 deg.
 
 The first noise deck stopped with "ac input not found", since the reference source had no AC
 value. VREFS now carries `ac 1`, and the output noise is 93 uV rms at typical.
+
+## Attempts on window 2 at ff_125_1v98
+
+The output settles at 1.356 V at ff_125_1v98, 1.98 V and 0.1 mA (dc bench, no mismatch), 120 mV
+over the limit, because the first stage cannot lift the pass gate high enough. Three attempts
+were run with the dc, ac and step benches on scratch copies of the cells:
+
+| Attempt | Output at ff_125, 1.98 V | Cost |
+|---|---|---|
+| pair flavour and length, the window table's eight candidates | best lvt candidate 24 mV better on window 2 than the drawn pair | the pfet_01v8 pairs open window 2 but lose window 1 by 138 to 225 mV at ss_-40_1v62 |
+| pair at W = 80, L = 8 um a side | 1.339 V (18 mV better) | phase margin 49.9 deg at typical, 0.1 mA, 1.98 V, and 186 mV of undershoot at ss_125_1v62 |
+| pass device at W = 240 um | 1.334 V (22 mV better) | 182 mV of undershoot at ss_125_1v62 |
+
+None closes more than a fifth of the gap, and each breaks a row that holds today, so the drawn
+sizes stay and the rows that rest on window 2 stay open.
