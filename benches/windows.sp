@@ -106,117 +106,69 @@ COUT_1V98 out_1v98 0 10f
 .control
 set num_threads=1
 
-* Interpolate x where a rising y first reaches level
-define above(y, level) floor(mean(y lt level) * length(y) + 0.5)
-define at_level(y, x, level) x[above(y, level) - 1] + (level - y[above(y, level) - 1]) * (x[above(y, level)] - x[above(y, level) - 1]) / (y[above(y, level)] - y[above(y, level) - 1])
+* Write 15 digits, because the fine sweep's 5 uV steps fall in the ninth digit of INP
+set numdgt=15
+set wr_singlescale
+set wr_vecnames
 
 * Sweep every copy's |Vds| and the pass Vsg
 dc vsw 0 1 0.002
 set sweep = $curplot
 echo "windows: device sweep done"
 
-* Find each Vdsat against the saturation line through |Vds| = 0.9 V and 1 V
-foreach dev tail load sink_0m1 sink_2m
-  let cur = i(vam_{$dev})
-  let line = cur[500] + (cur[500] - cur[450]) / 0.1 * (v(sw) - 1)
-  let found = at_level(cur / line, v(sw), 0.95)
-  let vdsat_{$dev} = found
-  echo "vdsat_{$dev} = $&found"
-end
+* Write the single devices, the pass devices and their bias points
+let i_tail = i(vam_tail)
+let i_load = i(vam_load)
+let i_sink_0m1 = i(vam_sink_0m1)
+let i_sink_2m = i(vam_sink_2m)
+let i_pass_1v62 = i(vam_pass_1v62)
+let i_pass_1v98 = i(vam_pass_1v98)
+wrdata devices.dat i_tail i_load i_sink_0m1 i_sink_2m i_pass_1v62 i_pass_1v98 gate_1v62 gate_1v98 vin_1v62 vin_1v98 idiv vout zg_0m1 zg_2m
+
+* Write the pair candidates with their common sources, one file a supply
 foreach sup 1v62 1v98
   foreach cand lvt_l0p5 lvt_l1 lvt_l2 lvt_l4 lvt_l4_w40 svt_l0p15 svt_l0p25 svt_l0p5
-    let cur = i(v.xpair_{$cand}_{$sup}.vam)
-    let line = cur[500] + (cur[500] - cur[450]) / 0.1 * (v(sw) - 1)
-    let found = at_level(cur / line, v(sw), 0.95)
-    let vdsat2_{$cand}_{$sup} = found
-    echo "vdsat2_{$cand}_{$sup} = $&found"
+    let i_{$cand} = i(v.xpair_{$cand}_{$sup}.vam)
+    let cs_{$cand} = v(xpair_{$cand}_{$sup}.cs)
   end
+  wrdata pairs_{$sup}.dat i_lvt_l0p5 i_lvt_l1 i_lvt_l2 i_lvt_l4 i_lvt_l4_w40 i_svt_l0p15 i_svt_l0p25 i_svt_l0p5 cs_lvt_l0p5 cs_lvt_l1 cs_lvt_l2 cs_lvt_l4 cs_lvt_l4_w40 cs_svt_l0p15 cs_svt_l0p25 cs_svt_l0p5 ref
 end
 
-* Report the divider current and I_min
-let idiv = v(idiv)[0]
-let idiv_ua = idiv * 1e6
-let imin_ua = (100 + idiv_ua) / 0.99
-echo "i_div_ua = $&idiv_ua"
-echo "i_min_ua = $&imin_ua"
+* Interpolate x where a rising y first reaches level, to place the fine sweeps
+define above(y, level) floor(mean(y lt level) * length(y) + 0.5)
+define at_level(y, x, level) x[above(y, level) - 1] + (level - y[above(y, level) - 1]) * (x[above(y, level)] - x[above(y, level) - 1]) / (y[above(y, level)] - y[above(y, level) - 1])
 
-* Find Vsg_p and window 3 for each width, from the W = 300 um device at 300 / W of the current
+* Take the gate ends of the W = 300 um pass device, at 2 mA and at I_min
 setplot const
 let gate_end = vector(4)
 setplot $sweep
-let vsg_sweep = 0.4 + 1.25 * v(sw)
-set n = 0
-foreach sup 1v62 1v98
-  let vin = v(vin_{$sup})[0]
-  let cur = i(vam_pass_{$sup})
-  foreach width 200 300 400 600
-    let heavy = (2e-3 + idiv) / 0.99 * 300 / $width
-    let light = (1e-4 + idiv) / 0.99 * 300 / $width
-    let vsg_heavy = at_level(cur, vsg_sweep, heavy)
-    let vsg_light = at_level(cur, vsg_sweep, light)
-    let window3 = vin - vsg_heavy - vdsat_load - 0.05
-    echo "vsg_pass_w{$width}_2m_{$sup} = $&vsg_heavy"
-    echo "vsg_pass_w{$width}_min_{$sup} = $&vsg_light"
-    echo "window3_w{$width}_{$sup} = $&window3"
-    if $width eq 300
-      let gate_end[$n] = vin - vsg_heavy
-      let gate_end[$n + 1] = vin - vsg_light
-      let gate_high_{$sup} = vin - vsg_light
-    end
-  end
-  let next = $n + 2
-  set n = "$&next"
-end
+let heavy = (2e-3 + idiv[0]) / 0.99
+let light = (1e-4 + idiv[0]) / 0.99
+let gate_end[0] = at_level(i_pass_1v62, gate_1v62, heavy)
+let gate_end[1] = at_level(i_pass_1v62, gate_1v62, light)
+let gate_end[2] = at_level(i_pass_1v98, gate_1v98, heavy)
+let gate_end[3] = at_level(i_pass_1v98, gate_1v98, light)
 
-* Report Vsg_in and windows 1 and 2 for each pair candidate, pass W = 300 um
-foreach sup 1v62 1v98
-  let vin = v(vin_{$sup})[0]
-  foreach cand lvt_l0p5 lvt_l1 lvt_l2 lvt_l4 lvt_l4_w40 svt_l0p15 svt_l0p25 svt_l0p5
-    let common = v(xpair_{$cand}_{$sup}.cs)[0]
-    let vsg_in = common - 0.6
-    let window1 = vin - common - vdsat_tail
-    let window2 = common - vdsat2_{$cand}_{$sup} - gate_high_{$sup}
-    echo "vsg_in_{$cand}_{$sup} = $&vsg_in"
-    echo "window1_{$cand}_{$sup} = $&window1"
-    echo "window2_{$cand}_{$sup} = $&window2"
-  end
-end
-
-* Report window 4 and the VOUT above which it holds
-foreach load 0m1 2m
-  let vsg10 = 1.2 - v(zg_{$load})[0]
-  let window4 = 1.2 - vsg10 - vdsat_sink_{$load}
-  let vout_hold = vsg10 + vdsat_sink_{$load}
-  echo "vsg10_{$load} = $&vsg10"
-  echo "window4_{$load} = $&window4"
-  echo "vout_hold_{$load} = $&vout_hold"
-end
-
-* Locate each gate end on a coarse INP sweep, then read A1 on a fine one
+* Sweep INP coarsely across the first stage's range
 dc vinp 0.58 0.62 100u
 set coarse = $curplot
 echo "windows: coarse first-stage sweep done"
+wrdata first_stage.dat out_1v62 out_1v98
+
+* Sweep finely around each gate end that OUT reaches
 set n = 0
 foreach sup 1v62 1v98
   let top = vecmax(v(out_{$sup}))
   let bottom = vecmin(v(out_{$sup}))
-  echo "out_top_{$sup} = $&top"
-  echo "out_bottom_{$sup} = $&bottom"
   foreach end low high
     let target = gate_end[$n]
-    echo "gate_{$end}_{$sup} = $&target"
     if target lt top - 0.01 and target gt bottom + 0.01
       let start = at_level(v(out_{$sup}), v(inp), target) - 100e-6
       let stop = start + 200e-6
       dc vinp $&start $&stop 5u
-      let target = gate_end[$n]
-      let gain = deriv(v(out_{$sup}))
-      let a1 = at_level(v(out_{$sup}), gain, target)
-      echo "a1_gate_{$end}_{$sup} = $&a1"
+      let out = v(out_{$sup})
+      wrdata fine_{$end}_{$sup}.dat out
       setplot $coarse
-    else
-      * Report zero where the gate end lies outside the stage's reach
-      echo "a1_gate_{$end}_{$sup} = 0"
     end
     let next = $n + 1
     set n = "$&next"

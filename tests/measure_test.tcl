@@ -224,6 +224,122 @@ proc write_psrr {folder {top 7}} {
     write_table $folder psrr.dat {frequency psrr_db} $rows
 }
 
+# Check a value from a measure proc in this process
+proc check {title value expected tolerance} {
+    report $title [expr {abs($value - $expected) <= $tolerance ? {} : [list "$value, expected $expected"]}]
+}
+
+# Require a measure proc to fail with a matching message
+proc check_failure {title script pattern} {
+    if {[catch {uplevel 1 $script} message options] && [lindex [dict get $options -errorcode] 0] eq "MEASURE"} {
+        report $title [expr {[regexp $pattern $message] ? {} : [list "message '$message' does not match '$pattern'"]}]
+    } else {
+        report $title [list "no measure failure"]
+    }
+}
+
+# Swing-window data, with currents whose Vdsat is known, a linear pass device and a tanh first stage
+set candidates {lvt_l0p5 lvt_l1 lvt_l2 lvt_l4 lvt_l4_w40 svt_l0p15 svt_l0p25 svt_l0p5}
+set supply_voltage {1v62 1.62 1v98 1.98}
+set stage_shape {1v62 {0.65 0.55 100} 1v98 {0.8 0.6 150}}
+set divider 50e-6
+
+# Give a square-law knee on a DIBL line, 95 % of the line at (1 - sqrt(0.05)) of the knee
+proc saturating {vds knee offset dibl} {
+    set share [expr {$vds >= $knee ? 1.0 : 1 - (1 - $vds / $knee) ** 2}]
+    return [expr {($offset + $dibl * $vds) * $share}]
+}
+
+proc knee_vdsat {knee} {
+    return [expr {$knee * (1 - sqrt(0.05))}]
+}
+
+proc pair_knee {k} {
+    return [expr {0.1 + 0.02 * $k}]
+}
+
+proc common_source {vin k} {
+    return [expr {$vin - 0.5 - 0.03 * $k}]
+}
+
+proc stage_out {supply inp} {
+    global stage_shape
+    lassign [dict get $stage_shape $supply] middle half gain
+    return [expr {$middle + $half * tanh($gain * ($inp - 0.6) / $half)}]
+}
+
+# Take the gate end of W = 300 um for a pass conductance, at 2 mA or at 0.1 mA of load
+proc gate_end {supply load conductance} {
+    global supply_voltage divider
+    return [expr {[dict get $supply_voltage $supply] - 0.5 - ($load + $divider) / 0.99 / $conductance}]
+}
+
+# Give the slope of OUT where it equals a level, from tanh' = 1 - tanh^2
+proc stage_gain {supply level} {
+    global stage_shape
+    lassign [dict get $stage_shape $supply] middle half gain
+    return [expr {$gain * (1 - (($level - $middle) / $half) ** 2)}]
+}
+
+proc write_windows {folder args} {
+    global candidates supply_voltage stage_shape divider
+    set options [dict merge {conductance 10e-3 stop 1.0 shift 0.0 skip {}} $args]
+    set conductance [dict get $options conductance]
+
+    # Write the device sweep, the pass device at Vsg = 0.4 + 1.25 sw
+    set rows {}
+    foreach vds [grid 0 [dict get $options stop] 0.002] {
+        set row [list $vds [expr {-[saturating $vds 0.15 5e-6 1e-6]}] [saturating $vds 0.18 10e-6 0.3e-6] \
+            [saturating $vds 0.2 1.5e-6 0.1e-6] [saturating $vds 0.4 21e-6 2e-6]]
+        set gates {}
+        foreach {supply vin} $supply_voltage {
+            set vsg [expr {0.4 + 1.25 * $vds}]
+            lappend row [expr {$conductance * max($vsg - 0.5, 0.0)}]
+            lappend gates [expr {$vin - $vsg}]
+        }
+        lappend rows [concat $row $gates 1.62 1.98 $divider 1.2 0.9 0.75]
+    }
+    if {"devices.dat" ni [dict get $options skip]} {
+        write_table $folder devices.dat {v-sweep i_tail i_load i_sink_0m1 i_sink_2m i_pass_1v62 i_pass_1v98
+            gate_1v62 gate_1v98 vin_1v62 vin_1v98 idiv vout zg_0m1 zg_2m} $rows
+    }
+
+    # Write the pair candidates, each with its own knee and DIBL
+    foreach {supply vin} $supply_voltage {
+        set rows {}
+        foreach vds [grid 0 [dict get $options stop] 0.002] {
+            set currents {}
+            set sources {}
+            for {set k 0} {$k < [llength $candidates]} {incr k} {
+                lappend currents [saturating $vds [pair_knee $k] 10e-6 [expr {($k + 1) * 2e-6}]]
+                lappend sources [common_source $vin $k]
+            }
+            lappend rows [concat $vds $currents $sources 0.6]
+        }
+        set header [concat v-sweep [lmap name $candidates {string cat i_ $name}] \
+            [lmap name $candidates {string cat cs_ $name}] ref]
+        if {"pairs_$supply.dat" ni [dict get $options skip]} {
+            write_table $folder pairs_$supply.dat $header $rows
+        }
+    }
+
+    # Write the coarse first-stage sweep and a fine one around each gate end
+    write_table $folder first_stage.dat {v-sweep out_1v62 out_1v98} \
+        [lmap inp [grid 0.58 0.62 100e-6] {list $inp [stage_out 1v62 $inp] [stage_out 1v98 $inp]}]
+    foreach {supply vin} $supply_voltage {
+        lassign [dict get $stage_shape $supply] middle half gain
+        foreach end {low high} load {2e-3 1e-4} {
+            set ratio [expr {([gate_end $supply $load $conductance] - $middle) / $half}]
+            if {abs($ratio) >= 0.99 || "fine_${end}_$supply.dat" in [dict get $options skip]} {
+                continue
+            }
+            set center [expr {0.6 + $half / $gain * 0.5 * log((1 + $ratio) / (1 - $ratio)) + [dict get $options shift]}]
+            write_table $folder fine_${end}_$supply.dat {v-sweep out} \
+                [lmap inp [grid [expr {$center - 100e-6}] [expr {$center + 100e-6}] 5e-6] {list $inp [stage_out $supply $inp]}]
+        }
+    }
+}
+
 puts "figures script tests in $scratch"
 try {
 
@@ -632,6 +748,91 @@ try {
     set path [folder]
     write_table $path tran.dat {time vout iload en} [lreplace [tran_rows {1.2 1.2 1.2}] 20 20 {1e-6 -0.07 1e-3 0}]
     expect_failure "tran with VOUT below -50 mV" tran $path {below -50 mV}
+
+    # Interpolate at the first crossing of a level, not at a later one
+    check "level first reached on a non-monotonic curve" \
+        [measure::x_at_level {0.0 0.1 0.3 0.4 0.6} {0.0 1.0 3.0 1.0 5.0} 2.0 test] 0.2 1e-12
+    check_failure "level never reached" {measure::x_at_level {0 1 2} {0.0 1.0 1.5} 2.0 curve} {curve never reaches 2}
+    check_failure "level reached at the start" {measure::x_at_level {0 1 2} {2.0 1.0 3.0} 2.0 curve} {starts at or above}
+
+    # Differentiate a parabola exactly on an uneven grid, end points included
+    set xs {0.0 0.1 0.25 0.3 0.5 0.9}
+    set slopes [measure::slopes $xs [lmap x $xs {expr {3 * $x * $x - 2 * $x + 1}}]]
+    check "slope of a parabola at the first point" [lindex $slopes 0] -2.0 1e-9
+    check "slope of a parabola inside" [lindex $slopes 3] -0.2 1e-9
+    check "slope of a parabola at the last point" [lindex $slopes end] 3.4 1e-9
+
+    # Find Vdsat on a DIBL line, where the current at 1 V alone would give about 0.64 V
+    set vds [grid 0 1 0.002]
+    check "vdsat against the saturation line" \
+        [measure::vdsat $vds [lmap v $vds {saturating $v 0.2 10e-6 20e-6}] test] [knee_vdsat 0.2] 2e-5
+    check "vdsat of a negative current" \
+        [measure::vdsat $vds [lmap v $vds {expr {-[saturating $v 0.3 10e-6 1e-6]}}] test] [knee_vdsat 0.3] 2e-5
+    check_failure "vdsat on a sweep short of 1 V" \
+        {measure::vdsat [grid 0 0.8 0.002] [lmap v [grid 0 0.8 0.002] {saturating $v 0.2 10e-6 0}] test} {does not cover}
+
+    # Check the swing windows against the synthetic devices
+    set path [folder]
+    write_windows $path
+    set heavy [expr {0.5 + 2.05e-3 / 0.99 / 10e-3}]
+    set light [expr {0.5 + 1.5e-4 / 0.99 / 10e-3}]
+    set gate_low [gate_end 1v62 2e-3 10e-3]
+    set gate_high [gate_end 1v62 1e-4 10e-3]
+    set lvt_l4 [lsearch $candidates lvt_l4]
+    set expected [list vdsat_tail [knee_vdsat 0.15] 2e-5 vdsat_load [knee_vdsat 0.18] 2e-5 \
+        vdsat_sink_0m1 [knee_vdsat 0.2] 2e-5 vdsat_sink_2m [knee_vdsat 0.4] 2e-5 \
+        vdsat2_lvt_l4_1v62 [knee_vdsat [pair_knee $lvt_l4]] 2e-5 vdsat2_svt_l0p5_1v98 [knee_vdsat [pair_knee 7]] 2e-5 \
+        i_div_ua 50 1e-6 i_min_ua [expr {150 / 0.99}] 1e-5 \
+        vsg_pass_w300_2m_1v62 $heavy 1e-6 vsg_pass_w300_min_1v62 $light 1e-6 \
+        vsg_pass_w200_2m_1v98 [expr {0.5 + 1.5 * ($heavy - 0.5)}] 1e-6 vsg_pass_w600_min_1v98 [expr {0.5 + 0.5 * ($light - 0.5)}] 1e-6 \
+        window3_w300_1v62 [expr {1.62 - $heavy - [knee_vdsat 0.18] - 0.05}] 2e-5 \
+        window3_w400_1v98 [expr {1.98 - (0.5 + 0.75 * ($heavy - 0.5)) - [knee_vdsat 0.18] - 0.05}] 2e-5 \
+        vsg_in_lvt_l4_1v62 [expr {[common_source 1.62 $lvt_l4] - 0.6}] 1e-6 \
+        window1_lvt_l4_1v62 [expr {1.62 - [common_source 1.62 $lvt_l4] - [knee_vdsat 0.15]}] 2e-5 \
+        window2_lvt_l4_1v62 [expr {[common_source 1.62 $lvt_l4] - [knee_vdsat [pair_knee $lvt_l4]] - $gate_high}] 2e-5 \
+        window2_svt_l0p5_1v98 [expr {[common_source 1.98 7] - [knee_vdsat [pair_knee 7]] - [gate_end 1v98 1e-4 10e-3]}] 2e-5 \
+        vsg10_0m1 0.3 1e-6 window4_0m1 [expr {0.9 - [knee_vdsat 0.2]}] 2e-5 vout_hold_2m [expr {0.45 + [knee_vdsat 0.4]}] 2e-5 \
+        out_top_1v62 [stage_out 1v62 0.62] 1e-6 out_bottom_1v98 [stage_out 1v98 0.58] 1e-6 \
+        gate_low_1v62 $gate_low 1e-6 gate_high_1v62 $gate_high 1e-6 \
+        a1_gate_low_1v62 [stage_gain 1v62 $gate_low] 0.01 a1_gate_high_1v62 [stage_gain 1v62 $gate_high] 0.01 \
+        a1_gate_low_1v98 [stage_gain 1v98 [gate_end 1v98 2e-3 10e-3]] 0.01 a1_gate_high_1v98 0 0]
+    expect "windows with known devices" windows $path $expected {} {note: gate_high_1v98 .* given as 0}
+
+    # Refuse missing, garbled and unreachable swing-window data
+    set path [folder]
+    write_windows $path skip devices.dat
+    expect_failure "windows without devices.dat" windows $path {devices.dat: no such file}
+
+    set path [folder]
+    write_windows $path skip fine_low_1v98.dat
+    expect_failure "windows without a fine sweep at a reachable gate end" windows $path {fine_low_1v98.dat}
+
+    set path [folder]
+    write_windows $path
+    set channel [open [file join $path pairs_1v98.dat] r]
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $path pairs_1v98.dat] w]
+    puts -nonewline $channel [string map {" ref" " vref"} $text]
+    close $channel
+    expect_failure "windows without the ref column" windows $path {pairs_1v98.dat: no column 'ref'}
+
+    set path [folder]
+    write_windows $path
+    write_table $path first_stage.dat {v-sweep out_1v62 out_1v98} {{0.58 0.1 0.2} {0.59 0.5 0.6x} {0.6 1.1 1.3}}
+    expect_failure "windows with a garbled first-stage field" windows $path {non-numeric}
+
+    set path [folder]
+    write_windows $path stop 0.8
+    expect_failure "windows on a device sweep short of 1 V" windows $path {does not cover}
+
+    set path [folder]
+    write_windows $path conductance 2e-3
+    expect_failure "windows with a pass device short of 2 mA" windows $path {never reaches}
+
+    set path [folder]
+    write_windows $path shift 300e-6
+    expect_failure "windows with a fine sweep beside the gate end" windows $path {fine_\w+\.dat out starts at or above}
 
     expect_failure "unknown bench" nobench [folder] {unknown}
 } finally {

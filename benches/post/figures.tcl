@@ -321,6 +321,117 @@ proc bench::tran {folder} {
     return [list vout_err_pct $worst]
 }
 
+# Read a table whose scale must rise
+proc bench::sweep {folder name columns} {
+    set table [measure::read_table [file join $folder $name] $columns]
+    measure::require_increasing $table
+    return $table
+}
+
+# Measure the swing windows, the pass gate ends and the first stage's gain there
+# The pass device is simulated at W = 300 um only, and the other widths take 300/W of its current.
+proc bench::windows {folder} {
+    set supplies {1v62 1v98}
+    set candidates {lvt_l0p5 lvt_l1 lvt_l2 lvt_l4 lvt_l4_w40 svt_l0p15 svt_l0p25 svt_l0p5}
+    set widths {200 300 400 600}
+    set simulated_width 300
+    set loads {0m1 1e-4 2m 2e-3}
+    set swing_margin 0.05
+    set figures {}
+
+    # Read the device sweep
+    set devices [sweep $folder devices.dat {i_tail i_load i_sink_0m1 i_sink_2m i_pass_1v62 i_pass_1v98
+        gate_1v62 gate_1v98 vin_1v62 vin_1v98 idiv vout zg_0m1 zg_2m}]
+    set vds [dict get $devices scale]
+    foreach name {vin_1v62 vin_1v98 idiv vout zg_0m1 zg_2m} {
+        set bias($name) [lindex [dict get $devices $name] 0]
+    }
+
+    # Find each Vdsat
+    foreach device {tail load sink_0m1 sink_2m} {
+        set vdsat($device) [measure::vdsat $vds [dict get $devices i_$device] "devices.dat i_$device"]
+        lappend figures vdsat_$device $vdsat($device)
+    }
+    foreach supply $supplies {
+        set columns [concat [lmap name $candidates {string cat i_ $name}] [lmap name $candidates {string cat cs_ $name}] ref]
+        set pairs($supply) [sweep $folder pairs_$supply.dat $columns]
+        foreach name $candidates {
+            set vdsat2($name,$supply) [measure::vdsat [dict get $pairs($supply) scale] \
+                [dict get $pairs($supply) i_$name] "pairs_$supply.dat i_$name"]
+            lappend figures vdsat2_${name}_$supply $vdsat2($name,$supply)
+        }
+    }
+
+    # Report the divider current and I_min, the pass current at 0.1 mA with I_p/N = I_min / 100
+    foreach {load current} $loads {
+        set pass_current($load) [expr {($current + $bias(idiv)) / 0.99}]
+    }
+    lappend figures i_div_ua [expr {1e6 * $bias(idiv)}] i_min_ua [expr {1e6 * $pass_current(0m1)}]
+
+    # Find Vsg_p and window 3 for each width
+    foreach supply $supplies {
+        set vin $bias(vin_$supply)
+        set vsg [lmap gate [dict get $devices gate_$supply] {expr {$vin - $gate}}]
+        set current [dict get $devices i_pass_$supply]
+        foreach width $widths {
+            set share [expr {double($simulated_width) / $width}]
+            set heavy [measure::x_at_level $vsg $current [expr {$pass_current(2m) * $share}] \
+                "devices.dat i_pass_$supply at 2 mA for W = $width um"]
+            set light [measure::x_at_level $vsg $current [expr {$pass_current(0m1) * $share}] \
+                "devices.dat i_pass_$supply at I_min for W = $width um"]
+            lappend figures vsg_pass_w${width}_2m_$supply $heavy vsg_pass_w${width}_min_$supply $light \
+                window3_w${width}_$supply [expr {$vin - $heavy - $vdsat(load) - $swing_margin}]
+            if {$width == $simulated_width} {
+                set gate_end(low,$supply) [expr {$vin - $heavy}]
+                set gate_end(high,$supply) [expr {$vin - $light}]
+            }
+        }
+    }
+
+    # Find Vsg_in and windows 1 and 2 for each pair candidate
+    foreach supply $supplies {
+        set vin $bias(vin_$supply)
+        set reference [lindex [dict get $pairs($supply) ref] 0]
+        foreach name $candidates {
+            set common [lindex [dict get $pairs($supply) cs_$name] 0]
+            lappend figures vsg_in_${name}_$supply [expr {$common - $reference}] \
+                window1_${name}_$supply [expr {$vin - $common - $vdsat(tail)}] \
+                window2_${name}_$supply [expr {$common - $vdsat2($name,$supply) - $gate_end(high,$supply)}]
+        }
+    }
+
+    # Find window 4 and the VOUT above which it holds
+    foreach load [dict keys $loads] {
+        set vsg10 [expr {$bias(vout) - $bias(zg_$load)}]
+        lappend figures vsg10_$load $vsg10 window4_$load [expr {$bias(vout) - $vsg10 - $vdsat(sink_$load)}] \
+            vout_hold_$load [expr {$vsg10 + $vdsat(sink_$load)}]
+    }
+
+    # Read A1 at each gate end that OUT reaches with 10 mV to spare
+    set stage [sweep $folder first_stage.dat {out_1v62 out_1v98}]
+    foreach supply $supplies {
+        set out [dict get $stage out_$supply]
+        set top [tcl::mathfunc::max {*}$out]
+        set bottom [tcl::mathfunc::min {*}$out]
+        lappend figures out_top_$supply $top out_bottom_$supply $bottom
+        foreach end {low high} {
+            set target $gate_end($end,$supply)
+            lappend figures gate_${end}_$supply $target
+            if {$target >= $top - 0.01 || $target <= $bottom + 0.01} {
+                note "gate_${end}_$supply at [format %.4f $target] V is outside the reach of OUT\
+                    ([format %.4f $bottom] to [format %.4f $top] V), so a1_gate_${end}_$supply is given as 0"
+                lappend figures a1_gate_${end}_$supply 0.0
+                continue
+            }
+            set fine [sweep $folder fine_${end}_$supply.dat {out}]
+            set gain [measure::slopes [dict get $fine scale] [dict get $fine out]]
+            set crossing [measure::reach [dict get $fine out] $target "fine_${end}_$supply.dat out"]
+            lappend figures a1_gate_${end}_$supply [measure::at $gain $crossing]
+        }
+    }
+    return $figures
+}
+
 # Run one bench and print its figures only when all were found
 proc bench::main {arguments} {
     variable notes
@@ -337,7 +448,7 @@ proc bench::main {arguments} {
         } else {
             fail "SIGNOFF_DIR is not set and no folder was given"
         }
-        if {$name ni {ac zero dc step wake rewake pd iq tran}} {
+        if {$name ni {ac zero dc step wake rewake pd iq tran windows}} {
             fail "unknown bench"
         }
         set figures [$name $folder]

@@ -180,6 +180,66 @@ proc measure::at {ys crossing} {
     return [expr {$y0 + $fraction * ([lindex $ys $i+1] - $y0)}]
 }
 
+# Find where ys first rises to a level, as a crossing
+proc measure::reach {ys level label} {
+    if {[lindex $ys 0] >= $level} {
+        fail "$label starts at or above [format %.6g $level]"
+    }
+    set crossing [lindex [crossings $ys $level rise] 0]
+    if {$crossing eq ""} {
+        fail "$label never reaches [format %.6g $level]"
+    }
+    return $crossing
+}
+
+# Interpolate xs where ys first rises to a level
+proc measure::x_at_level {xs ys level label} {
+    return [at $xs [reach $ys $level $label]]
+}
+
+# Differentiate ys by xs through a parabola on each three neighbouring points
+# The end points take the parabola of their inner neighbour, as the deriv function of ngspice does.
+proc measure::slopes {xs ys} {
+    set count [llength $xs]
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {
+        set middle [expr {min(max($i, 1), $count - 2)}]
+        lassign [lrange $xs $middle-1 $middle+1] x0 x1 x2
+        lassign [lrange $ys $middle-1 $middle+1] y0 y1 y2
+        if {$x0 == $x1 || $x1 == $x2} {
+            fail "repeated point at [format %.10g $x1] in a slope"
+        }
+        set x [lindex $xs $i]
+        lappend result [expr {$y0 * (2 * $x - $x1 - $x2) / (($x0 - $x1) * ($x0 - $x2))
+            + $y1 * (2 * $x - $x0 - $x2) / (($x1 - $x0) * ($x1 - $x2))
+            + $y2 * (2 * $x - $x0 - $x1) / (($x2 - $x0) * ($x2 - $x1))}]
+    }
+    return $result
+}
+
+# Find Vdsat, where the current first reaches 95 % of its saturation line
+# The line runs through the currents at |Vds| = 0.9 V and 1 V. A single reference current would
+# put Vdsat near 0.9 V for short devices, whose current keeps rising past saturation.
+proc measure::vdsat {vds currents label {low 0.9} {high 1.0} {fraction 0.95}} {
+    if {[lindex $vds 0] > $low || [lindex $vds end] < $high} {
+        fail "$label: the sweep does not cover |Vds| = $low to $high V"
+    }
+    set at_low [value_at $vds $currents $low]
+    set at_high [value_at $vds $currents $high]
+    set slope [expr {($at_high - $at_low) / ($high - $low)}]
+
+    # Divide by the line, whose sign does not matter
+    set ratio {}
+    foreach x $vds current $currents {
+        set line [expr {$at_high + $slope * ($x - $high)}]
+        if {$line == 0} {
+            fail "$label: the saturation line is zero at [format %.6g $x] V"
+        }
+        lappend ratio [expr {$current / $line}]
+    }
+    return [x_at_level $vds $ratio $fraction "$label against its saturation line"]
+}
+
 # Find the last time at or after a start where ys is outside a band
 proc measure::last_outside {xs ys center band start} {
     set last [expr {[llength $xs] - 1}]

@@ -131,8 +131,8 @@ drain at 1.20 V and the source and n-well at VIN.
 
 ### How the table is made
 
-The windows testbench simulates the devices alone, at both supply ends in one run, and prints
-every figure below. All figures are from the schematic, one `signoff sim` run of the windows
+The windows testbench simulates the devices alone, at both supply ends in one run, and the
+figures script computes every figure below from its data. All figures are from the schematic, one `signoff sim` run of the windows
 bench at each of the five corners, with DC analyses only. You can repeat a corner with
 `signoff sim signoff/farrail.toml windows --corner ss_-40_1v62`. Each device carries its own
 current and is biased the way its cell biases it.
