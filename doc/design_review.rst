@@ -88,8 +88,8 @@ the testbench or run that covers it. Every covering bench named here runs in
    * - R9
      - CI time of the whole run.
      - CI time.
-     - The whole ``signoff run`` takes about one minute on 8 cores. No planted fault
-       exists yet.
+     - The whole CI run took 43 s on 8 cores. No planted fault exists yet, and the
+       dc rows share their runs.
      - CI wall time, recorded in the README.
    * - S1
      - Re-enable before VOUT has decayed (0.1 mA, EN low for 0.35 us, VOUT near 1.0 V):

@@ -40,8 +40,9 @@ supply and temperature, and the right-half-plane zero stays removed.
 
 ## Results
 
-Figures from `signoff run signoff/farrail.toml` on the schematic (no layout is drawn yet), with
-30 mismatch samples for the output rows. Each is the worst over the five corners (tt_25_1v80,
+Figures from `signoff run signoff/farrail.toml` in the last clean-clone run of `.ci/run`
+(2026-12-25), all on the schematic since no layout is drawn yet, with 30 mismatch samples for the
+output rows. Each is the worst over the five corners (tt_25_1v80,
 ss_-40_1v62, ss_125_1v62, ff_-40_1v98, ff_125_1v98) and over the conditions named.
 
 | Row | Limit | Worst | Where | Status |
@@ -84,7 +85,7 @@ locked limits through signoff/farrail.limits.toml, a copy that is never edited.
 | `make sim CORNER=ss_-40_1v62 LOAD=2m` | every testbench at one corner; LOAD (0.1m to 2m) applies to ac, zero, wake and noise |
 | `make layout`, `make extract`, `make model`, `make datasheet` | not built yet; each fails and names its pending row |
 
-`.ci/run` installs what is missing and runs `make test`. The whole run took about one minute of
+`.ci/run` installs what is missing and runs `make test`. Its last clean-clone run took 43 s of
 wall time on 8 cores.
 
 ## Files
