@@ -16,6 +16,22 @@ proc bench::fail {message} {
     measure::fail $message
 }
 
+# Read a table whose scale must rise
+proc bench::sweep {folder name columns} {
+    set table [measure::read_table [file join $folder $name] $columns]
+    measure::require_increasing $table
+    return $table
+}
+
+# Read a frequency sweep, which must also start above 0 Hz
+proc bench::frequency_sweep {folder name columns} {
+    set table [sweep $folder $name $columns]
+    if {[lindex [dict get $table scale] 0] <= 0} {
+        fail "$name: frequency must be positive"
+    }
+    return $table
+}
+
 # Combine voltage and current injection into the loop gain
 # With Tv = -v(return)/v(injected) and Ti = (1 - ix)/ix for 1 A injected, of which ix flows
 # towards the pair, T = (Tv Ti - 1) / (Tv + Ti + 2) holds whatever loads the injection point.
@@ -55,11 +71,7 @@ proc bench::loop_gain {loop} {
 
 # Measure margins of one loop-gain file, names ending in a suffix
 proc bench::margins {path {suffix {}}} {
-    set loop [measure::read_table $path {tv_db tv_deg ix_db ix_deg}]
-    measure::require_increasing $loop
-    if {[lindex [dict get $loop scale] 0] <= 0} {
-        fail "[dict get $loop file]: frequency must be positive"
-    }
+    set loop [frequency_sweep [file dirname $path] [file tail $path] {tv_db tv_deg ix_db ix_deg}]
     lassign [loop_gain $loop] gain phase
     set frequencies [lrange [dict get $loop scale] 0 [llength $gain]-1]
     set log_frequency [lmap f $frequencies {expr {log10($f)}}]
@@ -107,11 +119,7 @@ proc bench::margins {path {suffix {}}} {
 # Measure loop gain, margins and supply rejection
 proc bench::ac {folder} {
     set figures [margins [file join $folder loop.dat]]
-    set psrr [measure::read_table [file join $folder psrr.dat] {psrr_db}]
-    measure::require_increasing $psrr
-    if {[lindex [dict get $psrr scale] 0] <= 0} {
-        fail "psrr.dat: frequency must be positive"
-    }
+    set psrr [frequency_sweep $folder psrr.dat {psrr_db}]
 
     # Read supply rejection at 100 kHz
     set log_frequency [lmap f [dict get $psrr scale] {expr {log10($f)}}]
@@ -158,8 +166,7 @@ proc bench::dc {folder} {
 # Measure undershoot and settling after a load step
 proc bench::step {folder} {
     variable nominal
-    set table [measure::read_table [file join $folder step.dat] {vout iload}]
-    measure::require_increasing $table
+    set table [sweep $folder step.dat {vout iload}]
     set time [dict get $table scale]
     set vout [dict get $table vout]
     set load [dict get $table iload]
@@ -190,8 +197,7 @@ proc bench::step {folder} {
 # Measure wake-up time and peak after the last enable edge
 proc bench::wake {folder} {
     variable nominal
-    set table [measure::read_table [file join $folder wake.dat] {vout en}]
-    measure::require_increasing $table
+    set table [sweep $folder wake.dat {vout en}]
     measure::require_floor $table
     set time [dict get $table scale]
     set vout [dict get $table vout]
@@ -245,8 +251,7 @@ proc bench::rewake {folder} {
 
 # Average the current drawn from VIN while powered down
 proc bench::pd {folder} {
-    set table [measure::read_table [file join $folder pd.dat] {ivin vout}]
-    measure::require_increasing $table
+    set table [sweep $folder pd.dat {ivin vout}]
     measure::require_floor $table
     set time [dict get $table scale]
     set stop [lindex $time end]
@@ -256,8 +261,7 @@ proc bench::pd {folder} {
 
 # Average the quiescent current of VIN and the bias input
 proc bench::iq {folder} {
-    set table [measure::read_table [file join $folder iq.dat] {ivin ibias}]
-    measure::require_increasing $table
+    set table [sweep $folder iq.dat {ivin ibias}]
     set time [dict get $table scale]
     set total [lmap supply [dict get $table ivin] bias [dict get $table ibias] {
         expr {$supply + $bias}
@@ -270,8 +274,7 @@ proc bench::iq {folder} {
 # Find the output error on each load plateau after the last enable edge
 proc bench::tran {folder} {
     variable nominal
-    set table [measure::read_table [file join $folder tran.dat] {vout iload en}]
-    measure::require_increasing $table
+    set table [sweep $folder tran.dat {vout iload en}]
     measure::require_floor $table
     set time [dict get $table scale]
     set vout [dict get $table vout]
@@ -319,13 +322,6 @@ proc bench::tran {folder} {
     }
     note "plateau loads and VOUT: [join $listing {, }]"
     return [list vout_err_pct $worst]
-}
-
-# Read a table whose scale must rise
-proc bench::sweep {folder name columns} {
-    set table [measure::read_table [file join $folder $name] $columns]
-    measure::require_increasing $table
-    return $table
 }
 
 # Measure the swing windows, the pass gate ends and the first stage's gain there
