@@ -88,7 +88,7 @@ the testbench or run that covers it. Every covering bench named here runs in
    * - R9
      - CI time of the whole run.
      - CI time.
-     - The whole CI run took 43 s on 8 cores. No planted fault exists yet, and the
+     - The whole CI run took 53 s on 8 cores. No planted fault exists yet, and the
        dc rows share their runs.
      - CI wall time, recorded in the README.
    * - S1

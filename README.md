@@ -85,7 +85,7 @@ locked limits through signoff/farrail.limits.toml, a copy that is never edited.
 | `make sim CORNER=ss_-40_1v62 LOAD=2m` | every testbench at one corner; LOAD (0.1m to 2m) applies to ac, zero, wake and noise |
 | `make layout`, `make extract`, `make model`, `make datasheet` | not built yet; each fails and names its pending row |
 
-`.ci/run` installs what is missing and runs `make test`. Its last clean-clone run took 43 s of
+`.ci/run` installs what is missing and runs `make test`. Its last clean-clone run took 53 s of
 wall time on 8 cores.
 
 ## Files
