@@ -1,28 +1,13 @@
 farrail loop gain and supply rejection
 .include ../cells/farrail.spice
+.include benches/fixture.sp
 .param iload=2m
 
-* supplies, reference and bias
-VIN vin 0 dc {vdd} ac 0
-VREFS vrefs 0 0.6
-RREF vrefs vref 10k
-VBR vbr 0 1.8
-IB vbr ibias 5u
-RB vbr ibias 10meg
+* enable
 VEN ens 0 1.8
 REN ens en 100
 
-* decoupling, 200 pF of MIM
-XCD1 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCD2 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCD3 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCD4 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCD5 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCD6 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCD7 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCD8 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCD9 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCD10 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* load
 ILD vout 0 {iload}
 
 * regulator with the loop broken at the feedback input
@@ -39,16 +24,6 @@ IINJ 0 fbret dc 0 ac 0
 .control
 set num_threads=1
 save v(fbin) v(fbret) v(vout) v(vin) i(VINJ)
-
-* operating point of the pass device, the pair and the nulling device
-* Device names are those of the schematic, so these lines need the schematic netlist.
-op
-let gm_pass = @m.xpass.xmp.msky130_fd_pr__pfet_01v8[gm]
-let gds_null = @m.xcore.xnul.xmz.msky130_fd_pr__pfet_01v8_lvt[gds]
-let rz_gm = gm_pass / gds_null
-let cgg_pass = @m.xpass.xmp.msky130_fd_pr__pfet_01v8[cgg]
-let gm_pair = @m.xcore.xea.xm2a.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xcore.xea.xm2b.msky130_fd_pr__pfet_01v8_lvt[gm]
-print gm_pass gm_pair cgg_pass rz_gm
 
 * loop gain, voltage then current injection
 * The figures script combines Tv and the current towards the pair into the loop gain.

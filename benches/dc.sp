@@ -1,27 +1,12 @@
 farrail output over load
 .include ../cells/farrail.spice
+.include benches/fixture.sp
 
-* supplies, reference and bias
-VIN vin 0 {vdd}
-VREFS vrefs 0 0.6
-RREF vrefs vref 10k
-VBR vbr 0 1.8
-IB vbr ibias 5u
-RB vbr ibias 10meg
+* enable
 VEN ens 0 1.8
 REN ens en 100
 
-* decoupling, 200 pF of MIM
-XCD1 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCD2 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCD3 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCD4 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCD5 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCD6 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCD7 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCD8 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCD9 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCD10 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* load
 ILD vout 0 0.1m
 
 XDUT vin 0 vout vref ibias en farrail

@@ -1,13 +1,6 @@
 farrail quiescent current
 .include ../cells/farrail.spice
-
-* feed supply, reference and bias
-VIN vin 0 {vdd}
-VREFS vrefs 0 0.6
-RREF vrefs vref 10k
-VBR vbr 0 1.8
-IB vbr ibias 5u
-RB vbr ibias 10meg
+.include benches/fixture.sp
 
 * sense the bias current
 VIB ibias ibiasp 0
@@ -15,18 +8,6 @@ VIB ibias ibiasp 0
 * enable at 1 us
 VEN ens 0 pwl(0 0 1u 0 1.001u 1.8)
 REN ens en 100
-
-* decouple the output, 200 pF
-XC1 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XC2 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XC3 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XC4 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XC5 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XC6 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XC7 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XC8 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XC9 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XC10 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * integrate with gear, since the trapezoidal rule rings in the supply current at a fixed step
 .option method=gear

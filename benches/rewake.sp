@@ -1,30 +1,11 @@
 farrail re-enable before the output decays
 .include ../cells/farrail.spice
+.include benches/fixture.sp
 .param iload=0.1m
-
-* feed supply, reference and bias
-VIN vin 0 {vdd}
-VREFS vrefs 0 0.6
-RREF vrefs vref 10k
-VBR vbr 0 1.8
-IB vbr ibias 5u
-RB vbr ibias 10meg
 
 * enable at 1 us, disable from 8 us to 8.35 us
 VEN ens 0 pwl(0 0 1u 0 1.001u 1.8 8u 1.8 8.001u 0 8.35u 0 8.351u 1.8)
 REN ens en 100
-
-* decouple the output, 200 pF
-XC1 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XC2 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XC3 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XC4 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XC5 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XC6 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XC7 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XC8 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XC9 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XC10 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * sink the load
 * The sink is a 1:20 mirror from the bench rail, so it collapses near 0 V and cannot pull VOUT

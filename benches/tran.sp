@@ -1,29 +1,10 @@
 farrail wake-up and load steps
 .include ../cells/farrail.spice
-
-* feed supply, reference and bias
-VIN vin 0 {vdd}
-VREFS vrefs 0 0.6
-RREF vrefs vref 10k
-VBR vbr 0 1.8
-IB vbr ibias 5u
-RB vbr ibias 10meg
+.include benches/fixture.sp
 
 * enable at 1 us
 VEN ens 0 pulse(0 1.8 1u 1n 1n 100u 200u)
 REN ens en 100
-
-* decouple the output, 200 pF
-XC1 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XC2 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XC3 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XC4 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XC5 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XC6 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XC7 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XC8 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XC9 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XC10 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * sink the load
 * The sink is a 1:20 mirror from the bench rail, so it collapses near 0 V and cannot pull VOUT

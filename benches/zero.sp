@@ -1,19 +1,14 @@
 farrail nulling zero, nulling device in place and shorted
 .include ../cells/farrail.spice
+.include benches/fixture.sp
 .param iload=1m
 
-* supplies, reference and bias
-VIN vin 0 {vdd}
-VREFS vrefs 0 0.6
-VBR vbr 0 1.8
+* enable
 VEN ens 0 1.8
 REN ens en 100
 
 * regulator as built, loop broken at the feedback input
 * Voltage and current are injected in turn and combined, as in the ac testbench.
-RREF vrefs vref 10k
-IB vbr ibias 5u
-RB vbr ibias 10meg
 Xea vin 0 fbin vref gate ibias pbias foot farrail_ea
 Xnul vin 0 gate vout mil zg farrail_nul
 Xpd vin 0 en pbias gate mil vout zg ibias foot farrail_pd
@@ -22,16 +17,6 @@ Xpass vin gate vout farrail_pass
 Xdiv vout fbret 0 farrail_div
 VINJ fbin fbret dc 0 ac 1
 IINJ 0 fbret dc 0 ac 0
-XCD1 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCD2 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCD3 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCD4 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCD5 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCD6 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCD7 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCD8 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCD9 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCD10 vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 ILD vout 0 {iload}
 
 * the same regulator with MIL shorted to VOUT
