@@ -229,6 +229,29 @@ Vdsat2 move with process and temperature. The pfet_01v8 pairs track the pass dev
 sums are -25 mV (L = 0.25) and about 0 mV (L = 0.5). The lvt pairs sum to -175 to -225 mV, so no
 shift of their Vsg_in can open both windows.
 
+### The bound on window 2
+
+The window table bounds what the five blocks can reach. Every lvt pair leaves window 2 negative
+at ff_125_1v98 and 1.98 V, and the sums of its worst windows 1 and 2 run from -175 mV (the drawn
+pair) to -225 mV. The pfet_01v8 pairs reach sums of -26 mV (L = 0.25 um) and +1 mV (L = 0.5 um),
+but they lose window 1 by 138 and 225 mV at ss_-40_1v62 and 1.62 V. A pfet_01v8_hvt pair was not
+simulated. Its threshold lies above pfet_01v8's, so it can only lose more of window 1.
+
+The levers left within the five blocks, stacked on the drawn pair:
+
+| Lever | Effect | Source |
+|---|---|---|
+| wider tail | about +34 mV on window 1 (smaller Vdsat_tail) | hand estimate |
+| output-side pair device allowed into triode | about +39 mV on window 2, for about 20 mV of output error | hand estimate |
+| longer pass device, W = 450, L = 0.75 um | 45 mV lower output at ff_125_1v98 and 1.98 V, undershoot 189 mV at ss_125_1v62 | attempt 4, simulated |
+
+Together they bring the drawn pair's sum from -175 mV to about -57 mV, still negative, and the
+longer pass device alone already breaks the undershoot limit. The rows that rest on window 2
+(vout_high, undershoot and function, and the re-enable peak) therefore stay unmet at
+ff_125_1v98 and 1.98 V with 0.1 mA, where the output settles near 1.356 V. The four attempts are
+recorded, each with its change, the commands that ran and its figures, in the window 2 attempt
+records under doc/attempts.
+
 ### Window 3 and the pass device
 
 Vsg_p at 2 mA / I_min, in V, at VIN = 1.62 V (the values at 1.98 V are 3 to 17 mV lower):
