@@ -9,4 +9,8 @@ XMP VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=60 ad=43.5 as=43.5 
 CWG GATE 0 40f
 CWO VOUT 0 80f
 
+* estimated route from the drawn core's GATE and VOUT ports, about 100 um of met2 each
+CRG GATE 0 10f
+CRO VOUT 0 10f
+
 .ends farrail_pass
