@@ -7,7 +7,7 @@ CORNERS := $(shell sed -n 's/^name = "\(.*_.*_.*\)"$$/\1/p' signoff/farrail.limi
 LOADED  := ac zero wake noise
 FIXED   := dc step rewake pd iq tran windows
 
-.PHONY: sim test test-measure signoff layout extract model datasheet check-args clean
+.PHONY: sim test test-measure signoff layout extract model datasheet check-args clean crossings
 
 # one corner, every bench
 sim: check-args
@@ -33,6 +33,10 @@ signoff:
 	  echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "Pending items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
+
+# crossing corners, run by hand and kept out of CI
+crossings:
+	tclsh scripts/crossings.tcl benches/crossings.toml doc/crossings.md
 
 # parts not built yet
 layout extract:
