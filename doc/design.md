@@ -356,3 +356,34 @@ The zero bench also shows why the nulling resistor matters little here. The righ
 zero of the uncompensated stage lies 50 times above the UGB at light load, so removing it gains
 1.5 deg of margin. The technique holds the zero out of the way as gm_p moves over a factor of 5.5
 with load.
+
+## The drawn core
+
+farrail_core is drawn in Magic from the kit's device generators and goes back into the loop as
+its extracted netlist (capacitance only). The pass device and the divider stay schematic with
+estimated wire loads, plus about 100 um of met2 from the core's GATE and VOUT ports to the pass
+device (10 fF each).
+
+### Margins before drawing
+
+Extraction was expected to move the rows through four effects. The MIM array adds about 0.3 pF
+of wiring between its plates (the kit's layout notes), so Cc grows by 4 %, which lowers UGB and
+the loop gain at 100 kHz by 4 %. The wiring at GATE may exceed the 35 fF that the schematic
+carried by up to 0.1 pF, which raises C1/Cc from 0.13 to about 0.14. The mirror's gates already
+carry about 1.3 pF, so wiring at DIO and TAIL moves the mirror's pole-zero pair by under 5 %.
+Each finger also gets its own mismatch draw, which keeps sigma for the same gate area but draws
+a new set of samples.
+
+| Row | Schematic worst (limit) | Where | Expected move | Expected after extraction |
+|---|---|---|---|---|
+| undershoot | 173.5 mV (180) | ss_125_1v62 | -1 mV from Cc, +1.5 mV from C1 | about 174 mV |
+| psrr | 17.4 dB (16) | ss_125_1v62, 2 mA, 1.62 V | -0.37 dB from Cc | about 17.0 dB |
+| pm | 56.9 deg (50) | ss_125_1v62, 0.1 mA, 1.62 V | +1 deg from Cc, -0.3 deg from C1 | about 57.5 deg |
+| vout_high | 1.2354 V (1.236) | ss_125_1v62 run at 1.98 V | none systematic, about 1 mV from the new draws | either side of the limit |
+| wake_time | 1.30 us (5) | ss_-40_1v62 | +4 % from Cc | about 1.35 us |
+| iq | 74.9 uA (80) | tt_25_1v80 | none | 74.9 uA |
+
+The schematic figures are from the first-cut sign-off run, and the undershoot from
+`signoff sim signoff/farrail.toml step --corner ss_125_1v62`. No row was expected to fail on its
+own, so no size was re-centred before drawing. The one margin under 1 mV, vout_high at
+ss_125_1v62 run at 1.98 V, rests on window 2 and belongs to the bound above.
