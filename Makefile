@@ -4,18 +4,24 @@ CONFIG  := signoff/farrail.toml
 CORNER  ?= tt_25_1v80
 LOAD    ?= 1m
 CORNERS := $(shell sed -n 's/^name = "\(.*_.*_.*\)"$$/\1/p' signoff/farrail.limits.toml)
-LOADED  := ac zero wake noise
-FIXED   := dc step rewake pd iq tran windows
+LOADED  := ac wake noise
+FIXED   := dc step rewake pd iq tran
 
 .PHONY: sim test test-measure signoff layout extract model datasheet check-args clean crossings
 
 # one corner, every bench
 sim: check-args
-	@echo "farrail at $(CORNER), load $(LOAD); figures from the schematic unless a line below says otherwise"
-	@for bench in $(LOADED); do \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --at iload=$(LOAD) || exit 1; done
-	@for bench in $(FIXED); do \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+	@echo "farrail at $(CORNER), load $(LOAD); each bench's last line names its netlist (schematic or extracted layout)"
+	@status=0; \
+	for bench in $(LOADED); do \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --at iload=$(LOAD) || status=1; done; \
+	for bench in $(FIXED); do \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || status=1; done; \
+	echo "zero and windows probe the core's own devices, so they run on the schematic"; \
+	signoff sim $(CONFIG) zero --corner $(CORNER) --at iload=$(LOAD) --schematic || status=1; \
+	signoff sim $(CONFIG) windows --corner $(CORNER) --schematic || status=1; \
+	if [ $$status -ne 0 ]; then echo "make sim: a row was missed or a bench failed above" >&2; fi; \
+	exit $$status
 
 check-args:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
