@@ -7,17 +7,19 @@ CORNERS := $(shell sed -n 's/^name = "\(.*_.*_.*\)"$$/\1/p' signoff/farrail.limi
 LOADED  := ac wake noise
 FIXED   := dc step rewake pd iq tran
 
-.PHONY: sim test test-measure signoff layout extract model datasheet check-args clean crossings
+.PHONY: sim test test-measure signoff layout extract layout-png model datasheet check-args clean crossings
 
 # one corner, every bench
-sim: check-args
-	@echo "farrail at $(CORNER), load $(LOAD); each bench's last line names its netlist (schematic or extracted layout)"
+sim: check-args layout
+	@echo "farrail at $(CORNER), load $(LOAD)"
+	@echo "figures below: the core from its extracted layout, the pass device and divider from the schematic;"
+	@echo "signoff marks a row 'on the schematic' whenever any cell is schematic, and each bench's last line names the netlists"
 	@status=0; \
 	for bench in $(LOADED); do \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --at iload=$(LOAD) || status=1; done; \
 	for bench in $(FIXED); do \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || status=1; done; \
-	echo "zero and windows probe the core's own devices, so they run on the schematic"; \
+	echo "zero and windows probe the core's own devices by schematic name, so their figures are from the schematic"; \
 	signoff sim $(CONFIG) zero --corner $(CORNER) --at iload=$(LOAD) --schematic || status=1; \
 	signoff sim $(CONFIG) windows --corner $(CORNER) --schematic || status=1; \
 	if [ $$status -ne 0 ]; then echo "make sim: a row was missed or a bench failed above" >&2; fi; \
@@ -28,8 +30,8 @@ check-args:
 	  *) echo "make sim: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 	@tclsh scripts/check_load.tcl $(LOAD)
 
-# what CI runs
-test: test-measure signoff
+# what CI runs: the layout is built from source before the sign-off
+test: test-measure layout signoff
 
 test-measure:
 	tclsh tests/measure_test.tcl
@@ -44,10 +46,29 @@ signoff:
 crossings:
 	tclsh scripts/crossings.tcl benches/crossings.toml doc/crossings.md
 
-# parts not built yet
-layout extract:
-	@echo "make $@: the drawn core is not built yet (signoff/pending: core_layout)" >&2; exit 1
+# the drawn core, from the kit's generators; Magic exits 0 even when the script stops on an error,
+# so the log and the GDS are checked here
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+GDS     := build/layout/farrail_core.gds
+PYTHON_EXE ?= python3
 
+layout:
+	@mkdir -p build/layout
+	@rm -f $(GDS)
+	$(MAGIC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@if grep -q '^Error' build/layout/magic.log || [ ! -s $(GDS) ]; then \
+	  grep '^Error' build/layout/magic.log >&2; echo "make layout: Magic did not finish the core" >&2; exit 1; fi
+	@grep '^farrail_core:' build/layout/magic.log
+
+# the extracted core that the benches simulate (build/extracted/farrail_core.spice)
+extract: layout
+	signoff extract signoff/core.toml farrail_core
+
+# the layout plot in the README; generated, rerun after the layout changes
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(GDS) $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/core_layout.png
+
+# parts not built yet
 model:
 	@echo "make model: the Verilog-A model is not built yet (signoff/pending: farrail:spec:model_agreement)" >&2; exit 1
 

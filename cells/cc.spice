@@ -8,8 +8,4 @@ XC2 GATE MIL sky130_fd_pr__cap_mim_m3_1 w=30 l=29.2
 XC3 GATE MIL sky130_fd_pr__cap_mim_m3_1 w=30 l=29.2
 XC4 GATE MIL sky130_fd_pr__cap_mim_m3_1 w=30 l=29.2
 
-* estimated bottom-plate and wire loads
-CWM MIL 0 150f
-CWG GATE 0 20f
-
 .ends farrail_cc

@@ -30,9 +30,4 @@ XM1B DIO INP TAIL VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd
 XM3 DIO DIO FOOT VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM4 OUT DIO FOOT VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* estimated wire loads
-CWT TAIL VSS 10f
-CWD DIO VSS 10f
-CWO OUT VSS 15f
-
 .ends farrail_ea

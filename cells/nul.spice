@@ -20,8 +20,4 @@ XM10 ZG ZG VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45
 * (W/L)_z = 1300, from sqrt(N (W/L)_p (W/L)_10) at (W/L)_10 = 29
 XMZ MIL ZG VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=455 l=0.35 nf=35 ad=68.6 as=68.6 pd=475.3 ps=475.3
 
-* estimated wire loads
-CWZ ZG VSS 20f
-CWR RN VSS 5f
-
 .ends farrail_nul

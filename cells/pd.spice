@@ -40,8 +40,4 @@ XSZG ZG ENI VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.2
 * steps back to VOUT when M_z takes over, which lifts GATE once by up to 0.15 V.
 XRK MIL VOUT VSS sky130_fd_pr__res_high_po_0p69 l=40
 
-* estimated wire loads
-CWE ENI VSS 5f
-CWB ENB VSS 5f
-
 .ends farrail_pd
