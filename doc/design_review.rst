@@ -3,7 +3,9 @@ farrail design review
 
 The plan was reviewed once before any design work, from the specification and the plan
 alone, with each case worked by hand from the kit's model cards (R1 to R9). Rows S1 and S2
-come from a second reading of the plan, and S3 and S4 from the first simulations.
+come from a second reading of the plan, and S3 and S4 from the first simulations. Rows V1 to V5
+come from closing the corners, drawing the core and running the crossing corners. Figures are
+from the extracted core in the loop unless a row says otherwise.
 Each row gives the failing case, its severity, the fix taken or the reason for none, and
 the testbench or run that covers it. Every covering bench named here runs in
 ``signoff run signoff/farrail.toml`` unless the row says otherwise.
@@ -26,11 +28,16 @@ the testbench or run that covers it. Every covering bench named here runs in
        table was simulated before sizing and the pair chosen from it (lvt, long L,
        n-well at VIN). Every candidate leaves window 2 negative at 125 C and 1.98 V: the
        drawn pair by 207 mV at ff_125_1v98 on the table's 5 % Vdsat, and by about 60 mV
-       in the closed loop, where the gate tops out at 1.17 V. Those rows are pending with
-       the table as their analysis. ss_125 at 1.98 V holds, 0.6 mV inside the limit at
-       3 sigma.
-     - windows bench at every corner (both supplies in one run); dc bench at both
-       supply ends with 30 mismatch samples.
+       in the closed loop, where the gate tops out at 1.17 V. Closed as out of reach:
+       the design document states the bound (section The bound on window 2), and four
+       attempts are recorded on window 2, one record an attempt (pair candidates, a pair
+       at W = 80 and L = 8 um, a pass device at W = 240 um, and a pass device at
+       L = 0.75 um and W = 450 um). vout_high, function, undershoot and rewake_peak carry
+       those records as out of reach and stay on the pending list with their best
+       figures. ss_125 at 1.98 V holds, 1.3 mV inside the limit at 3 sigma.
+     - windows bench, run by ``make sim`` on the schematic (both supplies in one run); dc
+       bench at both supply ends with 30 mismatch samples; signoff reads the attempt
+       records on every run.
    * - R2
      - Wake and tran decks with an ideal 1 mA sink while EN is low drive VOUT far
        negative (a testbench fault).
@@ -53,7 +60,7 @@ the testbench or run that covers it. Every covering bench named here runs in
        UGB/p2 under 0.7.
      - Breaks psrr or pm.
      - Cc = 7 pF with a 20 uA tail gives UGB 0.65 MHz at ss_125 and 0.9 to 1.1 MHz at
-       typical. PSRR is at least 17.4 dB and PM at least 56.9 deg at every corner.
+       typical. PSRR is at least 17.0 dB and PM at least 57.8 deg at every corner.
      - ac bench at every corner, both loads and both supplies.
    * - R5
      - Accuracy: the divider had no share of the error budget, and the systematic error
@@ -68,15 +75,15 @@ the testbench or run that covers it. Every covering bench named here runs in
    * - R6
      - tt, 0.1 mA: UGB/p2 of 0.6 leaves PM under the 60 deg stretch.
      - pm_60 (stretch) missed.
-     - PM at 0.1 mA is 57 to 60 deg. Lowering UGB further would cost PSRR at
-       ss_125_1v62, which has 1.4 dB of margin. Left open as a stretch row.
+     - PM at 0.1 mA is 57.8 to 61.5 deg. Lowering UGB further would cost PSRR at
+       ss_125_1v62, which has 1.0 dB of margin. Left open as a stretch row.
      - ac bench, pm_60 row.
    * - R7
      - 125 C, 0.1 to 1 mA: the pass device's Vsg step times (1 + C1/Cc) is near 180 mV
        before the first stage recovers.
      - Margin on undershoot.
      - C1/Cc is 0.13, and the 20 uA tail slews GATE during the 100 ns edge.
-       Undershoot is 113 to 175 mV at every corner but ff_125_1v98, where the 0.1 mA
+       Undershoot is 113.9 to 174.4 mV at every corner but ff_125_1v98, where the 0.1 mA
        start is out of regulation (R1).
      - step bench at every corner.
    * - R8
@@ -88,8 +95,9 @@ the testbench or run that covers it. Every covering bench named here runs in
    * - R9
      - CI time of the whole run.
      - CI time.
-     - The whole CI run took 53 s on 8 cores. No planted fault exists yet, and the
-       dc rows share their runs.
+     - The dc rows share their runs, and each planted fault is aimed at a short check
+       (LVS, or the pd bench's ipd row). The crossing corners run outside CI
+       (``make crossings``). The last CI wall time is recorded in the README.
      - CI wall time, recorded in the README.
    * - S1
      - Re-enable before VOUT has decayed (0.1 mA, EN low for 0.35 us, VOUT near 1.0 V):
@@ -128,3 +136,56 @@ the testbench or run that covers it. Every covering bench named here runs in
        for, and GATE is lifted once by up to 0.15 V when M_z takes over. No sustained
        cycle and no overshoot were seen.
      - wake and rewake benches at every corner.
+   * - V1
+     - Extraction adds capacitance at GATE, MIL, TAIL, DIO and ZG, and about 0.3 pF of
+       wiring between the Miller array's plates, against margins of 6.5 mV on
+       undershoot, 1.4 dB on psrr and 0.6 mV on vout_high at ss_125_1v62.
+     - Could break undershoot, psrr, pm or vout_high once the core is drawn.
+     - Each row's move was estimated before drawing (design document, section Margins
+       before drawing) and no size was re-centred. Extracted: GATE-MIL 328 fF, GATE
+       42 fF, MIL 148 fF, TAIL 35 fF, DIO 26 fF, ZG 51 fF. Undershoot 174.4 mV, psrr
+       17.02 dB, pm 57.8 deg, vout_high 1.2347 V at ss_125_1v62 run at 1.98 V, each
+       within the estimate (section After extraction).
+     - ``signoff run signoff/core.toml`` (DRC, LVS, extraction and pm on the extracted
+       core) and ``signoff run signoff/farrail.toml``, which simulates the extracted core
+       in every bench.
+   * - V2
+     - The ac bench read device parameters by schematic names (``@m.xcore.xea...``).
+       Extraction renames the devices, so the probe would end the run with an ngspice
+       error on the extracted core.
+     - Would void every ac row once the core is extracted.
+     - The ac bench probes only nets that the core's layout labels. The operating-point
+       prints stay in the zero and windows benches, which ``make sim`` runs with
+       ``--schematic`` and which judge no row. Five benches share one fixture include for
+       the supplies, reference, bias and decoupling.
+     - ac bench in ``signoff run signoff/farrail.toml`` and ``signoff/core.toml``;
+       ``make sim``.
+   * - V3
+     - Crossing corners that the sign-off corners leave out: ss at -40 C and 1.98 V, ff
+       at 125 C and 1.62 V, and devices of one end with resistors and capacitors of the
+       other.
+     - Could hide a block that stops working between the corners.
+     - Each block's shortest bench ran once at six crossings with the extracted core. No
+       run failed. Only ff_125_1v98_rchigh misses rows, the same window-2 rows as
+       ff_125_1v98 (undershoot 207.3 mV, rewake_peak 1.362 V, function 13.5 %,
+       VOUT 1.366 V at 1.98 V), listed on the pending list with R1. psrr is thinnest
+       there, 16.70 dB against 16. pm_60 misses at 0.1 mA at five of the six crossings
+       (58.3 to 59.6 deg), as at the sign-off corners (R6).
+     - ``make crossings``, outside CI; its table is the crossing-corners record in doc/.
+   * - V4
+     - A Tcl error in the layout script stops Magic, which still exits 0, so the previous
+       GDS would be judged.
+     - Would sign off a core that no longer matches the script.
+     - ``make layout`` deletes the GDS before Magic runs and fails when Magic's log holds
+       an error or no GDS was written.
+     - ``make layout``, run by CI before ``signoff run``.
+   * - V5
+     - Slips that DRC and the circuit's own topology pass: the pair's cross-connection
+       swapped in the ABBA array (layout), or the pass device's n-well tied to VOUT
+       (circuit).
+     - A wrong core or pass device that the rows would judge as a circuit.
+     - Planted faults, each a patch applied to a copy: the inner pair units' drains
+       swapped in the layout script (caught by LVS), and the pass device's body on VOUT
+       (caught by the ipd row).
+     - ``signoff run signoff/core.toml`` and ``signoff run signoff/farrail.toml``, faults
+       check.

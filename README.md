@@ -41,51 +41,88 @@ supply and temperature, and the right-half-plane zero stays removed.
 ## Results
 
 Figures from `signoff run signoff/farrail.toml` in the last clean-clone run of `.ci/run`
-(2026-12-25), all on the schematic since no layout is drawn yet, with 30 mismatch samples for the
-output rows. Each is the worst over the five corners (tt_25_1v80,
-ss_-40_1v62, ss_125_1v62, ff_-40_1v98, ff_125_1v98) and over the conditions named.
+(2026-12-25), with 30 mismatch samples for the output rows. Every bench simulates the extracted
+layout of the drawn core (build/extracted/farrail_core.spice, capacitance only) with the pass
+device and the divider on the schematic, with their estimated wire loads. signoff labels such a
+mixed run "on the schematic" and names the schematic cells in its notes. Each figure is the
+worst over the five corners (tt_25_1v80, ss_-40_1v62, ss_125_1v62, ff_-40_1v98, ff_125_1v98)
+and over the conditions named.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| vout_low (mean - 3 sigma) | >= 1.164 V | 1.182 V | ss_-40_1v62, 1.62 V | met |
-| vout_high (mean + 3 sigma) | <= 1.236 V | 1.366 V | ff_125_1v98, 1.98 V | missed (pending) |
-| pm, 0.1 and 2 mA | >= 50 deg | 56.9 deg | ss_125_1v62, 0.1 mA, 1.62 V | met |
-| psrr at 100 kHz, 2 mA | >= 16 dB | 17.4 dB | ss_125_1v62, 1.62 V | met |
-| undershoot, 0.1 to 1 mA | <= 180 mV | 204 mV | ff_125_1v98 | missed (pending) |
-| wake_time, 1 mA | <= 5 us | 1.30 us | ss_-40_1v62 | met |
-| wake_peak, 1 mA | <= 1.32 V | 1.218 V | ff_125_1v98 | met |
-| ipd | <= 2 uA | 0.21 uA | ff_125_1v98 | met |
-| iq (typical only) | <= 80 uA | 74.9 uA | tt_25_1v80 | met |
-| function_tt | <= 3 % | 0.22 % | tt_25_1v80 | met |
-| function | <= 3 % | 12.8 % | ff_125_1v98 | missed (pending) |
-| model_agreement | <= 20 % | not built | | pending |
-| cdr_undershoot | <= 180 mV | not built | | pending |
-| pm_60 (stretch) | >= 60 deg | 56.9 deg | ss_125_1v62, 0.1 mA, 1.62 V | missed |
-| noise (stretch, typical) | <= 200 uV | 92.6 uV | tt_25_1v80 | met |
-| rewake_time (own row) | <= 5 us | 1.31 us | ss_125_1v62, 2 mA | met |
-| rewake_peak (own row) | <= 1.32 V | 1.353 V | ff_125_1v98, 0.1 mA | missed (pending) |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| vout_low (mean - 3 sigma) | >= 1.164 V | 1.180 V | ss_-40_1v62, 1.62 V | extracted core | met |
+| vout_high (mean + 3 sigma) | <= 1.236 V | 1.364 V | ff_125_1v98, 1.98 V | extracted core | missed, out of reach (pending) |
+| pm, 0.1 and 2 mA | >= 50 deg | 57.8 deg | ss_125_1v62, 0.1 mA, 1.62 V | extracted core | met |
+| psrr at 100 kHz, 2 mA | >= 16 dB | 17.0 dB | ss_125_1v62, 1.62 V | extracted core | met |
+| undershoot, 0.1 to 1 mA | <= 180 mV | 203.6 mV | ff_125_1v98 | extracted core | missed, out of reach (pending) |
+| wake_time, 1 mA | <= 5 us | 1.36 us | ss_-40_1v62 | extracted core | met |
+| wake_peak, 1 mA | <= 1.32 V | 1.218 V | ff_125_1v98 | extracted core | met |
+| ipd | <= 2 uA | 0.21 uA | ff_125_1v98 | extracted core | met |
+| iq (typical only) | <= 80 uA | 74.9 uA | tt_25_1v80 | extracted core | met |
+| function_tt | <= 3 % | 0.22 % | tt_25_1v80 | extracted core | met |
+| function | <= 3 % | 12.8 % | ff_125_1v98 | extracted core | missed, out of reach (pending) |
+| model_agreement | <= 20 % | not built | | | pending |
+| cdr_undershoot | <= 180 mV | not built | | | pending |
+| pm_60 (stretch) | >= 60 deg | 57.8 deg | ss_125_1v62, 0.1 mA, 1.62 V | extracted core | missed (pending) |
+| noise (stretch, typical) | <= 200 uV | 92.1 uV | tt_25_1v80 | extracted core | met |
+| rewake_time (own row) | <= 5 us | 1.37 us | ss_125_1v62, 2 mA | extracted core | met |
+| rewake_peak (own row) | <= 1.32 V | 1.353 V | ff_125_1v98, 0.1 mA | extracted core | missed, out of reach (pending) |
+
+`signoff run signoff/core.toml` judges the drawn core alone: zero DRC errors, an LVS match,
+extraction, and pm at least 50 deg on the extracted core at every corner, 0.1 and 2 mA and both
+supply ends (worst 57.8 deg at ss_125_1v62, 0.1 mA, 1.62 V).
 
 Every missed row comes from one cause. At ff_125_1v98 with 1.98 V and 0.1 mA, the first stage
 cannot lift the pass gate high enough (window 2 of the design document), so VOUT settles near
-1.35 V. The other corners hold every row. The open items, with their reasons, are in
-signoff/pending.
+1.35 V. The design document states the bound, and four attempts on window 2 are recorded in
+doc/attempts/window2; signoff reads them and reports these rows as unmet and out of reach. The
+other corners hold every row. The crossing corners (`make crossings`, doc/crossings.md, outside
+CI) show the same rows missed at ff_125_1v98_rchigh and nothing else but pm_60. The open items,
+with their reasons and best figures, are in signoff/pending.
+
+## The drawn core
+
+![farrail_core layout](doc/core_layout.png)
+
+farrail_core (the error amplifier with its tail mirror, the nulling device and its replica, the
+power-down switches and the Miller capacitor) is drawn by layout/core.tcl in Magic from the
+kit's device generators: 109.7 x 97.45 um, 10,684 um2. The input pair is an ABBA array of
+single-finger lvt units between dummies; the tail mirror's units sit beside their diode between
+dummies, and the NMOS mirror between dummies in its own tap ring. M_z, M10 and the ZG cut share
+their own n-well at VOUT. The Miller capacitor is four MIM units, top plate on GATE and bottom
+plate on MIL. The pass device (farrail_pass) and the divider (farrail_div) are not drawn; they
+stay schematic, with estimated wire loads and the route from the core's GATE and VOUT ports.
+The plot is generated by `make layout-png` (scripts/layout_png.py, KLayout); the GDS is built
+from source and never committed.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice and the
-sky130A PDK under `PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is on the pending list. The run reads the
-locked limits through signoff/farrail.limits.toml, a copy that is never edited.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice, Magic,
+netgen, KLayout and the sky130A PDK under `PDK_ROOT`. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
+list. Two configurations are run: signoff/core.toml (the drawn core: DRC, LVS, extraction and
+its stability row) and signoff/farrail.toml (the regulator, every row on the extracted core).
+Each reads its locked limits through a copy that is never edited (signoff/core.limits.toml and
+signoff/farrail.limits.toml).
+
+Two planted faults are patches that signoff applies to a copy, each starting with the words
+deliberate test bug: the pass device's n-well on VOUT (caught by the ipd row), and the inner
+pair units' drains swapped in the layout script (caught by LVS). The fault that the model is to
+catch is not built yet.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make test` | the test command: the figures script's tests, then `signoff run` on every configuration in signoff/, then the pending list |
-| `make sim CORNER=ss_-40_1v62 LOAD=2m` | every testbench at one corner; LOAD (0.1m to 2m) applies to ac, zero, wake and noise |
-| `make layout`, `make extract`, `make model`, `make datasheet` | not built yet; each fails and names its pending row |
+| `make test` | the test command: the figures script's tests, the layout from source, then `signoff run` on every configuration in signoff/, then the pending list |
+| `make sim CORNER=ss_-40_1v62 LOAD=2m` | every testbench at one corner on the extracted core, zero and windows on the schematic; LOAD (0.1m to 2m) applies to ac, zero, wake and noise |
+| `make layout` | draws the core in Magic (build/layout/farrail_core.gds) |
+| `make extract` | `signoff extract`: the LVS match and the extracted netlist (build/extracted/farrail_core.spice) |
+| `make layout-png` | the layout plot, doc/core_layout.png |
+| `make crossings` | each block's shortest bench at the six crossing corners, written to doc/crossings.md; about 2.5 minutes with 3 ngspice runs at a time, outside CI |
+| `make model`, `make datasheet` | not built yet; each fails and names its pending row |
 
-`.ci/run` installs what is missing and runs `make test`. Its last clean-clone run took 53 s of
+`.ci/run` installs what is missing and runs `make test`. Its last clean-clone run took CI_TIME s of
 wall time on 8 cores.
 
 ## Files
@@ -93,7 +130,9 @@ wall time on 8 cores.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, with each size's reason beside the device |
+| layout/ | the core's Magic script |
+| scripts/ | the crossings run, the layout plot, the load check of `make sim` |
 | benches/ | ngspice testbenches; benches/post/figures.tcl turns their data into figures |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the figures script; tests/cases holds their inputs |
-| doc/ | design document, review table and design notes |
+| tests/ | tests of the figures script (inputs in tests/cases) and the planted faults (tests/faults) |
+| doc/ | design document, review table, design notes, crossing-corners record (generated), layout plot (generated), the attempt records on window 2 |

@@ -3,14 +3,14 @@
 
 The sign-off corners pair each end of the process with the supply end that is hardest for it. The crossing corners below pair it with the other end of the supply, or pair the devices of one end with the resistors and capacitors of the other. The specification asks for each block's shortest bench to be run once at these crossings, outside CI, before the corners count as closed. The reason for each crossing's temperature and supply is given beside its corner in benches/crossings.toml.
 
-This record was made by `make crossings` on 2026-12-25 from the corners of benches/crossings.toml. Every figure comes from ngspice through `signoff sim`, and signoff's own lines name the source as "Schematic of farrail_core, farrail_pass, farrail_div". Each bench ran once with the fixed seed and no mismatch samples, at the loads and supply ends that its rows name (shown under Conditions) and otherwise at the crossing's own supply and the bench's own load. Because dc runs with `--samples 0`, signoff leaves out the rows that are defined with samples, so dc shows figures with no row judged. The verdict lines are signoff's own, copied as it printed them. You can find each run's deck and logs in build/signoff/crossings.
+This record was made by `make crossings` on 2026-12-25 from the corners of benches/crossings.toml. Every figure comes from ngspice through `signoff sim`, and signoff's own lines name the source as "Schematic of farrail_pass, farrail_div". Each bench ran once with the fixed seed and no mismatch samples, at the loads and supply ends that its rows name (shown under Conditions) and otherwise at the crossing's own supply and the bench's own load. Because dc runs with `--samples 0`, signoff leaves out the rows that are defined with samples, so dc shows figures with no row judged. The verdict lines are signoff's own, copied as it printed them. You can find each run's deck and logs in build/signoff/crossings.
 
 ## Summary
 
 | Crossing | Process | Temperature | Supply | Resistors, capacitors | Runs failed | Rows missed |
 |---|---|---|---|---|---|---|
 | ss_-40_1v98 | ss | -40 C | 1.98 V | high, high | 0 | pm_60 (ac) |
-| ff_125_1v62 | ff | 125 C | 1.62 V | low, low | 0 | pm_60 (ac) |
+| ff_125_1v62 | ff | 125 C | 1.62 V | low, low | 0 | none |
 | ss_-40_1v62_rclow | ss | -40 C | 1.62 V | low, low | 0 | pm_60 (ac) |
 | ss_125_1v62_rclow | ss | 125 C | 1.62 V | low, low | 0 | pm_60 (ac) |
 | ff_-40_1v98_rchigh | ff | -40 C | 1.98 V | high, high | 0 | pm_60 (ac) |
@@ -23,29 +23,29 @@ Slow devices (ss) at -40 C and 1.98 V, resistors and capacitors high.
 | Bench | Conditions | Figures |
 |---|---|---|
 | dc | | vout_min=1.1981, vout_max=1.202, load_reg_mv_ma=2.0354 |
-| ac | iload=0.1m vdd=1.62 | pm_deg=59.513, ugf_hz=9.0917e+05, gm_db=26.949, p2_hz=1.4855e+06, phase_10meg_deg=-195.6, dc_gain_db=67.957, psrr_100k_db=20.135 |
-| ac | iload=0.1m vdd=1.98 | pm_deg=57.354, ugf_hz=1.0004e+06, gm_db=26.944, p2_hz=1.5118e+06, phase_10meg_deg=-192.8, dc_gain_db=69.876, psrr_100k_db=21.145 |
-| ac | iload=2m vdd=1.62 | pm_deg=79.499, ugf_hz=1.0092e+06, gm_db=25.411, p2_hz=4.5419e+06, phase_10meg_deg=-175.68, dc_gain_db=59.94, psrr_100k_db=19.566 |
-| ac | iload=2m vdd=1.98 | pm_deg=78.383, ugf_hz=1.1564e+06, gm_db=24.962, p2_hz=4.7389e+06, phase_10meg_deg=-172.42, dc_gain_db=71.228, psrr_100k_db=21.065 |
-| step | | undershoot_mv=118.54, settle_us=0.36653 |
-| wake | | t_wake_us=1.16, vout_peak_v=1.1995, slew_v_us=2.406 |
-| rewake | iload=0.1m | t_wake_us=0.71622, vout_peak_v=1.2139, slew_v_us=1.607 |
-| rewake | iload=2m | t_wake_us=1.1618, vout_peak_v=1.1981, slew_v_us=2.2299 |
-| pd | | ipd_ua=0.00020987 |
+| ac | iload=0.1m vdd=1.62 | pm_deg=60.414, ugf_hz=8.8023e+05, gm_db=27.366, p2_hz=1.4892e+06, phase_10meg_deg=-195.38, dc_gain_db=67.957, psrr_100k_db=19.798 |
+| ac | iload=0.1m vdd=1.98 | pm_deg=58.261, ugf_hz=9.6895e+05, gm_db=27.383, p2_hz=1.5157e+06, phase_10meg_deg=-192.55, dc_gain_db=69.876, psrr_100k_db=20.806 |
+| ac | iload=2m vdd=1.62 | pm_deg=79.846, ugf_hz=9.7017e+05, gm_db=25.631, p2_hz=4.5144e+06, phase_10meg_deg=-176.26, dc_gain_db=59.94, psrr_100k_db=19.255 |
+| ac | iload=2m vdd=1.98 | pm_deg=78.78, ugf_hz=1.1118e+06, gm_db=25.176, p2_hz=4.7085e+06, phase_10meg_deg=-172.97, dc_gain_db=71.228, psrr_100k_db=20.728 |
+| step | | undershoot_mv=119.3, settle_us=0.38033 |
+| wake | | t_wake_us=1.2131, vout_peak_v=1.1995, slew_v_us=2.2927 |
+| rewake | iload=0.1m | t_wake_us=0.74433, vout_peak_v=1.2128, slew_v_us=1.5487 |
+| rewake | iload=2m | t_wake_us=1.2151, vout_peak_v=1.1981, slew_v_us=2.1405 |
+| pd | | ipd_ua=0.00021992 |
 | tran | | vout_err_pct=0.15765 |
 
 | Bench | Verdict |
 |---|---|
 | dc | no row judged |
-| ac | row pm, met on the schematic: 57.35357 deg (at least 50) at ss_-40_1v98 iload=0.1m vdd=1.98; 4 values from 57.354 to 79.499 |
-| ac | row pm_60, missed on the schematic: 57.35357 deg (at least 60) at ss_-40_1v98 iload=0.1m vdd=1.98; 4 values from 57.354 to 79.499, 2 outside |
-| ac | row psrr, met on the schematic: 19.56608 dB (at least 16) at ss_-40_1v98 iload=2m vdd=1.62; 2 values from 19.566 to 21.065 |
-| step | row undershoot, met on the schematic: 118.5429 mV (at most 180) at ss_-40_1v98 |
-| wake | row wake_time, met on the schematic: 1.15997 us (at most 5) at ss_-40_1v98 |
+| ac | row pm, met on the schematic: 58.26082 deg (at least 50) at ss_-40_1v98 iload=0.1m vdd=1.98; 4 values from 58.261 to 79.846 |
+| ac | row pm_60, missed on the schematic: 58.26082 deg (at least 60) at ss_-40_1v98 iload=0.1m vdd=1.98; 4 values from 58.261 to 79.846, 1 outside |
+| ac | row psrr, met on the schematic: 19.25466 dB (at least 16) at ss_-40_1v98 iload=2m vdd=1.62; 2 values from 19.255 to 20.728 |
+| step | row undershoot, met on the schematic: 119.2957 mV (at most 180) at ss_-40_1v98 |
+| wake | row wake_time, met on the schematic: 1.213127 us (at most 5) at ss_-40_1v98 |
 | wake | row wake_peak, met on the schematic: 1.199532 V (at most 1.32) at ss_-40_1v98 |
-| rewake | row rewake_time, met on the schematic: 1.161827 us (at most 5) at ss_-40_1v98 iload=2m; 2 values from 0.71622 to 1.1618 |
-| rewake | row rewake_peak, met on the schematic: 1.213909 V (at most 1.32) at ss_-40_1v98 iload=0.1m; 2 values from 1.1981 to 1.2139 |
-| pd | row ipd, met on the schematic: 0.0002098694 uA (at most 2) at ss_-40_1v98 |
+| rewake | row rewake_time, met on the schematic: 1.21512 us (at most 5) at ss_-40_1v98 iload=2m; 2 values from 0.74433 to 1.2151 |
+| rewake | row rewake_peak, met on the schematic: 1.212754 V (at most 1.32) at ss_-40_1v98 iload=0.1m; 2 values from 1.1981 to 1.2128 |
+| pd | row ipd, met on the schematic: 0.0002199208 uA (at most 2) at ss_-40_1v98 |
 | tran | row function_tt, met on the schematic: 0.1576542 % (at most 3) at ss_-40_1v98 |
 | tran | row function, met on the schematic: 0.1576542 % (at most 3) at ss_-40_1v98 |
 
@@ -56,31 +56,31 @@ Fast devices (ff) at 125 C and 1.62 V, resistors and capacitors low.
 | Bench | Conditions | Figures |
 |---|---|---|
 | dc | | vout_min=1.1953, vout_max=1.2055, load_reg_mv_ma=5.3546 |
-| ac | iload=0.1m vdd=1.62 | pm_deg=59.067, ugf_hz=8.1028e+05, gm_db=22.853, p2_hz=1.2773e+06, phase_10meg_deg=-216.71, dc_gain_db=53.445, psrr_100k_db=18.508 |
-| ac | iload=0.1m vdd=1.98 | pm_deg=78.281, ugf_hz=5.9134e+05, gm_db=28.175, p2_hz=2.1498e+06, phase_10meg_deg=-203.92, dc_gain_db=27.911, psrr_100k_db=-0.38182 |
-| ac | iload=2m vdd=1.62 | pm_deg=80.003, ugf_hz=9.0945e+05, gm_db=25.04, p2_hz=4.2539e+06, phase_10meg_deg=-181.33, dc_gain_db=56.896, psrr_100k_db=18.9 |
-| ac | iload=2m vdd=1.98 | pm_deg=79.211, ugf_hz=1.0074e+06, gm_db=24.569, p2_hz=4.3765e+06, phase_10meg_deg=-179.14, dc_gain_db=57.57, psrr_100k_db=19.063 |
-| step | | undershoot_mv=168.94, settle_us=0.4792 |
-| wake | | t_wake_us=0.87797, vout_peak_v=1.1982, slew_v_us=2.921 |
-| rewake | iload=0.1m | t_wake_us=0.53556, vout_peak_v=1.2184, slew_v_us=1.5467 |
-| rewake | iload=2m | t_wake_us=0.94388, vout_peak_v=1.1953, slew_v_us=2.7738 |
+| ac | iload=0.1m vdd=1.62 | pm_deg=60.112, ugf_hz=7.7815e+05, gm_db=23.096, p2_hz=1.2742e+06, phase_10meg_deg=-217.66, dc_gain_db=53.445, psrr_100k_db=18.155 |
+| ac | iload=0.1m vdd=1.98 | pm_deg=78.398, ugf_hz=5.752e+05, gm_db=28.197, p2_hz=2.1069e+06, phase_10meg_deg=-205.19, dc_gain_db=27.911, psrr_100k_db=-0.38125 |
+| ac | iload=2m vdd=1.62 | pm_deg=80.444, ugf_hz=8.6532e+05, gm_db=25.354, p2_hz=4.2294e+06, phase_10meg_deg=-181.95, dc_gain_db=56.896, psrr_100k_db=18.488 |
+| ac | iload=2m vdd=1.98 | pm_deg=79.676, ugf_hz=9.5856e+05, gm_db=24.881, p2_hz=4.3504e+06, phase_10meg_deg=-179.74, dc_gain_db=57.57, psrr_100k_db=18.712 |
+| step | | undershoot_mv=169.82, settle_us=0.50374 |
+| wake | | t_wake_us=0.93296, vout_peak_v=1.1982, slew_v_us=2.7755 |
+| rewake | iload=0.1m | t_wake_us=0.56523, vout_peak_v=1.2167, slew_v_us=1.4963 |
+| rewake | iload=2m | t_wake_us=1.0008, vout_peak_v=1.1953, slew_v_us=2.6359 |
 | pd | | ipd_ua=0.10875 |
 | tran | | vout_err_pct=0.43656 |
 
 | Bench | Verdict |
 |---|---|
 | dc | no row judged |
-| ac | row pm, met on the schematic: 59.06728 deg (at least 50) at ff_125_1v62 iload=0.1m vdd=1.62; 4 values from 59.067 to 80.003 |
-| ac | row pm_60, missed on the schematic: 59.06728 deg (at least 60) at ff_125_1v62 iload=0.1m vdd=1.62; 4 values from 59.067 to 80.003, 1 outside |
-| ac | row psrr, met on the schematic: 18.90047 dB (at least 16) at ff_125_1v62 iload=2m vdd=1.62; 2 values from 18.9 to 19.063 |
-| step | row undershoot, met on the schematic: 168.9432 mV (at most 180) at ff_125_1v62 |
-| wake | row wake_time, met on the schematic: 0.8779656 us (at most 5) at ff_125_1v62 |
+| ac | row pm, met on the schematic: 60.11171 deg (at least 50) at ff_125_1v62 iload=0.1m vdd=1.62; 4 values from 60.112 to 80.444 |
+| ac | row pm_60, met on the schematic: 60.11171 deg (at least 60) at ff_125_1v62 iload=0.1m vdd=1.62; 4 values from 60.112 to 80.444 |
+| ac | row psrr, met on the schematic: 18.48826 dB (at least 16) at ff_125_1v62 iload=2m vdd=1.62; 2 values from 18.488 to 18.712 |
+| step | row undershoot, met on the schematic: 169.8213 mV (at most 180) at ff_125_1v62 |
+| wake | row wake_time, met on the schematic: 0.9329634 us (at most 5) at ff_125_1v62 |
 | wake | row wake_peak, met on the schematic: 1.198152 V (at most 1.32) at ff_125_1v62 |
-| rewake | row rewake_time, met on the schematic: 0.9438815 us (at most 5) at ff_125_1v62 iload=2m; 2 values from 0.53556 to 0.94388 |
-| rewake | row rewake_peak, met on the schematic: 1.218392 V (at most 1.32) at ff_125_1v62 iload=0.1m; 2 values from 1.1953 to 1.2184 |
-| pd | row ipd, met on the schematic: 0.108749 uA (at most 2) at ff_125_1v62 |
-| tran | row function_tt, met on the schematic: 0.4365573 % (at most 3) at ff_125_1v62 |
-| tran | row function, met on the schematic: 0.4365573 % (at most 3) at ff_125_1v62 |
+| rewake | row rewake_time, met on the schematic: 1.000804 us (at most 5) at ff_125_1v62 iload=2m; 2 values from 0.56523 to 1.0008 |
+| rewake | row rewake_peak, met on the schematic: 1.216727 V (at most 1.32) at ff_125_1v62 iload=0.1m; 2 values from 1.1953 to 1.2167 |
+| pd | row ipd, met on the schematic: 0.1087492 uA (at most 2) at ff_125_1v62 |
+| tran | row function_tt, met on the schematic: 0.4365593 % (at most 3) at ff_125_1v62 |
+| tran | row function, met on the schematic: 0.4365593 % (at most 3) at ff_125_1v62 |
 
 ## ss_-40_1v62_rclow
 
@@ -88,30 +88,30 @@ Slow devices (ss) at -40 C and 1.62 V, resistors and capacitors low.
 
 | Bench | Conditions | Figures |
 |---|---|---|
-| dc | | vout_min=1.1906, vout_max=1.1958, load_reg_mv_ma=2.7434 |
-| ac | iload=0.1m vdd=1.62 | pm_deg=59.699, ugf_hz=1.157e+06, gm_db=25.039, p2_hz=1.8873e+06, phase_10meg_deg=-192.6, dc_gain_db=66.74, psrr_100k_db=21.999 |
-| ac | iload=0.1m vdd=1.98 | pm_deg=57.537, ugf_hz=1.2746e+06, gm_db=24.909, p2_hz=1.9244e+06, phase_10meg_deg=-190.11, dc_gain_db=68.599, psrr_100k_db=23.015 |
-| ac | iload=2m vdd=1.62 | pm_deg=78.757, ugf_hz=1.2755e+06, gm_db=24.48, p2_hz=5.3338e+06, phase_10meg_deg=-166.47, dc_gain_db=59.6, psrr_100k_db=21.237 |
-| ac | iload=2m vdd=1.98 | pm_deg=77.587, ugf_hz=1.4627e+06, gm_db=24.058, p2_hz=5.5867e+06, phase_10meg_deg=-163.41, dc_gain_db=70.788, psrr_100k_db=22.912 |
-| step | | undershoot_mv=117.84, settle_us=0.33041 |
-| wake | | t_wake_us=1.0255, vout_peak_v=1.1928, slew_v_us=2.8158 |
-| rewake | iload=0.1m | t_wake_us=0.66029, vout_peak_v=1.2057, slew_v_us=2.1869 |
-| rewake | iload=2m | t_wake_us=1.0542, vout_peak_v=1.1905, slew_v_us=2.5743 |
-| pd | | ipd_ua=3.5517e-05 |
+| dc | | vout_min=1.1906, vout_max=1.1958, load_reg_mv_ma=2.7433 |
+| ac | iload=0.1m vdd=1.62 | pm_deg=60.866, ugf_hz=1.1105e+06, gm_db=25.527, p2_hz=1.894e+06, phase_10meg_deg=-192.41, dc_gain_db=66.74, psrr_100k_db=21.585 |
+| ac | iload=0.1m vdd=1.98 | pm_deg=58.719, ugf_hz=1.2243e+06, gm_db=25.427, p2_hz=1.9316e+06, phase_10meg_deg=-189.87, dc_gain_db=68.599, psrr_100k_db=22.597 |
+| ac | iload=2m vdd=1.62 | pm_deg=79.249, ugf_hz=1.2137e+06, gm_db=24.803, p2_hz=5.3058e+06, phase_10meg_deg=-166.9, dc_gain_db=59.6, psrr_100k_db=20.868 |
+| ac | iload=2m vdd=1.98 | pm_deg=78.142, ugf_hz=1.392e+06, gm_db=24.377, p2_hz=5.5556e+06, phase_10meg_deg=-163.83, dc_gain_db=70.788, psrr_100k_db=22.498 |
+| step | | undershoot_mv=118.75, settle_us=0.34607 |
+| wake | | t_wake_us=1.0863, vout_peak_v=1.1928, slew_v_us=2.6626 |
+| rewake | iload=0.1m | t_wake_us=0.69516, vout_peak_v=1.2042, slew_v_us=2.0933 |
+| rewake | iload=2m | t_wake_us=1.1144, vout_peak_v=1.1905, slew_v_us=2.4472 |
+| pd | | ipd_ua=3.8345e-05 |
 | tran | | vout_err_pct=0.78923 |
 
 | Bench | Verdict |
 |---|---|
 | dc | no row judged |
-| ac | row pm, met on the schematic: 57.53673 deg (at least 50) at ss_-40_1v62_rclow iload=0.1m vdd=1.98; 4 values from 57.537 to 78.757 |
-| ac | row pm_60, missed on the schematic: 57.53673 deg (at least 60) at ss_-40_1v62_rclow iload=0.1m vdd=1.98; 4 values from 57.537 to 78.757, 2 outside |
-| ac | row psrr, met on the schematic: 21.23676 dB (at least 16) at ss_-40_1v62_rclow iload=2m vdd=1.62; 2 values from 21.237 to 22.912 |
-| step | row undershoot, met on the schematic: 117.8423 mV (at most 180) at ss_-40_1v62_rclow |
-| wake | row wake_time, met on the schematic: 1.025476 us (at most 5) at ss_-40_1v62_rclow |
+| ac | row pm, met on the schematic: 58.71911 deg (at least 50) at ss_-40_1v62_rclow iload=0.1m vdd=1.98; 4 values from 58.719 to 79.249 |
+| ac | row pm_60, missed on the schematic: 58.71911 deg (at least 60) at ss_-40_1v62_rclow iload=0.1m vdd=1.98; 4 values from 58.719 to 79.249, 1 outside |
+| ac | row psrr, met on the schematic: 20.86773 dB (at least 16) at ss_-40_1v62_rclow iload=2m vdd=1.62; 2 values from 20.868 to 22.498 |
+| step | row undershoot, met on the schematic: 118.7504 mV (at most 180) at ss_-40_1v62_rclow |
+| wake | row wake_time, met on the schematic: 1.086255 us (at most 5) at ss_-40_1v62_rclow |
 | wake | row wake_peak, met on the schematic: 1.192835 V (at most 1.32) at ss_-40_1v62_rclow |
-| rewake | row rewake_time, met on the schematic: 1.054189 us (at most 5) at ss_-40_1v62_rclow iload=2m; 2 values from 0.66029 to 1.0542 |
-| rewake | row rewake_peak, met on the schematic: 1.205655 V (at most 1.32) at ss_-40_1v62_rclow iload=0.1m; 2 values from 1.1905 to 1.2057 |
-| pd | row ipd, met on the schematic: 3.551687e-05 uA (at most 2) at ss_-40_1v62_rclow |
+| rewake | row rewake_time, met on the schematic: 1.11435 us (at most 5) at ss_-40_1v62_rclow iload=2m; 2 values from 0.69516 to 1.1144 |
+| rewake | row rewake_peak, met on the schematic: 1.204172 V (at most 1.32) at ss_-40_1v62_rclow iload=0.1m; 2 values from 1.1905 to 1.2042 |
+| pd | row ipd, met on the schematic: 3.834486e-05 uA (at most 2) at ss_-40_1v62_rclow |
 | tran | row function_tt, met on the schematic: 0.7892276 % (at most 3) at ss_-40_1v62_rclow |
 | tran | row function, met on the schematic: 0.7892276 % (at most 3) at ss_-40_1v62_rclow |
 
@@ -122,29 +122,29 @@ Slow devices (ss) at 125 C and 1.62 V, resistors and capacitors low.
 | Bench | Conditions | Figures |
 |---|---|---|
 | dc | | vout_min=1.1961, vout_max=1.2025, load_reg_mv_ma=3.4005 |
-| ac | iload=0.1m vdd=1.62 | pm_deg=57.347, ugf_hz=8.5003e+05, gm_db=23.254, p2_hz=1.2676e+06, phase_10meg_deg=-212.01, dc_gain_db=62.45, psrr_100k_db=19.65 |
-| ac | iload=0.1m vdd=1.98 | pm_deg=62.454, ugf_hz=8.2156e+05, gm_db=24.491, p2_hz=1.4648e+06, phase_10meg_deg=-208.43, dc_gain_db=41.712, psrr_100k_db=12.21 |
-| ac | iload=2m vdd=1.62 | pm_deg=79.536, ugf_hz=9.4305e+05, gm_db=24.99, p2_hz=4.2353e+06, phase_10meg_deg=-180.89, dc_gain_db=57.818, psrr_100k_db=19.22 |
-| ac | iload=2m vdd=1.98 | pm_deg=78.54, ugf_hz=1.0524e+06, gm_db=24.451, p2_hz=4.3433e+06, phase_10meg_deg=-178.85, dc_gain_db=66.679, psrr_100k_db=20.181 |
-| step | | undershoot_mv=169.59, settle_us=0.46231 |
-| wake | | t_wake_us=0.96704, vout_peak_v=1.1984, slew_v_us=2.8513 |
-| rewake | iload=0.1m | t_wake_us=0.62267, vout_peak_v=1.2181, slew_v_us=1.7516 |
-| rewake | iload=2m | t_wake_us=1.0312, vout_peak_v=1.196, slew_v_us=2.7457 |
-| pd | | ipd_ua=0.0067492 |
+| ac | iload=0.1m vdd=1.62 | pm_deg=58.478, ugf_hz=8.1662e+05, gm_db=23.573, p2_hz=1.2677e+06, phase_10meg_deg=-212.52, dc_gain_db=62.45, psrr_100k_db=19.23 |
+| ac | iload=0.1m vdd=1.98 | pm_deg=63.27, ugf_hz=7.9138e+05, gm_db=24.749, p2_hz=1.4561e+06, phase_10meg_deg=-208.98, dc_gain_db=41.712, psrr_100k_db=12.145 |
+| ac | iload=2m vdd=1.62 | pm_deg=80.012, ugf_hz=8.9742e+05, gm_db=25.304, p2_hz=4.2119e+06, phase_10meg_deg=-181.48, dc_gain_db=57.818, psrr_100k_db=18.807 |
+| ac | iload=2m vdd=1.98 | pm_deg=79.064, ugf_hz=1.0014e+06, gm_db=24.764, p2_hz=4.3192e+06, phase_10meg_deg=-179.42, dc_gain_db=66.679, psrr_100k_db=19.763 |
+| step | | undershoot_mv=170.55, settle_us=0.48615 |
+| wake | | t_wake_us=1.0251, vout_peak_v=1.1984, slew_v_us=2.7095 |
+| rewake | iload=0.1m | t_wake_us=0.65503, vout_peak_v=1.2162, slew_v_us=1.6844 |
+| rewake | iload=2m | t_wake_us=1.0905, vout_peak_v=1.196, slew_v_us=2.6095 |
+| pd | | ipd_ua=0.0067497 |
 | tran | | vout_err_pct=0.33227 |
 
 | Bench | Verdict |
 |---|---|
 | dc | no row judged |
-| ac | row pm, met on the schematic: 57.3474 deg (at least 50) at ss_125_1v62_rclow iload=0.1m vdd=1.62; 4 values from 57.347 to 79.536 |
-| ac | row pm_60, missed on the schematic: 57.3474 deg (at least 60) at ss_125_1v62_rclow iload=0.1m vdd=1.62; 4 values from 57.347 to 79.536, 1 outside |
-| ac | row psrr, met on the schematic: 19.21993 dB (at least 16) at ss_125_1v62_rclow iload=2m vdd=1.62; 2 values from 19.22 to 20.181 |
-| step | row undershoot, met on the schematic: 169.586 mV (at most 180) at ss_125_1v62_rclow |
-| wake | row wake_time, met on the schematic: 0.9670433 us (at most 5) at ss_125_1v62_rclow |
+| ac | row pm, met on the schematic: 58.47846 deg (at least 50) at ss_125_1v62_rclow iload=0.1m vdd=1.62; 4 values from 58.478 to 80.012 |
+| ac | row pm_60, missed on the schematic: 58.47846 deg (at least 60) at ss_125_1v62_rclow iload=0.1m vdd=1.62; 4 values from 58.478 to 80.012, 1 outside |
+| ac | row psrr, met on the schematic: 18.80693 dB (at least 16) at ss_125_1v62_rclow iload=2m vdd=1.62; 2 values from 18.807 to 19.763 |
+| step | row undershoot, met on the schematic: 170.551 mV (at most 180) at ss_125_1v62_rclow |
+| wake | row wake_time, met on the schematic: 1.025088 us (at most 5) at ss_125_1v62_rclow |
 | wake | row wake_peak, met on the schematic: 1.198362 V (at most 1.32) at ss_125_1v62_rclow |
-| rewake | row rewake_time, met on the schematic: 1.031184 us (at most 5) at ss_125_1v62_rclow iload=2m; 2 values from 0.62267 to 1.0312 |
-| rewake | row rewake_peak, met on the schematic: 1.218148 V (at most 1.32) at ss_125_1v62_rclow iload=0.1m; 2 values from 1.196 to 1.2181 |
-| pd | row ipd, met on the schematic: 0.00674919 uA (at most 2) at ss_125_1v62_rclow |
+| rewake | row rewake_time, met on the schematic: 1.090483 us (at most 5) at ss_125_1v62_rclow iload=2m; 2 values from 0.65503 to 1.0905 |
+| rewake | row rewake_peak, met on the schematic: 1.216234 V (at most 1.32) at ss_125_1v62_rclow iload=0.1m; 2 values from 1.196 to 1.2162 |
+| pd | row ipd, met on the schematic: 0.00674965 uA (at most 2) at ss_125_1v62_rclow |
 | tran | row function_tt, met on the schematic: 0.3322697 % (at most 3) at ss_125_1v62_rclow |
 | tran | row function, met on the schematic: 0.3322697 % (at most 3) at ss_125_1v62_rclow |
 
@@ -155,31 +155,31 @@ Fast devices (ff) at -40 C and 1.98 V, resistors and capacitors high.
 | Bench | Conditions | Figures |
 |---|---|---|
 | dc | | vout_min=1.1992, vout_max=1.2033, load_reg_mv_ma=2.143 |
-| ac | iload=0.1m vdd=1.62 | pm_deg=60.178, ugf_hz=8.7445e+05, gm_db=25.574, p2_hz=1.4553e+06, phase_10meg_deg=-201.29, dc_gain_db=67.421, psrr_100k_db=19.71 |
-| ac | iload=0.1m vdd=1.98 | pm_deg=58.109, ugf_hz=9.5842e+05, gm_db=25.364, p2_hz=1.48e+06, phase_10meg_deg=-198.72, dc_gain_db=68.628, psrr_100k_db=20.67 |
-| ac | iload=2m vdd=1.62 | pm_deg=79.918, ugf_hz=9.6518e+05, gm_db=25.411, p2_hz=4.5128e+06, phase_10meg_deg=-176.83, dc_gain_db=61.378, psrr_100k_db=19.317 |
-| ac | iload=2m vdd=1.98 | pm_deg=78.921, ugf_hz=1.0972e+06, gm_db=24.908, p2_hz=4.6896e+06, phase_10meg_deg=-173.85, dc_gain_db=70.587, psrr_100k_db=20.613 |
-| step | | undershoot_mv=118.16, settle_us=0.38201 |
-| wake | | t_wake_us=1.1361, vout_peak_v=1.2006, slew_v_us=2.389 |
-| rewake | iload=0.1m | t_wake_us=0.70978, vout_peak_v=1.2142, slew_v_us=1.6352 |
-| rewake | iload=2m | t_wake_us=1.1619, vout_peak_v=1.1992, slew_v_us=2.3709 |
-| pd | | ipd_ua=0.00028036 |
+| ac | iload=0.1m vdd=1.62 | pm_deg=60.993, ugf_hz=8.4596e+05, gm_db=25.736, p2_hz=1.4527e+06, phase_10meg_deg=-201.94, dc_gain_db=67.421, psrr_100k_db=19.373 |
+| ac | iload=0.1m vdd=1.98 | pm_deg=58.943, ugf_hz=9.2812e+05, gm_db=25.523, p2_hz=1.4772e+06, phase_10meg_deg=-199.32, dc_gain_db=68.628, psrr_100k_db=20.331 |
+| ac | iload=2m vdd=1.62 | pm_deg=80.255, ugf_hz=9.2774e+05, gm_db=25.634, p2_hz=4.4845e+06, phase_10meg_deg=-177.42, dc_gain_db=61.378, psrr_100k_db=18.996 |
+| ac | iload=2m vdd=1.98 | pm_deg=79.282, ugf_hz=1.0547e+06, gm_db=25.126, p2_hz=4.6583e+06, phase_10meg_deg=-174.44, dc_gain_db=70.587, psrr_100k_db=20.276 |
+| step | | undershoot_mv=118.89, settle_us=0.3965 |
+| wake | | t_wake_us=1.1879, vout_peak_v=1.2006, slew_v_us=2.2933 |
+| rewake | iload=0.1m | t_wake_us=0.73756, vout_peak_v=1.2131, slew_v_us=1.5844 |
+| rewake | iload=2m | t_wake_us=1.2151, vout_peak_v=1.1992, slew_v_us=2.2755 |
+| pd | | ipd_ua=0.00029087 |
 | tran | | vout_err_pct=0.2625 |
 
 | Bench | Verdict |
 |---|---|
 | dc | no row judged |
-| ac | row pm, met on the schematic: 58.10866 deg (at least 50) at ff_-40_1v98_rchigh iload=0.1m vdd=1.98; 4 values from 58.109 to 79.918 |
-| ac | row pm_60, missed on the schematic: 58.10866 deg (at least 60) at ff_-40_1v98_rchigh iload=0.1m vdd=1.98; 4 values from 58.109 to 79.918, 1 outside |
-| ac | row psrr, met on the schematic: 19.31728 dB (at least 16) at ff_-40_1v98_rchigh iload=2m vdd=1.62; 2 values from 19.317 to 20.613 |
-| step | row undershoot, met on the schematic: 118.1613 mV (at most 180) at ff_-40_1v98_rchigh |
-| wake | row wake_time, met on the schematic: 1.136102 us (at most 5) at ff_-40_1v98_rchigh |
+| ac | row pm, met on the schematic: 58.94305 deg (at least 50) at ff_-40_1v98_rchigh iload=0.1m vdd=1.98; 4 values from 58.943 to 80.255 |
+| ac | row pm_60, missed on the schematic: 58.94305 deg (at least 60) at ff_-40_1v98_rchigh iload=0.1m vdd=1.98; 4 values from 58.943 to 80.255, 1 outside |
+| ac | row psrr, met on the schematic: 18.99587 dB (at least 16) at ff_-40_1v98_rchigh iload=2m vdd=1.62; 2 values from 18.996 to 20.276 |
+| step | row undershoot, met on the schematic: 118.8864 mV (at most 180) at ff_-40_1v98_rchigh |
+| wake | row wake_time, met on the schematic: 1.187874 us (at most 5) at ff_-40_1v98_rchigh |
 | wake | row wake_peak, met on the schematic: 1.200649 V (at most 1.32) at ff_-40_1v98_rchigh |
-| rewake | row rewake_time, met on the schematic: 1.161946 us (at most 5) at ff_-40_1v98_rchigh iload=2m; 2 values from 0.70978 to 1.1619 |
-| rewake | row rewake_peak, met on the schematic: 1.214177 V (at most 1.32) at ff_-40_1v98_rchigh iload=0.1m; 2 values from 1.1992 to 1.2142 |
-| pd | row ipd, met on the schematic: 0.000280364 uA (at most 2) at ff_-40_1v98_rchigh |
-| tran | row function_tt, met on the schematic: 0.2625008 % (at most 3) at ff_-40_1v98_rchigh |
-| tran | row function, met on the schematic: 0.2625008 % (at most 3) at ff_-40_1v98_rchigh |
+| rewake | row rewake_time, met on the schematic: 1.215053 us (at most 5) at ff_-40_1v98_rchigh iload=2m; 2 values from 0.73756 to 1.2151 |
+| rewake | row rewake_peak, met on the schematic: 1.21311 V (at most 1.32) at ff_-40_1v98_rchigh iload=0.1m; 2 values from 1.1992 to 1.2131 |
+| pd | row ipd, met on the schematic: 0.0002908658 uA (at most 2) at ff_-40_1v98_rchigh |
+| tran | row function_tt, met on the schematic: 0.2625046 % (at most 3) at ff_-40_1v98_rchigh |
+| tran | row function, met on the schematic: 0.2625046 % (at most 3) at ff_-40_1v98_rchigh |
 
 ## ff_125_1v98_rchigh
 
@@ -188,28 +188,28 @@ Fast devices (ff) at 125 C and 1.98 V, resistors and capacitors high.
 | Bench | Conditions | Figures |
 |---|---|---|
 | dc | | vout_min=1.2056, vout_max=1.3657, load_reg_mv_ma=84.287 |
-| ac | iload=0.1m vdd=1.62 | pm_deg=58.768, ugf_hz=6.3514e+05, gm_db=23.867, p2_hz=9.9585e+05, phase_10meg_deg=-224.14, dc_gain_db=54.052, psrr_100k_db=16.772 |
-| ac | iload=0.1m vdd=1.98 | pm_deg=78.898, ugf_hz=4.4818e+05, gm_db=29.351, p2_hz=1.7433e+06, phase_10meg_deg=-212.64, dc_gain_db=28.847, psrr_100k_db=-0.63549 |
-| ac | iload=2m vdd=1.62 | pm_deg=80.693, ugf_hz=7.2014e+05, gm_db=26.073, p2_hz=3.6374e+06, phase_10meg_deg=-190.88, dc_gain_db=57.127, psrr_100k_db=17.037 |
-| ac | iload=2m vdd=1.98 | pm_deg=79.968, ugf_hz=7.9643e+05, gm_db=25.604, p2_hz=3.7378e+06, phase_10meg_deg=-188.53, dc_gain_db=57.869, psrr_100k_db=17.425 |
-| step | | undershoot_mv=207.34, settle_us=0.46109 |
-| wake | | t_wake_us=0.95282, vout_peak_v=1.2179, slew_v_us=2.4414 |
-| rewake | iload=0.1m | t_wake_us=0.70711, vout_peak_v=1.3621, slew_v_us=0.75796 |
-| rewake | iload=2m | t_wake_us=1.0137, vout_peak_v=1.2055, slew_v_us=2.3249 |
-| pd | | ipd_ua=0.20792 |
+| ac | iload=0.1m vdd=1.62 | pm_deg=59.551, ugf_hz=6.1513e+05, gm_db=24.012, p2_hz=9.9258e+05, phase_10meg_deg=-225.24, dc_gain_db=54.052, psrr_100k_db=16.475 |
+| ac | iload=0.1m vdd=1.98 | pm_deg=78.932, ugf_hz=4.3884e+05, gm_db=29.313, p2_hz=1.7108e+06, phase_10meg_deg=-213.98, dc_gain_db=28.847, psrr_100k_db=-0.63437 |
+| ac | iload=2m vdd=1.62 | pm_deg=81.005, ugf_hz=6.9221e+05, gm_db=26.285, p2_hz=3.6142e+06, phase_10meg_deg=-191.64, dc_gain_db=57.127, psrr_100k_db=16.704 |
+| ac | iload=2m vdd=1.98 | pm_deg=80.292, ugf_hz=7.6558e+05, gm_db=25.815, p2_hz=3.713e+06, phase_10meg_deg=-189.28, dc_gain_db=57.869, psrr_100k_db=17.126 |
+| step | | undershoot_mv=207.3, settle_us=0.47449 |
+| wake | | t_wake_us=0.99886, vout_peak_v=1.2179, slew_v_us=2.3449 |
+| rewake | iload=0.1m | t_wake_us=0.7325, vout_peak_v=1.3621, slew_v_us=0.74558 |
+| rewake | iload=2m | t_wake_us=1.0615, vout_peak_v=1.2055, slew_v_us=2.2322 |
+| pd | | ipd_ua=0.20794 |
 | tran | | vout_err_pct=13.503 |
 
 | Bench | Verdict |
 |---|---|
 | dc | no row judged |
-| ac | row pm, met on the schematic: 58.76809 deg (at least 50) at ff_125_1v98_rchigh iload=0.1m vdd=1.62; 4 values from 58.768 to 80.693 |
-| ac | row pm_60, missed on the schematic: 58.76809 deg (at least 60) at ff_125_1v98_rchigh iload=0.1m vdd=1.62; 4 values from 58.768 to 80.693, 1 outside |
-| ac | row psrr, met on the schematic: 17.03718 dB (at least 16) at ff_125_1v98_rchigh iload=2m vdd=1.62; 2 values from 17.037 to 17.425 |
-| step | row undershoot, missed on the schematic: 207.3352 mV (at most 180) at ff_125_1v98_rchigh |
-| wake | row wake_time, met on the schematic: 0.9528189 us (at most 5) at ff_125_1v98_rchigh |
+| ac | row pm, met on the schematic: 59.55081 deg (at least 50) at ff_125_1v98_rchigh iload=0.1m vdd=1.62; 4 values from 59.551 to 81.005 |
+| ac | row pm_60, missed on the schematic: 59.55081 deg (at least 60) at ff_125_1v98_rchigh iload=0.1m vdd=1.62; 4 values from 59.551 to 81.005, 1 outside |
+| ac | row psrr, met on the schematic: 16.70406 dB (at least 16) at ff_125_1v98_rchigh iload=2m vdd=1.62; 2 values from 16.704 to 17.126 |
+| step | row undershoot, missed on the schematic: 207.2982 mV (at most 180) at ff_125_1v98_rchigh |
+| wake | row wake_time, met on the schematic: 0.9988579 us (at most 5) at ff_125_1v98_rchigh |
 | wake | row wake_peak, met on the schematic: 1.217922 V (at most 1.32) at ff_125_1v98_rchigh |
-| rewake | row rewake_time, met on the schematic: 1.013691 us (at most 5) at ff_125_1v98_rchigh iload=2m; 2 values from 0.70711 to 1.0137 |
-| rewake | row rewake_peak, missed on the schematic: 1.362109 V (at most 1.32) at ff_125_1v98_rchigh iload=0.1m; 2 values from 1.2055 to 1.3621, 1 outside |
-| pd | row ipd, met on the schematic: 0.2079248 uA (at most 2) at ff_125_1v98_rchigh |
+| rewake | row rewake_time, met on the schematic: 1.061451 us (at most 5) at ff_125_1v98_rchigh iload=2m; 2 values from 0.7325 to 1.0615 |
+| rewake | row rewake_peak, missed on the schematic: 1.36211 V (at most 1.32) at ff_125_1v98_rchigh iload=0.1m; 2 values from 1.2055 to 1.3621, 1 outside |
+| pd | row ipd, met on the schematic: 0.2079417 uA (at most 2) at ff_125_1v98_rchigh |
 | tran | row function_tt, missed on the schematic: 13.50284 % (at most 3) at ff_125_1v98_rchigh |
 | tran | row function, missed on the schematic: 13.50284 % (at most 3) at ff_125_1v98_rchigh |

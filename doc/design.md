@@ -387,3 +387,37 @@ The schematic figures are from the first-cut sign-off run, and the undershoot fr
 `signoff sim signoff/farrail.toml step --corner ss_125_1v62`. No row was expected to fail on its
 own, so no size was re-centred before drawing. The one margin under 1 mV, vout_high at
 ss_125_1v62 run at 1.98 V, rests on window 2 and belongs to the bound above.
+
+### After extraction
+
+The core as drawn (layout/core.tcl) is 109.7 x 97.45 um, 10,684 um2 by signoff's area figure.
+Magic's extraction (`make extract`, capacitance only) gives these loads, summed over every
+coupling to the net, against the wire loads that the schematic carried:
+
+| Net | Extracted | Schematic estimate | Main part |
+|---|---|---|---|
+| GATE, without the plates' coupling | 41.6 fF | 35 fF | 15 fF to VSS, the rest to the pair's and the mirror's nets |
+| GATE to MIL, besides the four MIM units | 327.6 fF | none in the cell (0.3 pF in the estimate) | the MIM array's wiring between its plates |
+| MIL, without the GATE coupling | 147.7 fF | 150 fF | 66 fF to VSS, 66 fF to VOUT |
+| TAIL | 34.8 fF | 10 fF | the met2 band across the pair and the tail mirror |
+| DIO | 25.7 fF | 10 fF | the met2 band from the pair to the mirror's diode |
+| ZG | 50.7 fF | 20 fF | 25 fF to VOUT over M_z's gate bars |
+
+Cc grows by 4.7 %, a little over the 4 % of the estimate, and C1/Cc stays near 0.13. The rows
+moved as follows, from `signoff run signoff/farrail.toml` on the extracted core, with the pass
+device and the divider on the schematic:
+
+| Row | Schematic before drawing | Estimate | Extracted core | Where |
+|---|---|---|---|---|
+| undershoot | 173.5 mV | about 174 mV | 174.4 mV | ss_125_1v62 |
+| psrr | 17.4 dB | about 17.0 dB | 17.02 dB | ss_125_1v62, 2 mA, 1.62 V |
+| pm | 56.9 deg | about 57.5 deg | 57.8 deg | ss_125_1v62, 0.1 mA, 1.62 V |
+| vout_high | 1.2354 V | either side of 1.236 V | 1.2347 V | ss_125_1v62 run at 1.98 V, 3 sigma |
+| wake_time | 1.30 us | about 1.35 us | 1.36 us | ss_-40_1v62 |
+| iq | 74.9 uA | 74.9 uA | 74.9 uA | tt_25_1v80 |
+
+Every move is within about 1 mV, 0.4 dB or 1 deg of the estimate, and no margin was lost, so no
+size was re-centred after drawing. The same cells simulated on the schematic with no wire loads
+(`signoff sim signoff/farrail.toml step --corner ss_125_1v62 --schematic`) give 173.0 mV, so the
+drawn wiring costs 1.4 mV of undershoot there. The rows that rest on window 2 at ff_125_1v98 are
+unchanged to within 10 mV.

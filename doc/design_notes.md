@@ -73,3 +73,17 @@ were run with the dc, ac and step benches on scratch copies of the cells:
 
 None closes more than a fifth of the gap, and each breaks a row that holds today, so the drawn
 sizes stay and the rows that rest on window 2 stay open.
+
+## Stale layout after a script error
+
+Magic in batch mode stops reading layout/core.tcl at the first Tcl error, prints "Error parsing"
+and still exits with status 0, so a broken script would have left the previous GDS in place and
+the sign-off would have judged the old core. `make layout` now deletes the GDS first, keeps
+Magic's log in build/layout/magic.log, and fails when the log holds an error line or no GDS was
+written.
+
+## Two runs of one bench in one folder
+
+Two `signoff sim` runs of the same configuration and bench, started at once at different
+corners, wrote into the same run folder and one of them read the other's data. Runs that go
+side by side now each get their own `--out` folder (the crossings script does this).
