@@ -122,7 +122,7 @@ catch is not built yet.
 | `make crossings` | each block's shortest bench at the six crossing corners, written to doc/crossings.md; about 2.5 minutes with 3 ngspice runs at a time, outside CI |
 | `make model`, `make datasheet` | not built yet; each fails and names its pending row |
 
-`.ci/run` installs what is missing and runs `make test`. Its last clean-clone run took CI_TIME s of
+`.ci/run` installs what is missing and runs `make test`. Its last clean-clone run took 68 s of
 wall time on 8 cores.
 
 ## Files
