@@ -7,10 +7,10 @@ CORNERS := $(shell sed -n 's/^name = "\(.*_.*_.*\)"$$/\1/p' signoff/farrail.limi
 LOADED  := ac wake noise
 FIXED   := dc step rewake pd iq tran
 
-.PHONY: sim test test-measure signoff layout extract layout-png model datasheet check-args clean crossings
+.PHONY: sim test test-measure signoff layout extract layout-png model cdr datasheet check-args clean crossings
 
 # one corner, every bench
-sim: check-args layout
+sim: check-args layout model
 	@echo "farrail at $(CORNER), load $(LOAD)"
 	@echo "figures below: the core from its extracted layout, the pass device and divider from the schematic;"
 	@echo "signoff marks a row 'on the schematic' whenever any cell is schematic, and each bench's last line names the netlists"
@@ -22,6 +22,9 @@ sim: check-args layout
 	echo "zero and windows probe the core's own devices by schematic name, so their figures are from the schematic"; \
 	signoff sim $(CONFIG) zero --corner $(CORNER) --at iload=$(LOAD) --schematic || status=1; \
 	signoff sim $(CONFIG) windows --corner $(CORNER) --schematic || status=1; \
+	echo "model bench: its parameters and the transistor_ figures come from the extracted core;"; \
+	echo "undershoot_mv, gap_undershoot_mv and cdr_undershoot_mv come from the Verilog-A model"; \
+	signoff sim $(CONFIG) model --corner $(CORNER) || status=1; \
 	if [ $$status -ne 0 ]; then echo "make sim: a row was missed or a bench failed above" >&2; fi; \
 	exit $$status
 
@@ -30,11 +33,12 @@ check-args:
 	  *) echo "make sim: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 	@tclsh scripts/check_load.tcl $(LOAD)
 
-# what CI runs: the layout is built from source before the sign-off
-test: test-measure layout signoff
+# what CI runs: the layout, the model and the CDR record are built from source before the sign-off
+test: test-measure layout model cdr signoff
 
 test-measure:
 	tclsh tests/measure_test.tcl
+	tclsh tests/model_test.tcl
 
 signoff:
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
@@ -68,10 +72,16 @@ extract: layout
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(GDS) $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/core_layout.png
 
-# parts not built yet
+# the Verilog-A model, compiled into build/
 model:
-	@echo "make model: the Verilog-A model is not built yet (signoff/pending: farrail:spec:model_agreement)" >&2; exit 1
+	@mkdir -p build
+	openvaf model/farrail.va -o build/farrail.osdi
 
+# the CDR load record, generated with a fixed seed
+cdr:
+	tclsh tests/cases/make_cdr_load.tcl tests/cases/cdr_load.pwl
+
+# parts not built yet
 datasheet:
 	@echo "make datasheet: the datasheet is not built yet (signoff/pending: datasheet)" >&2; exit 1
 

@@ -171,27 +171,11 @@ proc bench::step {folder} {
     set vout [dict get $table vout]
     set load [dict get $table iload]
 
-    # Locate the step at a tenth of its height
-    set initial [lindex $load 0]
-    set peak [tcl::mathfunc::max {*}$load]
-    if {$peak - $initial <= 1e-3 * abs($peak)} {
-        fail "step.dat: iload never steps up"
-    }
-    set threshold [expr {$initial + 0.1 * ($peak - $initial)}]
-    set start [measure::at $time [lindex [measure::crossings $load $threshold rise] 0]]
-    set before [measure::value_at $time $vout $start]
-
-    # Take the lowest VOUT from the step onwards
-    set lowest $before
-    foreach t $time v $vout {
-        if {$t >= $start && $v < $lowest} {
-            set lowest $v
-        }
-    }
+    lassign [measure::undershoot $time $vout $load step.dat] start drop
 
     # Settle into a band of 1 % of nominal around the final value
     set settle [measure::settling $time $vout [expr {0.01 * $nominal}] $start "step.dat: VOUT in a 12 mV band"]
-    return [list undershoot_mv [expr {1000 * ($before - $lowest)}] settle_us [expr {1e6 * $settle}]]
+    return [list undershoot_mv [expr {1000 * $drop}] settle_us [expr {1e6 * $settle}]]
 }
 
 # Measure wake-up time and peak after the last enable edge

@@ -337,3 +337,26 @@ proc measure::require_floor {table} {
         }
     }
 }
+
+# Find the first load step and the output's drop from it, as {start drop}
+# The step starts where the load crosses a tenth of its rise; the drop is from VOUT there to its
+# lowest value at or after that time.
+proc measure::undershoot {time vout load label} {
+    set initial [lindex $load 0]
+    set peak [tcl::mathfunc::max {*}$load]
+    if {$peak - $initial <= 1e-3 * abs($peak)} {
+        fail "$label: iload never steps up"
+    }
+    set threshold [expr {$initial + 0.1 * ($peak - $initial)}]
+    set start [at $time [lindex [crossings $load $threshold rise] 0]]
+    set before [value_at $time $vout $start]
+
+    # Take the lowest VOUT from the step onwards
+    set lowest $before
+    foreach t $time v $vout {
+        if {$t >= $start && $v < $lowest} {
+            set lowest $v
+        }
+    }
+    return [list $start [expr {$before - $lowest}]]
+}
