@@ -16,7 +16,8 @@ module farrail_model(vin, vss, vout, vref);
     parameter real isrc = 20u;        // largest current into GATE (A)
     parameter real isnk = 20u;        // largest current out of GATE (A)
     parameter real vglo = 0.2;        // floor of the GATE swing (V)
-    parameter real vghi = 1.5;        // ceiling of the GATE swing (V)
+    parameter real vghi = 1.5;        // ceiling of the GATE swing with FB at VREF (V)
+    parameter real kghi = 1.0;        // rise of the ceiling per volt of FB above VREF
 
     // compensation
     parameter real cc = 7.3p;         // Miller capacitor, GATE to MIL (F)
@@ -68,9 +69,9 @@ module farrail_model(vin, vss, vout, vref);
         I(gate, vss) <+ (V(gate, vss) - vmid) / r1;
         I(gate, vin) <+ c1 * ddt(V(gate, vin));
 
-        // swing floor and ceiling
+        // swing floor, and a ceiling that the output device's triode region lifts with the overdrive
         gclamp = (isrc + isnk) / vsoft;
-        high = vsoft * softplus((V(gate, vss) - vghi) / vsoft);
+        high = vsoft * softplus((V(gate, vss) - vghi - kghi * vd) / vsoft);
         low = vsoft * softplus((vglo - V(gate, vss)) / vsoft);
         I(gate, vss) <+ gclamp * (high - low);
 

@@ -96,7 +96,7 @@ proc known_ac {known op} {
     return $table
 }
 
-set dc [dict create ceiling 1.4 floor 0.02 isource 15e-6 isink 16e-6]
+set dc [dict create ceiling 1.4 ceiling_low 1.3 floor 0.02 isource 15e-6 isink 16e-6]
 
 try {
     # Parameters from a regulator with known parts
@@ -124,6 +124,8 @@ try {
     check "first stage balance point" [dict get $parameters vmid] \
         [expr {[dict get $op gate2] - 1e-4 * 1e6 * 0.0005}] 1e-6
     check "source and sink currents kept apart" [dict get $parameters isnk] 16e-6
+    check "GATE ceiling with FB at VREF" [dict get $parameters vghi] 1.2 1e-6
+    check "GATE ceiling's rise with the overdrive" [dict get $parameters kghi] 1.0 1e-6
 
     # Refuse a swapped sign or a missing point
     set bad $ac
@@ -137,7 +139,11 @@ try {
     check_failure "ac table without its 10 kHz point" {model::parameters $op $bad $dc 25} {no point at 10000 Hz}
     set bad $dc
     dict set bad ceiling 0.01
-    check_failure "GATE ceiling under its floor" {model::parameters $op $ac $bad 25} {ceiling}
+    check_failure "GATE ceiling falling with the overdrive" {model::parameters $op $ac $bad 25} {ceiling falls}
+    set bad $dc
+    dict set bad ceiling 0.01
+    dict set bad ceiling_low 0.01
+    check_failure "GATE ceiling under its floor" {model::parameters $op $ac $bad 25} {not above its floor}
 
     # The EKV fit in either order, and a fit with no solution
     set points {}

@@ -88,8 +88,8 @@ proc main {} {
 
     # Release and second step: the worst gap on the model, then the transistors there
     simulate gap_model
-    set table [measure::read_table gap_model.dat [concat level [lmap k [lsearch -all $gaps *] {string cat g [expr {$k + 1}]}]]]
-    lassign [model::worst_gap $table $gaps $release] gap gap_model_drop
+    set sweep [measure::read_table gap_model.dat [concat level [lmap k [lsearch -all $gaps *] {string cat g [expr {$k + 1}]}]]]
+    lassign [model::worst_gap $sweep $gaps $release] gap gap_model_drop
     write_lines gap.sp [list ".param gap=[format %.9g $gap]"]
     simulate gap_transistors
     set table [measure::read_table gap_transistors.dat {vout iload}]
@@ -126,6 +126,8 @@ proc main {} {
     dict set figures undershoot_mv [expr {1000 * $model_drop}]
     dict set figures transistor_undershoot_mv [expr {1000 * $transistor_drop}]
     dict set figures undershoot_err_pct [expr {100 * abs($model_drop - $transistor_drop) / $transistor_drop}]
+    dict set figures transistor_vout_0m1_v [dict get $op vout1]
+    dict set figures vout_0m1_v [lindex [dict get $sweep level] end]
     dict set figures gap_us [expr {1e6 * $gap}]
     dict set figures gap_undershoot_mv [expr {1000 * $gap_model_drop}]
     dict set figures gap_transistor_undershoot_mv [expr {1000 * $gap_transistor_drop}]

@@ -18,12 +18,14 @@ VBR vbr 0 1.8
 VEN en 0 1.8
 VO vo 0 {vout2}
 
-* FB 0.2 V above and below VREF steers the whole tail to one side
+* FB 0.2 V above and below VREF steers the whole tail to one side, 0.1 V above most of it
 VFBH fbh 0 0.8
+VFBM fbm 0 0.7
 VFBL fbl 0 0.4
 
-* GATE free: the ceiling and the floor of its swing
+* GATE free: the ceiling at two overdrives and the floor of its swing
 XH vin vref vbr en fbh gh vo vo held
+XM vin vref vbr en fbm gm vo vo held
 XL vin vref vbr en fbl gl vo vo held
 
 * GATE held at the 1 mA level: the largest currents into and out of it
@@ -35,11 +37,12 @@ XK vin vref vbr en fbl gk vo vo held
 .control
 op
 let ceiling = v(gh)
+let ceiling_low = v(gm)
 let floor = v(gl)
 let isource = i(VGS)
 let isink = -i(VGK)
 set wr_singlescale
 set wr_vecnames
-wrdata dc.dat ceiling floor isource isink
+wrdata dc.dat ceiling ceiling_low floor isource isink
 .endc
 .end

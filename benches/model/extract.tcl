@@ -255,9 +255,15 @@ proc model::parameters {op ac dc temperature} {
         set worst [expr {max($worst, $error)}]
     }
 
-    # Swing and slew
+    # Swing and slew: the ceiling, read with FB 0.1 and 0.2 V above VREF, as a line in the overdrive
     set floor [dict get $dc floor]
     set ceiling [dict get $dc ceiling]
+    set lift [expr {([dict get $dc ceiling] - [dict get $dc ceiling_low]) / 0.1}]
+    if {$lift < -0.1} {
+        fail "GATE ceiling falls by [format %.3g [expr {-$lift}]] V a volt of overdrive"
+    }
+    set lift [expr {max($lift, 0.0)}]
+    set ceiling [expr {[dict get $dc ceiling_low] - 0.1 * $lift}]
     if {!($ceiling > $floor)} {
         fail "GATE ceiling [format %.4g $ceiling] V is not above its floor [format %.4g $floor] V"
     }
@@ -265,13 +271,13 @@ proc model::parameters {op ac dc temperature} {
     set isnk [positive [dict get $dc isink] "first-stage sink current"]
 
     set parameters [dict create gm1 $gm1 r1 $r1 c1 $c1 vmid $vmid isrc $isrc isnk $isnk \
-        vglo $floor vghi $ceiling cc $cc cgd $cgd rzref $rz(1) ipref [lindex $ips 0] zexp $zexp \
+        vglo $floor vghi $ceiling kghi $lift cc $cc cgd $cgd rzref $rz(1) ipref [lindex $ips 0] zexp $zexp \
         ispec [dict get $fit ispec] vtp [dict get $fit vt] np $np lambda $lambda vsd0 $vsd0 \
         beta $beta rdiv $rdiv iq $iq kin $kin iout0 $iout0 kout $kout]
     set figures [dict create gm1_us [expr {$gm1 * 1e6}] r1_mohm [expr {$r1 * 1e-6}] \
         c1_pf [expr {$c1 * 1e12}] cc_pf [expr {$cc * 1e12}] cgd_pf [expr {$cgd * 1e12}] \
         isource_ua [expr {$isrc * 1e6}] isink_ua [expr {$isnk * 1e6}] \
-        gate_floor_v $floor gate_ceiling_v $ceiling \
+        gate_floor_v $floor gate_ceiling_v $ceiling gate_ceiling_lift $lift \
         rz_gm_0m1 [expr {$rz(1) * $gmp(1)}] rz_gm_2m [expr {$rz(3) * $gmp(3)}] \
         gmp_0m1_ms [expr {$gmp(1) * 1e3}] gmp_2m_ms [expr {$gmp(3) * 1e3}] gmp_fit_err_pct $worst \
         gout_us [expr {$gds * 1e6}] iq_ua [expr {($iq + $kin * [lindex $ips 0]) * 1e6}]]
