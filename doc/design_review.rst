@@ -4,7 +4,8 @@ farrail design review
 The plan was reviewed once before any design work, from the specification and the plan
 alone, with each case worked by hand from the kit's model cards (R1 to R9). Rows S1 and S2
 come from a second reading of the plan, and S3 and S4 from the first simulations. Rows V1 to V5
-come from closing the corners, drawing the core and running the crossing corners. Figures are
+come from closing the corners, drawing the core and running the crossing corners, and M1 to
+M5 from the model and its CDR record. Figures are
 from the extracted core in the loop unless a row says otherwise.
 Each row gives the failing case, its severity, the fix taken or the reason for none, and
 the testbench or run that covers it. Every covering bench named here runs in
@@ -114,10 +115,12 @@ the testbench or run that covers it. Every covering bench named here runs in
        gaps rarely holds such a gap, and a model whose pass device can sink current
        would hide it.
      - Could let cdr_undershoot pass while the transistors miss.
-     - Not built yet: the model must keep the pass current non-negative, the CDR record
-       must hold gaps of 0.2 to 1 us on purpose, and model and transistors must also be
-       compared on a 1 to 0.1 to 1 mA sequence at the worst gap.
-     - Model bench (pending).
+     - The model's pass current is an EKV curve, never negative. The CDR record places 60
+       gaps of 0.2 to 1 us after a release. The model bench finds the worst gap on the
+       model (0.3 to 0.5 us) and runs the transistors there. The case is real: at
+       ss_125_1v62 the transistors drop 207 mV below their 0.1 mA output, and the model
+       189 mV over the record, so cdr_undershoot is missed (M4).
+     - model bench at every corner, rows cdr_undershoot and gap_agreement.
    * - S3
      - Power-down with GATE pulled to VIN: the output-side pair devices conduct
        backwards into TAIL, M1 passes it to the mirror, and M4 pulls GATE down against
@@ -189,3 +192,46 @@ the testbench or run that covers it. Every covering bench named here runs in
        (caught by the ipd row).
      - ``signoff run signoff/core.toml`` and ``signoff run signoff/farrail.toml``, faults
        check.
+   * - M1
+     - The model's first stage without its swing and slew limits: a linear stage would
+       drive GATE beyond what the pair can reach and slew Cc at any rate.
+     - A model that hides window 2 and slewing, and agrees with the transistors only
+       where nothing limits.
+     - The stage's current is a tanh limit, apart for sourcing and sinking, measured with
+       the tail fully steered. GATE is held between a floor and a ceiling by a smooth
+       clamp, and the ceiling rises with the overdrive as measured at 0.1 and 0.2 V. With
+       that, the model settles at 1.3627 V at ff_125_1v98 and 0.1 mA against the
+       transistors' 1.3564 V. A ceiling read fully steered gave 1.261 V there.
+     - model bench, row model_agreement (worst 3.7 %) at every corner.
+   * - M2
+     - A pass device that can sink current in the model: after a release the model would
+       pull VOUT down through the pass device, which the transistors cannot.
+     - Would make the model's recovery and its CDR figure optimistic.
+     - The pass current is an EKV curve times an exponential in V_sd, positive for every
+       gate voltage. Its gm lies within 6 % of the measured gm_p at 0.1 and 2 mA.
+     - model bench; the extraction tests check the fit on known curves.
+   * - M3
+     - The model's figures are only as good as its parameters, and the parameters come
+       from a script.
+     - A factor of 2 or a swapped sign in a parameter would go unseen.
+     - The extraction has its own tests: known parts give back R1, C1, Cc, C_gd, R_z,
+       gm1, the EKV curve and the divider within 1 %, a swapped sign or a missing point
+       fails, and the worst gap is found whichever column holds it.
+     - ``make test-measure`` (tests of the model extraction), in CI.
+   * - M4
+     - The CDR record at ss_125_1v62: a burst 0.3 to 0.5 us after a release finds the pass
+       device nearly off and VOUT still falling back from the release's overshoot.
+     - cdr_undershoot missed: 189.2 mV against 180.
+     - Three attempts are recorded on the CDR record (divider current up by 4 and 15 uA, a
+       pass device at L = 0.35 um). Divider current costs iq, and a shorter pass device
+       fails vout_high at ss_125_1v62 run at 1.98 V and psrr at ff_125_1v98. The row
+       stays on the pending list with its best figure.
+     - model bench, row cdr_undershoot; the attempt records on the CDR record.
+   * - M5
+     - The model takes only the divider's DC ratio, so a pole at FB is invisible to it.
+     - A slip at FB would pass the model's rows while the transistors ring.
+     - The worst-gap comparison catches it: with FB's wire load written as 15 pF the
+       transistors drop 210 to 290 mV after a release and the comparison fails at every
+       corner. This is the planted fault aimed at the model bench.
+     - model bench, row gap_agreement; the faults check in
+       ``signoff run signoff/farrail.toml``.

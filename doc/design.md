@@ -421,3 +421,94 @@ size was re-centred after drawing. The same cells simulated on the schematic wit
 (`signoff sim signoff/farrail.toml step --corner ss_125_1v62 --schematic`) give 173.0 mV, so the
 drawn wiring costs 1.4 mV of undershoot there. The rows that rest on window 2 at ff_125_1v98 are
 unchanged to within 10 mV.
+
+## The model
+
+model/farrail.va is a Verilog-A macromodel of the regulator, compiled by OpenVAF (`make model`).
+Its nodes are VIN, VSS, VOUT and VREF outside, and GATE and MIL inside. Every function in it is
+smooth, because OpenVAF's event functions give wrong results.
+
+The first stage is a transconductance into R1 and C1 at GATE. With vd = beta V(VOUT) - VREF,
+it delivers
+
+    i1 = I_src tanh(gm1 vd / I_src)   for vd > 0,   I_sink tanh(gm1 vd / I_sink)   for vd < 0
+
+blended by a tanh of width 0.01 I_src, so slew is a continuous limit on the current into Cc. R1
+returns to V_mid, the GATE voltage at which the stage balances at 1 mA, and C1 goes to VIN.
+GATE is held between a floor and a ceiling by a soft clamp of 5 mV knee (an exponential
+softplus at a conductance of (I_src + I_sink) / 5 mV). The ceiling rises with the overdrive,
+
+    V_ceiling = V_ghi + k_ghi vd
+
+because the output-side pair device enters triode and the mirror's sink current falls as FB
+rises. Cc runs from GATE to MIL and R_z from MIL to VOUT. R_z follows the pass current as
+R_z = R_z,ref (I_p / I_p,ref)^(-z), fitted at 0.1 and 2 mA. The pass device is an EKV
+transconductance,
+
+    I_p = I_spec ln(1 + exp((V_sg - V_t) / (2 n U_t)))^2 exp(lambda (V_sd - V_sd0))
+
+which is never negative, with its gate-drain capacitance to VOUT. The divider is a resistor with
+its ratio beta, the decoupling is 200 pF, and the core draws I_q + k_in I_p from VIN and
+I_out0 + k_out I_p into its VOUT pin (the replica and M10).
+
+### Parameters from the blocks
+
+The model bench (`[[bench]] model`, benches/model/bench.tcl) characterises the extracted core, the
+pass device and the divider at the same corner through signoff's header and netlist, then writes
+the model card and runs the model.
+
+| Parameter | Run | How |
+|---|---|---|
+| gate, VOUT and FB levels, I_q, k_in, I_out0, k_out, beta, R_div | closed loop at 0.1, 1 and 2 mA (op) | ammeters on the core's VIN and VOUT pins and the pass device's source; lines through the three points |
+| gm1 | GATE and VOUT held at the 1 mA levels, FB driven (ac) | current into the GATE source at 10 Hz |
+| R1, C1, Cc, C_gd | GATE driven at the 1 mA level, VOUT and the pass drain held (ac) | GATE admittance at 10 Hz and 10 kHz, current into VOUT and into the pass drain at 10 kHz |
+| R_z, z | GATE driven at the 0.1 and 2 mA levels | V(MIL) over the current through Cc at 100 kHz |
+| I_spec, V_t, n, lambda, V_sd0 | the three closed-loop points, and the pass drain driven (ac) | EKV curve through the three points, brought to one V_sd by lambda; the fit's gm is printed against the measured gm_p |
+| I_src, I_sink, floor, V_ghi, k_ghi | FB at VREF + 0.1, + 0.2 and - 0.2 V with GATE free or held (op) | |
+
+The fit's gm_p lies within 4 to 6 % of the measured one at 0.1 and 2 mA at every corner.
+
+### Model against transistors
+
+Each run of the model bench also simulates the transistors (extracted core, pass device and
+divider schematic) on the 0.1 to 1 mA step and, at the gap that the model finds worst, on a 1 to
+0.1 to 1 mA sequence. Figures from `signoff sim signoff/farrail.toml model`:
+
+| Corner | Step, model | Step, transistors | Error | Worst gap | Gap, model | Gap, transistors | Error | CDR record, model |
+|---|---|---|---|---|---|---|---|---|
+| tt_25_1v80 | 136.8 mV | 141.2 mV | 3.1 % | 0.5 us | 150.6 mV | 160.3 mV | 6.0 % | 153.2 mV |
+| ss_-40_1v62 | 120.3 mV | 123.4 mV | 2.5 % | 0.5 us | 127.8 mV | 137.5 mV | 7.0 % | 129.5 mV |
+| ss_125_1v62 | 170.9 mV | 174.4 mV | 2.0 % | 0.5 us | 188.2 mV | 207.1 mV | 9.1 % | 189.2 mV |
+| ff_-40_1v98 | 109.7 mV | 113.9 mV | 3.7 % | 0.3 us | 124.2 mV | 131.6 mV | 5.6 % | 124.2 mV |
+| ff_125_1v98 | 210.6 mV | 203.6 mV | 3.4 % | 0.5 us | 212.8 mV | 206.1 mV | 3.3 % | 212.9 mV |
+
+The gap figures are drops below each side's own settled 0.1 mA output. At ff_125_1v98 the
+transistors' 0.1 mA start is out of regulation (window 2), and the model reproduces it through
+its ceiling: it settles at 1.3627 V against the transistors' 1.3564 V. With a ceiling read with
+the stage fully steered, it settled at 1.261 V, and its step agreed only to 16.7 %.
+
+The model sees only the divider's DC ratio, so it knows nothing of a pole at FB. The planted
+fault that writes FB's wire load as 15 pF makes the transistors ring after a release (gap drops
+of 210 to 290 mV) while the model stays put, and the gap comparison fails at every corner.
+
+### The CDR record
+
+The load record (tests/cases/cdr_load.pwl, written by tests/cases/make_cdr_load.tcl with a fixed
+seed) is 1.896 ms long: 240 bursts from 0.1 to 1 mA with 100 ns edges, holds and gaps of 0.2 to
+20 us, and 60 gaps after a release placed between 0.2 and 1 us. The model runs it in about 2.5 s
+a corner. cdr_undershoot is the lowest output over the record below the model's settled 0.1 mA
+output.
+
+The record misses its limit at ss_125_1v62 (189.2 mV against 180). A release overshoots by
+about 150 mV, the loop then turns the pass device nearly off, and VOUT falls back only at the
+divider and load current over 200 pF. A burst that comes 0.3 to 0.5 us later finds the pass gate
+22 mV above its 0.1 mA level and VOUT still falling, so it drops 15 to 20 mV more than a step
+from rest. The transistors agree (207 mV at a 0.5 us gap). Three attempts are recorded in
+doc/attempts/cdr. More divider current helps by about 0.6 mV a microampere, but the quiescent
+current leaves 5 uA. A shorter pass device meets the record at every corner but closes window 2
+further and fails vout_high at ss_125_1v62 run at 1.98 V, and psrr at ff_125_1v98. The miss at
+ff_125_1v98 (212.9 mV) comes from the out-of-regulation 0.1 mA start of window 2. On the model,
+with its ss_125_1v62 card edited by hand, doubling either slew current moved the 0.5 us gap by
+under 1.1 mV and raising gm1 by half saved 3.5 mV, because the first stage stays linear
+through these drops. A pull-down at VOUT that conducts only while the pass device is nearly
+off would act on both this miss and window 2, but it is a sixth block and was not built.
