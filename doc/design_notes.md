@@ -87,3 +87,18 @@ written.
 Two `signoff sim` runs of the same configuration and bench, started at once at different
 corners, wrote into the same run folder and one of them read the other's data. Runs that go
 side by side now each get their own `--out` folder (the crossings script does this).
+
+## Model settled low at ff_125_1v98
+
+The first model read the GATE ceiling with FB 0.2 V above VREF, where the tail is fully steered,
+and settled at 1.261 V at ff_125_1v98 and 0.1 mA against the transistors' 1.356 V. In the closed
+loop FB sits only 78 mV above VREF there, and the ceiling was 150 mV lower. The ceiling is now
+read at 0.1 and 0.2 V of overdrive and modelled as a line in the overdrive, and the model
+settles at 1.363 V.
+
+## CDR record missed at ss_125_1v62
+
+The model's run of the CDR record gave 189.2 mV at ss_125_1v62, over the 180 mV limit, while the
+single step gives 174.4 mV on the transistors. The worst bursts come 0.3 to 0.5 us after a
+release. Three attempts (the attempt records on the CDR record) found no change that holds
+every other row, so the row is open.
