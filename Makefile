@@ -68,12 +68,16 @@ extract: layout
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(GDS) $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/core_layout.png
 
-# parts not built yet
+# part not built yet
 model:
 	@echo "make model: the Verilog-A model is not built yet (signoff/pending: farrail:spec:model_agreement)" >&2; exit 1
 
+# the datasheet and the README's results table, from the last sign-off run; run by hand, outside CI
 datasheet:
-	@echo "make datasheet: the datasheet is not built yet (signoff/pending: datasheet)" >&2; exit 1
+	@command -v gnuplot >/dev/null || { echo "make datasheet: gnuplot is missing, installing gnuplot-nox"; \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox >/dev/null; } || \
+	  { echo "make datasheet: gnuplot-nox could not be installed" >&2; exit 1; }
+	tclsh scripts/datasheet.tcl
 
 clean:
 	rm -rf build

@@ -834,6 +834,103 @@ try {
     write_windows $path shift 300e-6
     expect_failure "windows with a fine sweep beside the gate end" windows $path {fine_\w+\.dat out starts at or above}
 
+    # Measure a release with a linear rise and an exponential recovery, from VOUT at a tenth of the release
+    set rows {}
+    foreach t [grid 0 40e-6 0.01e-6] {
+        set load [expr {$t <= 10e-6 ? 1e-3 : ($t >= 10.1e-6 ? 1e-4 : 1e-3 - 9e-4 * ($t - 10e-6) / 0.1e-6)}]
+        if {$t <= 10e-6} {
+            set vout 1.2
+        } elseif {$t <= 10.5e-6} {
+            set vout [expr {1.2 + 0.06 * ($t - 10e-6) / 0.5e-6}]
+        } else {
+            set vout [expr {1.202 + 0.058 * exp(-($t - 10.5e-6) / 1e-6)}]
+        }
+        lappend rows [list $t $vout $load]
+    }
+    set path [folder]
+    write_table $path release.dat {time vout iload} $rows
+    expect "release with an exponential recovery" release $path \
+        [list overshoot_mv 58.8 1e-6 settle_us [expr {10.5 + log(0.058 / 0.012) - 10.01}] 0.01]
+
+    # Refuse a rising load, a missing file and a garbled field
+    set path [folder]
+    write_table $path release.dat {time vout iload} [lmap row $rows {lreplace $row 2 2 [expr {1.1e-3 - [lindex $row 2]}]}]
+    expect_failure "release with iload rising only" release $path {never steps down}
+
+    expect_failure "release without a data file" release [folder] {release.dat: no such file}
+
+    set path [folder]
+    write_table $path release.dat {time vout iload} [lreplace $rows 7 7 {7e-8 1.2v 1e-3}]
+    expect_failure "release with a non-numeric field" release $path {non-numeric}
+
+    # Read the closed-loop rejection, falling 8 dB a decade from 60 dB at 1 Hz
+    set path [folder]
+    set rows {}
+    foreach k [grid 1 8 0.25] {
+        lappend rows [list [expr {10 ** $k}] [expr {60 - 8 * $k}]]
+    }
+    write_table $path psrr.dat {frequency psrr_db} $rows
+    expect "psrr at 100 kHz, 1 MHz and 10 MHz" psrr $path \
+        {psrr_100k_db 20 1e-6 psrr_1meg_db 12 1e-6 psrr_10meg_db 4 1e-6}
+
+    expect "psrr from an ngspice file" psrr [file join $cases psrr] \
+        {psrr_100k_db 19.663 0.001 psrr_1meg_db 1.964 0.001 psrr_10meg_db 3.0706 0.001}
+
+    # Refuse a sweep short of 10 MHz and a missing file
+    set path [folder]
+    write_table $path psrr.dat {frequency psrr_db} [lrange $rows 0 20]
+    expect_failure "psrr with 10 MHz outside the sweep" psrr $path {10 MHz}
+
+    expect_failure "psrr without a data file" psrr [folder] {psrr.dat: no such file}
+
+    # Move the output up on the supply's rise and down on its fall, 6 mV apart when settled
+    proc line_rows {{ringing 0}} {
+        global pi
+        set rows {}
+        foreach t [grid 0 70e-6 0.02e-6] {
+            if {$t <= 10e-6 || $t >= 41e-6} {
+                set supply 1.62
+            } elseif {$t < 11e-6} {
+                set supply [expr {1.62 + 0.36 * ($t - 10e-6) / 1e-6}]
+            } elseif {$t <= 40e-6} {
+                set supply 1.98
+            } else {
+                set supply [expr {1.98 - 0.36 * ($t - 40e-6) / 1e-6}]
+            }
+            if {$t <= 10e-6} {
+                set vout 1.195
+            } elseif {$t <= 11e-6} {
+                set vout [expr {1.195 + 0.06 * ($t - 10e-6) / 1e-6}]
+            } elseif {$t <= 40e-6} {
+                set vout [expr {1.201 + 0.054 * exp(-($t - 11e-6) / 0.5e-6)}]
+                set vout [expr {$vout + $ringing * sin(2 * $pi * $t / 1e-6)}]
+            } elseif {$t <= 41e-6} {
+                set vout [expr {1.201 - 0.05 * ($t - 40e-6) / 1e-6}]
+            } else {
+                set vout [expr {1.195 - 0.044 * exp(-($t - 41e-6) / 0.5e-6)}]
+            }
+            lappend rows [list $t $vout $supply]
+        }
+        return $rows
+    }
+    set path [folder]
+    write_table $path line.dat {time vout vin} [line_rows]
+    expect "line step up and down" line $path \
+        [list rise_move_mv 60 1e-6 fall_move_mv -50 1e-6 line_reg_mv_v [expr {6 / 0.36}] 1e-6]
+
+    # Refuse a flat supply, an output that still rings and a missing column
+    set path [folder]
+    write_table $path line.dat {time vout vin} [lmap row [line_rows] {lreplace $row 2 2 1.8}]
+    expect_failure "line with a flat supply" line $path {never steps}
+
+    set path [folder]
+    write_table $path line.dat {time vout vin} [line_rows 0.01]
+    expect_failure "line that still rings before the fall" line $path {settled}
+
+    set path [folder]
+    write_table $path line.dat {time vout} [lmap row [line_rows] {lrange $row 0 1}]
+    expect_failure "line without the vin column" line $path {no column 'vin'}
+
     expect_failure "unknown bench" nobench [folder] {unknown}
 } finally {
     file delete -force $scratch

@@ -116,18 +116,30 @@ proc bench::margins {path {suffix {}}} {
     return $figures
 }
 
+# Read supply rejection at one frequency, interpolated in log frequency
+proc bench::rejection_at {psrr frequency label} {
+    set log_frequency [lmap f [dict get $psrr scale] {expr {log10($f)}}]
+    set target [expr {log10($frequency)}]
+    if {[lindex $log_frequency 0] > $target || [lindex $log_frequency end] < $target} {
+        fail "[dict get $psrr file]: $label is outside the sweep"
+    }
+    return [measure::value_at $log_frequency [dict get $psrr psrr_db] $target]
+}
+
 # Measure loop gain, margins and supply rejection
 proc bench::ac {folder} {
     set figures [margins [file join $folder loop.dat]]
     set psrr [frequency_sweep $folder psrr.dat {psrr_db}]
-
-    # Read supply rejection at 100 kHz
-    set log_frequency [lmap f [dict get $psrr scale] {expr {log10($f)}}]
-    if {[lindex $log_frequency 0] > 5.0 || [lindex $log_frequency end] < 5.0} {
-        fail "psrr.dat: 100 kHz is outside the sweep"
-    }
-    lappend figures psrr_100k_db [measure::value_at $log_frequency [dict get $psrr psrr_db] 5.0]
+    lappend figures psrr_100k_db [rejection_at $psrr 1e5 "100 kHz"]
     return $figures
+}
+
+# Read supply rejection with the loop closed, up to 10 MHz
+proc bench::psrr {folder} {
+    set psrr [frequency_sweep $folder psrr.dat {psrr_db}]
+    return [list psrr_100k_db [rejection_at $psrr 1e5 "100 kHz"] \
+        psrr_1meg_db [rejection_at $psrr 1e6 "1 MHz"] \
+        psrr_10meg_db [rejection_at $psrr 1e7 "10 MHz"]]
 }
 
 # Compare the loop with the nulling device in place and shorted
@@ -247,6 +259,104 @@ proc bench::wake {folder} {
 
 proc bench::rewake {folder} {
     return [wake $folder]
+}
+
+# Measure overshoot and settling after a load release
+proc bench::release {folder} {
+    variable nominal
+    set table [sweep $folder release.dat {vout iload}]
+    set time [dict get $table scale]
+    set vout [dict get $table vout]
+    set load [dict get $table iload]
+
+    # Locate the release at a tenth of its height
+    set initial [lindex $load 0]
+    set lowest [tcl::mathfunc::min {*}$load]
+    if {$initial - $lowest <= 1e-3 * abs($initial)} {
+        fail "release.dat: iload never steps down"
+    }
+    set threshold [expr {$initial - 0.1 * ($initial - $lowest)}]
+    set start [measure::at $time [lindex [measure::crossings $load $threshold fall] 0]]
+    set before [measure::value_at $time $vout $start]
+
+    # Take the highest VOUT from the release onwards
+    set highest $before
+    foreach t $time v $vout {
+        if {$t >= $start && $v > $highest} {
+            set highest $v
+        }
+    }
+
+    # Settle into a band of 1 % of nominal around the final value
+    set settle [measure::settling $time $vout [expr {0.01 * $nominal}] $start "release.dat: VOUT in a 12 mV band"]
+    return [list overshoot_mv [expr {1000 * ($highest - $before)}] settle_us [expr {1e6 * $settle}]]
+}
+
+# Measure the output's move on a supply step up and back down
+# Each move is the largest deviation from the level just before the edge, with its sign.
+proc bench::line {folder} {
+    variable nominal
+    set table [sweep $folder line.dat {vout vin}]
+    set time [dict get $table scale]
+    set vout [dict get $table vout]
+    set supply [dict get $table vin]
+
+    # Find both edges through the middle of the supply's swing
+    set low [tcl::mathfunc::min {*}$supply]
+    set high [tcl::mathfunc::max {*}$supply]
+    if {$high - $low < 0.05} {
+        fail "line.dat: the supply never steps"
+    }
+    set middle [expr {0.5 * ($low + $high)}]
+    set up [lindex [measure::crossings $supply $middle rise] 0]
+    set down [lindex [measure::crossings $supply $middle fall] end]
+    if {$up eq "" || $down eq "" || [lindex $down 0] < [lindex $up 0]} {
+        fail "line.dat: the supply does not step up and then back down"
+    }
+
+    # Start each edge where the supply leaves its level by 1 % of the swing
+    set margin [expr {0.01 * ($high - $low)}]
+    set rise_start [edge_start $time $supply [lindex $up 0] [expr {$low + $margin}] below]
+    set fall_start [edge_start $time $supply [lindex $down 0] [expr {$high - $margin}] above]
+    set stop [lindex $time end]
+
+    # Require a settled output before each edge and at the end
+    foreach {from to} [list [expr {$rise_start - 0.1 * ($fall_start - $rise_start)}] $rise_start \
+            [expr {$fall_start - 0.1 * ($fall_start - $rise_start)}] $fall_start \
+            [expr {$stop - 0.1 * ($stop - $fall_start)}] $stop] {
+        if {$from < [lindex $time 0] || [measure::spread $time $vout $from $to] > 0.001 * $nominal} {
+            fail "line.dat: VOUT has not settled before [format %.4g [expr {$to * 1e6}]] us"
+        }
+    }
+
+    set before_rise [measure::value_at $time $vout $rise_start]
+    set before_fall [measure::value_at $time $vout $fall_start]
+    set regulation [expr {1000 * ($before_fall - $before_rise) / ($high - $low)}]
+    return [list rise_move_mv [largest_move $time $vout $before_rise $rise_start $fall_start] \
+        fall_move_mv [largest_move $time $vout $before_fall $fall_start $stop] line_reg_mv_v $regulation]
+}
+
+# Walk back from a sample to the last time the supply was still at its level
+proc bench::edge_start {time supply index level side} {
+    while {$index > 0} {
+        set value [lindex $supply $index]
+        if {($side eq "below" && $value <= $level) || ($side eq "above" && $value >= $level)} {
+            return [lindex $time $index]
+        }
+        incr index -1
+    }
+    fail "line.dat: the supply has no level before its edge"
+}
+
+# Give the deviation of largest size from a level over a window, in mV with its sign
+proc bench::largest_move {time vout level start stop} {
+    set move 0.0
+    foreach t $time v $vout {
+        if {$t >= $start && $t <= $stop && abs($v - $level) > abs($move)} {
+            set move [expr {$v - $level}]
+        }
+    }
+    return [expr {1000 * $move}]
 }
 
 # Average the current drawn from VIN while powered down
@@ -444,7 +554,7 @@ proc bench::main {arguments} {
         } else {
             fail "SIGNOFF_DIR is not set and no folder was given"
         }
-        if {$name ni {ac zero dc step wake rewake pd iq tran windows}} {
+        if {$name ni {ac zero dc step wake rewake pd iq tran windows release psrr line}} {
             fail "unknown bench"
         }
         set figures [$name $folder]
@@ -463,4 +573,7 @@ proc bench::main {arguments} {
     }
 }
 
-bench::main $argv
+# Run only as a script, so that the datasheet can source the loop-gain procs
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    bench::main $argv
+}
