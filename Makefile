@@ -81,9 +81,12 @@ model:
 cdr:
 	tclsh tests/cases/make_cdr_load.tcl tests/cases/cdr_load.pwl
 
-# parts not built yet
+# the datasheet and the README's results table, from the last sign-off run; run by hand, outside CI
 datasheet:
-	@echo "make datasheet: the datasheet is not built yet (signoff/pending: datasheet)" >&2; exit 1
+	@command -v gnuplot >/dev/null || { echo "make datasheet: gnuplot is missing, installing gnuplot-nox"; \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox >/dev/null; } || \
+	  { echo "make datasheet: gnuplot-nox could not be installed" >&2; exit 1; }
+	tclsh scripts/datasheet.tcl
 
 clean:
 	rm -rf build
