@@ -75,13 +75,17 @@ and over the conditions named.
 extraction, and pm at least 50 deg on the extracted core at every corner, 0.1 and 2 mA and both
 supply ends (worst 57.8 deg at ss_125_1v62, 0.1 mA, 1.62 V).
 
-Every missed row comes from one cause. At ff_125_1v98 with 1.98 V and 0.1 mA, the first stage
+The missed rows come from two causes. At ff_125_1v98 with 1.98 V and 0.1 mA, the first stage
 cannot lift the pass gate high enough (window 2 of the design document), so VOUT settles near
 1.35 V. The design document states the bound, and four attempts on window 2 are recorded in
-doc/attempts/window2; signoff reads them and reports these rows as unmet and out of reach. The
-other corners hold every row. The crossing corners (`make crossings`, doc/crossings.md, outside
-CI) show the same rows missed at ff_125_1v98_rchigh and nothing else but pm_60. The open items,
-with their reasons and best figures, are in signoff/pending.
+doc/attempts/window2; signoff reads them and reports vout_high, undershoot, function and
+rewake_peak as unmet and out of reach. The other corners hold every transistor row. The second
+cause is the CDR record on the model at ss_125_1v62, where a burst that comes 0.3 to 0.5 us
+after a release drops 189.2 mV below the settled output (limit 180 mV). The transistors show
+the same case at that gap. Three attempts are recorded in doc/attempts/cdr, and the row stays
+open. The crossing corners (`make crossings`, doc/crossings.md, outside CI) show the window-2
+rows missed at ff_125_1v98_rchigh and nothing else but pm_60. The open items, with their
+reasons and best figures, are in signoff/pending.
 
 ## The drawn core
 
