@@ -5,7 +5,7 @@ The plan was reviewed once before any design work, from the specification and th
 alone, with each case worked by hand from the kit's model cards (R1 to R9). Rows S1 and S2
 come from a second reading of the plan, and S3 and S4 from the first simulations. Rows V1 to V5
 come from closing the corners, drawing the core and running the crossing corners, and M1 to
-M5 from the model and its CDR record. Figures are
+M6 and D1 from the model, its CDR record and the datasheet's curves. Figures are
 from the extracted core in the loop unless a row says otherwise.
 Each row gives the failing case, its severity, the fix taken or the reason for none, and
 the testbench or run that covers it. Every covering bench named here runs in
@@ -235,3 +235,21 @@ the testbench or run that covers it. Every covering bench named here runs in
        corner. This is the planted fault aimed at the model bench.
      - model bench, row gap_agreement; the faults check in
        ``signoff run signoff/farrail.toml``.
+   * - M6
+     - A CDR record with its gaps drawn at random over 0.2 to 20 us holds few gaps of 0.2 to
+       1 us after a release, which is where the model finds the worst burst.
+     - cdr_undershoot would read low.
+     - The record's generator places 60 of its 240 gaps after a release between 0.2 and 1 us
+       on purpose, spread over the record, and draws the others evenly in log from 0.2 to
+       20 us with a fixed seed. The model bench finds the worst gap at 0.3 to 0.5 us, inside
+       the placed range.
+     - ``make cdr`` (the record's generator) and the model bench's run of the record.
+   * - D1
+     - Supply rejection above the loop's unity-gain frequency: at 2 mA and tt_25_1v80 it is
+       2.0 dB at 1 MHz and 3.1 dB at 10 MHz, and near 3 MHz supply ripple reaches VOUT
+       amplified by about 0.8 dB.
+     - No limit of the specification (supply rejection is specified at 100 kHz), but a
+       user feeding the regulator from a switching supply must know it.
+     - Reported in the datasheet as characterisation, with the curve from 10 Hz to 10 MHz.
+       The 200 pF decoupling alone sets the rejection there.
+     - ``make datasheet`` (the psrr testbench of the datasheet, at tt_25_1v80).
