@@ -251,5 +251,5 @@ the testbench or run that covers it. Every covering bench named here runs in
      - No limit of the specification (supply rejection is specified at 100 kHz), but a
        user feeding the regulator from a switching supply must know it.
      - Reported in the datasheet as characterisation, with the curve from 10 Hz to 10 MHz.
-       The 200 pF decoupling alone sets the rejection there.
+       No change was made, since the row at 100 kHz holds at every corner.
      - ``make datasheet`` (the psrr testbench of the datasheet, at tt_25_1v80).
