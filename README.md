@@ -64,10 +64,11 @@ and over the conditions named.
 | noise (tt_25_1v80 only, stretch) | <= 200 uV | 92.084 uV | tt_25_1v80 | extracted core | met, stretch |
 | function_tt (tt_25_1v80 only) | <= 3 % | 0.22478 % | tt_25_1v80 | extracted core | met |
 | function | <= 3 % | 12.761 % | ff_125_1v98 | extracted core | missed, out of reach (pending) |
-| model_agreement | <= 20 % | not measured | | model | not measured (pending) |
-| cdr_undershoot | <= 180 mV | not measured | | model | not measured (pending) |
+| model_agreement | <= 20 % | 3.7158 % | ff_-40_1v98 | model | met |
+| cdr_undershoot | <= 180 mV | 212.88 mV | ff_125_1v98 | model | missed (pending) |
 | rewake_time (0.1 and 2 mA) | <= 5 us | 1.3659 us | ss_125_1v62, 2 mA | extracted core | met |
 | rewake_peak (0.1 and 2 mA) | <= 1.32 V | 1.3532 V | ff_125_1v98, 0.1 mA | extracted core | missed, out of reach (pending) |
+| gap_agreement | <= 20 % | 9.1365 % | ss_125_1v62 | model | met |
 <!-- end of results table -->
 
 
