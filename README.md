@@ -126,6 +126,13 @@ its stability row) and signoff/farrail.toml (the regulator, every row on the ext
 Each reads its locked limits through a copy that is never edited (signoff/core.limits.toml and
 signoff/farrail.limits.toml).
 
+A release run (`signoff run CONFIG --release`, 2026-12-25) gives SIGNOFF PASS for
+signoff/core.toml and SIGNOFF FAIL for signoff/farrail.toml. Of the five rows that fail there,
+vout_high, undershoot, function and rewake_peak are recorded as out of reach (window 2) and may
+stand at a release. cdr_undershoot is not: its three attempts are recorded in doc/attempts/cdr,
+but only the locked limits can mark a row out of reach, so no release can be cut while it is
+open.
+
 Three planted faults are patches that signoff applies to a copy, each starting with the words
 deliberate test bug: the pass device's n-well on VOUT (caught by the ipd row), the feedback
 node's wire load written as 15p for 15f (caught by the model bench's comparison at the worst gap,
