@@ -253,27 +253,11 @@ proc bench::release {folder} {
     set vout [dict get $table vout]
     set load [dict get $table iload]
 
-    # Locate the release at a tenth of its height
-    set initial [lindex $load 0]
-    set lowest [tcl::mathfunc::min {*}$load]
-    if {$initial - $lowest <= 1e-3 * abs($initial)} {
-        fail "release.dat: iload never steps down"
-    }
-    set threshold [expr {$initial - 0.1 * ($initial - $lowest)}]
-    set start [measure::at $time [lindex [measure::crossings $load $threshold fall] 0]]
-    set before [measure::value_at $time $vout $start]
-
-    # Take the highest VOUT from the release onwards
-    set highest $before
-    foreach t $time v $vout {
-        if {$t >= $start && $v > $highest} {
-            set highest $v
-        }
-    }
+    lassign [measure::excursion $time $vout $load release.dat fall] start overshoot
 
     # Settle into a band of 1 % of nominal around the final value
     set settle [measure::settling $time $vout [expr {0.01 * $nominal}] $start "release.dat: VOUT in a 12 mV band"]
-    return [list overshoot_mv [expr {1000 * ($highest - $before)}] settle_us [expr {1e6 * $settle}]]
+    return [list overshoot_mv [expr {1000 * $overshoot}] settle_us [expr {1e6 * $settle}]]
 }
 
 # Measure the output's move on a supply step up and back down

@@ -338,25 +338,37 @@ proc measure::require_floor {table} {
     }
 }
 
-# Find the first load step and the output's drop from it, as {start drop}
-# The step starts where the load crosses a tenth of its rise; the drop is from VOUT there to its
-# lowest value at or after that time.
-proc measure::undershoot {time vout load label} {
+# Find the first load step and the output's move against it, as {start move}
+# The step starts where the load crosses a tenth of its change. For a rise the move is the drop
+# from VOUT there to its lowest value at or after that time, for a fall the rise to its highest.
+proc measure::excursion {time vout load label direction} {
     set initial [lindex $load 0]
-    set peak [tcl::mathfunc::max {*}$load]
-    if {$peak - $initial <= 1e-3 * abs($peak)} {
-        fail "$label: iload never steps up"
+    if {$direction eq "rise"} {
+        set extreme [tcl::mathfunc::max {*}$load]
+        set words "steps up"
+    } else {
+        set extreme [tcl::mathfunc::min {*}$load]
+        set words "steps down"
     }
-    set threshold [expr {$initial + 0.1 * ($peak - $initial)}]
-    set start [at $time [lindex [crossings $load $threshold rise] 0]]
+    if {abs($extreme - $initial) <= 1e-3 * abs($extreme)} {
+        fail "$label: iload never $words"
+    }
+    set threshold [expr {$initial + 0.1 * ($extreme - $initial)}]
+    set start [at $time [lindex [crossings $load $threshold $direction] 0]]
     set before [value_at $time $vout $start]
 
-    # Take the lowest VOUT from the step onwards
-    set lowest $before
+    # Take the furthest VOUT from the step onwards, against the step
+    set sign [expr {$direction eq "rise" ? 1 : -1}]
+    set furthest $before
     foreach t $time v $vout {
-        if {$t >= $start && $v < $lowest} {
-            set lowest $v
+        if {$t >= $start && $sign * $v < $sign * $furthest} {
+            set furthest $v
         }
     }
-    return [list $start [expr {$before - $lowest}]]
+    return [list $start [expr {$sign * ($before - $furthest)}]]
+}
+
+# Find the first load rise and the output's drop from it, as {start drop}
+proc measure::undershoot {time vout load label} {
+    return [excursion $time $vout $load $label rise]
 }

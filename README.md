@@ -41,7 +41,8 @@ supply and temperature, and the right-half-plane zero stays removed.
 ## Results
 
 Figures from the last `signoff run signoff/farrail.toml`, with 30 mismatch samples for the output
-rows. `make datasheet` writes the table below from that run. Every bench simulates the extracted
+rows. `make datasheet` writes the table below from that run, and the datasheet
+(doc/datasheet.md) with its curves. Every bench simulates the extracted
 layout of the drawn core (build/extracted/farrail_core.spice, capacitance only) with the pass
 device and the divider on the schematic, with their estimated wire loads. signoff labels such a
 mixed run "on the schematic" and names the schematic cells in its notes. Each figure is the
