@@ -157,8 +157,9 @@ clocked acts during a run, so there is no logic testbench, OpenROAD flow or logi
 | `make cdr` | writes the CDR load record, tests/cases/cdr_load.pwl, from its generator with a fixed seed |
 | `make datasheet` | the datasheet, doc/datasheet.md with its plots, and the results table below from the last `signoff run signoff/farrail.toml` and its own runs at tt_25_1v80 (build/datasheet); outside CI |
 
-`.ci/run` installs what is missing and runs `make test`. Its last clean-clone run took 68 s of
-wall time on 8 cores.
+`.ci/run` installs what is missing and runs `make test`. Its last clean-clone run (2026-12-25,
+with an empty HOME) took 116 s of wall time on 8 cores and printed the same figures as the run
+that the results table was generated from.
 
 ## Files
 
