@@ -280,7 +280,7 @@ proc model::parameters {op ac dc temperature} {
         gate_floor_v $floor gate_ceiling_v $ceiling gate_ceiling_lift $lift \
         rz_gm_0m1 [expr {$rz(1) * $gmp(1)}] rz_gm_2m [expr {$rz(3) * $gmp(3)}] \
         gmp_0m1_ms [expr {$gmp(1) * 1e3}] gmp_2m_ms [expr {$gmp(3) * 1e3}] gmp_fit_err_pct $worst \
-        gout_us [expr {$gds * 1e6}] iq_ua [expr {($iq + $kin * [lindex $ips 0]) * 1e6}]]
+        gout_us [expr {$gds * 1e6}] core_supply_ua [expr {($iq + $kin * [lindex $ips 0]) * 1e6}]]
     return [list $parameters $figures]
 }
 
