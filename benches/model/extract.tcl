@@ -14,15 +14,10 @@ proc model::fail {message} {
 # Read a one-row wrdata table (an operating point) into a dict, leaving out the scale
 proc model::read_row {path} {
     set name [file tail $path]
-    if {![file isfile $path]} {
-        fail "$name: no such file in [file dirname $path]"
-    }
-    set channel [open $path r]
-    set lines [lmap line [split [read $channel] \n] {
+    set lines [lmap line [split [measure::read_text $path] \n] {
         if {[string trim $line] eq ""} continue
         set line
     }]
-    close $channel
     if {[llength $lines] != 2} {
         fail "$name: [llength $lines] lines where a header and one row are expected"
     }
@@ -33,7 +28,7 @@ proc model::read_row {path} {
     }
     set row {}
     foreach column [lrange $header 1 end] field [lrange $fields 1 end] {
-        dict set row $column [number $field "$name, $column"]
+        dict set row $column [measure::number $field "$name, $column"]
     }
     return $row
 }
@@ -41,19 +36,13 @@ proc model::read_row {path} {
 # Read the lines that ngspice's print writes (name = value) into a dict
 proc model::read_print {path names} {
     set name [file tail $path]
-    if {![file isfile $path]} {
-        fail "$name: no such file in [file dirname $path]"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     set values {}
-    foreach line [split $text \n] {
+    foreach line [split [measure::read_text $path] \n] {
         if {[string trim $line] eq ""} continue
         if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> key field]} {
             fail "$name: unreadable line '$line'"
         }
-        dict set values $key [number $field "$name, $key"]
+        dict set values $key [measure::number $field "$name, $key"]
     }
     foreach key $names {
         if {![dict exists $values $key]} {
@@ -61,15 +50,6 @@ proc model::read_print {path names} {
         }
     }
     return $values
-}
-
-# Parse one number, refusing nan, inf and anything else
-proc model::number {field label} {
-    set pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    if {![regexp $pattern $field] || [scan $field %g value] != 1 || abs($value) > 1e300} {
-        fail "$label: non-numeric value '$field'"
-    }
-    return $value
 }
 
 # Read an ac table and return the row at a frequency as a dict
@@ -307,13 +287,7 @@ proc model::drop_after_last_rise {time vout load level label} {
         fail "$label: iload never rises"
     }
     set start [measure::at $time [lindex $rises end]]
-    set lowest Inf
-    foreach t $time v $vout {
-        if {$t >= $start && $v < $lowest} {
-            set lowest $v
-        }
-    }
-    return [list $start [expr {$level - $lowest}]]
+    return [list $start [expr {$level - [measure::furthest $time $vout $start low]}]]
 }
 
 # Pick the gap whose second step drops furthest below the settled level, as {gap drop}
@@ -324,14 +298,8 @@ proc model::worst_gap {table gaps release} {
     set worst {}
     foreach gap $gaps k [lsearch -all $gaps *] {
         set vout [dict get $table g[expr {$k + 1}]]
-        set start [expr {$release + 0.1e-6 + $gap}]
-        set lowest Inf
-        foreach t $time v $vout {
-            if {$t >= $start && $v < $lowest} {
-                set lowest $v
-            }
-        }
-        if {$lowest == Inf} {
+        set lowest [measure::furthest $time $vout [expr {$release + 0.1e-6 + $gap}] low]
+        if {$lowest eq {}} {
             fail "[dict get $table file]: no sample after the second step at gap [format %g $gap]"
         }
         set drop [expr {$level - $lowest}]

@@ -175,19 +175,21 @@ proc bench::dc {folder} {
         load_reg_mv_ma $regulation]
 }
 
-# Measure undershoot and settling after a load step
-proc bench::step {folder} {
+# Measure the output's move and settling after a load change, rise for a step and fall for a release
+proc bench::load_change {folder name direction figure} {
     variable nominal
-    set table [sweep $folder step.dat {vout iload}]
+    set table [sweep $folder $name {vout iload}]
     set time [dict get $table scale]
     set vout [dict get $table vout]
-    set load [dict get $table iload]
-
-    lassign [measure::undershoot $time $vout $load step.dat] start drop
+    lassign [measure::excursion $time $vout [dict get $table iload] $name $direction] start move
 
     # Settle into a band of 1 % of nominal around the final value
-    set settle [measure::settling $time $vout [expr {0.01 * $nominal}] $start "step.dat: VOUT in a 12 mV band"]
-    return [list undershoot_mv [expr {1000 * $drop}] settle_us [expr {1e6 * $settle}]]
+    set settle [measure::settling $time $vout [expr {0.01 * $nominal}] $start "$name: VOUT in a 12 mV band"]
+    return [list $figure [expr {1000 * $move}] settle_us [expr {1e6 * $settle}]]
+}
+
+proc bench::step {folder} {
+    return [load_change $folder step.dat rise undershoot_mv]
 }
 
 # Measure wake-up time and peak after the last enable edge
@@ -245,19 +247,8 @@ proc bench::rewake {folder} {
     return [wake $folder]
 }
 
-# Measure overshoot and settling after a load release
 proc bench::release {folder} {
-    variable nominal
-    set table [sweep $folder release.dat {vout iload}]
-    set time [dict get $table scale]
-    set vout [dict get $table vout]
-    set load [dict get $table iload]
-
-    lassign [measure::excursion $time $vout $load release.dat fall] start overshoot
-
-    # Settle into a band of 1 % of nominal around the final value
-    set settle [measure::settling $time $vout [expr {0.01 * $nominal}] $start "release.dat: VOUT in a 12 mV band"]
-    return [list overshoot_mv [expr {1000 * $overshoot}] settle_us [expr {1e6 * $settle}]]
+    return [load_change $folder release.dat fall overshoot_mv]
 }
 
 # Measure the output's move on a supply step up and back down

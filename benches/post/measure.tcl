@@ -1,21 +1,41 @@
 # Measurements on ngspice data files
 
-namespace eval measure {}
+namespace eval measure {
+    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
 
 # Raise a failure that names no figure
 proc measure::fail {message} {
     throw MEASURE $message
 }
 
-# Read a wrdata table and keep the scale and the named columns
-proc measure::read_table {path columns} {
-    set name [file tail $path]
+# Read a whole data file, failing when it is missing
+proc measure::read_text {path} {
     if {![file isfile $path]} {
-        fail "$name: no such file in [file dirname $path]"
+        fail "[file tail $path]: no such file in [file dirname $path]"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Parse one number, refusing nan, inf and anything else
+proc measure::number {field label} {
+    variable number_pattern
+
+    # Reject nan and inf too, since scan would take them
+    if {![regexp $number_pattern $field] || [scan $field %g value] != 1 || abs($value) > 1e300} {
+        fail "$label: non-numeric field '$field'"
+    }
+    return $value
+}
+
+# Read a wrdata table and keep the scale and the named columns
+proc measure::read_table {path columns} {
+    variable number_pattern
+    set name [file tail $path]
+    set text [read_text $path]
 
     # Refuse a file cut short, since its last number may still parse
     if {$text ne "" && [string index $text end] ne "\n"} {
@@ -23,7 +43,6 @@ proc measure::read_table {path columns} {
     }
 
     # Parse every row, numbers only
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     set header {}
     set rows {}
     set line_number 0
@@ -34,7 +53,7 @@ proc measure::read_table {path columns} {
             continue
         }
         if {![llength $header]} {
-            if {[regexp $number [lindex $fields 0]]} {
+            if {[regexp $number_pattern [lindex $fields 0]]} {
                 fail "$name: no header line of column names"
             }
             set header $fields
@@ -43,15 +62,7 @@ proc measure::read_table {path columns} {
         if {[llength $fields] != [llength $header]} {
             fail "$name line $line_number: [llength $fields] fields where the header has [llength $header]"
         }
-        set row {}
-        foreach field $fields {
-            # Reject nan and inf too, since scan would take them
-            if {![regexp $number $field] || [scan $field %g value] != 1 || abs($value) > 1e300} {
-                fail "$name line $line_number: non-numeric field '$field'"
-            }
-            lappend row $value
-        }
-        lappend rows $row
+        lappend rows [lmap field $fields {number $field "$name line $line_number"}]
     }
     if {![llength $header]} {
         fail "$name: empty file"
@@ -359,13 +370,19 @@ proc measure::excursion {time vout load label direction} {
 
     # Take the furthest VOUT from the step onwards, against the step
     set sign [expr {$direction eq "rise" ? 1 : -1}]
-    set furthest $before
-    foreach t $time v $vout {
-        if {$t >= $start && $sign * $v < $sign * $furthest} {
-            set furthest $v
+    set furthest [furthest $time $vout $start [expr {$direction eq "rise" ? "low" : "high"}]]
+    return [list $start [expr {max(0.0, $sign * ($before - $furthest))}]]
+}
+
+# Give the lowest or highest ys at or after a start, or an empty string when no sample is there
+proc measure::furthest {xs ys start side} {
+    set found {}
+    foreach x $xs y $ys {
+        if {$x >= $start && ($found eq {} || ($side eq "low" ? $y < $found : $y > $found))} {
+            set found $y
         }
     }
-    return [list $start [expr {$sign * ($before - $furthest)}]]
+    return $found
 }
 
 # Find the first load rise and the output's drop from it, as {start drop}
