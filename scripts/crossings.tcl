@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source scripts/command.tcl
 
 set config [expr {[llength $argv] > 0 ? [lindex $argv 0] : "benches/crossings.toml"}]
 set record [expr {[llength $argv] > 1 ? [lindex $argv 1] : "doc/crossings.md"}]
@@ -41,16 +42,7 @@ proc read_corners {path} {
 proc run_bench {config corner bench arguments out} {
     global cores
     set command [list signoff sim $config $bench --corner $corner -j $cores --out $out {*}$arguments]
-    set status 0
-    if {[catch {exec {*}$command 2>@1} output options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status [lindex $code 2]
-            regsub {\n?child process exited abnormally$} $output {} output
-        } else {
-            set status -1
-        }
-    }
+    lassign [run_command $command] status output
 
     set figures {}
     set verdicts {}

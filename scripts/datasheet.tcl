@@ -9,6 +9,7 @@ cd $root
 
 # Take the loop-gain and table readers of the figures script
 source benches/post/figures.tcl
+source scripts/command.tcl
 
 set config signoff/farrail.toml
 set runs_config benches/datasheet.toml
@@ -490,15 +491,9 @@ proc run_bench {run} {
     file delete -force $out
     set command [list signoff sim $runs_config $bench --corner $corner -j $cores --out $out {*}[dict get $run options]]
     dict set run command [join [list signoff sim $runs_config $bench --corner $corner {*}[dict get $run options] --out $out]]
-    set status 0
-    if {[catch {exec {*}$command 2>@1} output options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status [lindex $code 2]
-            regsub {\n?child process exited abnormally$} $output {} output
-        } else {
-            stop "$bench: signoff sim did not run: $output"
-        }
+    lassign [run_command $command] status output
+    if {$status == -1} {
+        stop "$bench: signoff sim did not run: $output"
     }
 
     set figures {}

@@ -168,7 +168,7 @@ that the results table was generated from.
 | cells/ | one SPICE subcircuit a block, with each size's reason beside the device |
 | layout/ | the core's Magic script |
 | model/ | the Verilog-A model |
-| scripts/ | the crossings run, the datasheet, the layout plot, the load check of `make sim` |
+| scripts/ | the crossings run, the datasheet, the layout plot, the load check of `make sim`, and the command runner that the first two share |
 | benches/ | ngspice testbenches; benches/post/figures.tcl turns their data into figures; benches/model holds the model bench; benches/datasheet.toml adds the datasheet's own testbenches |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the figures script and of the model's extraction, the CDR record and its generator (tests/cases), and the planted faults (tests/faults) |
