@@ -5,6 +5,7 @@
 .include nul.spice
 .include pd.spice
 .include cc.spice
+.include clamp.spice
 .include pass.spice
 .include div.spice
 

@@ -1,6 +1,6 @@
 * farrail power-down switches
 
-.subckt farrail_pd VIN VSS EN PBIAS GATE MIL VOUT ZG IBIAS FOOT
+.subckt farrail_pd VIN VSS EN PBIAS GATE MIL VOUT ZG FOOT PMIR ENI
 
 * enable buffer on VIN
 * near-minimum inverters, since each drives only a few small gates
@@ -13,10 +13,8 @@ XIN2 ENI ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145
 * nothing fights it, because the reference leg is off once IBIAS is low
 XSPB PBIAS ENI VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* IBIAS diverted to VSS
-* The bias source keeps flowing in power-down, so it is sunk here and never taken from VIN.
-* w = 1 sinks the 5 uA at a few mV, far below the threshold of the bias diode.
-XSIB IBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* turnaround mirror cut
+XSPM PMIR ENI VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pass-gate pull-up
 * w = 2 takes GATE within 0.1 V of VIN in 50 to 80 ns, against the pass gate and Cc
