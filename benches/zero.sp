@@ -1,6 +1,6 @@
 farrail nulling zero, nulling device in place and shorted
 .include ../cells/farrail.spice
-.include benches/fixture.sp
+.include scratch/fixture.sp
 .param iload=1m
 
 * enable
@@ -9,9 +9,10 @@ REN ens en 100
 
 * regulator as built, loop broken at the feedback input
 * Voltage and current are injected in turn and combined, as in the ac testbench.
-Xea vin 0 fbin vref gate ibias pbias foot farrail_ea
+Xea vin 0 fbin vref gate ibias pbias foot pmir din farrail_ea
 Xnul vin 0 gate vout mil zg farrail_nul
-Xpd vin 0 en pbias gate mil vout zg ibias foot farrail_pd
+Xpd vin 0 en pbias gate mil vout zg foot pmir eni farrail_pd
+Xclamp vin 0 vout din pbias foot eni farrail_clamp
 Xcc gate mil farrail_cc
 Xpass vin gate vout farrail_pass
 Xdiv vout fbret 0 farrail_div
@@ -25,9 +26,10 @@ ILD vout 0 {iload}
 RREFS vrefs vrefs2 10k
 IBS vbr ibias2 5u
 RBS vbr ibias2 10meg
-Xeas vin 0 fbin2 vrefs2 gate2 ibias2 pbias2 foot2 farrail_ea
+Xeas vin 0 fbin2 vrefs2 gate2 ibias2 pbias2 foot2 pmir2 din2 farrail_ea
 Xnuls vin 0 gate2 vout2 mil2 zg2 farrail_nul
-Xpds vin 0 en pbias2 gate2 mil2 vout2 zg2 ibias2 foot2 farrail_pd
+Xpds vin 0 en pbias2 gate2 mil2 vout2 zg2 foot2 pmir2 eni2 farrail_pd
+Xclamps vin 0 vout2 din2 pbias2 foot2 eni2 farrail_clamp
 Xccs gate2 mil2 farrail_cc
 Xpasss vin gate2 vout2 farrail_pass
 Xdivs vout2 fbret2 0 farrail_div
@@ -53,7 +55,7 @@ save v(fbin) v(fbret) v(fbin2) v(fbret2) i(VINJ) i(VINJS)
 * print the operating point that the pole and zero equations use
 op
 let gm_pass = @m.xpass.xmp.msky130_fd_pr__pfet_01v8[gm]
-let gm_pair = @m.xea.xm2a.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xea.xm2b.msky130_fd_pr__pfet_01v8_lvt[gm]
+let gm_pair = 3*(@m.xea.xm2a.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xea.xm2b.msky130_fd_pr__pfet_01v8_lvt[gm])
 let cgg_pass = @m.xpass.xmp.msky130_fd_pr__pfet_01v8[cgg]
 let rz_gm = gm_pass / @m.xnul.xmz.msky130_fd_pr__pfet_01v8_lvt[gds]
 print gm_pass gm_pair cgg_pass rz_gm

@@ -5,7 +5,7 @@
 .subckt farrail_nul VIN VSS GATE VOUT MIL ZG
 
 * replica of the pass device, N = 100
-XM11 RN GATE VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM11 RN GATE VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * sink mirror, copies I_p/N into ZG
 XMNA RN RN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -3,7 +3,7 @@
 .subckt farrail_pass VIN GATE VOUT
 
 * W sets Vsg(2 mA) at ss, -40 C, 1.62 V (window 3); L = 0.5 for leakage
-XMP VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 w=500 l=0.35 nf=50 ad=72.5 as=72.5 pd=514.5 ps=514.5
+XMP VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 w=500 l=0.25 nf=50 ad=72.5 as=72.5 pd=514.5 ps=514.5
 
 * estimated wire loads
 CWG GATE 0 40f
