@@ -10,20 +10,20 @@ XIP2 ENI ENB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 XIN2 ENI ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * tail cut
-* nothing fights it, because the reference leg is off once IBIAS is low
+* nothing fights it, because the reference leg is off once FOOT opens
 XSPB PBIAS ENI VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * turnaround mirror cut
 XSPM PMIR ENI VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pass-gate pull-up
-* w = 2 takes GATE within 0.1 V of VIN in 50 to 80 ns, against the pass gate and Cc
+* w = 2 takes GATE within 0.1 V of VIN in 50 to 80 ns, against the pass gate and Cc; the
+* pull-up copies source the same way and the pull-down copies are open, so nothing fights it
 XSPG GATE ENI VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * mirror foot switch
-* With GATE pulled to VIN the output-side pair devices conduct backwards into TAIL, and the
-* mirror would then sink the pull-up current. Opening the mirror's sources breaks that path.
-* w = 10 drops under 2 mV at the 20 uA tail current.
+* Opens every NMOS mirror and the IBIAS diode, so the bias pin is left open and its source
+* stops at its own rail. w = 10 drops about 2 mV at the 28 uA that flows through it.
 XSFT FOOT ENI VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * nulling-bias cut, n-well at VOUT like M_z
@@ -33,9 +33,8 @@ XSZG ZG ENI VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.2
 * MIL keeper
 * Holds MIL at VOUT while M_z has no bias, so MIL never floats. MIL is not pre-charged to VIN,
 * because M_z's drain would then forward-bias into its VOUT n-well.
-* l = 40 gives 16 to 23 kohm over the corners, at least 24 R_z at 0.1 mA, so the nulling is
-* not disturbed. The tail current then drops at most 0.5 V across it during wake-up, and MIL
-* steps back to VOUT when M_z takes over, which lifts GATE once by up to 0.15 V.
+* l = 40 gives 16 to 23 kohm over the corners, at least 20 R_z at 0.1 mA, so the nulling is
+* not disturbed. The slew current then drops at most 0.3 V across it during wake-up.
 XRK MIL VOUT VSS sky130_fd_pr__res_high_po_0p69 l=40
 
 .ends farrail_pd
