@@ -24,6 +24,13 @@ IINJ 0 fbret dc 0 ac 0
 .control
 set num_threads=1
 save v(fbin) v(fbret) v(vout) v(vin) i(VINJ)
+set wr_singlescale
+set wr_vecnames
+
+* output at the operating point, the same one that the ac analyses linearise about
+op
+let vout_op = v(vout)
+wrdata op.dat vout_op
 
 * loop gain, voltage then current injection
 * The figures script combines Tv and the current towards the pair into the loop gain.
@@ -38,8 +45,6 @@ let tv_db = db(tv)
 let tv_deg = 180 / pi * cph(tv)
 let ix_db = db(ix)
 let ix_deg = 180 / pi * cph(ix)
-set wr_singlescale
-set wr_vecnames
 wrdata loop.dat tv_db tv_deg ix_db ix_deg
 
 * supply rejection with the loop closed

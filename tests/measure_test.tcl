@@ -224,6 +224,11 @@ proc write_psrr {folder {top 7}} {
     write_table $folder psrr.dat {frequency psrr_db} $rows
 }
 
+# Write the output at the ac analysis' operating point the way wrdata lays out an op, FB first
+proc write_op {folder {vout 1.2}} {
+    write_table $folder op.dat {fbin vout_op} [list [list [expr {$vout / 2}] $vout]]
+}
+
 # Check a value from a measure proc in this process
 proc check {title value expected tolerance} {
     report $title [expr {abs($value - $expected) <= $tolerance ? {} : [list "$value, expected $expected"]}]
@@ -347,6 +352,7 @@ try {
     set path [folder]
     write_loop $path 1e4 {100 1e6}
     write_psrr $path
+    write_op $path
     set ugf [solve 1e4 {100 1e6} 0 0.0]
     set pm [expr {180 + [lindex [loop_gain 1e4 {100 1e6} $ugf] 1]}]
     expect "ac two-pole loop" ac $path [list ugf_hz $ugf [expr {0.002 * $ugf}] pm_deg $pm 0.1 \
@@ -358,6 +364,7 @@ try {
     set poles {1e3 1e5 1e6}
     write_loop $path 100 $poles
     write_psrr $path
+    write_op $path
     set ugf [solve 100 $poles 0 0.0]
     set pm [expr {180 + [lindex [loop_gain 100 $poles $ugf] 1]}]
     set gm [expr {-[lindex [loop_gain 100 $poles [solve 100 $poles 1 -180.0]] 0]}]
@@ -372,6 +379,7 @@ try {
     }
     write_table $path loop.dat {frequency tv_db tv_deg ix_db ix_deg} [injection_rows $frequencies 1e9 1e-3]
     write_psrr $path
+    write_op $path
     expect "ac integrator on a coarse grid" ac $path {ugf_hz 1e6 1 pm_deg 90 1e-3}
 
     # Recover the loop gain behind a heavily loaded injection point
@@ -379,6 +387,7 @@ try {
     set path [folder]
     write_loop $path 1e4 {100 1e6} 1 2e6
     write_psrr $path
+    write_op $path
     set ugf [solve 1e4 {100 1e6} 0 0.0]
     set pm [expr {180 + [lindex [loop_gain 1e4 {100 1e6} $ugf] 1]}]
     expect "ac behind a loaded injection point" ac $path [list ugf_hz $ugf [expr {0.002 * $ugf}] pm_deg $pm 0.1]
@@ -387,32 +396,80 @@ try {
     set path [folder]
     write_loop $path 0.5 {100 1e6}
     write_psrr $path
+    write_op $path
     expect_failure "ac without a 0 dB crossing" ac $path {0 dB}
 
     set path [folder]
     write_loop $path 1e4 {100 1e6} -1
     write_psrr $path
+    write_op $path
     expect_failure "ac with an inverted loop gain" ac $path {sign}
 
     set path [folder]
     write_table $path loop.dat {frequency tv_db tv_deg ix_db ix_deg} \
         [injection_rows {1 1e2 1e4 1e6 1e8} 100 {1e3 1e5 1e6}]
     write_psrr $path
+    write_op $path
     expect_failure "ac on too coarse a sweep" ac $path {coarse}
 
     set path [folder]
     write_loop $path 1e4 {100 1e6}
     write_psrr $path 3
+    write_op $path
     expect_failure "ac with 100 kHz outside the PSRR sweep" ac $path {100 kHz}
 
     set path [folder]
     write_loop $path 1e4 {100 1e6}
+    write_op $path
     expect_failure "ac without psrr.dat" ac $path {psrr.dat}
+
+    # Refuse margins unless VOUT is within 3 % of 1.20 V at the operating point
+    foreach {vout outcome} {1.1635 refused 1.2365 refused 1.2355 kept 1.1645 kept} {
+        set path [folder]
+        write_loop $path 1e4 {100 1e6}
+        write_psrr $path
+        write_op $path $vout
+        if {$outcome eq "refused"} {
+            expect_failure "ac with VOUT at $vout V" ac $path "op.dat: VOUT is $vout V at the operating point"
+        } else {
+            expect "ac with VOUT at $vout V" ac $path {psrr_100k_db -20 1e-6}
+        }
+    }
+
+    # Refuse a missing, garbled or doubled operating point
+    set path [folder]
+    write_loop $path 1e4 {100 1e6}
+    write_psrr $path
+    expect_failure "ac without op.dat" ac $path {op.dat: no such file}
+
+    set path [folder]
+    write_loop $path 1e4 {100 1e6}
+    write_psrr $path
+    write_table $path op.dat {fbin vout_op} {{0.6 1.2x}}
+    expect_failure "ac with a garbled operating point" ac $path {non-numeric}
+
+    set path [folder]
+    write_loop $path 1e4 {100 1e6}
+    write_psrr $path
+    write_table $path op.dat {fbin vout_op} {{0.6 1.2} {0.6 1.2}}
+    expect_failure "ac with two operating points" ac $path {2 rows}
+
+    set path [folder]
+    write_loop $path 1e4 {100 1e6}
+    write_psrr $path
+    write_table $path op.dat {fbin vout} {{0.6 1.2}}
+    expect_failure "ac without the vout_op column" ac $path {no column 'vout_op'}
+
+    # Read ngspice files at ss_125_1v62, 0.1 mA and 1.62 V, then at ff_125_1v98, 0.1 mA and 1.98 V, where VOUT is 1.3575 V
+    expect "ac from ngspice files" ac [file join $cases ac] \
+        {pm_deg 58.065 0.001 ugf_hz 6.401e5 100 dc_gain_db 63.552 0.001 psrr_100k_db 17.284 0.001}
+    expect_failure "ac from ngspice files out of regulation" ac [file join $cases ac_out_of_regulation] {VOUT is 1.3575 V}
 
     # Place the second pole where the two-pole phase passes -135 deg
     set path [folder]
     write_loop $path 1e4 {100 1e6}
     write_psrr $path
+    write_op $path
     expect "ac second pole of a two-pole loop" ac $path \
         [list p2_hz [solve 1e4 {100 1e6} 1 -135.0] 2000.0 phase_10meg_deg [lindex [loop_gain 1e4 {100 1e6} 1e7] 1] 0.01]
 
@@ -522,6 +579,7 @@ try {
     report "dc without a folder" [expr {[dict get $result status] == 1 ? {} : [list $result]}]
 
     # Measure a step with a linear dip and an exponential recovery, after a deeper glitch
+    # The drop counts from 1.2 V before the edge, 0.5 mV above VOUT at a tenth of the rise.
     set time [grid 0 60e-6 0.05e-6]
     set rows {}
     foreach t $time {
@@ -538,7 +596,7 @@ try {
     set path [folder]
     write_table $path step.dat {time vout iload} $rows
     expect "step with an exponential recovery" step $path \
-        [list undershoot_mv 49.5 0.01 settle_us [expr {11 + 3 * log(4) - 10.01}] 0.01]
+        [list undershoot_mv 50.0 1e-6 settle_us [expr {11 + 3 * log(4) - 10.01}] 0.01]
 
     # Take the deeper of two dips in either order
     foreach {first second settle} {0.050 0.030 30.59 0.030 0.050 30.75} {
@@ -557,7 +615,7 @@ try {
         set path [folder]
         write_table $path step.dat {time vout iload} $rows
         expect "step with dips of $first V then $second V" step $path \
-            [list undershoot_mv 51.8 1e-6 settle_us $settle 1e-6]
+            [list undershoot_mv 52.0 1e-6 settle_us $settle 1e-6]
     }
 
     # Refuse a falling load and an unsettled step
@@ -579,12 +637,45 @@ try {
     write_table $path step.dat {time vout iload} $rows
     expect_failure "step that still rings" step $path {settled}
 
+    # Take the drop from the level before the edge, 3 mV above VOUT at a tenth of the rise
+    set rows {}
+    foreach t $time {
+        set load [expr {$t <= 10e-6 ? 1e-4 : ($t >= 10.1e-6 ? 1e-3 : 1e-4 + 9e-4 * ($t - 10e-6) / 0.1e-6)}]
+        if {$t <= 10e-6} {
+            set vout 1.2
+        } elseif {$t <= 10.1e-6} {
+            set vout [expr {1.2 - 0.03 * ($t - 10e-6) / 0.1e-6}]
+        } elseif {$t <= 11e-6} {
+            set vout [expr {1.17 - 0.12 * ($t - 10.1e-6) / 0.9e-6}]
+        } else {
+            set vout [expr {1.19 - 0.14 * exp(-($t - 11e-6) / 1e-6)}]
+        }
+        lappend rows [list $t $vout $load]
+    }
+    set path [folder]
+    write_table $path step.dat {time vout iload} $rows
+    expect "step with VOUT falling during the edge" step $path {undershoot_mv 150 1e-6}
+    set columns [lmap k {0 1 2} {lmap row $rows {lindex $row $k}}]
+    check "level before the rise, 3 mV above VOUT at a tenth of it" [lindex [measure::excursion {*}$columns step.dat rise] 2] 1.2 1e-12
+
+    # Refuse a level that is not settled before the edge, or an edge at the start of the record
+    set path [folder]
+    write_table $path step.dat {time vout iload} [lmap row $rows {
+        lassign $row t vout load
+        list $t [expr {$t <= 10e-6 ? 1.18 + 0.002 * $t / 1e-6 : $vout}] $load
+    }]
+    expect_failure "step from a drifting level" step $path {not settled before the load steps up at 10 us}
+
+    set path [folder]
+    write_table $path step.dat {time vout iload} [lmap row $rows {lreplace $row 2 2 [expr {[lindex $row 0] == 0 ? 1e-4 : 1e-3}]}]
+    expect_failure "step at the start of the record" step $path {not settled}
+
     # Wake with an exponential rise from the enable edge
-    proc wake_rows {time tau {extra {}}} {
+    proc wake_rows {time tau {extra {}} {level 1.2}} {
         set rows {}
         foreach t $time {
             set enable [expr {$t <= 5e-6 ? 0.0 : ($t >= 5.01e-6 ? 1.8 : 1.8 * ($t - 5e-6) / 0.01e-6)}]
-            set vout [expr {$t <= 5.005e-6 ? 0.0 : 1.2 * (1 - exp(-($t - 5.005e-6) / $tau))}]
+            set vout [expr {$t <= 5.005e-6 ? 0.0 : $level * (1 - exp(-($t - 5.005e-6) / $tau))}]
             foreach {center height} $extra {
                 set distance [expr {abs($t - $center) / 0.5e-6}]
                 if {$distance < 1} {
@@ -613,6 +704,18 @@ try {
     expect "wake with a 2 us time constant" wake $path \
         [list t_wake_us [expr {2 * log(50)}] 0.005 vout_peak_v $final 1e-6]
 
+    # Refuse a wake that settles more than 3 % from 1.20 V
+    foreach {level outcome} {1.1635 refused 1.2365 refused 1.2355 kept 1.1645 kept} {
+        set path [folder]
+        write_table $path wake.dat {time vout en} [wake_rows $time 2e-6 {} $level]
+        if {$outcome eq "refused"} {
+            expect_failure "wake settling at $level V" wake $path "VOUT is $level V where it settles"
+        } else {
+            expect "wake settling at $level V" wake $path \
+                [list t_wake_us [expr {2 * log(50)}] 0.005 vout_peak_v $level 1e-6]
+        }
+    }
+
     # Take the higher overshoot in either order, ignoring one before the edge
     foreach {first second} {0.06 0.03 0.03 0.06} {
         set path [folder]
@@ -623,37 +726,53 @@ try {
     }
 
     # Measure from the last of two enable edges
-    set rows {}
-    set time [grid 0 60e-6 0.01e-6]
-    set high [expr {1.2 * (1 - exp(-(15e-6 - 2.005e-6) / 1e-6))}]
-    set low [expr {$high * exp(-(25.005e-6 - 15e-6) / 3e-6)}]
-    foreach t $time {
-        if {$t <= 2e-6} {
-            set enable 0.0
-        } elseif {$t < 2.01e-6} {
-            set enable [expr {1.8 * ($t - 2e-6) / 0.01e-6}]
-        } elseif {$t < 15e-6} {
-            set enable 1.8
-        } elseif {$t <= 25e-6} {
-            set enable 0.0
-        } else {
-            set enable [expr {$t >= 25.01e-6 ? 1.8 : 1.8 * ($t - 25e-6) / 0.01e-6}]
+    proc rewake_rows {level} {
+        set rows {}
+        set high [expr {$level * (1 - exp(-(15e-6 - 2.005e-6) / 1e-6))}]
+        set low [expr {$high * exp(-(25.005e-6 - 15e-6) / 3e-6)}]
+        foreach t [grid 0 60e-6 0.01e-6] {
+            if {$t <= 2e-6} {
+                set enable 0.0
+            } elseif {$t < 2.01e-6} {
+                set enable [expr {1.8 * ($t - 2e-6) / 0.01e-6}]
+            } elseif {$t < 15e-6} {
+                set enable 1.8
+            } elseif {$t <= 25e-6} {
+                set enable 0.0
+            } else {
+                set enable [expr {$t >= 25.01e-6 ? 1.8 : 1.8 * ($t - 25e-6) / 0.01e-6}]
+            }
+            if {$t <= 2.005e-6} {
+                set vout 0.0
+            } elseif {$t <= 15e-6} {
+                set vout [expr {$level * (1 - exp(-($t - 2.005e-6) / 1e-6))}]
+            } elseif {$t <= 25.005e-6} {
+                set vout [expr {$high * exp(-($t - 15e-6) / 3e-6)}]
+            } else {
+                set vout [expr {$level - ($level - $low) * exp(-($t - 25.005e-6) / 2e-6)}]
+            }
+            lappend rows [list $t $vout $enable]
         }
-        if {$t <= 2.005e-6} {
-            set vout 0.0
-        } elseif {$t <= 15e-6} {
-            set vout [expr {1.2 * (1 - exp(-($t - 2.005e-6) / 1e-6))}]
-        } elseif {$t <= 25.005e-6} {
-            set vout [expr {$high * exp(-($t - 15e-6) / 3e-6)}]
-        } else {
-            set vout [expr {1.2 - (1.2 - $low) * exp(-($t - 25.005e-6) / 2e-6)}]
-        }
-        lappend rows [list $t $vout $enable]
+        return [list $low $rows]
     }
+    lassign [rewake_rows 1.2] low rows
     set path [folder]
     write_table $path wake.dat {time vout en} $rows
     expect "rewake from the second edge" rewake $path \
         [list t_wake_us [expr {2 * log((1.2 - $low) / (0.02 * 1.2))}] 0.005]
+
+    # Refuse a re-enable that settles more than 3 % from 1.20 V
+    foreach {level outcome} {1.1635 refused 1.2365 refused 1.1645 kept 1.2355 kept} {
+        lassign [rewake_rows $level] low rows
+        set path [folder]
+        write_table $path wake.dat {time vout en} $rows
+        if {$outcome eq "refused"} {
+            expect_failure "rewake settling at $level V" rewake $path "VOUT is $level V where it settles"
+        } else {
+            expect "rewake settling at $level V" rewake $path \
+                [list t_wake_us [expr {2 * log(($level - $low) / (0.02 * $level))}] 0.005]
+        }
+    }
 
     # Refuse a slow, a negative and an absent wake
     set time [grid 0 40e-6 0.01e-6]
@@ -671,35 +790,65 @@ try {
 
     set path [folder]
     write_table $path wake.dat {time vout en} [lmap row [wake_rows $time 2e-6] {lreplace $row 1 1 0.0}]
-    expect_failure "wake that never comes up" wake $path {VOUT ends}
+    expect_failure "wake that never comes up" wake $path {VOUT is 0.0000 V}
 
-    # Weight the power-down current by time over the last quarter
+    # Weight VIN and the bias input by time over the last quarter, 1.82 and 1.272 uA
     set points {0 100 10 100 11 3 27 3 28 1 33 1 37.9 1 38 5}
     foreach t [grid 38.1 40 0.1] {
         lappend points $t 5
     }
-    set rows [lmap {t current} $points {list [expr {$t * 1e-6}] [expr {$current * 1e-6}] 0.001}]
+    set rows [lmap {t current} $points {
+        set bias [expr {$t <= 33 ? 2.0 : ($t >= 37.9 ? 0.4 : 2.0 - 1.6 * ($t - 33) / 4.9)}]
+        list [expr {$t * 1e-6}] [expr {$current * 1e-6}] [expr {$bias * 1e-6}] 0.001
+    }]
     set path [folder]
-    write_table $path pd.dat {time ivin vout} $rows
-    expect "pd with uneven steps" pd $path {ipd_ua 1.82 1e-6}
+    write_table $path pd.dat {time ivin ibias vout} $rows
+    expect "pd with uneven steps" pd $path {ipd_ua 3.092 1e-6} {} {note: .* VIN carries 1.82 uA and IBIAS 1.272 uA}
 
     set path [folder]
-    write_table $path pd.dat {time ivin vout} [lreplace $rows 1 1 {10e-6 100e-6 -0.06}]
+    write_table $path pd.dat {time ivin ibias vout} [lreplace $rows 1 1 {10e-6 100e-6 2e-6 -0.06}]
     expect_failure "pd with VOUT below -50 mV" pd $path {below -50 mV}
 
-    # Add the bias input to the supply current
-    set rows {}
-    foreach t [concat [grid 0 89e-6 1e-6] [grid 90e-6 100e-6 0.1e-6]] {
-        set supply [expr {$t < 75e-6 ? 80e-6 : 40e-6 + 20e-6 * ($t - 75e-6) / 25e-6}]
-        lappend rows [list $t $supply 5e-6]
+    set path [folder]
+    write_table $path pd.dat {time ivin vout} [lmap row $rows {lreplace $row 2 2}]
+    expect_failure "pd without the ibias column" pd $path {no column 'ibias'}
+
+    # Add the bias input to the supply current, averaged from 75 us, with VOUT given before and in the window
+    proc iq_rows {before within} {
+        set rows {}
+        foreach t [concat [grid 0 89e-6 1e-6] [grid 90e-6 100e-6 0.1e-6]] {
+            set supply [expr {$t < 75e-6 ? 80e-6 : 40e-6 + 20e-6 * ($t - 75e-6) / 25e-6}]
+            set vout [expr {$t < 74e-6 ? $before : (abs($t - 95e-6) < 1e-9 ? $within : 1.2)}]
+            lappend rows [list $t $supply 5e-6 $vout]
+        }
+        return $rows
     }
     set path [folder]
-    write_table $path iq.dat {time ivin ibias} $rows
+    write_table $path iq.dat {time ivin ibias vout} [iq_rows 1.2 1.2]
     expect "iq with a rising supply current" iq $path {iq_ua 55 1e-6}
 
     set path [folder]
-    write_table $path iq.dat {time ivin} [lmap row $rows {lrange $row 0 1}]
+    write_table $path iq.dat {time ivin ibias vout} [iq_rows 1.3 1.2]
+    expect "iq with VOUT high only before the window" iq $path {iq_ua 55 1e-6}
+
+    # Refuse the current where VOUT leaves 1.20 V +- 3 % at one sample of the window
+    foreach {vout outcome} {1.1635 refused 1.2365 refused 1.2355 kept 1.1645 kept} {
+        set path [folder]
+        write_table $path iq.dat {time ivin ibias vout} [iq_rows 1.2 $vout]
+        if {$outcome eq "refused"} {
+            expect_failure "iq with VOUT at $vout V in the window" iq $path "VOUT is $vout V in the window"
+        } else {
+            expect "iq with VOUT at $vout V in the window" iq $path {iq_ua 55 1e-6}
+        }
+    }
+
+    set path [folder]
+    write_table $path iq.dat {time ivin vout} [lmap row [iq_rows 1.2 1.2] {lreplace $row 2 2}]
     expect_failure "iq without the ibias column" iq $path {ibias}
+
+    set path [folder]
+    write_table $path iq.dat {time ivin ibias} [lmap row [iq_rows 1.2 1.2] {lrange $row 0 2}]
+    expect_failure "iq without the vout column" iq $path {no column 'vout'}
 
     # Settle VOUT toward one level for each load plateau
     proc tran_rows {targets {drift 0}} {
@@ -834,7 +983,8 @@ try {
     write_windows $path shift 300e-6
     expect_failure "windows with a fine sweep beside the gate end" windows $path {fine_\w+\.dat out starts at or above}
 
-    # Measure a release with a linear rise and an exponential recovery, from VOUT at a tenth of the release
+    # Measure a release with a linear rise and an exponential recovery, from 1.2 V before the edge
+    # VOUT at a tenth of the release is 1.2 mV higher.
     set rows {}
     foreach t [grid 0 40e-6 0.01e-6] {
         set load [expr {$t <= 10e-6 ? 1e-3 : ($t >= 10.1e-6 ? 1e-4 : 1e-3 - 9e-4 * ($t - 10e-6) / 0.1e-6)}]
@@ -850,7 +1000,28 @@ try {
     set path [folder]
     write_table $path release.dat {time vout iload} $rows
     expect "release with an exponential recovery" release $path \
-        [list overshoot_mv 58.8 1e-6 settle_us [expr {10.5 + log(0.058 / 0.012) - 10.01}] 0.01]
+        [list overshoot_mv 60.0 1e-6 settle_us [expr {10.5 + log(0.058 / 0.012) - 10.01}] 0.01]
+
+    # Take the rise from the level before the edge, 3 mV below VOUT at a tenth of the release
+    set edge_rows {}
+    foreach t [grid 0 40e-6 0.01e-6] {
+        set load [expr {$t <= 10e-6 ? 1e-3 : ($t >= 10.1e-6 ? 1e-4 : 1e-3 - 9e-4 * ($t - 10e-6) / 0.1e-6)}]
+        if {$t <= 10e-6} {
+            set vout 1.2
+        } elseif {$t <= 10.1e-6} {
+            set vout [expr {1.2 + 0.03 * ($t - 10e-6) / 0.1e-6}]
+        } elseif {$t <= 10.5e-6} {
+            set vout [expr {1.23 + 0.06 * ($t - 10.1e-6) / 0.4e-6}]
+        } else {
+            set vout [expr {1.202 + 0.088 * exp(-($t - 10.5e-6) / 1e-6)}]
+        }
+        lappend edge_rows [list $t $vout $load]
+    }
+    set path [folder]
+    write_table $path release.dat {time vout iload} $edge_rows
+    expect "release with VOUT rising during the edge" release $path {overshoot_mv 90 1e-6}
+    set columns [lmap k {0 1 2} {lmap row $edge_rows {lindex $row $k}}]
+    check "level before the fall, 3 mV below VOUT at a tenth of it" [lindex [measure::excursion {*}$columns release.dat fall] 2] 1.2 1e-12
 
     # Refuse a rising load, a missing file and a garbled field
     set path [folder]

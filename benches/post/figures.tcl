@@ -5,6 +5,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval bench {
     variable notes {}
     variable nominal 1.2
+    variable regulation_band 0.03
 }
 
 proc bench::note {text} {
@@ -14,6 +15,18 @@ proc bench::note {text} {
 
 proc bench::fail {message} {
     measure::fail $message
+}
+
+# Refuse a figure taken where VOUT is more than 3 % from nominal, since the loop is then not regulating
+proc bench::require_regulation {vout label where} {
+    variable nominal
+    variable regulation_band
+    set low [expr {$nominal * (1 - $regulation_band)}]
+    set high [expr {$nominal * (1 + $regulation_band)}]
+    if {$vout < $low - 1e-12 || $vout > $high + 1e-12} {
+        fail [format "%s: VOUT is %.4f V %s, outside %.3f to %.3f V (%.2f V within %g %%), so the loop is not regulating" \
+            $label $vout $where $low $high $nominal [expr {100 * $regulation_band}]]
+    }
 }
 
 # Read a table whose scale must rise
@@ -126,8 +139,13 @@ proc bench::rejection_at {psrr frequency label} {
     return [measure::value_at $log_frequency [dict get $psrr psrr_db] $target]
 }
 
-# Measure loop gain, margins and supply rejection
+# Measure loop gain, margins and supply rejection, only with the output in regulation
 proc bench::ac {folder} {
+    set op [measure::read_table [file join $folder op.dat] {vout_op} 1]
+    if {[llength [dict get $op vout_op]] != 1} {
+        fail "op.dat: [llength [dict get $op vout_op]] rows where an operating point has one"
+    }
+    require_regulation [lindex [dict get $op vout_op] 0] op.dat "at the operating point of the ac analysis"
     set figures [margins [file join $folder loop.dat]]
     set psrr [frequency_sweep $folder psrr.dat {psrr_db}]
     lappend figures psrr_100k_db [rejection_at $psrr 1e5 "100 kHz"]
@@ -194,18 +212,16 @@ proc bench::step {folder} {
 
 # Measure wake-up time and peak after the last enable edge
 proc bench::wake {folder} {
-    variable nominal
     set table [sweep $folder wake.dat {vout en}]
     measure::require_floor $table
     set time [dict get $table scale]
     set vout [dict get $table vout]
     set edge [measure::last_rising_edge $table en]
 
-    # Refuse a record in which the regulator never came up
+    # Settle into a band of 2 % of the final value, which must be in regulation
     set final [lindex $vout end]
-    if {$final < 0.5 * $nominal} {
-        fail "wake.dat: VOUT ends at $final V, below half of $nominal V"
-    }
+    set wake_us [expr {1e6 * [measure::settling $time $vout [expr {0.02 * abs($final)}] $edge "wake.dat: VOUT in a 2 % band"]}]
+    require_regulation $final wake.dat "where it settles after the last enable edge"
 
     # Take the peak from the edge onwards
     set peak [measure::value_at $time $vout $edge]
@@ -214,9 +230,6 @@ proc bench::wake {folder} {
             set peak $v
         }
     }
-
-    # Settle into a band of 2 % of the final value
-    set wake_us [expr {1e6 * [measure::settling $time $vout [expr {0.02 * $final}] $edge "wake.dat: VOUT in a 2 % band"]}]
     set stop [lindex $time end]
 
     # Take the steepest rise over 50 ns as the output slew rate
@@ -318,26 +331,46 @@ proc bench::largest_move {time vout level start stop} {
     return [expr {1000 * $move}]
 }
 
-# Average the current drawn from VIN while powered down
-proc bench::pd {folder} {
-    set table [sweep $folder pd.dat {ivin vout}]
-    measure::require_floor $table
-    set time [dict get $table scale]
-    set stop [lindex $time end]
-    set start [expr {$stop - 0.25 * ($stop - [lindex $time 0])}]
-    return [list ipd_ua [expr {1e6 * [measure::mean_over $time [dict get $table ivin] $start $stop]}]]
-}
-
-# Average the quiescent current of VIN and the bias input
-proc bench::iq {folder} {
-    set table [sweep $folder iq.dat {ivin ibias}]
+# Average the current into VIN and the bias input over the last quarter of the record, as {start stop total}
+proc bench::input_current {table} {
     set time [dict get $table scale]
     set total [lmap supply [dict get $table ivin] bias [dict get $table ibias] {
         expr {$supply + $bias}
     }]
     set stop [lindex $time end]
     set start [expr {$stop - 0.25 * ($stop - [lindex $time 0])}]
-    return [list iq_ua [expr {1e6 * [measure::mean_over $time $total $start $stop]}]]
+    return [list $start $stop [measure::mean_over $time $total $start $stop]]
+}
+
+# Average the current drawn while powered down
+proc bench::pd {folder} {
+    set table [sweep $folder pd.dat {ivin ibias vout}]
+    measure::require_floor $table
+    lassign [input_current $table] start stop total
+    set time [dict get $table scale]
+    note [format "of the power-down current, VIN carries %.4g uA and IBIAS %.4g uA" \
+        [expr {1e6 * [measure::mean_over $time [dict get $table ivin] $start $stop]}] \
+        [expr {1e6 * [measure::mean_over $time [dict get $table ibias] $start $stop]}]]
+    return [list ipd_ua [expr {1e6 * $total}]]
+}
+
+# Average the quiescent current while VOUT stays in regulation
+proc bench::iq {folder} {
+    variable nominal
+    set table [sweep $folder iq.dat {ivin ibias vout}]
+    lassign [input_current $table] start stop total
+
+    # Find the VOUT furthest from nominal over the averaging window
+    set time [dict get $table scale]
+    set vout [dict get $table vout]
+    set worst [measure::value_at $time $vout $start]
+    foreach t $time v $vout {
+        if {$t >= $start && abs($v - $nominal) > abs($worst - $nominal)} {
+            set worst $v
+        }
+    }
+    require_regulation $worst iq.dat "in the window where the current is averaged"
+    return [list iq_ua [expr {1e6 * $total}]]
 }
 
 # Find the output error on each load plateau after the last enable edge

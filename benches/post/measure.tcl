@@ -32,7 +32,7 @@ proc measure::number {field label} {
 }
 
 # Read a wrdata table and keep the scale and the named columns
-proc measure::read_table {path columns} {
+proc measure::read_table {path columns {minimum 3}} {
     variable number_pattern
     set name [file tail $path]
     set text [read_text $path]
@@ -67,8 +67,8 @@ proc measure::read_table {path columns} {
     if {![llength $header]} {
         fail "$name: empty file"
     }
-    if {[llength $rows] < 3} {
-        fail "$name: [llength $rows] rows, at least 3 are needed"
+    if {[llength $rows] < $minimum} {
+        fail "$name: [llength $rows] rows, at least $minimum [expr {$minimum == 1 ? "is" : "are"}] needed"
     }
 
     # Pick the columns by name, the first one being the scale
@@ -349,9 +349,11 @@ proc measure::require_floor {table} {
     }
 }
 
-# Find the first load step and the output's move against it, as {start move}
-# The step starts where the load crosses a tenth of its change. For a rise the move is the drop
-# from VOUT there to its lowest value at or after that time, for a fall the rise to its highest.
+# Find the first load step and the output's move against it, as {start move level}
+# The step starts where the load crosses a tenth of its change. The move is taken from the level,
+# VOUT at the last sample before the load leaves its initial value, because by a tenth of the
+# change VOUT has already moved by a few mV. For a rise it is the drop to the lowest VOUT from the
+# start onwards, for a fall the rise to the highest.
 proc measure::excursion {time vout load label direction} {
     set initial [lindex $load 0]
     if {$direction eq "rise"} {
@@ -365,13 +367,27 @@ proc measure::excursion {time vout load label direction} {
         fail "$label: iload never $words"
     }
     set threshold [expr {$initial + 0.1 * ($extreme - $initial)}]
-    set start [at $time [lindex [crossings $load $threshold $direction] 0]]
-    set before [value_at $time $vout $start]
+    set crossing [lindex [crossings $load $threshold $direction] 0]
+    set start [at $time $crossing]
+
+    # Walk back to the last sample at the initial load
+    set index [lindex $crossing 0]
+    while {$index > 0 && abs([lindex $load $index] - $initial) > 0.01 * abs($extreme - $initial)} {
+        incr index -1
+    }
+    set edge [lindex $time $index]
+
+    # Require VOUT to be settled within 1 mV over the last tenth of the time before the edge
+    set first [lindex $time 0]
+    if {$edge <= $first || [spread $time $vout [expr {$edge - 0.1 * ($edge - $first)}] $edge] > 1e-3} {
+        fail "$label: VOUT is not settled before the load $words at [format %.4g [expr {$edge * 1e6}]] us"
+    }
+    set before [lindex $vout $index]
 
     # Take the furthest VOUT from the step onwards, against the step
     set sign [expr {$direction eq "rise" ? 1 : -1}]
     set furthest [furthest $time $vout $start [expr {$direction eq "rise" ? "low" : "high"}]]
-    return [list $start [expr {max(0.0, $sign * ($before - $furthest))}]]
+    return [list $start [expr {max(0.0, $sign * ($before - $furthest))}] $before]
 }
 
 # Give the lowest or highest ys at or after a start, or an empty string when no sample is there
@@ -385,7 +401,7 @@ proc measure::furthest {xs ys start side} {
     return $found
 }
 
-# Find the first load rise and the output's drop from it, as {start drop}
+# Find the first load rise and the output's drop from it, as {start drop level}
 proc measure::undershoot {time vout load label} {
     return [excursion $time $vout $load $label rise]
 }
