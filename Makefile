@@ -9,22 +9,22 @@ FIXED   := dc step rewake pd iq tran
 
 .PHONY: sim test test-measure signoff layout extract layout-png model cdr datasheet check-args clean crossings
 
-# one corner, every bench
+# one corner, every bench, each figure labelled with the netlist it came from
+SIM := tclsh scripts/sim_views.tcl $(CONFIG)
+
 sim: check-args layout model
 	@echo "farrail at $(CORNER), load $(LOAD)"
-	@echo "figures below: the core from its extracted layout, the pass device and divider from the schematic;"
-	@echo "signoff marks a row 'on the schematic' whenever any cell is schematic, and each bench's last line names the netlists"
+	@echo "each figure is labelled with its netlist: the extracted core (the core from its extracted layout, with"
+	@echo "the pass device and divider from the schematic), the schematic, or the model; signoff's rows say"
+	@echo "'on the schematic' whenever any cell is schematic, which includes the extracted core's runs"
 	@status=0; \
 	for bench in $(LOADED); do \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --at iload=$(LOAD) || status=1; done; \
+	  $(SIM) $$bench --corner $(CORNER) --at iload=$(LOAD) || status=1; done; \
 	for bench in $(FIXED); do \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || status=1; done; \
-	echo "zero and windows probe the core's own devices by schematic name, so their figures are from the schematic"; \
-	signoff sim $(CONFIG) zero --corner $(CORNER) --at iload=$(LOAD) --schematic || status=1; \
-	signoff sim $(CONFIG) windows --corner $(CORNER) --schematic || status=1; \
-	echo "model bench: its parameters and the transistor_ figures come from the extracted core;"; \
-	echo "undershoot_mv, gap_undershoot_mv and cdr_undershoot_mv come from the Verilog-A model"; \
-	signoff sim $(CONFIG) model --corner $(CORNER) || status=1; \
+	  $(SIM) $$bench --corner $(CORNER) || status=1; done; \
+	$(SIM) zero --corner $(CORNER) --at iload=$(LOAD) --schematic || status=1; \
+	$(SIM) windows --corner $(CORNER) --schematic || status=1; \
+	$(SIM) model --corner $(CORNER) || status=1; \
 	if [ $$status -ne 0 ]; then echo "make sim: a row was missed or a bench failed above" >&2; fi; \
 	exit $$status
 
@@ -50,13 +50,17 @@ signoff:
 crossings:
 	tclsh scripts/crossings.tcl benches/crossings.toml doc/crossings.md
 
-# the drawn core, from the kit's generators; Magic exits 0 even when the script stops on an error,
-# so the log and the GDS are checked here
+# the drawn core, from the kit's generators; the kit is checked before build/ is touched, and Magic
+# exits 0 even when the script stops on an error, so the log and the GDS are checked afterwards
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS     := build/layout/farrail_core.gds
 PYTHON_EXE ?= python3
 
 layout:
+	@test -n "$(PDK_ROOT)" || { echo "make layout: PDK_ROOT is not set; it must name the folder that holds sky130A" >&2; exit 1; }
+	@test -f "$(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc" || \
+	  { echo "make layout: no sky130A.magicrc under PDK_ROOT ($(PDK_ROOT)/sky130A/libs.tech/magic)" >&2; exit 1; }
+	@command -v magic >/dev/null || { echo "make layout: magic is not on the PATH" >&2; exit 1; }
 	@mkdir -p build/layout
 	@rm -f $(GDS)
 	$(MAGIC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
