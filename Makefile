@@ -10,6 +10,8 @@ FIXED   := dc step rewake pd iq tran
 .PHONY: sim test test-measure signoff layout extract layout-png model cdr datasheet check-args clean crossings
 
 # one corner, every bench, each figure labelled with the netlist it came from
+# SIMFLAGS passes options to every signoff sim, for example SIMFLAGS="-j 2" on a shared machine.
+SIMFLAGS ?=
 SIM := tclsh scripts/sim_views.tcl $(CONFIG)
 
 sim: check-args layout model
@@ -19,12 +21,12 @@ sim: check-args layout model
 	@echo "'on the schematic' whenever any cell is schematic, which includes the extracted core's runs"
 	@status=0; \
 	for bench in $(LOADED); do \
-	  $(SIM) $$bench --corner $(CORNER) --at iload=$(LOAD) || status=1; done; \
+	  $(SIM) $$bench --corner $(CORNER) --at iload=$(LOAD) $(SIMFLAGS) || status=1; done; \
 	for bench in $(FIXED); do \
-	  $(SIM) $$bench --corner $(CORNER) || status=1; done; \
-	$(SIM) zero --corner $(CORNER) --at iload=$(LOAD) --schematic || status=1; \
-	$(SIM) windows --corner $(CORNER) --schematic || status=1; \
-	$(SIM) model --corner $(CORNER) || status=1; \
+	  $(SIM) $$bench --corner $(CORNER) $(SIMFLAGS) || status=1; done; \
+	$(SIM) zero --corner $(CORNER) --at iload=$(LOAD) --schematic $(SIMFLAGS) || status=1; \
+	$(SIM) windows --corner $(CORNER) --schematic $(SIMFLAGS) || status=1; \
+	$(SIM) model --corner $(CORNER) $(SIMFLAGS) || status=1; \
 	if [ $$status -ne 0 ]; then echo "make sim: a row was missed or a bench failed above" >&2; fi; \
 	exit $$status
 

@@ -54,7 +54,13 @@ while {[gets $channel line] >= 0} {
     lassign $parsed head figures
     puts "$head:"
     foreach {name value} $figures {
+        # Keep signoff's count of the figures that it left out of a long line
+        set more {}
+        regexp {^(\S+) and (\d+) more$} $value -> value more
         puts [format "    %-40s %s" "$name = $value" [view $bench $schematic $name]]
+        if {$more ne ""} {
+            puts "    and $more more figures, not printed by signoff sim"
+        }
     }
     flush stdout
 }
