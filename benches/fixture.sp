@@ -1,6 +1,6 @@
 * farrail bench fixture
 
-* supply and reference
+* supply, reference and the bench rail
 * The supply's ac value is zero here, and the ac testbench raises it for supply rejection.
 VIN vin 0 dc {vdd} ac 0
 VREFS vrefs 0 dc 0.6 ac 0
