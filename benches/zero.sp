@@ -1,6 +1,6 @@
 farrail nulling zero, nulling device in place and shorted
 .include ../cells/farrail.spice
-.include scratch/fixture.sp
+.include benches/fixture.sp
 .param iload=1m
 
 * enable
@@ -24,8 +24,7 @@ ILD vout 0 {iload}
 * The short is a bench element on purpose: it sets R_z to zero and brings back
 * the right-half-plane zero gm_p / (2 pi Cc) for comparison.
 RREFS vrefs vrefs2 10k
-IBS vbr ibias2 5u
-RBS vbr ibias2 10meg
+XMBS ibias2 pbr vbr vbr sky130_fd_pr__pfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xeas vin 0 fbin2 vrefs2 gate2 ibias2 pbias2 foot2 pmir2 din2 farrail_ea
 Xnuls vin 0 gate2 vout2 mil2 zg2 farrail_nul
 Xpds vin 0 en pbias2 gate2 mil2 vout2 zg2 foot2 pmir2 eni2 farrail_pd
