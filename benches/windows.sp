@@ -1,69 +1,57 @@
-farrail swing windows
+farrail swing windows, mirror poles and first-stage offset
 .include ../cells/farrail.spice
 
-* Set the supplies, references and the swept voltage
+* supplies, reference and the swept voltage
 VLOW vin_1v62 0 1.62
 VHIGH vin_1v98 0 1.98
 VREF ref 0 0.6
 VOUT vout 0 1.2
 VSW sw 0 1
 
-* Bias one side of a pair candidate, two halves at 10 uA with the drain on the load's diode.
-* The copy shares the common source through ECS and has its drain swept for Vdsat2.
-.subckt pair_lvt vin ref sw params: w=10 l=1
-ITAIL vin cs 10u
-XM1A dio ref cs vin sky130_fd_pr__pfet_01v8_lvt w={w} l={l} nf=1 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
-XM1B dio ref cs vin sky130_fd_pr__pfet_01v8_lvt w={w} l={l} nf=1 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
-XM3 dio dio 0 0 sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Bias one side of the pair at I_t / 2 on its diode load, and sweep a copy's |Vds|.
+* The copy shares the common source through ECS, so it sees the same gate and source.
+.subckt pair_side vin ref sw cs dio
+ITAIL vin cs 2u
+XM1A dio ref cs vin sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM1B dio ref cs vin sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3 dio dio 0 0 sky130_fd_pr__nfet_01v8 w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 ECS cs2 0 cs 0 1
 BDS dsw 0 V=v(cs2)-v(sw)
 VAM d2 dsw 0
-XM2A d2 ref cs2 vin sky130_fd_pr__pfet_01v8_lvt w={w} l={l} nf=1 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
-XM2B d2 ref cs2 vin sky130_fd_pr__pfet_01v8_lvt w={w} l={l} nf=1 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
+XM2A d2 ref cs2 vin sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2B d2 ref cs2 vin sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends
+Xside_1v62 vin_1v62 ref sw cs_1v62 dio_1v62 pair_side
+Xside_1v98 vin_1v98 ref sw cs_1v98 dio_1v98 pair_side
 
-.subckt pair_svt vin ref sw params: w=10 l=1
-ITAIL vin cs 10u
-XM1A dio ref cs vin sky130_fd_pr__pfet_01v8 w={w} l={l} nf=1 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
-XM1B dio ref cs vin sky130_fd_pr__pfet_01v8 w={w} l={l} nf=1 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
-XM3 dio dio 0 0 sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-ECS cs2 0 cs 0 1
-BDS dsw 0 V=v(cs2)-v(sw)
-VAM d2 dsw 0
-XM2A d2 ref cs2 vin sky130_fd_pr__pfet_01v8 w={w} l={l} nf=1 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
-XM2B d2 ref cs2 vin sky130_fd_pr__pfet_01v8 w={w} l={l} nf=1 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
-.ends
+* Drive a third pair side at its gate, source held near its bias, for gm/Id against current
+VGSW gsw 0 0
+BGM g_gm 0 V=0.9-v(gsw)
+VCSG cs_gm 0 1.25
+XM1G dio_gm g_gm cs_gm vin_1v62 sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM1H dio_gm g_gm cs_gm vin_1v62 sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3G dio_gm dio_gm 0 0 sky130_fd_pr__nfet_01v8 w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Place the pair candidates at both supplies (lvt_l4_w40 is the pair as drawn)
-Xpair_lvt_l0p5_1v62 vin_1v62 ref sw pair_lvt l=0.5
-Xpair_lvt_l1_1v62 vin_1v62 ref sw pair_lvt l=1
-Xpair_lvt_l2_1v62 vin_1v62 ref sw pair_lvt l=2
-Xpair_lvt_l4_1v62 vin_1v62 ref sw pair_lvt l=4
-Xpair_lvt_l4_w40_1v62 vin_1v62 ref sw pair_lvt w=20 l=4
-Xpair_svt_l0p15_1v62 vin_1v62 ref sw pair_svt l=0.15
-Xpair_svt_l0p25_1v62 vin_1v62 ref sw pair_svt l=0.25
-Xpair_svt_l0p5_1v62 vin_1v62 ref sw pair_svt l=0.5
-Xpair_lvt_l0p5_1v98 vin_1v98 ref sw pair_lvt l=0.5
-Xpair_lvt_l1_1v98 vin_1v98 ref sw pair_lvt l=1
-Xpair_lvt_l2_1v98 vin_1v98 ref sw pair_lvt l=2
-Xpair_lvt_l4_1v98 vin_1v98 ref sw pair_lvt l=4
-Xpair_lvt_l4_w40_1v98 vin_1v98 ref sw pair_lvt w=20 l=4
-Xpair_svt_l0p15_1v98 vin_1v98 ref sw pair_svt l=0.15
-Xpair_svt_l0p25_1v98 vin_1v98 ref sw pair_svt l=0.25
-Xpair_svt_l0p5_1v98 vin_1v98 ref sw pair_svt l=0.5
-
-* Bias one tail unit at 5 uA from its diode and sweep a copy
-IPB pbias 0 5u
-XMPR pbias pbias vin_1v62 vin_1v62 sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Bias a tail unit at 1 uA from its diode and sweep a copy
+IPB pbias 0 1u
+XMPR pbias pbias vin_1v62 vin_1v62 sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 BTD tdsw 0 V=v(vin_1v62)-v(sw)
 VAM_TAIL td tdsw 0
-XMT td pbias vin_1v62 vin_1v62 sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMT td pbias vin_1v62 vin_1v62 sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Bias the mirror load at 10 uA from its diode and sweep M4
-IDIO vin_1v62 dio 10u
-XM3 dio dio 0 0 sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-VAM_LOAD sw d4 0
-XM4 d4 dio 0 0 sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Bias a pull-down unit at 2 uA from its diode and sweep a copy
+IDN vin_1v62 ndio 2u
+XM3 ndio ndio 0 0 sky130_fd_pr__nfet_01v8 w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+VAM_DOWN sw ndn 0
+XM5 ndn ndio 0 0 sky130_fd_pr__nfet_01v8 w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Bias the two-unit PMOS diode at 4 uA and sweep one pull-up unit
+IUP pdio 0 4u
+XM71 pdio pdio vin_1v62 vin_1v62 sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM72 pdio pdio vin_1v62 vin_1v62 sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+BUP upsw 0 V=v(vin_1v62)-v(sw)
+VAM_UP pup upsw 0
+XM8 pup pdio vin_1v62 vin_1v62 sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Measure the divider current at VOUT = 1.2 V, as 1 V per A on node idiv
 VDIV vdiv 0 1.2
@@ -84,29 +72,37 @@ XMNA_2M rn_2m rn_2m 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=
 VAM_SINK_2M sw dsink_2m 0
 XMNB_2M dsink_2m rn_2m 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Sweep the pass gate to Vsg = 0.4 + 1.25 sw with the drain at VOUT.
+* Sweep the pass gate to Vsg = 0.2 + 1.45 sw with the drain at VOUT.
 * The gate is swept rather than servoed, because a servo loop forces gmin stepping at every point.
-BGATE_1V62 gate_1v62 0 V=v(vin_1v62)-0.4-1.25*v(sw)
+BGATE_1V62 gate_1v62 0 V=v(vin_1v62)-0.2-1.45*v(sw)
 VAM_PASS_1V62 dpass_1v62 vout 0
 Xpass_1v62 vin_1v62 gate_1v62 dpass_1v62 farrail_pass
-BGATE_1V98 gate_1v98 0 V=v(vin_1v98)-0.4-1.25*v(sw)
+BGATE_1V98 gate_1v98 0 V=v(vin_1v98)-0.2-1.45*v(sw)
 VAM_PASS_1V98 dpass_1v98 vout 0
 Xpass_1v98 vin_1v98 gate_1v98 dpass_1v98 farrail_pass
 
-* Place the first stage as drawn with OUT unloaded.
-* FOOT goes straight to VSS, where the enabled foot switch holds it within 2 mV.
-VINP inp 0 0.6
-IBIAS_1V62 vin_1v62 ibias_1v62 5u
-Xea_1v62 vin_1v62 0 inp ref out_1v62 ibias_1v62 pbias_1v62 0 farrail_ea
-COUT_1V62 out_1v62 0 10f
-IBIAS_1V98 vin_1v98 ibias_1v98 5u
-Xea_1v98 vin_1v98 0 inp ref out_1v98 ibias_1v98 pbias_1v98 0 farrail_ea
-COUT_1V98 out_1v98 0 10f
+* Hold the first stage's output and drive INP, for the poles of its mirror nodes.
+* Each copy carries the clamp, whose sense units load DIN. FOOT goes straight to VSS, where the
+* enabled foot switch holds it within 2 mV. OUT is held near the middle of the gate range.
+.subckt stage vin inp out
+VINN inn 0 0.6
+IBIAS vin ibias 5u
+Xea vin 0 inp inn out ibias pbias 0 pmir din farrail_ea
+Xclamp vin 0 vout_open din pbias 0 vin farrail_clamp
+VOPEN vout_open 0 1.2
+.ends
+VINP inp 0 dc 0.6 ac 0
+VOUT_1V62 out_1v62 0 0.8
+VOUT_1V98 out_1v98 0 1.0
+Xstage_1v62 vin_1v62 inp out_1v62 stage
+Xstage_1v98 vin_1v98 inp out_1v98 stage
+
+* Drive the Miller capacitor on its own
+VCC cc 0 dc 0 ac 1
+Xcc cc 0 farrail_cc
 
 .control
 set num_threads=1
-
-* Write 15 digits, because the fine sweep's 5 uV steps fall in the ninth digit of INP
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
@@ -115,63 +111,63 @@ set wr_vecnames
 dc vsw 0 1 0.002
 set sweep = $curplot
 echo "windows: device sweep done"
-
-* Write the single devices, the pass devices and their bias points
 let i_tail = i(vam_tail)
-let i_load = i(vam_load)
+let i_down = i(vam_down)
+let i_up = i(vam_up)
 let i_sink_0m1 = i(vam_sink_0m1)
 let i_sink_2m = i(vam_sink_2m)
+let i_pair_1v62 = i(v.xside_1v62.vam)
+let i_pair_1v98 = i(v.xside_1v98.vam)
 let i_pass_1v62 = i(vam_pass_1v62)
 let i_pass_1v98 = i(vam_pass_1v98)
-wrdata devices.dat i_tail i_load i_sink_0m1 i_sink_2m i_pass_1v62 i_pass_1v98 gate_1v62 gate_1v98 vin_1v62 vin_1v98 idiv vout zg_0m1 zg_2m
+wrdata devices.dat i_tail i_down i_up i_sink_0m1 i_sink_2m i_pair_1v62 i_pair_1v98 i_pass_1v62 i_pass_1v98 gate_1v62 gate_1v98 vin_1v62 vin_1v98 idiv vout zg_0m1 zg_2m cs_1v62 cs_1v98 dio_1v62 dio_1v98 ref
 
-* Write the pair candidates with their common sources, one file a supply
+* Sweep the third pair side's Vsg for its gm/Id against its current
+dc vgsw 0 0.6 0.002
+let side_ua = -1e6 * i(vcsg)
+let gmid = deriv(side_ua) / side_ua
+wrdata gmid.dat side_ua gmid
+echo "windows: gm/Id sweep done"
+
+* Drive INP and the Miller capacitor, and write each mirror node against the node that drives it
+alter vinp acmag=1
+ac dec 10 100 100meg
 foreach sup 1v62 1v98
-  foreach cand lvt_l0p5 lvt_l1 lvt_l2 lvt_l4 lvt_l4_w40 svt_l0p15 svt_l0p25 svt_l0p5
-    let i_{$cand} = i(v.xpair_{$cand}_{$sup}.vam)
-    let cs_{$cand} = v(xpair_{$cand}_{$sup}.cs)
-  end
-  wrdata pairs_{$sup}.dat i_lvt_l0p5 i_lvt_l1 i_lvt_l2 i_lvt_l4 i_lvt_l4_w40 i_svt_l0p15 i_svt_l0p25 i_svt_l0p5 cs_lvt_l0p5 cs_lvt_l1 cs_lvt_l2 cs_lvt_l4 cs_lvt_l4_w40 cs_svt_l0p15 cs_svt_l0p25 cs_svt_l0p5 ref
+  let dip_re_{$sup} = real(v(xstage_{$sup}.xea.dip))
+  let dip_im_{$sup} = imag(v(xstage_{$sup}.xea.dip))
+  let din_re_{$sup} = real(v(xstage_{$sup}.din))
+  let din_im_{$sup} = imag(v(xstage_{$sup}.din))
+  let pmir_re_{$sup} = real(v(xstage_{$sup}.pmir) / v(xstage_{$sup}.din))
+  let pmir_im_{$sup} = imag(v(xstage_{$sup}.pmir) / v(xstage_{$sup}.din))
+  let gm1_{$sup} = real(i(vout_{$sup}))
 end
+let cc_im = imag(-i(vcc))
+wrdata stage_ac.dat dip_re_1v62 dip_im_1v62 din_re_1v62 din_im_1v62 pmir_re_1v62 pmir_im_1v62 dip_re_1v98 dip_im_1v98 din_re_1v98 din_im_1v98 pmir_re_1v98 pmir_im_1v98 gm1_1v62 gm1_1v98 cc_im
+alter vinp acmag=0
+echo "windows: mirror nodes done"
 
-* Interpolate x where a rising y first reaches level, to place the fine sweeps
+* Take the W = 500 um pass device's gate ends, at 2 mA and at I_min
 define above(y, level) floor(mean(y lt level) * length(y) + 0.5)
 define at_level(y, x, level) x[above(y, level) - 1] + (level - y[above(y, level) - 1]) * (x[above(y, level)] - x[above(y, level) - 1]) / (y[above(y, level)] - y[above(y, level) - 1])
-
-* Take the gate ends of the W = 300 um pass device, at 2 mA and at I_min
-setplot const
-let gate_end = vector(4)
 setplot $sweep
 let heavy = (2e-3 + idiv[0]) / 0.99
 let light = (1e-4 + idiv[0]) / 0.99
-let gate_end[0] = at_level(i_pass_1v62, gate_1v62, heavy)
-let gate_end[1] = at_level(i_pass_1v62, gate_1v62, light)
-let gate_end[2] = at_level(i_pass_1v98, gate_1v98, heavy)
-let gate_end[3] = at_level(i_pass_1v98, gate_1v98, light)
+let end_low_1v62 = at_level(i_pass_1v62, gate_1v62, heavy)
+let end_high_1v62 = at_level(i_pass_1v62, gate_1v62, light)
+let end_low_1v98 = at_level(i_pass_1v98, gate_1v98, heavy)
+let end_high_1v98 = at_level(i_pass_1v98, gate_1v98, light)
 
-* Sweep INP coarsely across the first stage's range
-dc vinp 0.58 0.62 100u
-set coarse = $curplot
-echo "windows: coarse first-stage sweep done"
-wrdata first_stage.dat out_1v62 out_1v98
-
-* Sweep finely around each gate end that OUT reaches
-set n = 0
+* Sweep INP with OUT held at each gate end, for the offset there
 foreach sup 1v62 1v98
-  let top = vecmax(v(out_{$sup}))
-  let bottom = vecmin(v(out_{$sup}))
   foreach end low high
-    let target = gate_end[$n]
-    if target lt top - 0.01 and target gt bottom + 0.01
-      let start = at_level(v(out_{$sup}), v(inp), target) - 100e-6
-      let stop = start + 200e-6
-      dc vinp $&start $&stop 5u
-      let out = v(out_{$sup})
-      wrdata fine_{$end}_{$sup}.dat out
-      setplot $coarse
-    end
-    let next = $n + 1
-    set n = "$&next"
+    let level = end_{$end}_{$sup}
+    alter vout_{$sup} dc=$&level
+    dc vinp 0.59 0.61 20u
+    let iout = i(vout_{$sup})
+    let pmir = v(xstage_{$sup}.pmir)
+    let din = v(xstage_{$sup}.din)
+    wrdata offset_{$end}_{$sup}.dat iout pmir din
+    setplot $sweep
   end
 end
 echo "windows: done"

@@ -243,11 +243,14 @@ proc check_failure {title script pattern} {
     }
 }
 
-# Swing-window data, with currents whose Vdsat is known, a linear pass device and a tanh first stage
-set candidates {lvt_l0p5 lvt_l1 lvt_l2 lvt_l4 lvt_l4_w40 svt_l0p15 svt_l0p25 svt_l0p5}
+# Swing-window data, with currents whose Vdsat is known, a linear pass device, single-pole mirror
+# nodes and a first stage whose output current is linear in its input
 set supply_voltage {1v62 1.62 1v98 1.98}
-set stage_shape {1v62 {0.65 0.55 100} 1v98 {0.8 0.6 150}}
 set divider 50e-6
+set node_poles {dip 10e6 din 20e6 pmir 40e6}
+set stage_gm 80e-6
+set stage_cc 8e-12
+set offsets {low,1v62 0.5e-3 high,1v62 1.5e-3 low,1v98 0.7e-3 high,1v98 1.2e-3}
 
 # Give a square-law knee on a DIBL line, 95 % of the line at (1 - sqrt(0.05)) of the knee
 proc saturating {vds knee offset dibl} {
@@ -259,88 +262,82 @@ proc knee_vdsat {knee} {
     return [expr {$knee * (1 - sqrt(0.05))}]
 }
 
-proc pair_knee {k} {
-    return [expr {0.1 + 0.02 * $k}]
-}
-
-proc common_source {vin k} {
-    return [expr {$vin - 0.5 - 0.03 * $k}]
-}
-
-proc stage_out {supply inp} {
-    global stage_shape
-    lassign [dict get $stage_shape $supply] middle half gain
-    return [expr {$middle + $half * tanh($gain * ($inp - 0.6) / $half)}]
-}
-
-# Take the gate end of W = 300 um for a pass conductance, at 2 mA or at 0.1 mA of load
+# Take the gate end for a pass conductance, at 2 mA or at 0.1 mA of load
 proc gate_end {supply load conductance} {
     global supply_voltage divider
     return [expr {[dict get $supply_voltage $supply] - 0.5 - ($load + $divider) / 0.99 / $conductance}]
 }
 
-# Give the slope of OUT where it equals a level, from tanh' = 1 - tanh^2
-proc stage_gain {supply level} {
-    global stage_shape
-    lassign [dict get $stage_shape $supply] middle half gain
-    return [expr {$gain * (1 - (($level - $middle) / $half) ** 2)}]
-}
-
 proc write_windows {folder args} {
-    global candidates supply_voltage stage_shape divider
-    set options [dict merge {conductance 10e-3 stop 1.0 shift 0.0 skip {}} $args]
+    global supply_voltage divider node_poles stage_gm stage_cc offsets
+    set options [dict merge {conductance 10e-3 stop 1.0 skip {} gm_sign 1 lag_sign 1 top 1e8 offset_shift 0} $args]
     set conductance [dict get $options conductance]
 
-    # Write the device sweep, the pass device at Vsg = 0.4 + 1.25 sw
+    # Write the device sweep, the pass device at Vsg = 0.2 + 1.45 sw
     set rows {}
     foreach vds [grid 0 [dict get $options stop] 0.002] {
-        set row [list $vds [expr {-[saturating $vds 0.15 5e-6 1e-6]}] [saturating $vds 0.18 10e-6 0.3e-6] \
-            [saturating $vds 0.2 1.5e-6 0.1e-6] [saturating $vds 0.4 21e-6 2e-6]]
+        set row [list $vds [expr {-[saturating $vds 0.15 1e-6 1e-7]}] [saturating $vds 0.16 2e-6 1e-7] \
+            [expr {-[saturating $vds 0.17 2e-6 2e-7]}] [saturating $vds 0.2 1.5e-6 0.1e-6] [saturating $vds 0.4 21e-6 2e-6] \
+            [expr {-[saturating $vds 0.14 2e-6 1e-7]}] [expr {-[saturating $vds 0.13 2e-6 1e-7]}]]
         set gates {}
         foreach {supply vin} $supply_voltage {
-            set vsg [expr {0.4 + 1.25 * $vds}]
+            set vsg [expr {0.2 + 1.45 * $vds}]
             lappend row [expr {$conductance * max($vsg - 0.5, 0.0)}]
             lappend gates [expr {$vin - $vsg}]
         }
-        lappend rows [concat $row $gates 1.62 1.98 $divider 1.2 0.9 0.75]
+        lappend rows [concat $row $gates 1.62 1.98 $divider 1.2 0.9 0.75 1.2 1.45 0.65 0.7 0.6]
     }
     if {"devices.dat" ni [dict get $options skip]} {
-        write_table $folder devices.dat {v-sweep i_tail i_load i_sink_0m1 i_sink_2m i_pass_1v62 i_pass_1v98
-            gate_1v62 gate_1v98 vin_1v62 vin_1v98 idiv vout zg_0m1 zg_2m} $rows
+        write_table $folder devices.dat {v-sweep i_tail i_down i_up i_sink_0m1 i_sink_2m i_pair_1v62 i_pair_1v98
+            i_pass_1v62 i_pass_1v98 gate_1v62 gate_1v98 vin_1v62 vin_1v98 idiv vout zg_0m1 zg_2m
+            cs_1v62 cs_1v98 dio_1v62 dio_1v98 ref} $rows
     }
 
-    # Write the pair candidates, each with its own knee and DIBL
-    foreach {supply vin} $supply_voltage {
-        set rows {}
-        foreach vds [grid 0 [dict get $options stop] 0.002] {
-            set currents {}
-            set sources {}
-            for {set k 0} {$k < [llength $candidates]} {incr k} {
-                lappend currents [saturating $vds [pair_knee $k] 10e-6 [expr {($k + 1) * 2e-6}]]
-                lappend sources [common_source $vin $k]
+    # Write gm/Id falling as 20 / (1 + I / 4 uA)
+    write_table $folder gmid.dat {v-sweep side_ua gmid} \
+        [lmap current [grid 0.5 10 0.05] {list $current $current [expr {20.0 / (1 + $current / 4.0)}]}]
+
+    # Write single-pole mirror nodes, a flat gm1 and the Miller capacitor's admittance
+    set rows {}
+    set pi [expr {acos(-1)}]
+    for {set k 0} {$k <= 60} {incr k} {
+        set frequency [expr {100 * 10 ** ($k / 10.0)}]
+        if {$frequency > [dict get $options top] * 1.0001} {
+            break
+        }
+        set row [list $frequency [expr {2 * $pi * $frequency * $stage_cc}]]
+        foreach node {dip din pmir} {
+            foreach supply {1v62 1v98} {
+                set ratio [expr {[dict get $options lag_sign] * $frequency / [dict get $node_poles $node]}]
+                set denominator [expr {1 + $ratio * $ratio}]
+                dict set values $node $supply [list [expr {-0.5 / $denominator}] [expr {0.5 * $ratio / $denominator}]]
             }
-            lappend rows [concat $vds $currents $sources 0.6]
         }
-        set header [concat v-sweep [lmap name $candidates {string cat i_ $name}] \
-            [lmap name $candidates {string cat cs_ $name}] ref]
-        if {"pairs_$supply.dat" ni [dict get $options skip]} {
-            write_table $folder pairs_$supply.dat $header $rows
+        foreach column {dip_re dip_im din_re din_im pmir_re pmir_im gm1} {
+            foreach supply {1v62 1v98} {
+                lassign [split $column _] node part
+                if {$column eq "gm1"} {
+                    lappend row [expr {[dict get $options gm_sign] * $stage_gm}]
+                } else {
+                    lappend row [lindex [dict get $values $node $supply] [expr {$part eq "re" ? 0 : 1}]]
+                }
+            }
         }
+        lappend rows $row
     }
+    write_table $folder stage_ac.dat {frequency cc_im dip_re_1v62 dip_re_1v98 dip_im_1v62 dip_im_1v98
+        din_re_1v62 din_re_1v98 din_im_1v62 din_im_1v98 pmir_re_1v62 pmir_re_1v98 pmir_im_1v62 pmir_im_1v98
+        gm1_1v62 gm1_1v98} $rows
 
-    # Write the coarse first-stage sweep and a fine one around each gate end
-    write_table $folder first_stage.dat {v-sweep out_1v62 out_1v98} \
-        [lmap inp [grid 0.58 0.62 100e-6] {list $inp [stage_out 1v62 $inp] [stage_out 1v98 $inp]}]
-    foreach {supply vin} $supply_voltage {
-        lassign [dict get $stage_shape $supply] middle half gain
-        foreach end {low high} load {2e-3 1e-4} {
-            set ratio [expr {([gate_end $supply $load $conductance] - $middle) / $half}]
-            if {abs($ratio) >= 0.99 || "fine_${end}_$supply.dat" in [dict get $options skip]} {
+    # Write the output current against INP, crossing zero at each gate end's offset
+    foreach supply {1v62 1v98} {
+        foreach end {low high} {
+            set offset [expr {[dict get $offsets $end,$supply] + [dict get $options offset_shift]}]
+            if {"offset_${end}_$supply.dat" in [dict get $options skip]} {
                 continue
             }
-            set center [expr {0.6 + $half / $gain * 0.5 * log((1 + $ratio) / (1 - $ratio)) + [dict get $options shift]}]
-            write_table $folder fine_${end}_$supply.dat {v-sweep out} \
-                [lmap inp [grid [expr {$center - 100e-6}] [expr {$center + 100e-6}] 5e-6] {list $inp [stage_out $supply $inp]}]
+            write_table $folder offset_${end}_$supply.dat {v-sweep iout pmir din} \
+                [lmap inp [grid 0.59 0.61 20e-6] {list $inp [expr {1e-4 * ($inp - 0.6 - $offset)}] 0.5 0.65}]
         }
     }
 }
@@ -925,27 +922,28 @@ try {
     write_windows $path
     set heavy [expr {0.5 + 2.05e-3 / 0.99 / 10e-3}]
     set light [expr {0.5 + 1.5e-4 / 0.99 / 10e-3}]
-    set gate_low [gate_end 1v62 2e-3 10e-3]
-    set gate_high [gate_end 1v62 1e-4 10e-3]
-    set lvt_l4 [lsearch $candidates lvt_l4]
-    set expected [list vdsat_tail [knee_vdsat 0.15] 2e-5 vdsat_load [knee_vdsat 0.18] 2e-5 \
+    set ugb [expr {0.5 * $stage_gm / (2 * $pi * $stage_cc)}]
+    set sum [expr {$ugb / 10e6 + $ugb / 20e6 + $ugb / 40e6}]
+    set gain_1v62 [expr {([gate_end 1v62 1e-4 10e-3] - [gate_end 1v62 2e-3 10e-3]) / 1e-3}]
+    set expected [list vdsat_tail [knee_vdsat 0.15] 2e-5 vdsat_down [knee_vdsat 0.16] 2e-5 vdsat_up [knee_vdsat 0.17] 2e-5 \
         vdsat_sink_0m1 [knee_vdsat 0.2] 2e-5 vdsat_sink_2m [knee_vdsat 0.4] 2e-5 \
-        vdsat2_lvt_l4_1v62 [knee_vdsat [pair_knee $lvt_l4]] 2e-5 vdsat2_svt_l0p5_1v98 [knee_vdsat [pair_knee 7]] 2e-5 \
+        vdsat_pair_1v62 [knee_vdsat 0.14] 2e-5 vdsat_pair_1v98 [knee_vdsat 0.13] 2e-5 \
         i_div_ua 50 1e-6 i_min_ua [expr {150 / 0.99}] 1e-5 \
-        vsg_pass_w300_2m_1v62 $heavy 1e-6 vsg_pass_w300_min_1v62 $light 1e-6 \
-        vsg_pass_w200_2m_1v98 [expr {0.5 + 1.5 * ($heavy - 0.5)}] 1e-6 vsg_pass_w600_min_1v98 [expr {0.5 + 0.5 * ($light - 0.5)}] 1e-6 \
-        window3_w300_1v62 [expr {1.62 - $heavy - [knee_vdsat 0.18] - 0.05}] 2e-5 \
-        window3_w400_1v98 [expr {1.98 - (0.5 + 0.75 * ($heavy - 0.5)) - [knee_vdsat 0.18] - 0.05}] 2e-5 \
-        vsg_in_lvt_l4_1v62 [expr {[common_source 1.62 $lvt_l4] - 0.6}] 1e-6 \
-        window1_lvt_l4_1v62 [expr {1.62 - [common_source 1.62 $lvt_l4] - [knee_vdsat 0.15]}] 2e-5 \
-        window2_lvt_l4_1v62 [expr {[common_source 1.62 $lvt_l4] - [knee_vdsat [pair_knee $lvt_l4]] - $gate_high}] 2e-5 \
-        window2_svt_l0p5_1v98 [expr {[common_source 1.98 7] - [knee_vdsat [pair_knee 7]] - [gate_end 1v98 1e-4 10e-3]}] 2e-5 \
+        vsg_pass_2m_1v62 $heavy 1e-6 vsg_pass_min_1v98 $light 1e-6 \
+        gate_low_1v62 [expr {1.62 - $heavy}] 1e-6 gate_high_1v98 [expr {1.98 - $light}] 1e-6 \
+        vsg_in_1v62 0.6 1e-9 vsg_in_1v98 0.85 1e-9 \
+        window1_1v62 [expr {1.62 - 1.2 - [knee_vdsat 0.15]}] 2e-5 window1_1v98 [expr {1.98 - 1.45 - [knee_vdsat 0.15]}] 2e-5 \
+        window2_1v62 [expr {$light - [knee_vdsat 0.17]}] 2e-5 \
+        window3_1v98 [expr {1.98 - $heavy - [knee_vdsat 0.16] - 0.05}] 2e-5 \
+        window5_1v62 [expr {1.2 - [knee_vdsat 0.14] - 0.65}] 2e-5 window5_1v98 [expr {1.45 - [knee_vdsat 0.13] - 0.7}] 2e-5 \
         vsg10_0m1 0.3 1e-6 window4_0m1 [expr {0.9 - [knee_vdsat 0.2]}] 2e-5 vout_hold_2m [expr {0.45 + [knee_vdsat 0.4]}] 2e-5 \
-        out_top_1v62 [stage_out 1v62 0.62] 1e-6 out_bottom_1v98 [stage_out 1v98 0.58] 1e-6 \
-        gate_low_1v62 $gate_low 1e-6 gate_high_1v62 $gate_high 1e-6 \
-        a1_gate_low_1v62 [stage_gain 1v62 $gate_low] 0.01 a1_gate_high_1v62 [stage_gain 1v62 $gate_high] 0.01 \
-        a1_gate_low_1v98 [stage_gain 1v98 [gate_end 1v98 2e-3 10e-3]] 0.01 a1_gate_high_1v98 0 0]
-    expect "windows with known devices" windows $path $expected {} {note: gate_high_1v98 .* given as 0}
+        gmid_2u [expr {20.0 / 1.5}] 1e-6 gm1_drawn_us 80 1e-5 bit_96us_ua 16 0.01 \
+        cc_pf 8 1e-6 gm1_1v62_us 80 1e-6 ugb_1v98_mhz [expr {1e-6 * $ugb}] 1e-6 \
+        pole_dip_1v62_mhz 10 0.01 pole_din_1v98_mhz 20 0.02 pole_pmir_1v62_mhz 40 0.04 \
+        mirror_sum_1v62 $sum 1e-4 mirror_sum_1v98 $sum 1e-4 \
+        offset_low_1v62_mv 0.5 1e-6 offset_high_1v98_mv 1.2 1e-6 pmir_low_1v62 0.5 1e-9 din_high_1v98 0.65 1e-9 \
+        a1_1v62 $gain_1v62 1e-3 gate_balance_1v62 [expr {[gate_end 1v62 2e-3 10e-3] - $gain_1v62 * 0.5e-3}] 1e-6]
+    expect "windows with known devices" windows $path $expected
 
     # Refuse missing, garbled and unreachable swing-window data
     set path [folder]
@@ -953,35 +951,37 @@ try {
     expect_failure "windows without devices.dat" windows $path {devices.dat: no such file}
 
     set path [folder]
-    write_windows $path skip fine_low_1v98.dat
-    expect_failure "windows without a fine sweep at a reachable gate end" windows $path {fine_low_1v98.dat}
+    write_windows $path skip offset_high_1v98.dat
+    expect_failure "windows without one offset sweep" windows $path {offset_high_1v98.dat: no such file}
 
     set path [folder]
     write_windows $path
-    set channel [open [file join $path pairs_1v98.dat] r]
-    set text [read $channel]
-    close $channel
-    set channel [open [file join $path pairs_1v98.dat] w]
-    puts -nonewline $channel [string map {" ref" " vref"} $text]
-    close $channel
-    expect_failure "windows without the ref column" windows $path {pairs_1v98.dat: no column 'ref'}
-
-    set path [folder]
-    write_windows $path
-    write_table $path first_stage.dat {v-sweep out_1v62 out_1v98} {{0.58 0.1 0.2} {0.59 0.5 0.6x} {0.6 1.1 1.3}}
-    expect_failure "windows with a garbled first-stage field" windows $path {non-numeric}
+    write_table $path gmid.dat {v-sweep side_ua gmid} {{0 1 20} {1 2 1x5} {2 3 12}}
+    expect_failure "windows with a garbled gm/Id field" windows $path {non-numeric}
 
     set path [folder]
     write_windows $path stop 0.8
     expect_failure "windows on a device sweep short of 1 V" windows $path {does not cover}
 
     set path [folder]
-    write_windows $path conductance 2e-3
+    write_windows $path conductance 1e-3
     expect_failure "windows with a pass device short of 2 mA" windows $path {never reaches}
 
     set path [folder]
-    write_windows $path shift 300e-6
-    expect_failure "windows with a fine sweep beside the gate end" windows $path {fine_\w+\.dat out starts at or above}
+    write_windows $path top 1e5
+    expect_failure "windows without a point near 1 MHz" windows $path {no point near 1 MHz}
+
+    set path [folder]
+    write_windows $path gm_sign -1
+    expect_failure "windows with gm1 of the wrong sign" windows $path {gm1_1v62 .* not positive}
+
+    set path [folder]
+    write_windows $path lag_sign -1
+    expect_failure "windows with a mirror node that leads" windows $path {shows no lag}
+
+    set path [folder]
+    write_windows $path offset_shift 0.02
+    expect_failure "windows with an offset beyond the INP sweep" windows $path {never rises through zero}
 
     # Measure a release with a linear rise and an exponential recovery, from 1.2 V before the edge
     # VOUT at a tenth of the release is 1.2 mV higher.

@@ -426,111 +426,140 @@ proc bench::tran {folder} {
     return [list vout_err_pct $worst]
 }
 
-# Measure the swing windows, the pass gate ends and the first stage's gain there
-# The pass device is simulated at W = 300 um only, and the other widths take 300/W of its current.
+# Measure the swing windows, the pass gate ends, the mirror poles and the first stage's offset
 proc bench::windows {folder} {
     set supplies {1v62 1v98}
-    set candidates {lvt_l0p5 lvt_l1 lvt_l2 lvt_l4 lvt_l4_w40 svt_l0p15 svt_l0p25 svt_l0p5}
-    set widths {200 300 400 600}
-    set simulated_width 300
-    set loads {0m1 1e-4 2m 2e-3}
     set swing_margin 0.05
     set figures {}
 
-    # Read the device sweep
-    set devices [sweep $folder devices.dat {i_tail i_load i_sink_0m1 i_sink_2m i_pass_1v62 i_pass_1v98
-        gate_1v62 gate_1v98 vin_1v62 vin_1v98 idiv vout zg_0m1 zg_2m}]
+    # Read the device sweep and the bias points in its first row
+    set devices [sweep $folder devices.dat {i_tail i_down i_up i_sink_0m1 i_sink_2m i_pair_1v62 i_pair_1v98
+        i_pass_1v62 i_pass_1v98 gate_1v62 gate_1v98 vin_1v62 vin_1v98 idiv vout zg_0m1 zg_2m
+        cs_1v62 cs_1v98 dio_1v62 dio_1v98 ref}]
     set vds [dict get $devices scale]
-    foreach name {vin_1v62 vin_1v98 idiv vout zg_0m1 zg_2m} {
+    foreach name {vin_1v62 vin_1v98 idiv vout zg_0m1 zg_2m cs_1v62 cs_1v98 dio_1v62 dio_1v98 ref} {
         set bias($name) [lindex [dict get $devices $name] 0]
     }
 
     # Find each Vdsat
-    foreach device {tail load sink_0m1 sink_2m} {
+    foreach device {tail down up sink_0m1 sink_2m pair_1v62 pair_1v98} {
         set vdsat($device) [measure::vdsat $vds [dict get $devices i_$device] "devices.dat i_$device"]
         lappend figures vdsat_$device $vdsat($device)
     }
-    foreach supply $supplies {
-        set columns [concat [lmap name $candidates {string cat i_ $name}] [lmap name $candidates {string cat cs_ $name}] ref]
-        set pairs($supply) [sweep $folder pairs_$supply.dat $columns]
-        foreach name $candidates {
-            set vdsat2($name,$supply) [measure::vdsat [dict get $pairs($supply) scale] \
-                [dict get $pairs($supply) i_$name] "pairs_$supply.dat i_$name"]
-            lappend figures vdsat2_${name}_$supply $vdsat2($name,$supply)
-        }
-    }
 
     # Report the divider current and I_min, the pass current at 0.1 mA with I_p/N = I_min / 100
-    foreach {load current} $loads {
-        set pass_current($load) [expr {($current + $bias(idiv)) / 0.99}]
-    }
-    lappend figures i_div_ua [expr {1e6 * $bias(idiv)}] i_min_ua [expr {1e6 * $pass_current(0m1)}]
+    set heavy [expr {(2e-3 + $bias(idiv)) / 0.99}]
+    set light [expr {(1e-4 + $bias(idiv)) / 0.99}]
+    lappend figures i_div_ua [expr {1e6 * $bias(idiv)}] i_min_ua [expr {1e6 * $light}]
 
-    # Find Vsg_p and window 3 for each width
+    # Find the gate ends and windows 1, 2, 3 and 5 at each supply
     foreach supply $supplies {
         set vin $bias(vin_$supply)
         set vsg [lmap gate [dict get $devices gate_$supply] {expr {$vin - $gate}}]
         set current [dict get $devices i_pass_$supply]
-        foreach width $widths {
-            set share [expr {double($simulated_width) / $width}]
-            set heavy [measure::x_at_level $vsg $current [expr {$pass_current(2m) * $share}] \
-                "devices.dat i_pass_$supply at 2 mA for W = $width um"]
-            set light [measure::x_at_level $vsg $current [expr {$pass_current(0m1) * $share}] \
-                "devices.dat i_pass_$supply at I_min for W = $width um"]
-            lappend figures vsg_pass_w${width}_2m_$supply $heavy vsg_pass_w${width}_min_$supply $light \
-                window3_w${width}_$supply [expr {$vin - $heavy - $vdsat(load) - $swing_margin}]
-            if {$width == $simulated_width} {
-                set gate_end(low,$supply) [expr {$vin - $heavy}]
-                set gate_end(high,$supply) [expr {$vin - $light}]
-            }
-        }
-    }
-
-    # Find Vsg_in and windows 1 and 2 for each pair candidate
-    foreach supply $supplies {
-        set vin $bias(vin_$supply)
-        set reference [lindex [dict get $pairs($supply) ref] 0]
-        foreach name $candidates {
-            set common [lindex [dict get $pairs($supply) cs_$name] 0]
-            lappend figures vsg_in_${name}_$supply [expr {$common - $reference}] \
-                window1_${name}_$supply [expr {$vin - $common - $vdsat(tail)}] \
-                window2_${name}_$supply [expr {$common - $vdsat2($name,$supply) - $gate_end(high,$supply)}]
-        }
+        set vsg_heavy [measure::x_at_level $vsg $current $heavy "devices.dat i_pass_$supply at 2 mA"]
+        set vsg_light [measure::x_at_level $vsg $current $light "devices.dat i_pass_$supply at I_min"]
+        set gate_end(low,$supply) [expr {$vin - $vsg_heavy}]
+        set gate_end(high,$supply) [expr {$vin - $vsg_light}]
+        set common $bias(cs_$supply)
+        lappend figures vsg_pass_2m_$supply $vsg_heavy vsg_pass_min_$supply $vsg_light \
+            gate_low_$supply $gate_end(low,$supply) gate_high_$supply $gate_end(high,$supply) \
+            vsg_in_$supply [expr {$common - $bias(ref)}] \
+            window1_$supply [expr {$vin - $common - $vdsat(tail)}] \
+            window2_$supply [expr {$vsg_light - $vdsat(up)}] \
+            window3_$supply [expr {$gate_end(low,$supply) - $vdsat(down) - $swing_margin}] \
+            window5_$supply [expr {$common - $vdsat(pair_$supply) - $bias(dio_$supply)}]
     }
 
     # Find window 4 and the VOUT above which it holds
-    foreach load [dict keys $loads] {
+    foreach load {0m1 2m} {
         set vsg10 [expr {$bias(vout) - $bias(zg_$load)}]
         lappend figures vsg10_$load $vsg10 window4_$load [expr {$bias(vout) - $vsg10 - $vdsat(sink_$load)}] \
             vout_hold_$load [expr {$vsg10 + $vdsat(sink_$load)}]
     }
 
-    # Read A1 at each gate end that OUT reaches with 10 mV to spare
-    set stage [sweep $folder first_stage.dat {out_1v62 out_1v98}]
-    foreach supply $supplies {
-        set out [dict get $stage out_$supply]
-        set top [tcl::mathfunc::max {*}$out]
-        set bottom [tcl::mathfunc::min {*}$out]
-        lappend figures out_top_$supply $top out_bottom_$supply $bottom
-        foreach end {low high} {
-            set target $gate_end($end,$supply)
-            lappend figures gate_${end}_$supply $target
-            if {$target >= $top - 0.01 || $target <= $bottom + 0.01} {
-                note "gate_${end}_$supply at [format %.4f $target] V is outside the reach of OUT\
-                    ([format %.4f $bottom] to [format %.4f $top] V), so a1_gate_${end}_$supply is given as 0"
-                lappend figures a1_gate_${end}_$supply 0.0
-                continue
-            }
-            set fine [sweep $folder fine_${end}_$supply.dat {out}]
-            set gain [measure::slopes [dict get $fine scale] [dict get $fine out]]
-            set crossing [measure::reach [dict get $fine out] $target "fine_${end}_$supply.dat out"]
-            lappend figures a1_gate_${end}_$supply [measure::at $gain $crossing]
+    # Read the pair's gm/Id at I_t / 2 and the B I_t that holds gm1 = 96 uS with B = 3
+    set gmid [sweep $folder gmid.dat {side_ua gmid}]
+    set side [dict get $gmid side_ua]
+    set ratio [dict get $gmid gmid]
+    measure::require_increasing [dict create scale $side file gmid.dat]
+    lappend figures gmid_2u [measure::value_at $side $ratio 2.0] \
+        gm1_drawn_us [expr {3 * [measure::value_at $side $ratio 2.0] * 2.0}]
+    set product [lmap current $side value $ratio {expr {3 * $current * $value}}]
+    lappend figures bit_96us_ua [expr {6 * [measure::x_at_level $side $product 96.0 "gmid.dat gm1 at B = 3"]}]
+
+    # Take each mirror node's pole from its response at 1 MHz against its lowest frequency
+    set columns {cc_im}
+    foreach column {dip_re dip_im din_re din_im pmir_re pmir_im gm1} {
+        foreach supply $supplies {
+            lappend columns ${column}_$supply
         }
+    }
+    set stage [frequency_sweep $folder stage_ac.dat $columns]
+    set frequencies [dict get $stage scale]
+    set low 0
+    set high 0
+    foreach frequency $frequencies index [lsearch -all $frequencies *] {
+        if {abs(log10($frequency) - 6) < abs(log10([lindex $frequencies $high]) - 6)} {
+            set high $index
+        }
+    }
+    set at [lindex $frequencies $high]
+    if {abs(log10($at) - 6) > 0.05} {
+        fail "stage_ac.dat: no point near 1 MHz"
+    }
+    set pi [expr {acos(-1)}]
+    set cc [expr {[lindex [dict get $stage cc_im] $high] / (2 * $pi * $at)}]
+    if {!($cc > 0)} {
+        fail "stage_ac.dat: the Miller capacitor reads [format %.4g $cc] F"
+    }
+    lappend figures cc_pf [expr {1e12 * $cc}]
+    foreach supply $supplies {
+        set gm1 [lindex [dict get $stage gm1_$supply] $low]
+        if {!($gm1 > 0)} {
+            fail "stage_ac.dat: gm1_$supply is [format %.4g $gm1] S, not positive"
+        }
+        set ugb [expr {0.5 * $gm1 / (2 * $pi * $cc)}]
+        set sum 0.0
+        foreach node {dip din pmir} {
+            set rest [list [lindex [dict get $stage ${node}_re_$supply] $low] [lindex [dict get $stage ${node}_im_$supply] $low]]
+            set moving [list [lindex [dict get $stage ${node}_re_$supply] $high] [lindex [dict get $stage ${node}_im_$supply] $high]]
+            set lag [lindex [measure::divide $rest $moving] 1]
+            if {!($lag > 0)} {
+                fail "stage_ac.dat: $node at $supply shows no lag at [format %.4g $at] Hz"
+            }
+            set pole [expr {$at / $lag}]
+            set sum [expr {$sum + $ugb / $pole}]
+            lappend figures pole_${node}_${supply}_mhz [expr {1e-6 * $pole}]
+        }
+        lappend figures gm1_${supply}_us [expr {1e6 * $gm1}] ugb_${supply}_mhz [expr {1e-6 * $ugb}] mirror_sum_$supply $sum
+    }
+
+    # Find the input offset with OUT held at each gate end, and the gate at which it vanishes
+    foreach supply $supplies {
+        foreach end {low high} {
+            set table [sweep $folder offset_${end}_$supply.dat {iout pmir din}]
+            set inp [dict get $table scale]
+            set crossing [lindex [measure::crossings [dict get $table iout] 0.0 rise] 0]
+            if {$crossing eq ""} {
+                fail "offset_${end}_$supply.dat: the output current never rises through zero"
+            }
+            set offset($end) [expr {[measure::at $inp $crossing] - $bias(ref)}]
+            lappend figures offset_${end}_${supply}_mv [expr {1e3 * $offset($end)}] \
+                pmir_${end}_$supply [measure::at [dict get $table pmir] $crossing] \
+                din_${end}_$supply [measure::at [dict get $table din] $crossing]
+        }
+        set span [expr {$offset(high) - $offset(low)}]
+        if {$span == 0} {
+            fail "offset_*_$supply.dat: the offset does not move between the gate ends"
+        }
+        set gain [expr {($gate_end(high,$supply) - $gate_end(low,$supply)) / $span}]
+        lappend figures a1_$supply $gain \
+            gate_balance_$supply [expr {$gate_end(low,$supply) - $gain * $offset(low)}]
     }
     return $figures
 }
 
-# Run one bench and print its figures only when all were found
 proc bench::main {arguments} {
     variable notes
     if {[llength $arguments] < 1 || [llength $arguments] > 2} {
