@@ -917,6 +917,23 @@ try {
     check_failure "vdsat on a sweep short of 1 V" \
         {measure::vdsat [grid 0 0.8 0.002] [lmap v [grid 0 0.8 0.002] {saturating $v 0.2 10e-6 0}] test} {does not cover}
 
+    # Measure the clamp's loop only while VOUT stands above the band
+    set path [folder]
+    write_loop $path 1e4 {100 1e6}
+    write_op $path 1.28
+    set ugf [solve 1e4 {100 1e6} 0 0.0]
+    set pm [expr {180 + [lindex [loop_gain 1e4 {100 1e6} $ugf] 1]}]
+    expect "clamp loop above the band" clamp $path [list pm_deg $pm 0.1 ugf_hz $ugf [expr {0.002 * $ugf}] vout_op_v 1.28 1e-9]
+
+    set path [folder]
+    write_loop $path 1e4 {100 1e6}
+    write_op $path 1.235
+    expect_failure "clamp loop with VOUT inside the band" clamp $path {not above 1.236 V}
+
+    set path [folder]
+    write_loop $path 1e4 {100 1e6}
+    expect_failure "clamp loop without op.dat" clamp $path {op.dat: no such file}
+
     # Check the swing windows against the synthetic devices
     set path [folder]
     write_windows $path

@@ -152,6 +152,22 @@ proc bench::ac {folder} {
     return $figures
 }
 
+# Measure the release clamp's loop, only while the clamp holds VOUT above the regulation band
+proc bench::clamp {folder} {
+    variable nominal
+    variable regulation_band
+    set op [measure::read_table [file join $folder op.dat] {vout_op} 1]
+    if {[llength [dict get $op vout_op]] != 1} {
+        fail "op.dat: [llength [dict get $op vout_op]] rows where an operating point has one"
+    }
+    set vout [lindex [dict get $op vout_op] 0]
+    set top [expr {$nominal * (1 + $regulation_band)}]
+    if {$vout <= $top} {
+        fail [format "op.dat: VOUT is %.4f V, not above %.3f V, so the clamp is not what holds it" $vout $top]
+    }
+    return [concat [margins [file join $folder loop.dat]] [list vout_op_v $vout]]
+}
+
 # Read supply rejection with the loop closed, up to 10 MHz
 proc bench::psrr {folder} {
     set psrr [frequency_sweep $folder psrr.dat {psrr_db}]
@@ -575,7 +591,7 @@ proc bench::main {arguments} {
         } else {
             fail "SIGNOFF_DIR is not set and no folder was given"
         }
-        if {$name ni {ac zero dc step wake rewake pd iq tran windows release psrr line}} {
+        if {$name ni {ac clamp zero dc step wake rewake pd iq tran windows release psrr line}} {
             fail "unknown bench"
         }
         set figures [$name $folder]
