@@ -102,3 +102,47 @@ The model's run of the CDR record gave 189.2 mV at ss_125_1v62, over the 180 mV 
 single step gives 174.4 mV on the transistors. The worst bursts come 0.3 to 0.5 us after a
 release. Three attempts (the attempt records on the CDR record) found no change that holds
 every other row, so the row is open.
+
+## Revision 2 alone made the burst after a release worse
+
+With the current-mirror error amplifier in place of the first cut's stage and nothing else
+changed, the burst 0.5 us after a 1 to 0.1 mA release dropped 210.9 mV below the settled 0.1 mA
+output at ss_125_1v62 (schematic, pass device W = 300 um, L = 0.5 um), against 207 mV in the
+first cut. The full-swing stage winds the pass gate further up during the release's overshoot.
+The pass device went to W = 500 um, L = 0.25 um (step 146 mV there), and the release clamp was
+added. The worst gap then reads 160 mV on the schematic.
+
+## Release clamp idled at 113 uA at fast and hot
+
+The first clamp used pfet_01v8_lvt for the diode and copy that amplify the excess current. In
+regulation the comparison node CK sits 0.1 to 0.15 V below VIN, because the threshold units
+carry the sense current in triode. At ff_125_1v98 the lvt diode conducts 0.26 uA there, and the
+gain of 440 turned that into 113 uA sunk from VOUT at no load. The diode and copy are now
+pfet_01v8, whose threshold is far above that drop (5 nA idle at ff_125_1v98).
+
+## Clamp threshold set by a width ratio
+
+A threshold device of W = 11.5 um against the tail's W = 4 um units gave 77 % of the expected
+current, because the kit's models are binned by width. The clamp then started 6 to 25 mV above
+the settled output, inside the regulation band. The threshold and sense devices are now repeated
+units of the tail and INN-diode devices, and the clamp starts 44 to 66 mV above the settled output.
+
+## Clamp loop unstable at a gain of 660
+
+With a current gain of 10 x 66 after the comparison node, the loop through the clamp (pass device
+off, load sourcing into VOUT) crossed 0 dB at 4 to 14 MHz with -22 to +27 deg of margin. The
+gain is now 10 x 20, which leaves 65 deg or more; the worst gap after a release moved by 1 mV.
+
+## Mirror units of W = 3, L = 2 um
+
+With W = 3, L = 2 um mirror units the output spread was 8.3 to 9.0 mV (one sigma, 30 samples) and
+the noise was 198 uV rms at tt_25_1v80, against 92 uV in the first cut. The NMOS diodes and their
+copies dominate both. Mirror units of W = 4, L = 3 um with a 1:2 turnaround bring them to 5.4 mV
+and 167 uV, at the cost of lower poles at the mirror nodes (10 to 16 MHz). Mirror units of
+L = 4 um put the pull-up path's poles near 2 MHz, where the two paths' doublet flattened the
+loop gain around its crossing (a phase margin reading of 117 deg with 13 dB of gain margin).
+
+## A node named gt
+
+In the windows testbench a node named gt broke a .control expression with a syntax error,
+because gt is ngspice's comparison operator. The node is now itset.
