@@ -145,4 +145,5 @@ loop gain around its crossing (a phase margin reading of 117 deg with 13 dB of g
 ## A node named gt
 
 In the windows testbench a node named gt broke a .control expression with a syntax error,
-because gt is ngspice's comparison operator. The node is now itset.
+because gt is ngspice's comparison operator. The gm/Id sweep now drives the pair's gate through a
+node named gsw.
