@@ -8,11 +8,11 @@ VIN vin 0 {vdd}
 VREF vref 0 0.6
 
 * regulator model under the record
-NREG vin 0 vout vref farrail
+NREG vin 0 vout vref gate mil farrail
 ALOAD %id([vout 0]) cdr
 
 * the settled 0.1 mA level
-NREF vin 0 level vref farrail
+NREF vin 0 level vref gate_level mil_level farrail
 IREF level 0 0.1m
 
 .tran 5n {record_end}
@@ -28,7 +28,8 @@ let level_min = vecmin(v(level))
 let level_max = vecmax(v(level))
 let points = length(time)
 let stop = time[length(time) - 1]
+meas tran lowest_time min_at v(vout)
 set numdgt=10
-print vout_min vout_max level_min level_max points stop > cdr_model.txt
+print vout_min vout_max level_min level_max points stop lowest_time > cdr_model.txt
 .endc
 .end

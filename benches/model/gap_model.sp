@@ -6,14 +6,14 @@ farrail model bench, release and second step over the gap between them
 VIN vin 0 {vdd}
 VREF vref 0 0.6
 
-* 1 mA, release to 0.1 mA at 5 us, back to 1 mA after the gap, 100 ns edges
+* 1 mA, release to 0.1 mA at 2 us, back to 1 mA after the gap, 100 ns edges
 .subckt sequence vin vref vout params: gap=1u
-NREG vin 0 vout vref farrail
-ILD vout 0 pwl(0 1m 5u 1m 5.1u 0.1m {5.1u + gap} 0.1m {5.2u + gap} 1m)
+NREG vin 0 vout vref gate mil farrail
+ILD vout 0 pwl(0 1m 2u 1m 2.1u 0.1m {2.1u + gap} 0.1m {2.2u + gap} 1m)
 .ends
 
 * the settled 0.1 mA level
-NREF vin 0 level vref farrail
+NREF vin 0 level vref gate_level mil_level farrail
 IREF level 0 0.1m
 
 * gaps from 0.2 to 20 us
@@ -33,7 +33,7 @@ X13 vin vref g13 sequence gap=20u
 
 .control
 save v(level) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g9) v(g10) v(g11) v(g12) v(g13)
-tran 2n 36u
+tran 2n 27u
 let level = v(level)
 let g1 = v(g1)
 let g2 = v(g2)

@@ -13,11 +13,11 @@ Xdiv vout fb 0 farrail_div
 
 * 0.1 to 1 mA with 100 ns edges
 VLD vout vld 0
-ILD vld 0 pwl(0 0.1m 10u 0.1m 10.1u 1m)
+ILD vld 0 pwl(0 0.1m 2u 0.1m 2.1u 1m)
 
 .control
 save v(vout) i(VLD)
-tran 2n 30u
+tran 2n 10u
 let vout = v(vout)
 let iload = i(VLD)
 set wr_singlescale
