@@ -82,7 +82,7 @@ proc known_share {known op k} {
     return [expr {1.0 / (1 + exp(-$x / 2))}]
 }
 
-proc known_ac {known op} {
+proc known_ac {known op {factors {2.0 1.0 1.5}}} {
     set pi [expr {acos(-1)}]
     set table [dict create file ac.dat scale {10 1e4 1e5 1e6}]
     set gmp {}
@@ -98,7 +98,7 @@ proc known_ac {known op} {
         dict lappend table gm_re [expr {$gm1 / (1 + $lag ** 2)}]
         dict lappend table gm_im [expr {-$gm1 * $lag / (1 + $lag ** 2)}]
         dict lappend table fb_im [expr {$omega * [dict get $known cfb]}]
-        foreach k {1 2 3} factor {2.0 1.0 1.5} {
+        foreach k {1 2 3} factor $factors {
             set c1 [expr {[dict get $known c1_off] + [dict get $known c1_on] * [known_share $known $op $k]}]
             set cgd [dict get $known cgd$k]
             dict lappend table y${k}_re [expr {$factor * [dict get $known conductance]}]
@@ -137,8 +137,8 @@ proc known_stage {known op} {
 # A gate sweep of the pass device, drain at the 1 mA point
 proc known_pass {known} {
     set table [dict create file pass.dat scale {} ip {}]
-    for {set k 0} {$k <= 400} {incr k} {
-        set gate [expr {0.005 * $k}]
+    for {set k 0} {$k <= 200} {incr k} {
+        set gate [expr {0.01 * $k}]
         set x [expr {(1.8 - $gate - [dict get $known vt]) / [dict get $known slope]}]
         dict lappend table scale $gate
         dict lappend table ip [model::ekv_current [dict get $known ispec] $x [dict get $known theta]]
@@ -172,6 +172,10 @@ try {
     check "first-stage lag" [dict get $parameters tstage] 10e-9
     check "FB input capacitance" [dict get $parameters cfb] 0.5e-12
     check "least GATE conductance of the three points" [dict get $parameters r1] 1e6
+    foreach factors {{1.0 2.0 1.5} {1.5 2.0 1.0}} {
+        set other [lindex [model::parameters $op [known_ac $known $op $factors] $dc $stage $pass 224e-12 $clamp 25] 0]
+        check "least GATE conductance, found at point [expr {[lsearch $factors 1.0] + 1}]" [dict get $other r1] 1e6
+    }
     check "Miller capacitance" [dict get $parameters cc] 7e-12
     check "GATE capacitance with the pass device off" [dict get $parameters c1] 0.6e-12
     check "GATE capacitance of the channel" [dict get $parameters c1on] 0.4e-12
@@ -381,6 +385,8 @@ try {
     check "slew of the ramp above half" [model::slew $time $vout 50e-9 0 0.6 ramp] 2e6 1e-6
     check "slew including the steep start" [model::slew $time $vout 50e-9 0 0.0 ramp] 5e6 0.2
     check_failure "slew above a level never reached" {model::slew $time $vout 50e-9 0 1.5 ramp} {never reaches}
+    set later [lmap t $time {expr {$t < 0.1e-6 ? 2e6 * $t : min(1.2, 0.2 + 5e6 * ($t - 0.1e-6))}}]
+    check "slew where the steeper ramp comes later" [model::slew $time $later 50e-9 0 0.0 ramp] 5e6 1e-6
     check_failure "falling output has no slew" {model::slew $time [lmap v $vout {expr {-$v}}] 50e-9 0 -2 ramp} {not positive}
 
     # Comparisons and signed errors, in both directions

@@ -149,6 +149,8 @@ proc main {} {
     }
 
     # The design's equations against the simulated figures
+    # The simulated UGB is the loop gain times frequency at 100 kHz, where only the first pole has
+    # acted, as the equation assumes. The crossing itself, which p2 pulls down, is printed beside it.
     set equation [model::equations $design]
     set comparisons {}
     foreach k {1 3} point {0m1 2m} {

@@ -28,7 +28,7 @@ XC vin vref vbr en fc gc oc dr mc held
 .control
 set wr_singlescale
 set wr_vecnames
-dc VFC 0.5 1.0 0.005
+dc VFC 0.5 1.0 0.01
 let overdrive = v(fc) - v(vref)
 let ipin = -i(VOC)
 wrdata clamp.dat overdrive ipin

@@ -34,7 +34,7 @@ XB vin vref vbr en fbb gmb oa oa mb held
 .control
 set wr_singlescale
 set wr_vecnames
-dc VGA $&sweep_low $&sweep_high 0.01
+dc VGA $&sweep_low $&sweep_high 0.02
 let iout = -i(VMA)
 let iout_high = -i(VMB)
 wrdata stage.dat iout iout_high

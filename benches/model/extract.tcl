@@ -617,8 +617,9 @@ proc model::loop_figures {loop} {
 
 # Read the zero of the current that GATE takes from VOUT, in Hz, positive in the right half plane
 # With MIL shorted the current is gm_p less s times the Miller capacitance, one zero and no pole.
-# With the nulling device in place the path through Cc and R_z adds a pole, and the pass device's
-# gate-drain capacitance a second zero, so two zeros and a pole are fitted.
+# With the nulling device in place the path through Cc and R_z adds a pole, and the direct
+# capacitance from GATE to VOUT (mostly the pass device's gate-drain) a second zero, so two zeros
+# and a pole are fitted.
 proc model::zero_of {table column numerator denominator} {
     set points {}
     foreach f [dict get $table scale] re [dict get $table ${column}_re] im [dict get $table ${column}_im] {
@@ -929,7 +930,8 @@ proc model::parameters {op ac dc stage pass cload clamp temperature} {
 
 # Evaluate the design's equations from the characterisation
 # Cc here is the whole capacitance from GATE to the output side, the Miller capacitor and the
-# pass device's gate-drain capacitance, which lie in parallel for every one of these figures.
+# pass device's gate-drain capacitance, which lie in parallel for every one of these figures. The
+# slew takes the stage's sink current, since GATE falls while VOUT rises at wake-up.
 proc model::equations {design} {
     variable pi
     dict with design {}
