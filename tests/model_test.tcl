@@ -483,8 +483,8 @@ try {
     check_failure "drop with a flat load" {model::drop_after_last_rise $time $vout {1e-3 1e-3 1e-3 1e-3 1e-3 1e-3 1e-3} 1.2 gap.dat} {never steps}
     set load {1e-4 1e-4 1e-3 1e-3 1e-3 1e-3 1e-3}
     set vout {1.2 1.2 1.1 1.05 1.15 1.2 1.2}
-    # The step starts at a tenth of the load's rise, where VOUT is 1.19 V
-    check "step undershoot" [lindex [measure::undershoot $time $vout $load step.dat] 1] 0.14
+    # The drop is taken from the level before the edge, 1.2 V, not from VOUT at a tenth of the rise
+    check "step undershoot" [lindex [measure::undershoot $time $vout $load step.dat] 1] 0.15
     check_failure "step with no step" {measure::undershoot $time $vout {1e-4 1e-4 1e-4 1e-4 1e-4 1e-4 1e-4} step.dat} {never steps up}
 } finally {
     file delete -force $scratch
