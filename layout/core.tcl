@@ -397,7 +397,7 @@ drop A VIN 20.0 37.5
 puts "farrail_core: Miller capacitor"
 
 # Place the units, the left column mirrored so that both bottom-plate strips face outwards
-set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 29.2]
+set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 29.2 ccov +10]
 foreach name {XC1 XC2 XC3 XC4} x {16.5 50.96 16.5 50.96} y {62.3 62.3 94.5 94.5} {
     set flip [expr {$x < 30 ? "h" : ""}]
     select cell [getcell $cap {*}$flip child 0 0 parent ${x}um ${y}um]
