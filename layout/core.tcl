@@ -369,7 +369,7 @@ port_label IBIAS m1 46.5 $y signal input
 # ---- Risers in the lower block
 puts "farrail_core: lower block risers"
 
-# Join the mirror and load bands: GATE, PMIR, CK, FOOT and KD
+# Join the mirror and load bands: GATE, PMIR (from the mirror's gate bar), CK, FOOT and KD
 lift 64.0 $gate_band $gate_y
 via 1 70.0 [bar XM81 top]
 lift 70.0 [bar XM81 top] $pmir_y
@@ -380,12 +380,14 @@ lift $x $tail_band $kd_y
 wire m2 59.5 $kd_y $x $kd_y
 via 1 59.5 $kd_y
 
-# Take the shared nets up to channel A
+# Take the shared nets up to channel A, PBIAS by way of XMR's drain
 drop A GATE 64.0 $gate_y m2
 drop A PMIR 70.0 $pmir_y m2
-drop A PBIAS 43.0 [bar XKT1 top]
-via 1 43.0 18.0
-via 2 43.0 18.0
+set x [strip XMR 0]
+set y [expr {[dict get $part(XMR) y] + 0.5}]
+drop A PBIAS $x [bar XKT1 top]
+via 1 $x $y
+via 2 $x $y
 drop A VOUT 55.0 $vout_y m2
 drop A ENI 39.5 $top
 drop A ENI 91.5 [bar XKO bottom]
@@ -397,6 +399,8 @@ drop A VIN 20.0 37.5
 puts "farrail_core: Miller capacitor"
 
 # Place the units, the left column mirrored so that both bottom-plate strips face outwards
+# Each top plate is contacted by a 3 um met4 strip on its inner edge. Full met4 over the plates
+# extracts as about 0.3 pF more between GATE and MIL, which the MIM units already account for.
 set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 29.2 ccov +10]
 foreach name {XC1 XC2 XC3 XC4} x {16.5 50.96 16.5 50.96} y {62.3 62.3 94.5 94.5} {
     set flip [expr {$x < 30 ? "h" : ""}]
