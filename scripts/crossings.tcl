@@ -14,7 +14,7 @@ set cores 3
 # Benches, run at the loads that their rows name
 # ac is given no --at, so signoff runs the rows' own loads (0.1 and 2 mA). With --at iload=0.1m
 # it would also judge the psrr row, which is defined at 2 mA, at 0.1 mA.
-set plan {dc ac step wake rewake pd tran}
+set plan {dc ac step wake rewake pd tran clamp windows}
 
 # Read the crossing corners from the configuration
 proc read_corners {path} {
@@ -56,7 +56,13 @@ proc run_bench {config corner bench arguments out} {
             lappend verdicts $line
         } elseif {[regexp {^Not a sign-off\. (.*); runs in } $line -> source]} {
         } elseif {[string match "$bench $corner*" $line]} {
+            # signoff ends a long line with a count of the figures that it left out
+            set more {}
+            regexp {^(.*) and (\d+) more$} $line -> line more
             if {[regexp {^\S+ \S+(( [^:]*)?): ([\w.]+=\S+(, [\w.]+=\S+)*)$} $line -> conditions - printed]} {
+                if {$more ne {}} {
+                    append printed " and $more more"
+                }
                 lappend figures [list [string trim $conditions] $printed]
             } else {
                 lappend errors $line
@@ -143,8 +149,12 @@ foreach corner $crossings {
     foreach bench $plan {
         incr count
 
-        # Leave out mismatch at dc
-        set arguments [expr {$bench eq "dc" ? {--samples 0} : {}}]
+        # Leave out mismatch at dc, and take the windows from the schematic, whose devices they probe by name
+        switch -- $bench {
+            dc { set arguments {--samples 0} }
+            windows { set arguments --schematic }
+            default { set arguments {} }
+        }
 
         set result [run_bench $config $name $bench $arguments [file join $runs_folder $name $bench]]
         dict lappend results $name [list $bench $result]
@@ -187,7 +197,8 @@ $config. Every figure comes from ngspice through `signoff sim`, and $origin.\
 Each bench ran once with the fixed seed and no mismatch samples, at the loads and supply ends that\
 its rows name (shown under Conditions) and otherwise at the crossing's own supply and the bench's\
 own load. Because dc runs with `--samples 0`, signoff leaves out the rows that are defined with\
-samples, so dc shows figures with no row judged. The verdict lines are signoff's own, copied as it\
+samples, so dc shows figures with no row judged. The windows bench runs on the schematic, because it\
+probes the error amplifier's devices by name, and judges no row. The verdict lines are signoff's own, copied as it\
 printed them. You can find each run's deck and logs in $runs_folder."
 lappend lines ""
 

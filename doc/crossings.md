@@ -3,18 +3,18 @@
 
 The sign-off corners pair each end of the process with the supply end that is hardest for it. The crossing corners below pair it with the other end of the supply, or pair the devices of one end with the resistors and capacitors of the other. The specification asks for each block's shortest bench to be run once at these crossings, outside CI, before the corners count as closed. The reason for each crossing's temperature and supply is given beside its corner in benches/crossings.toml.
 
-This record was made by `make crossings` on 2026-12-25 from the corners of benches/crossings.toml. Every figure comes from ngspice through `signoff sim`, and signoff's own lines name the source as "Schematic of farrail_pass, farrail_div". Each bench ran once with the fixed seed and no mismatch samples, at the loads and supply ends that its rows name (shown under Conditions) and otherwise at the crossing's own supply and the bench's own load. Because dc runs with `--samples 0`, signoff leaves out the rows that are defined with samples, so dc shows figures with no row judged. The verdict lines are signoff's own, copied as it printed them. You can find each run's deck and logs in build/signoff/crossings.
+This record was made by `make crossings` on 2026-12-25 from the corners of benches/crossings.toml. Every figure comes from ngspice through `signoff sim`, and signoff's own lines name these sources: "Schematic of farrail_pass, farrail_div", "Schematic of farrail_div, farrail_pass". Each bench ran once with the fixed seed and no mismatch samples, at the loads and supply ends that its rows name (shown under Conditions) and otherwise at the crossing's own supply and the bench's own load. Because dc runs with `--samples 0`, signoff leaves out the rows that are defined with samples, so dc shows figures with no row judged. The windows bench runs on the schematic, because it probes the error amplifier's devices by name, and judges no row. The verdict lines are signoff's own, copied as it printed them. You can find each run's deck and logs in build/signoff/crossings.
 
 ## Summary
 
 | Crossing | Process | Temperature | Supply | Resistors, capacitors | Runs failed | Rows missed |
 |---|---|---|---|---|---|---|
 | ss_-40_1v98 | ss | -40 C | 1.98 V | high, high | 0 | pm_60 (ac) |
-| ff_125_1v62 | ff | 125 C | 1.62 V | low, low | 0 | none |
+| ff_125_1v62 | ff | 125 C | 1.62 V | low, low | 0 | pm_60 (ac) |
 | ss_-40_1v62_rclow | ss | -40 C | 1.62 V | low, low | 0 | pm_60 (ac) |
 | ss_125_1v62_rclow | ss | 125 C | 1.62 V | low, low | 0 | pm_60 (ac) |
 | ff_-40_1v98_rchigh | ff | -40 C | 1.98 V | high, high | 0 | pm_60 (ac) |
-| ff_125_1v98_rchigh | ff | 125 C | 1.98 V | high, high | 0 | pm_60 (ac), undershoot (step), rewake_peak (rewake), function_tt (tran), function (tran) |
+| ff_125_1v98_rchigh | ff | 125 C | 1.98 V | high, high | 0 | pm_60 (ac) |
 
 ## ss_-40_1v98
 
@@ -22,32 +22,39 @@ Slow devices (ss) at -40 C and 1.98 V, resistors and capacitors high.
 
 | Bench | Conditions | Figures |
 |---|---|---|
-| dc | | vout_min=1.1981, vout_max=1.202, load_reg_mv_ma=2.0354 |
-| ac | iload=0.1m vdd=1.62 | pm_deg=60.414, ugf_hz=8.8023e+05, gm_db=27.366, p2_hz=1.4892e+06, phase_10meg_deg=-195.38, dc_gain_db=67.957, psrr_100k_db=19.798 |
-| ac | iload=0.1m vdd=1.98 | pm_deg=58.261, ugf_hz=9.6895e+05, gm_db=27.383, p2_hz=1.5157e+06, phase_10meg_deg=-192.55, dc_gain_db=69.876, psrr_100k_db=20.806 |
-| ac | iload=2m vdd=1.62 | pm_deg=79.846, ugf_hz=9.7017e+05, gm_db=25.631, p2_hz=4.5144e+06, phase_10meg_deg=-176.26, dc_gain_db=59.94, psrr_100k_db=19.255 |
-| ac | iload=2m vdd=1.98 | pm_deg=78.78, ugf_hz=1.1118e+06, gm_db=25.176, p2_hz=4.7085e+06, phase_10meg_deg=-172.97, dc_gain_db=71.228, psrr_100k_db=20.728 |
-| step | | undershoot_mv=119.3, settle_us=0.38033 |
-| wake | | t_wake_us=1.2131, vout_peak_v=1.1995, slew_v_us=2.2927 |
-| rewake | iload=0.1m | t_wake_us=0.74433, vout_peak_v=1.2128, slew_v_us=1.5487 |
-| rewake | iload=2m | t_wake_us=1.2151, vout_peak_v=1.1981, slew_v_us=2.1405 |
-| pd | | ipd_ua=0.00021992 |
-| tran | | vout_err_pct=0.15765 |
+| dc | | vout_min=1.2005, vout_max=1.2021, load_reg_mv_ma=0.82483 |
+| ac | iload=0.1m vdd=1.62 | pm_deg=60.718, ugf_hz=8.5815e+05, gm_db=21.283, p2_hz=1.4225e+06, phase_10meg_deg=-221.42, dc_gain_db=67.718, psrr_100k_db=19.505 |
+| ac | iload=0.1m vdd=1.98 | pm_deg=58.267, ugf_hz=9.3308e+05, gm_db=20.958, p2_hz=1.4192e+06, phase_10meg_deg=-218.39, dc_gain_db=69.797, psrr_100k_db=20.409 |
+| ac | iload=2m vdd=1.62 | pm_deg=79.823, ugf_hz=9.4668e+05, gm_db=22.842, p2_hz=4.2312e+06, phase_10meg_deg=-188, dc_gain_db=68.497, psrr_100k_db=19.472 |
+| ac | iload=2m vdd=1.98 | pm_deg=79.131, ugf_hz=1.0562e+06, gm_db=22.415, p2_hz=4.4259e+06, phase_10meg_deg=-184.28, dc_gain_db=72.958, psrr_100k_db=20.422 |
+| step | | undershoot_mv=99.18, settle_us=0.3629 |
+| wake | | t_wake_us=1.6237, vout_peak_v=1.201, slew_v_us=6.6793 |
+| rewake | iload=0.1m | t_wake_us=0.95542, vout_peak_v=1.2102, slew_v_us=1.3143 |
+| rewake | iload=2m | t_wake_us=1.7623, vout_peak_v=1.2005, slew_v_us=1.3863 |
+| pd | | ipd_ua=0.0002485 |
+| tran | | vout_err_pct=0.16317 |
+| clamp | iload=-0.1m vdd=1.62 | pm_deg=66.674, ugf_hz=1.8968e+06, gm_db=15.399, p2_hz=3.5974e+06, phase_10meg_deg=-200.34, dc_gain_db=36.903, vout_op_v=1.286 |
+| clamp | iload=-0.1m vdd=1.98 | pm_deg=62.338, ugf_hz=2.2484e+06, gm_db=14.134, p2_hz=3.6392e+06, phase_10meg_deg=-198.46, dc_gain_db=38.468, vout_op_v=1.269 |
+| clamp | iload=-0.4m vdd=1.62 | pm_deg=87.546, ugf_hz=9.36e+05, gm_db=27.046, p2_hz=7.4908e+06, phase_10meg_deg=-149.39, dc_gain_db=27.132, vout_op_v=1.4253 |
+| clamp | iload=-0.4m vdd=1.98 | pm_deg=83.321, ugf_hz=1.4328e+06, gm_db=23.487, p2_hz=7.3743e+06, phase_10meg_deg=-150.24, dc_gain_db=30.731, vout_op_v=1.3761 |
+| windows | | vdsat_tail=0.12486, vdsat_down=0.1123, vdsat_up=0.13294, vdsat_sink_0m1=0.14692, vdsat_sink_2m=0.2719, vdsat_pair_1v62=0.12971, vdsat_pair_1v98=0.12805, i_div_ua=39.482, i_min_ua=140.89, vsg_pass_2m_1v62=1.2078, vsg_pass_min_1v62=1.0389, gate_low_1v62=0.41219, gate_high_1v62=0.58115, vsg_in_1v62=0.7808, window1_1v62=0.11434, window2_1v62=0.90591, window3_1v62=0.24989, window5_1v62=0.54687, vsg_pass_2m_1v98=1.1987, vsg_pass_min_1v98=1.0301, gate_low_1v98=0.78134, gate_high_1v98=0.94986, vsg_in_1v98=0.84172, window1_1v98=0.41342, window2_1v98=0.8972, window3_1v98=0.61904, window5_1v98=0.60945, vsg10_0m1=0.54246, window4_0m1=0.51062, vout_hold_0m1=0.68938 and 35 more |
 
 | Bench | Verdict |
 |---|---|
 | dc | no row judged |
-| ac | row pm, met on the schematic: 58.26082 deg (at least 50) at ss_-40_1v98 iload=0.1m vdd=1.98; 4 values from 58.261 to 79.846 |
-| ac | row pm_60, missed on the schematic: 58.26082 deg (at least 60) at ss_-40_1v98 iload=0.1m vdd=1.98; 4 values from 58.261 to 79.846, 1 outside |
-| ac | row psrr, met on the schematic: 19.25466 dB (at least 16) at ss_-40_1v98 iload=2m vdd=1.62; 2 values from 19.255 to 20.728 |
-| step | row undershoot, met on the schematic: 119.2957 mV (at most 180) at ss_-40_1v98 |
-| wake | row wake_time, met on the schematic: 1.213127 us (at most 5) at ss_-40_1v98 |
-| wake | row wake_peak, met on the schematic: 1.199532 V (at most 1.32) at ss_-40_1v98 |
-| rewake | row rewake_time, met on the schematic: 1.21512 us (at most 5) at ss_-40_1v98 iload=2m; 2 values from 0.74433 to 1.2151 |
-| rewake | row rewake_peak, met on the schematic: 1.212754 V (at most 1.32) at ss_-40_1v98 iload=0.1m; 2 values from 1.1981 to 1.2128 |
-| pd | row ipd, met on the schematic: 0.0002199208 uA (at most 2) at ss_-40_1v98 |
-| tran | row function_tt, met on the schematic: 0.1576542 % (at most 3) at ss_-40_1v98 |
-| tran | row function, met on the schematic: 0.1576542 % (at most 3) at ss_-40_1v98 |
+| ac | row pm, met on the schematic: 58.26651 deg (at least 50) at ss_-40_1v98 iload=0.1m vdd=1.98; 4 values from 58.267 to 79.823 |
+| ac | row pm_60, missed on the schematic: 58.26651 deg (at least 60) at ss_-40_1v98 iload=0.1m vdd=1.98; 4 values from 58.267 to 79.823, 1 outside |
+| ac | row psrr, met on the schematic: 19.47165 dB (at least 16) at ss_-40_1v98 iload=2m vdd=1.62; 2 values from 19.472 to 20.422 |
+| step | row undershoot, met on the schematic: 99.18042 mV (at most 180) at ss_-40_1v98 |
+| wake | row wake_time, met on the schematic: 1.623748 us (at most 5) at ss_-40_1v98 |
+| wake | row wake_peak, met on the schematic: 1.200993 V (at most 1.32) at ss_-40_1v98 |
+| rewake | row rewake_time, met on the schematic: 1.762316 us (at most 5) at ss_-40_1v98 iload=2m; 2 values from 0.95542 to 1.7623 |
+| rewake | row rewake_peak, met on the schematic: 1.210215 V (at most 1.32) at ss_-40_1v98 iload=0.1m; 2 values from 1.2005 to 1.2102 |
+| pd | row ipd, met on the schematic: 0.0002484995 uA (at most 2) at ss_-40_1v98 |
+| tran | row function_tt, met on the schematic: 0.1631665 % (at most 3) at ss_-40_1v98 |
+| tran | row function, met on the schematic: 0.1631665 % (at most 3) at ss_-40_1v98 |
+| clamp | row clamp_pm, met on the schematic: 62.33814 deg (at least 45) at ss_-40_1v98 iload=-0.1m vdd=1.98; 4 values from 62.338 to 87.546 |
+| windows | no row judged |
 
 ## ff_125_1v62
 
@@ -55,32 +62,39 @@ Fast devices (ff) at 125 C and 1.62 V, resistors and capacitors low.
 
 | Bench | Conditions | Figures |
 |---|---|---|
-| dc | | vout_min=1.1953, vout_max=1.2055, load_reg_mv_ma=5.3546 |
-| ac | iload=0.1m vdd=1.62 | pm_deg=60.112, ugf_hz=7.7815e+05, gm_db=23.096, p2_hz=1.2742e+06, phase_10meg_deg=-217.66, dc_gain_db=53.445, psrr_100k_db=18.155 |
-| ac | iload=0.1m vdd=1.98 | pm_deg=78.398, ugf_hz=5.752e+05, gm_db=28.197, p2_hz=2.1069e+06, phase_10meg_deg=-205.19, dc_gain_db=27.911, psrr_100k_db=-0.38125 |
-| ac | iload=2m vdd=1.62 | pm_deg=80.444, ugf_hz=8.6532e+05, gm_db=25.354, p2_hz=4.2294e+06, phase_10meg_deg=-181.95, dc_gain_db=56.896, psrr_100k_db=18.488 |
-| ac | iload=2m vdd=1.98 | pm_deg=79.676, ugf_hz=9.5856e+05, gm_db=24.881, p2_hz=4.3504e+06, phase_10meg_deg=-179.74, dc_gain_db=57.57, psrr_100k_db=18.712 |
-| step | | undershoot_mv=169.82, settle_us=0.50374 |
-| wake | | t_wake_us=0.93296, vout_peak_v=1.1982, slew_v_us=2.7755 |
-| rewake | iload=0.1m | t_wake_us=0.56523, vout_peak_v=1.2167, slew_v_us=1.4963 |
-| rewake | iload=2m | t_wake_us=1.0008, vout_peak_v=1.1953, slew_v_us=2.6359 |
-| pd | | ipd_ua=0.10875 |
-| tran | | vout_err_pct=0.43656 |
+| dc | | vout_min=1.2015, vout_max=1.2047, load_reg_mv_ma=1.6719 |
+| ac | iload=0.1m vdd=1.62 | pm_deg=57.554, ugf_hz=7.7608e+05, gm_db=17.593, p2_hz=1.1295e+06, phase_10meg_deg=-255.12, dc_gain_db=61.015, psrr_100k_db=18.734 |
+| ac | iload=0.1m vdd=1.98 | pm_deg=55.824, ugf_hz=8.1997e+05, gm_db=17.324, p2_hz=1.1291e+06, phase_10meg_deg=-252.29, dc_gain_db=62.627, psrr_100k_db=19.334 |
+| ac | iload=2m vdd=1.62 | pm_deg=78.465, ugf_hz=8.7187e+05, gm_db=21.298, p2_hz=3.4272e+06, phase_10meg_deg=-205.77, dc_gain_db=63.198, psrr_100k_db=18.745 |
+| ac | iload=2m vdd=1.98 | pm_deg=77.932, ugf_hz=9.3925e+05, gm_db=21.034, p2_hz=3.5392e+06, phase_10meg_deg=-202.73, dc_gain_db=66.491, psrr_100k_db=19.388 |
+| step | | undershoot_mv=149.72, settle_us=0.46832 |
+| wake | | t_wake_us=1.0998, vout_peak_v=1.2025, slew_v_us=1.8213 |
+| rewake | iload=0.1m | t_wake_us=0.71505, vout_peak_v=1.2185, slew_v_us=1.4797 |
+| rewake | iload=2m | t_wake_us=1.3597, vout_peak_v=1.2015, slew_v_us=1.7703 |
+| pd | | ipd_ua=0.11318 |
+| tran | | vout_err_pct=0.38078 |
+| clamp | iload=-0.1m vdd=1.62 | pm_deg=55.941, ugf_hz=1.8389e+06, gm_db=12.186, p2_hz=2.4167e+06, phase_10meg_deg=-233.63, dc_gain_db=34.023, vout_op_v=1.2944 |
+| clamp | iload=-0.1m vdd=1.98 | pm_deg=52.492, ugf_hz=2.0214e+06, gm_db=11.448, p2_hz=2.4218e+06, phase_10meg_deg=-232, dc_gain_db=34.964, vout_op_v=1.282 |
+| clamp | iload=-0.4m vdd=1.62 | pm_deg=82.238, ugf_hz=1.3389e+06, gm_db=20.802, p2_hz=5.785e+06, phase_10meg_deg=-166.68, dc_gain_db=27.848, vout_op_v=1.4424 |
+| clamp | iload=-0.4m vdd=1.98 | pm_deg=79.452, ugf_hz=1.6093e+06, gm_db=19.53, p2_hz=5.6931e+06, phase_10meg_deg=-167.29, dc_gain_db=29.403, vout_op_v=1.4115 |
+| windows | | vdsat_tail=0.15669, vdsat_down=0.1577, vdsat_up=0.167, vdsat_sink_0m1=0.18196, vdsat_sink_2m=0.35456, vdsat_pair_1v62=0.16849, vdsat_pair_1v98=0.16702, i_div_ua=47.977, i_min_ua=149.47, vsg_pass_2m_1v62=0.86775, vsg_pass_min_1v62=0.62597, gate_low_1v62=0.75225, gate_high_1v62=0.99403, vsg_in_1v62=0.41319, window1_1v62=0.45012, window2_1v62=0.45897, window3_1v62=0.54455, window5_1v62=0.26017, vsg_pass_2m_1v98=0.85303, vsg_pass_min_1v98=0.61092, gate_low_1v98=1.127, gate_high_1v98=1.3691, vsg_in_1v98=0.47132, window1_1v98=0.75199, window2_1v98=0.44392, window3_1v98=0.91927, window5_1v98=0.31977, vsg10_0m1=0.090553, window4_0m1=0.92748, vout_hold_0m1=0.27252 and 35 more |
 
 | Bench | Verdict |
 |---|---|
 | dc | no row judged |
-| ac | row pm, met on the schematic: 60.11171 deg (at least 50) at ff_125_1v62 iload=0.1m vdd=1.62; 4 values from 60.112 to 80.444 |
-| ac | row pm_60, met on the schematic: 60.11171 deg (at least 60) at ff_125_1v62 iload=0.1m vdd=1.62; 4 values from 60.112 to 80.444 |
-| ac | row psrr, met on the schematic: 18.48826 dB (at least 16) at ff_125_1v62 iload=2m vdd=1.62; 2 values from 18.488 to 18.712 |
-| step | row undershoot, met on the schematic: 169.8213 mV (at most 180) at ff_125_1v62 |
-| wake | row wake_time, met on the schematic: 0.9329634 us (at most 5) at ff_125_1v62 |
-| wake | row wake_peak, met on the schematic: 1.198152 V (at most 1.32) at ff_125_1v62 |
-| rewake | row rewake_time, met on the schematic: 1.000804 us (at most 5) at ff_125_1v62 iload=2m; 2 values from 0.56523 to 1.0008 |
-| rewake | row rewake_peak, met on the schematic: 1.216727 V (at most 1.32) at ff_125_1v62 iload=0.1m; 2 values from 1.1953 to 1.2167 |
-| pd | row ipd, met on the schematic: 0.1087492 uA (at most 2) at ff_125_1v62 |
-| tran | row function_tt, met on the schematic: 0.4365593 % (at most 3) at ff_125_1v62 |
-| tran | row function, met on the schematic: 0.4365593 % (at most 3) at ff_125_1v62 |
+| ac | row pm, met on the schematic: 55.82435 deg (at least 50) at ff_125_1v62 iload=0.1m vdd=1.98; 4 values from 55.824 to 78.465 |
+| ac | row pm_60, missed on the schematic: 55.82435 deg (at least 60) at ff_125_1v62 iload=0.1m vdd=1.98; 4 values from 55.824 to 78.465, 2 outside |
+| ac | row psrr, met on the schematic: 18.74476 dB (at least 16) at ff_125_1v62 iload=2m vdd=1.62; 2 values from 18.745 to 19.388 |
+| step | row undershoot, met on the schematic: 149.7234 mV (at most 180) at ff_125_1v62 |
+| wake | row wake_time, met on the schematic: 1.099815 us (at most 5) at ff_125_1v62 |
+| wake | row wake_peak, met on the schematic: 1.202481 V (at most 1.32) at ff_125_1v62 |
+| rewake | row rewake_time, met on the schematic: 1.359708 us (at most 5) at ff_125_1v62 iload=2m; 2 values from 0.71505 to 1.3597 |
+| rewake | row rewake_peak, met on the schematic: 1.218546 V (at most 1.32) at ff_125_1v62 iload=0.1m; 2 values from 1.2015 to 1.2185 |
+| pd | row ipd, met on the schematic: 0.1131809 uA (at most 2) at ff_125_1v62 |
+| tran | row function_tt, met on the schematic: 0.3807789 % (at most 3) at ff_125_1v62 |
+| tran | row function, met on the schematic: 0.3807789 % (at most 3) at ff_125_1v62 |
+| clamp | row clamp_pm, met on the schematic: 52.49231 deg (at least 45) at ff_125_1v62 iload=-0.1m vdd=1.98; 4 values from 52.492 to 82.238 |
+| windows | no row judged |
 
 ## ss_-40_1v62_rclow
 
@@ -88,32 +102,39 @@ Slow devices (ss) at -40 C and 1.62 V, resistors and capacitors low.
 
 | Bench | Conditions | Figures |
 |---|---|---|
-| dc | | vout_min=1.1906, vout_max=1.1958, load_reg_mv_ma=2.7433 |
-| ac | iload=0.1m vdd=1.62 | pm_deg=60.866, ugf_hz=1.1105e+06, gm_db=25.527, p2_hz=1.894e+06, phase_10meg_deg=-192.41, dc_gain_db=66.74, psrr_100k_db=21.585 |
-| ac | iload=0.1m vdd=1.98 | pm_deg=58.719, ugf_hz=1.2243e+06, gm_db=25.427, p2_hz=1.9316e+06, phase_10meg_deg=-189.87, dc_gain_db=68.599, psrr_100k_db=22.597 |
-| ac | iload=2m vdd=1.62 | pm_deg=79.249, ugf_hz=1.2137e+06, gm_db=24.803, p2_hz=5.3058e+06, phase_10meg_deg=-166.9, dc_gain_db=59.6, psrr_100k_db=20.868 |
-| ac | iload=2m vdd=1.98 | pm_deg=78.142, ugf_hz=1.392e+06, gm_db=24.377, p2_hz=5.5556e+06, phase_10meg_deg=-163.83, dc_gain_db=70.788, psrr_100k_db=22.498 |
-| step | | undershoot_mv=118.75, settle_us=0.34607 |
-| wake | | t_wake_us=1.0863, vout_peak_v=1.1928, slew_v_us=2.6626 |
-| rewake | iload=0.1m | t_wake_us=0.69516, vout_peak_v=1.2042, slew_v_us=2.0933 |
-| rewake | iload=2m | t_wake_us=1.1144, vout_peak_v=1.1905, slew_v_us=2.4472 |
-| pd | | ipd_ua=3.8345e-05 |
-| tran | | vout_err_pct=0.78923 |
+| dc | | vout_min=1.2005, vout_max=1.2023, load_reg_mv_ma=0.95881 |
+| ac | iload=0.1m vdd=1.62 | pm_deg=60.445, ugf_hz=1.0908e+06, gm_db=19.326, p2_hz=1.7656e+06, phase_10meg_deg=-218.9, dc_gain_db=67.192, psrr_100k_db=21.446 |
+| ac | iload=0.1m vdd=1.98 | pm_deg=57.996, ugf_hz=1.1878e+06, gm_db=18.942, p2_hz=1.7682e+06, phase_10meg_deg=-216.11, dc_gain_db=69.21, psrr_100k_db=22.352 |
+| ac | iload=2m vdd=1.62 | pm_deg=78.356, ugf_hz=1.1941e+06, gm_db=21.827, p2_hz=4.6592e+06, phase_10meg_deg=-180.09, dc_gain_db=68.347, psrr_100k_db=21.392 |
+| ac | iload=2m vdd=1.98 | pm_deg=77.577, ugf_hz=1.3324e+06, gm_db=21.418, p2_hz=4.8737e+06, phase_10meg_deg=-176.6, dc_gain_db=72.78, psrr_100k_db=22.347 |
+| step | | undershoot_mv=95.548, settle_us=0.31599 |
+| wake | | t_wake_us=1.3885, vout_peak_v=1.2011, slew_v_us=1.6495 |
+| rewake | iload=0.1m | t_wake_us=0.8753, vout_peak_v=1.2098, slew_v_us=1.6162 |
+| rewake | iload=2m | t_wake_us=1.536, vout_peak_v=1.2005, slew_v_us=1.6379 |
+| pd | | ipd_ua=7.3446e-05 |
+| tran | | vout_err_pct=0.17916 |
+| clamp | iload=-0.1m vdd=1.62 | pm_deg=58.072, ugf_hz=2.3043e+06, gm_db=13.084, p2_hz=3.2333e+06, phase_10meg_deg=-206.78, dc_gain_db=35.037, vout_op_v=1.281 |
+| clamp | iload=-0.1m vdd=1.98 | pm_deg=52.785, ugf_hz=2.6951e+06, gm_db=11.844, p2_hz=3.2653e+06, phase_10meg_deg=-204.81, dc_gain_db=36.584, vout_op_v=1.2649 |
+| clamp | iload=-0.4m vdd=1.62 | pm_deg=85.877, ugf_hz=1.2676e+06, gm_db=24.805, p2_hz=7.7025e+06, phase_10meg_deg=-147.87, dc_gain_db=26.427, vout_op_v=1.4147 |
+| clamp | iload=-0.4m vdd=1.98 | pm_deg=81.094, ugf_hz=1.8741e+06, gm_db=21.581, p2_hz=7.6219e+06, phase_10meg_deg=-148.41, dc_gain_db=29.745, vout_op_v=1.3691 |
+| windows | | vdsat_tail=0.12486, vdsat_down=0.1123, vdsat_up=0.13294, vdsat_sink_0m1=0.14912, vdsat_sink_2m=0.2724, vdsat_pair_1v62=0.12971, vdsat_pair_1v98=0.12805, i_div_ua=52.668, i_min_ua=154.21, vsg_pass_2m_1v62=1.2084, vsg_pass_min_1v62=1.0434, gate_low_1v62=0.4116, gate_high_1v62=0.57659, vsg_in_1v62=0.7808, window1_1v62=0.11434, window2_1v62=0.91046, window3_1v62=0.2493, window5_1v62=0.54687, vsg_pass_2m_1v98=1.1992, vsg_pass_min_1v98=1.0348, gate_low_1v98=0.78077, gate_high_1v98=0.94521, vsg_in_1v98=0.84172, window1_1v98=0.41342, window2_1v98=0.90184, window3_1v98=0.61846, window5_1v98=0.60945, vsg10_0m1=0.54728, window4_0m1=0.5036, vout_hold_0m1=0.6964 and 35 more |
 
 | Bench | Verdict |
 |---|---|
 | dc | no row judged |
-| ac | row pm, met on the schematic: 58.71911 deg (at least 50) at ss_-40_1v62_rclow iload=0.1m vdd=1.98; 4 values from 58.719 to 79.249 |
-| ac | row pm_60, missed on the schematic: 58.71911 deg (at least 60) at ss_-40_1v62_rclow iload=0.1m vdd=1.98; 4 values from 58.719 to 79.249, 1 outside |
-| ac | row psrr, met on the schematic: 20.86773 dB (at least 16) at ss_-40_1v62_rclow iload=2m vdd=1.62; 2 values from 20.868 to 22.498 |
-| step | row undershoot, met on the schematic: 118.7504 mV (at most 180) at ss_-40_1v62_rclow |
-| wake | row wake_time, met on the schematic: 1.086255 us (at most 5) at ss_-40_1v62_rclow |
-| wake | row wake_peak, met on the schematic: 1.192835 V (at most 1.32) at ss_-40_1v62_rclow |
-| rewake | row rewake_time, met on the schematic: 1.11435 us (at most 5) at ss_-40_1v62_rclow iload=2m; 2 values from 0.69516 to 1.1144 |
-| rewake | row rewake_peak, met on the schematic: 1.204172 V (at most 1.32) at ss_-40_1v62_rclow iload=0.1m; 2 values from 1.1905 to 1.2042 |
-| pd | row ipd, met on the schematic: 3.834486e-05 uA (at most 2) at ss_-40_1v62_rclow |
-| tran | row function_tt, met on the schematic: 0.7892276 % (at most 3) at ss_-40_1v62_rclow |
-| tran | row function, met on the schematic: 0.7892276 % (at most 3) at ss_-40_1v62_rclow |
+| ac | row pm, met on the schematic: 57.99564 deg (at least 50) at ss_-40_1v62_rclow iload=0.1m vdd=1.98; 4 values from 57.996 to 78.356 |
+| ac | row pm_60, missed on the schematic: 57.99564 deg (at least 60) at ss_-40_1v62_rclow iload=0.1m vdd=1.98; 4 values from 57.996 to 78.356, 1 outside |
+| ac | row psrr, met on the schematic: 21.39162 dB (at least 16) at ss_-40_1v62_rclow iload=2m vdd=1.62; 2 values from 21.392 to 22.347 |
+| step | row undershoot, met on the schematic: 95.5477 mV (at most 180) at ss_-40_1v62_rclow |
+| wake | row wake_time, met on the schematic: 1.388481 us (at most 5) at ss_-40_1v62_rclow |
+| wake | row wake_peak, met on the schematic: 1.20107 V (at most 1.32) at ss_-40_1v62_rclow |
+| rewake | row rewake_time, met on the schematic: 1.535962 us (at most 5) at ss_-40_1v62_rclow iload=2m; 2 values from 0.8753 to 1.536 |
+| rewake | row rewake_peak, met on the schematic: 1.209769 V (at most 1.32) at ss_-40_1v62_rclow iload=0.1m; 2 values from 1.2005 to 1.2098 |
+| pd | row ipd, met on the schematic: 7.344585e-05 uA (at most 2) at ss_-40_1v62_rclow |
+| tran | row function_tt, met on the schematic: 0.1791625 % (at most 3) at ss_-40_1v62_rclow |
+| tran | row function, met on the schematic: 0.1791625 % (at most 3) at ss_-40_1v62_rclow |
+| clamp | row clamp_pm, met on the schematic: 52.78544 deg (at least 45) at ss_-40_1v62_rclow iload=-0.1m vdd=1.98; 4 values from 52.785 to 85.877 |
+| windows | no row judged |
 
 ## ss_125_1v62_rclow
 
@@ -121,32 +142,39 @@ Slow devices (ss) at 125 C and 1.62 V, resistors and capacitors low.
 
 | Bench | Conditions | Figures |
 |---|---|---|
-| dc | | vout_min=1.1961, vout_max=1.2025, load_reg_mv_ma=3.4005 |
-| ac | iload=0.1m vdd=1.62 | pm_deg=58.478, ugf_hz=8.1662e+05, gm_db=23.573, p2_hz=1.2677e+06, phase_10meg_deg=-212.52, dc_gain_db=62.45, psrr_100k_db=19.23 |
-| ac | iload=0.1m vdd=1.98 | pm_deg=63.27, ugf_hz=7.9138e+05, gm_db=24.749, p2_hz=1.4561e+06, phase_10meg_deg=-208.98, dc_gain_db=41.712, psrr_100k_db=12.145 |
-| ac | iload=2m vdd=1.62 | pm_deg=80.012, ugf_hz=8.9742e+05, gm_db=25.304, p2_hz=4.2119e+06, phase_10meg_deg=-181.48, dc_gain_db=57.818, psrr_100k_db=18.807 |
-| ac | iload=2m vdd=1.98 | pm_deg=79.064, ugf_hz=1.0014e+06, gm_db=24.764, p2_hz=4.3192e+06, phase_10meg_deg=-179.42, dc_gain_db=66.679, psrr_100k_db=19.763 |
-| step | | undershoot_mv=170.55, settle_us=0.48615 |
-| wake | | t_wake_us=1.0251, vout_peak_v=1.1984, slew_v_us=2.7095 |
-| rewake | iload=0.1m | t_wake_us=0.65503, vout_peak_v=1.2162, slew_v_us=1.6844 |
-| rewake | iload=2m | t_wake_us=1.0905, vout_peak_v=1.196, slew_v_us=2.6095 |
-| pd | | ipd_ua=0.0067497 |
-| tran | | vout_err_pct=0.33227 |
+| dc | | vout_min=1.2009, vout_max=1.2035, load_reg_mv_ma=1.3631 |
+| ac | iload=0.1m vdd=1.62 | pm_deg=56.864, ugf_hz=8.0607e+05, gm_db=17.647, p2_hz=1.1476e+06, phase_10meg_deg=-250.43, dc_gain_db=64.825, psrr_100k_db=19.099 |
+| ac | iload=0.1m vdd=1.98 | pm_deg=55.318, ugf_hz=8.4877e+05, gm_db=17.42, p2_hz=1.151e+06, phase_10meg_deg=-247.74, dc_gain_db=66.384, psrr_100k_db=19.663 |
+| ac | iload=2m vdd=1.62 | pm_deg=78.001, ugf_hz=9.0495e+05, gm_db=21.133, p2_hz=3.4257e+06, phase_10meg_deg=-205.3, dc_gain_db=66.945, psrr_100k_db=19.059 |
+| ac | iload=2m vdd=1.98 | pm_deg=77.485, ugf_hz=9.7323e+05, gm_db=20.878, p2_hz=3.5404e+06, phase_10meg_deg=-202.27, dc_gain_db=71.08, psrr_100k_db=19.69 |
+| step | | undershoot_mv=148.67, settle_us=0.45004 |
+| wake | | t_wake_us=1.1609, vout_peak_v=1.2017, slew_v_us=1.7353 |
+| rewake | iload=0.1m | t_wake_us=0.72528, vout_peak_v=1.2184, slew_v_us=1.5047 |
+| rewake | iload=2m | t_wake_us=1.3899, vout_peak_v=1.2009, slew_v_us=1.7264 |
+| pd | | ipd_ua=0.007572 |
+| tran | | vout_err_pct=0.2829 |
+| clamp | iload=-0.1m vdd=1.62 | pm_deg=55.17, ugf_hz=1.8636e+06, gm_db=12.149, p2_hz=2.3989e+06, phase_10meg_deg=-233.04, dc_gain_db=34.152, vout_op_v=1.2942 |
+| clamp | iload=-0.1m vdd=1.98 | pm_deg=51.906, ugf_hz=2.0413e+06, gm_db=11.451, p2_hz=2.4105e+06, phase_10meg_deg=-231.26, dc_gain_db=35.065, vout_op_v=1.2818 |
+| clamp | iload=-0.4m vdd=1.62 | pm_deg=82.502, ugf_hz=1.323e+06, gm_db=21.16, p2_hz=5.796e+06, phase_10meg_deg=-166.27, dc_gain_db=27.86, vout_op_v=1.4426 |
+| clamp | iload=-0.4m vdd=1.98 | pm_deg=79.557, ugf_hz=1.6014e+06, gm_db=19.801, p2_hz=5.6976e+06, phase_10meg_deg=-166.97, dc_gain_db=29.473, vout_op_v=1.4116 |
+| windows | | vdsat_tail=0.15827, vdsat_down=0.15901, vdsat_up=0.16843, vdsat_sink_0m1=0.18122, vdsat_sink_2m=0.36017, vdsat_pair_1v62=0.16126, vdsat_pair_1v98=0.16025, i_div_ua=48.348, i_min_ua=149.85, vsg_pass_2m_1v62=0.93087, vsg_pass_min_1v62=0.69057, gate_low_1v62=0.68913, gate_high_1v62=0.92943, vsg_in_1v62=0.54716, window1_1v62=0.31457, window2_1v62=0.52213, window3_1v62=0.48012, window5_1v62=0.36757, vsg_pass_2m_1v98=0.91974, vsg_pass_min_1v98=0.68042, gate_low_1v98=1.0603, gate_high_1v98=1.2996, vsg_in_1v98=0.60827, window1_1v98=0.61346, window2_1v98=0.51199, window3_1v98=0.85125, window5_1v98=0.42969, vsg10_0m1=0.25536, window4_0m1=0.76343, vout_hold_0m1=0.43657 and 35 more |
 
 | Bench | Verdict |
 |---|---|
 | dc | no row judged |
-| ac | row pm, met on the schematic: 58.47846 deg (at least 50) at ss_125_1v62_rclow iload=0.1m vdd=1.62; 4 values from 58.478 to 80.012 |
-| ac | row pm_60, missed on the schematic: 58.47846 deg (at least 60) at ss_125_1v62_rclow iload=0.1m vdd=1.62; 4 values from 58.478 to 80.012, 1 outside |
-| ac | row psrr, met on the schematic: 18.80693 dB (at least 16) at ss_125_1v62_rclow iload=2m vdd=1.62; 2 values from 18.807 to 19.763 |
-| step | row undershoot, met on the schematic: 170.551 mV (at most 180) at ss_125_1v62_rclow |
-| wake | row wake_time, met on the schematic: 1.025088 us (at most 5) at ss_125_1v62_rclow |
-| wake | row wake_peak, met on the schematic: 1.198362 V (at most 1.32) at ss_125_1v62_rclow |
-| rewake | row rewake_time, met on the schematic: 1.090483 us (at most 5) at ss_125_1v62_rclow iload=2m; 2 values from 0.65503 to 1.0905 |
-| rewake | row rewake_peak, met on the schematic: 1.216234 V (at most 1.32) at ss_125_1v62_rclow iload=0.1m; 2 values from 1.196 to 1.2162 |
-| pd | row ipd, met on the schematic: 0.00674965 uA (at most 2) at ss_125_1v62_rclow |
-| tran | row function_tt, met on the schematic: 0.3322697 % (at most 3) at ss_125_1v62_rclow |
-| tran | row function, met on the schematic: 0.3322697 % (at most 3) at ss_125_1v62_rclow |
+| ac | row pm, met on the schematic: 55.31825 deg (at least 50) at ss_125_1v62_rclow iload=0.1m vdd=1.98; 4 values from 55.318 to 78.001 |
+| ac | row pm_60, missed on the schematic: 55.31825 deg (at least 60) at ss_125_1v62_rclow iload=0.1m vdd=1.98; 4 values from 55.318 to 78.001, 2 outside |
+| ac | row psrr, met on the schematic: 19.05927 dB (at least 16) at ss_125_1v62_rclow iload=2m vdd=1.62; 2 values from 19.059 to 19.69 |
+| step | row undershoot, met on the schematic: 148.666 mV (at most 180) at ss_125_1v62_rclow |
+| wake | row wake_time, met on the schematic: 1.160884 us (at most 5) at ss_125_1v62_rclow |
+| wake | row wake_peak, met on the schematic: 1.201714 V (at most 1.32) at ss_125_1v62_rclow |
+| rewake | row rewake_time, met on the schematic: 1.38988 us (at most 5) at ss_125_1v62_rclow iload=2m; 2 values from 0.72528 to 1.3899 |
+| rewake | row rewake_peak, met on the schematic: 1.218424 V (at most 1.32) at ss_125_1v62_rclow iload=0.1m; 2 values from 1.2009 to 1.2184 |
+| pd | row ipd, met on the schematic: 0.007571957 uA (at most 2) at ss_125_1v62_rclow |
+| tran | row function_tt, met on the schematic: 0.2828958 % (at most 3) at ss_125_1v62_rclow |
+| tran | row function, met on the schematic: 0.2828958 % (at most 3) at ss_125_1v62_rclow |
+| clamp | row clamp_pm, met on the schematic: 51.90563 deg (at least 45) at ss_125_1v62_rclow iload=-0.1m vdd=1.98; 4 values from 51.906 to 82.502 |
+| windows | no row judged |
 
 ## ff_-40_1v98_rchigh
 
@@ -154,32 +182,39 @@ Fast devices (ff) at -40 C and 1.98 V, resistors and capacitors high.
 
 | Bench | Conditions | Figures |
 |---|---|---|
-| dc | | vout_min=1.1992, vout_max=1.2033, load_reg_mv_ma=2.143 |
-| ac | iload=0.1m vdd=1.62 | pm_deg=60.993, ugf_hz=8.4596e+05, gm_db=25.736, p2_hz=1.4527e+06, phase_10meg_deg=-201.94, dc_gain_db=67.421, psrr_100k_db=19.373 |
-| ac | iload=0.1m vdd=1.98 | pm_deg=58.943, ugf_hz=9.2812e+05, gm_db=25.523, p2_hz=1.4772e+06, phase_10meg_deg=-199.32, dc_gain_db=68.628, psrr_100k_db=20.331 |
-| ac | iload=2m vdd=1.62 | pm_deg=80.255, ugf_hz=9.2774e+05, gm_db=25.634, p2_hz=4.4845e+06, phase_10meg_deg=-177.42, dc_gain_db=61.378, psrr_100k_db=18.996 |
-| ac | iload=2m vdd=1.98 | pm_deg=79.282, ugf_hz=1.0547e+06, gm_db=25.126, p2_hz=4.6583e+06, phase_10meg_deg=-174.44, dc_gain_db=70.587, psrr_100k_db=20.276 |
-| step | | undershoot_mv=118.89, settle_us=0.3965 |
-| wake | | t_wake_us=1.1879, vout_peak_v=1.2006, slew_v_us=2.2933 |
-| rewake | iload=0.1m | t_wake_us=0.73756, vout_peak_v=1.2131, slew_v_us=1.5844 |
-| rewake | iload=2m | t_wake_us=1.2151, vout_peak_v=1.1992, slew_v_us=2.2755 |
-| pd | | ipd_ua=0.00029087 |
-| tran | | vout_err_pct=0.2625 |
+| dc | | vout_min=1.2009, vout_max=1.2026, load_reg_mv_ma=0.86646 |
+| ac | iload=0.1m vdd=1.62 | pm_deg=60.802, ugf_hz=8.3136e+05, gm_db=20.815, p2_hz=1.3777e+06, phase_10meg_deg=-226.58, dc_gain_db=64.741, psrr_100k_db=19.219 |
+| ac | iload=0.1m vdd=1.98 | pm_deg=58.217, ugf_hz=9.0408e+05, gm_db=20.599, p2_hz=1.3687e+06, phase_10meg_deg=-222.44, dc_gain_db=66.985, psrr_100k_db=20.132 |
+| ac | iload=2m vdd=1.62 | pm_deg=80.163, ugf_hz=9.1951e+05, gm_db=22.925, p2_hz=4.2409e+06, phase_10meg_deg=-188.21, dc_gain_db=66.216, psrr_100k_db=19.227 |
+| ac | iload=2m vdd=1.98 | pm_deg=79.502, ugf_hz=1.0249e+06, gm_db=22.541, p2_hz=4.4369e+06, phase_10meg_deg=-184.37, dc_gain_db=69.876, psrr_100k_db=20.164 |
+| step | | undershoot_mv=100.77, settle_us=0.37411 |
+| wake | | t_wake_us=1.5678, vout_peak_v=1.2014, slew_v_us=3.1009 |
+| rewake | iload=0.1m | t_wake_us=0.93358, vout_peak_v=1.211, slew_v_us=1.314 |
+| rewake | iload=2m | t_wake_us=1.7454, vout_peak_v=1.2009, slew_v_us=1.4161 |
+| pd | | ipd_ua=0.0003206 |
+| tran | | vout_err_pct=0.2044 |
+| clamp | iload=-0.1m vdd=1.62 | pm_deg=66.256, ugf_hz=1.9285e+06, gm_db=15.09, p2_hz=3.594e+06, phase_10meg_deg=-200.98, dc_gain_db=36.955, vout_op_v=1.2837 |
+| clamp | iload=-0.1m vdd=1.98 | pm_deg=61.916, ugf_hz=2.2698e+06, gm_db=13.89, p2_hz=3.6205e+06, phase_10meg_deg=-199.29, dc_gain_db=38.462, vout_op_v=1.268 |
+| clamp | iload=-0.4m vdd=1.62 | pm_deg=86.298, ugf_hz=1.0732e+06, gm_db=25.368, p2_hz=7.3386e+06, phase_10meg_deg=-150.7, dc_gain_db=27.979, vout_op_v=1.4149 |
+| clamp | iload=-0.4m vdd=1.98 | pm_deg=82.591, ugf_hz=1.5208e+06, gm_db=22.631, p2_hz=7.2871e+06, phase_10meg_deg=-151.02, dc_gain_db=30.932, vout_op_v=1.3722 |
+| windows | | vdsat_tail=0.12369, vdsat_down=0.11146, vdsat_up=0.13194, vdsat_sink_0m1=0.14905, vdsat_sink_2m=0.26964, vdsat_pair_1v62=0.13675, vdsat_pair_1v98=0.13463, i_div_ua=39.179, i_min_ua=140.58, vsg_pass_2m_1v62=1.1492, vsg_pass_min_1v62=0.97963, gate_low_1v62=0.47082, gate_high_1v62=0.64037, vsg_in_1v62=0.6476, window1_1v62=0.24872, window2_1v62=0.84769, window3_1v62=0.30936, window5_1v62=0.43976, vsg_pass_2m_1v98=1.1367, vsg_pass_min_1v98=0.9665, gate_low_1v98=0.84335, gate_high_1v98=1.0135, vsg_in_1v98=0.70448, window1_1v98=0.55183, window2_1v98=0.83456, window3_1v98=0.68188, window5_1v98=0.49877, vsg10_0m1=0.34689, window4_0m1=0.70405, vout_hold_0m1=0.49595 and 35 more |
 
 | Bench | Verdict |
 |---|---|
 | dc | no row judged |
-| ac | row pm, met on the schematic: 58.94305 deg (at least 50) at ff_-40_1v98_rchigh iload=0.1m vdd=1.98; 4 values from 58.943 to 80.255 |
-| ac | row pm_60, missed on the schematic: 58.94305 deg (at least 60) at ff_-40_1v98_rchigh iload=0.1m vdd=1.98; 4 values from 58.943 to 80.255, 1 outside |
-| ac | row psrr, met on the schematic: 18.99587 dB (at least 16) at ff_-40_1v98_rchigh iload=2m vdd=1.62; 2 values from 18.996 to 20.276 |
-| step | row undershoot, met on the schematic: 118.8864 mV (at most 180) at ff_-40_1v98_rchigh |
-| wake | row wake_time, met on the schematic: 1.187874 us (at most 5) at ff_-40_1v98_rchigh |
-| wake | row wake_peak, met on the schematic: 1.200649 V (at most 1.32) at ff_-40_1v98_rchigh |
-| rewake | row rewake_time, met on the schematic: 1.215053 us (at most 5) at ff_-40_1v98_rchigh iload=2m; 2 values from 0.73756 to 1.2151 |
-| rewake | row rewake_peak, met on the schematic: 1.21311 V (at most 1.32) at ff_-40_1v98_rchigh iload=0.1m; 2 values from 1.1992 to 1.2131 |
-| pd | row ipd, met on the schematic: 0.0002908658 uA (at most 2) at ff_-40_1v98_rchigh |
-| tran | row function_tt, met on the schematic: 0.2625046 % (at most 3) at ff_-40_1v98_rchigh |
-| tran | row function, met on the schematic: 0.2625046 % (at most 3) at ff_-40_1v98_rchigh |
+| ac | row pm, met on the schematic: 58.2171 deg (at least 50) at ff_-40_1v98_rchigh iload=0.1m vdd=1.98; 4 values from 58.217 to 80.163 |
+| ac | row pm_60, missed on the schematic: 58.2171 deg (at least 60) at ff_-40_1v98_rchigh iload=0.1m vdd=1.98; 4 values from 58.217 to 80.163, 1 outside |
+| ac | row psrr, met on the schematic: 19.22671 dB (at least 16) at ff_-40_1v98_rchigh iload=2m vdd=1.62; 2 values from 19.227 to 20.164 |
+| step | row undershoot, met on the schematic: 100.7732 mV (at most 180) at ff_-40_1v98_rchigh |
+| wake | row wake_time, met on the schematic: 1.567802 us (at most 5) at ff_-40_1v98_rchigh |
+| wake | row wake_peak, met on the schematic: 1.201418 V (at most 1.32) at ff_-40_1v98_rchigh |
+| rewake | row rewake_time, met on the schematic: 1.745398 us (at most 5) at ff_-40_1v98_rchigh iload=2m; 2 values from 0.93358 to 1.7454 |
+| rewake | row rewake_peak, met on the schematic: 1.210992 V (at most 1.32) at ff_-40_1v98_rchigh iload=0.1m; 2 values from 1.2009 to 1.211 |
+| pd | row ipd, met on the schematic: 0.0003206 uA (at most 2) at ff_-40_1v98_rchigh |
+| tran | row function_tt, met on the schematic: 0.2044046 % (at most 3) at ff_-40_1v98_rchigh |
+| tran | row function, met on the schematic: 0.2044046 % (at most 3) at ff_-40_1v98_rchigh |
+| clamp | row clamp_pm, met on the schematic: 61.91579 deg (at least 45) at ff_-40_1v98_rchigh iload=-0.1m vdd=1.98; 4 values from 61.916 to 86.298 |
+| windows | no row judged |
 
 ## ff_125_1v98_rchigh
 
@@ -187,29 +222,36 @@ Fast devices (ff) at 125 C and 1.98 V, resistors and capacitors high.
 
 | Bench | Conditions | Figures |
 |---|---|---|
-| dc | | vout_min=1.2056, vout_max=1.3657, load_reg_mv_ma=84.287 |
-| ac | iload=0.1m vdd=1.62 | pm_deg=59.551, ugf_hz=6.1513e+05, gm_db=24.012, p2_hz=9.9258e+05, phase_10meg_deg=-225.24, dc_gain_db=54.052, psrr_100k_db=16.475 |
-| ac | iload=0.1m vdd=1.98 | pm_deg=78.932, ugf_hz=4.3884e+05, gm_db=29.313, p2_hz=1.7108e+06, phase_10meg_deg=-213.98, dc_gain_db=28.847, psrr_100k_db=-0.63437 |
-| ac | iload=2m vdd=1.62 | pm_deg=81.005, ugf_hz=6.9221e+05, gm_db=26.285, p2_hz=3.6142e+06, phase_10meg_deg=-191.64, dc_gain_db=57.127, psrr_100k_db=16.704 |
-| ac | iload=2m vdd=1.98 | pm_deg=80.292, ugf_hz=7.6558e+05, gm_db=25.815, p2_hz=3.713e+06, phase_10meg_deg=-189.28, dc_gain_db=57.869, psrr_100k_db=17.126 |
-| step | | undershoot_mv=207.3, settle_us=0.47449 |
-| wake | | t_wake_us=0.99886, vout_peak_v=1.2179, slew_v_us=2.3449 |
-| rewake | iload=0.1m | t_wake_us=0.7325, vout_peak_v=1.3621, slew_v_us=0.74558 |
-| rewake | iload=2m | t_wake_us=1.0615, vout_peak_v=1.2055, slew_v_us=2.2322 |
-| pd | | ipd_ua=0.20794 |
-| tran | | vout_err_pct=13.503 |
+| dc | | vout_min=1.2016, vout_max=1.2046, load_reg_mv_ma=1.5813 |
+| ac | iload=0.1m vdd=1.62 | pm_deg=57.681, ugf_hz=6.1103e+05, gm_db=18.983, p2_hz=9.0106e+05, phase_10meg_deg=-262.34, dc_gain_db=61.489, psrr_100k_db=16.759 |
+| ac | iload=0.1m vdd=1.98 | pm_deg=55.968, ugf_hz=6.4513e+05, gm_db=18.724, p2_hz=8.9923e+05, phase_10meg_deg=-259.22, dc_gain_db=63.185, psrr_100k_db=17.356 |
+| ac | iload=2m vdd=1.62 | pm_deg=79.97, ugf_hz=6.9152e+05, gm_db=22.459, p2_hz=3.1314e+06, phase_10meg_deg=-214.77, dc_gain_db=63.312, psrr_100k_db=16.812 |
+| ac | iload=2m vdd=1.98 | pm_deg=79.499, ugf_hz=7.4471e+05, gm_db=22.187, p2_hz=3.2263e+06, phase_10meg_deg=-211.55, dc_gain_db=66.626, psrr_100k_db=17.448 |
+| step | | undershoot_mv=153.76, settle_us=0.56167 |
+| wake | | t_wake_us=1.3698, vout_peak_v=1.2025, slew_v_us=1.4519 |
+| rewake | iload=0.1m | t_wake_us=0.83554, vout_peak_v=1.219, slew_v_us=1.127 |
+| rewake | iload=2m | t_wake_us=1.6514, vout_peak_v=1.2016, slew_v_us=1.4362 |
+| pd | | ipd_ua=0.21263 |
+| tran | | vout_err_pct=0.37373 |
+| clamp | iload=-0.1m vdd=1.62 | pm_deg=64.414, ugf_hz=1.5225e+06, gm_db=14.355, p2_hz=2.6295e+06, phase_10meg_deg=-228.99, dc_gain_db=35.994, vout_op_v=1.3 |
+| clamp | iload=-0.1m vdd=1.98 | pm_deg=61.464, ugf_hz=1.687e+06, gm_db=13.604, p2_hz=2.6365e+06, phase_10meg_deg=-227.47, dc_gain_db=36.944, vout_op_v=1.287 |
+| clamp | iload=-0.4m vdd=1.62 | pm_deg=84.34, ugf_hz=1.0275e+06, gm_db=22.744, p2_hz=5.6607e+06, phase_10meg_deg=-168.46, dc_gain_db=28.926, vout_op_v=1.4515 |
+| clamp | iload=-0.4m vdd=1.98 | pm_deg=81.992, ugf_hz=1.2479e+06, gm_db=21.386, p2_hz=5.5525e+06, phase_10meg_deg=-169.17, dc_gain_db=30.554, vout_op_v=1.4189 |
+| windows | | vdsat_tail=0.15669, vdsat_down=0.1577, vdsat_up=0.167, vdsat_sink_0m1=0.1792, vdsat_sink_2m=0.35391, vdsat_pair_1v62=0.16849, vdsat_pair_1v98=0.16702, i_div_ua=35.961, i_min_ua=137.33, vsg_pass_2m_1v62=0.86704, vsg_pass_min_1v62=0.61944, gate_low_1v62=0.75296, gate_high_1v62=1.0006, vsg_in_1v62=0.41319, window1_1v62=0.45012, window2_1v62=0.45244, window3_1v62=0.54526, window5_1v62=0.26017, vsg_pass_2m_1v98=0.85233, vsg_pass_min_1v98=0.60433, gate_low_1v98=1.1277, gate_high_1v98=1.3757, vsg_in_1v98=0.47132, window1_1v98=0.75199, window2_1v98=0.43733, window3_1v98=0.91997, window5_1v98=0.31977, vsg10_0m1=0.086038, window4_0m1=0.93477, vout_hold_0m1=0.26523 and 35 more |
 
 | Bench | Verdict |
 |---|---|
 | dc | no row judged |
-| ac | row pm, met on the schematic: 59.55081 deg (at least 50) at ff_125_1v98_rchigh iload=0.1m vdd=1.62; 4 values from 59.551 to 81.005 |
-| ac | row pm_60, missed on the schematic: 59.55081 deg (at least 60) at ff_125_1v98_rchigh iload=0.1m vdd=1.62; 4 values from 59.551 to 81.005, 1 outside |
-| ac | row psrr, met on the schematic: 16.70406 dB (at least 16) at ff_125_1v98_rchigh iload=2m vdd=1.62; 2 values from 16.704 to 17.126 |
-| step | row undershoot, missed on the schematic: 207.2982 mV (at most 180) at ff_125_1v98_rchigh |
-| wake | row wake_time, met on the schematic: 0.9988579 us (at most 5) at ff_125_1v98_rchigh |
-| wake | row wake_peak, met on the schematic: 1.217922 V (at most 1.32) at ff_125_1v98_rchigh |
-| rewake | row rewake_time, met on the schematic: 1.061451 us (at most 5) at ff_125_1v98_rchigh iload=2m; 2 values from 0.7325 to 1.0615 |
-| rewake | row rewake_peak, missed on the schematic: 1.36211 V (at most 1.32) at ff_125_1v98_rchigh iload=0.1m; 2 values from 1.2055 to 1.3621, 1 outside |
-| pd | row ipd, met on the schematic: 0.2079417 uA (at most 2) at ff_125_1v98_rchigh |
-| tran | row function_tt, missed on the schematic: 13.50284 % (at most 3) at ff_125_1v98_rchigh |
-| tran | row function, missed on the schematic: 13.50284 % (at most 3) at ff_125_1v98_rchigh |
+| ac | row pm, met on the schematic: 55.96809 deg (at least 50) at ff_125_1v98_rchigh iload=0.1m vdd=1.98; 4 values from 55.968 to 79.97 |
+| ac | row pm_60, missed on the schematic: 55.96809 deg (at least 60) at ff_125_1v98_rchigh iload=0.1m vdd=1.98; 4 values from 55.968 to 79.97, 2 outside |
+| ac | row psrr, met on the schematic: 16.8122 dB (at least 16) at ff_125_1v98_rchigh iload=2m vdd=1.62; 2 values from 16.812 to 17.448 |
+| step | row undershoot, met on the schematic: 153.7554 mV (at most 180) at ff_125_1v98_rchigh |
+| wake | row wake_time, met on the schematic: 1.36984 us (at most 5) at ff_125_1v98_rchigh |
+| wake | row wake_peak, met on the schematic: 1.202456 V (at most 1.32) at ff_125_1v98_rchigh |
+| rewake | row rewake_time, met on the schematic: 1.651394 us (at most 5) at ff_125_1v98_rchigh iload=2m; 2 values from 0.83554 to 1.6514 |
+| rewake | row rewake_peak, met on the schematic: 1.219047 V (at most 1.32) at ff_125_1v98_rchigh iload=0.1m; 2 values from 1.2016 to 1.219 |
+| pd | row ipd, met on the schematic: 0.2126259 uA (at most 2) at ff_125_1v98_rchigh |
+| tran | row function_tt, met on the schematic: 0.373725 % (at most 3) at ff_125_1v98_rchigh |
+| tran | row function, met on the schematic: 0.373725 % (at most 3) at ff_125_1v98_rchigh |
+| clamp | row clamp_pm, met on the schematic: 61.46363 deg (at least 45) at ff_125_1v98_rchigh iload=-0.1m vdd=1.98; 4 values from 61.464 to 84.34 |
+| windows | no row judged |
