@@ -54,10 +54,10 @@ save v(fbin) v(fbret) v(fbin2) v(fbret2) i(VINJ) i(VINJS)
 * print the operating point that the pole and zero equations use
 op
 let gm_pass = @m.xpass.xmp.msky130_fd_pr__pfet_01v8[gm]
-let gm_pair = 3*(@m.xea.xm2a.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xea.xm2b.msky130_fd_pr__pfet_01v8_lvt[gm])
+let gm1 = 3*(@m.xea.xm2a.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xea.xm2b.msky130_fd_pr__pfet_01v8_lvt[gm])
 let cgg_pass = @m.xpass.xmp.msky130_fd_pr__pfet_01v8[cgg]
 let rz_gm = gm_pass / @m.xnul.xmz.msky130_fd_pr__pfet_01v8_lvt[gds]
-print gm_pass gm_pair cgg_pass rz_gm
+print gm_pass gm1 cgg_pass rz_gm
 
 * inject voltage, then current
 * The figures script combines them into the loop gain.
