@@ -8,20 +8,26 @@ module farrail_model(vin, vss, vout, vref, gate, mil);
     electrical vin, vss, vout, vref, gate, mil;
     electrical fb, lag;
 
-    // first stage
-    parameter real gm1 = 96u;         // one side of the pair (S)
+    // first stage: the pair's steering u = (1 + tanh(s)) / 2, s a cubic in x = lagged FB - VREF - vos
     parameter real tstage = 8n;       // lag of the stage's output current behind FB (s)
-    parameter real r1 = 1.0M;         // output resistance at GATE (ohm)
+    parameter real s0 = 0;
+    parameter real s1 = 14;           // (1/V)
+    parameter real s2 = 0;            // (1/V^2)
+    parameter real s3 = 0;            // (1/V^3)
+    parameter real vos = 0;           // FB - VREF at which the stage balances at the 1 mA point (V)
     parameter real c1 = 0.6p;         // GATE to VIN with the pass device off: overlap, drains, wiring (F)
     parameter real c1on = 0.4p;       // added to it as the pass device's channel forms (F)
-    parameter real vmid = 0.9;        // GATE where the stage's output current is zero (V)
-    parameter real isrc = 20u;        // largest current into GATE (A)
-    parameter real isnk = 20u;        // largest current out of GATE (A)
-    parameter real vglo = 0.2;        // floor of the GATE swing (V)
-    parameter real ghi = 0;           // output conductance that the stage gains above its knee (S)
-    parameter real whi = 50m;         // width of the knee (V)
-    parameter real vghi = 1.5;        // knee of the output near the top of the swing, FB at VREF (V)
-    parameter real kghi = 1.0;        // rise of the knee per volt of FB above VREF
+
+    // output mirrors: the pull-up carries isrc u, the pull-down isnk (1 - u), each with a triode
+    // knee tanh(V / k) that widens with its current and a relative slope per volt about VIN / 2
+    parameter real isrc = 12u;        // pull-up current, fully steered (A)
+    parameter real isnk = 12u;        // pull-down current, fully steered (A)
+    parameter real kp0 = 50m;         // pull-up knee at no current (V)
+    parameter real kp1 = 5k;          // its widening per ampere (V/A)
+    parameter real kn0 = 50m;
+    parameter real kn1 = 5k;
+    parameter real lamp = 0.03;       // pull-up current per volt of Vsd (1/V)
+    parameter real lamn = 0.03;       // pull-down current per volt of Vds (1/V)
 
     // compensation
     parameter real cc = 7.3p;         // Miller capacitor, GATE to MIL (F)
@@ -49,29 +55,14 @@ module farrail_model(vin, vss, vout, vref, gate, mil);
     parameter real iout0 = 1u;        // current into the core's VOUT pin at no pass current (A)
     parameter real kout = 0.01;       // current into the core's VOUT pin per pass current
 
-    // current into the core's VOUT pin that grows with FB above VREF, as smoothed hinges
-    parameter real clamp_w = 5m;      // width of each hinge's knee (V)
-    parameter real clamp_v1 = 20m;    // hinge positions in FB - VREF (V)
-    parameter real clamp_v2 = 40m;
-    parameter real clamp_v3 = 60m;
-    parameter real clamp_v4 = 80m;
-    parameter real clamp_v5 = 100m;
-    parameter real clamp_v6 = 150m;
-    parameter real clamp_v7 = 200m;
-    parameter real clamp_v8 = 300m;
-    parameter real clamp_g1 = 0;      // change of slope at each hinge (S)
-    parameter real clamp_g2 = 0;
-    parameter real clamp_g3 = 0;
-    parameter real clamp_g4 = 0;
-    parameter real clamp_g5 = 0;
-    parameter real clamp_g6 = 0;
-    parameter real clamp_g7 = 0;
-    parameter real clamp_g8 = 0;
+    // release clamp: current into the core's VOUT pin against the lagged FB overdrive, a smoothed
+    // hinge at the onset, its gain, and a tanh saturation
+    parameter real clamp_von = 40m;   // onset in FB - VREF (V)
+    parameter real clamp_w = 2m;      // width of the onset's knee (V)
+    parameter real clamp_g = 0;       // gain past the onset (S)
+    parameter real clamp_isat = 1m;   // saturation current (A)
 
-    // smoothing
-    parameter real vsoft = 5m;        // width of the floor clamp's knee (V)
-
-    real vd, vlag, itry, blend, istage, gclamp, high, low;
+    real vd, vlag, xs, steer, iup, idn, vsd, vgs, half, istage;
     real vsg, x, f, ip, gz, iclamp;
 
     analog function real softplus;
@@ -99,23 +90,23 @@ module farrail_model(vin, vss, vout, vref, gate, mil);
         I(fb, vss) <+ V(fb, vss) / (beta * rdiv);
         I(fb, vss) <+ cfb * ddt(V(fb, vss));
 
-        // first stage, its current lagging FB by one pole, slew-limited on each side
+        // first stage, its steering lagging FB by one pole
         vd = V(fb, vss) - V(vref, vss);
         I(lag, vss) <+ V(lag, vss) - vd;
         I(lag, vss) <+ tstage * ddt(V(lag, vss));
         vlag = V(lag, vss);
-        itry = gm1 * vlag;
-        blend = 0.5 * (1 + tanh(itry / (0.01 * isrc)));
-        istage = blend * isrc * tanh(itry / isrc) + (1 - blend) * isnk * tanh(itry / isnk);
-        I(vss, gate) <+ istage;
-        I(gate, vss) <+ (V(gate, vss) - vmid) / r1;
+        xs = vlag - vos;
+        steer = 0.5 * (1 + tanh(s0 + xs * (s1 + xs * (s2 + xs * s3))));
 
-        // Near the top of its swing the output device enters triode and the stage's output
-        // conductance rises over a knee, which the overdrive lifts; the floor is a hard clamp.
-        high = ghi * whi * softplus((V(gate, vss) - vghi - kghi * vlag) / whi);
-        gclamp = (isrc + isnk) / vsoft;
-        low = vsoft * softplus((vglo - V(gate, vss)) / vsoft);
-        I(gate, vss) <+ high - gclamp * low;
+        // output mirrors, each leaving saturation over its own knee near its rail
+        iup = isrc * steer;
+        idn = isnk * (1 - steer);
+        vsd = V(vin, gate);
+        vgs = V(gate, vss);
+        half = 0.5 * V(vin, vss);
+        istage = iup * tanh(vsd / (kp0 + kp1 * iup)) * (1 + lamp * (vsd - half))
+            - idn * tanh(vgs / (kn0 + kn1 * idn)) * (1 + lamn * (vgs - half));
+        I(vss, gate) <+ istage;
 
         // pass device, never sinking current
         vsg = V(vin, gate);
@@ -134,10 +125,7 @@ module farrail_model(vin, vss, vout, vref, gate, mil);
         I(mil, vout) <+ gz * V(mil, vout);
 
         // decoupling, quiescent current and the core's VOUT pin
-        iclamp = clamp_g1 * hinge(vd, clamp_v1, clamp_w) + clamp_g2 * hinge(vd, clamp_v2, clamp_w)
-            + clamp_g3 * hinge(vd, clamp_v3, clamp_w) + clamp_g4 * hinge(vd, clamp_v4, clamp_w)
-            + clamp_g5 * hinge(vd, clamp_v5, clamp_w) + clamp_g6 * hinge(vd, clamp_v6, clamp_w)
-            + clamp_g7 * hinge(vd, clamp_v7, clamp_w) + clamp_g8 * hinge(vd, clamp_v8, clamp_w);
+        iclamp = clamp_isat * tanh(clamp_g * hinge(vlag, clamp_von, clamp_w) / clamp_isat);
         I(vout, vss) <+ cload * ddt(V(vout, vss));
         I(vin, vss) <+ iq + kin * ip;
         I(vout, vss) <+ iout0 + kout * ip + iclamp;

@@ -5,7 +5,7 @@ source [file join $root benches/post/measure.tcl]
 source [file join $root benches/post/figures.tcl]
 source [file join $root benches/model/extract.tcl]
 
-set decks {char_op char_dc char_clamp char_stage char_ac char_pass char_loop step_transistors step_model gap_model
+set decks {char_op char_dc char_fb char_stage char_ac char_pass char_loop step_transistors step_model gap_model
     gap_transistors wake_model wake_transistors cdr_model cdr_window_model cdr_window_transistors}
 set gaps {0.2e-6 0.3e-6 0.5e-6 0.7e-6 1e-6 1.5e-6 2e-6 3e-6 5e-6 7e-6 10e-6 15e-6 20e-6}
 set release 2e-6
@@ -83,21 +83,22 @@ proc main {} {
         lappend levels ".param gate$k=[dict get $op gate$k] vout$k=[dict get $op vout$k] fb$k=[dict get $op fb$k]"
     }
     write_lines levels.sp $levels
-    foreach deck {char_dc char_clamp char_stage char_ac char_pass} {
+    foreach deck {char_dc char_fb char_stage char_ac char_pass} {
         simulate $deck
     }
     set dc [model::read_row dc.dat]
-    set clamp [measure::read_table clamp.dat {overdrive ipin}]
-    dict set clamp scale [dict get $clamp overdrive]
-    measure::require_increasing $clamp
+    set fb [measure::read_table fb.dat {overdrive istage ipin}]
+    dict set fb scale [dict get $fb overdrive]
+    measure::require_increasing $fb
     set ac [measure::read_table ac.dat {gm_re gm_im fb_im y1_re y1_im y2_re y2_im y3_re y3_im icc2_im id1_re id1_im
         id2_im id3_re id3_im mil1_re mil1_im mil3_re mil3_im gds_re}]
-    set stage [measure::read_table stage.dat {iout iout_high}]
+    set stage [measure::read_table stage.dat {vg d1 d2 d3 d4 d5 i1 i2 i3 i4 i5}]
+    dict set stage scale [dict get $stage vg]
     measure::require_increasing $stage
     set pass [measure::read_table pass.dat {ip}]
     measure::require_increasing $pass
     set cload [dict get [model::read_print load.txt {cload}] cload]
-    lassign [model::parameters $op $ac $dc $stage $pass $cload $clamp $env(SIGNOFF_TEMP)] parameters figures design
+    lassign [model::parameters $op $ac $dc $fb $stage $pass $cload $env(SIGNOFF_TEMP)] parameters figures design
     model::card $parameters model.sp
 
     # Step 0.1 to 1 mA on the model and on the transistors

@@ -1,4 +1,4 @@
-farrail model characterisation, first-stage swing and slew current
+farrail model characterisation, the ends of the first stage's swing and the keeper
 .include corner.sp
 .include levels.sp
 .include core_mil.sp
@@ -19,29 +19,13 @@ VBR vbr 0 1.8
 VEN en 0 1.8
 VO vo 0 {vout2}
 
-* FB 0.1 and 0.2 V above VREF and 0.2 V below it
-VFBH fbh 0 0.8
-VFBM fbm 0 0.7
-VFBL fbl 0 0.4
+* FB 0.1 V above VREF and 0.2 V below it
+VFBM fbm vref 0.1
+VFBL fbl vref -0.2
 
-* GATE free: the ceiling at two overdrives and the floor of its swing
-XH vin vref vbr en fbh gh vo vo mh held
+* GATE free: where the stage balances near the top and the bottom of its swing
 XM vin vref vbr en fbm gm vo vo mm held
 XL vin vref vbr en fbl gl vo vo ml held
-
-* GATE held at the 1 mA level, FB 0.4 and 0.5 V either side of VREF: the slew currents
-VGS4 gs4 0 {gate2}
-VGS5 gs5 0 {gate2}
-VGK4 gk4 0 {gate2}
-VGK5 gk5 0 {gate2}
-VFS4 fs4 0 1.0
-VFS5 fs5 0 1.1
-VFK4 fk4 0 0.2
-VFK5 fk5 0 0.1
-XS4 vin vref vbr en fs4 gs4 vo vo ms4 held
-XS5 vin vref vbr en fs5 gs5 vo vo ms5 held
-XK4 vin vref vbr en fk4 gk4 vo vo mk4 held
-XK5 vin vref vbr en fk5 gk5 vo vo mk5 held
 
 * pass device off and MIL 10 mV above VOUT: the keeper's conductance
 VGP gp 0 {vdd}
@@ -50,16 +34,11 @@ XP vin vref vbr en fbm gp vo vo mp held
 
 .control
 op
-let ceiling = v(gh)
-let ceiling_low = v(gm)
+let ceiling = v(gm)
 let floor = v(gl)
-let isource4 = i(VGS4)
-let isource = i(VGS5)
-let isink4 = -i(VGK4)
-let isink = -i(VGK5)
 let gkeep = -i(VMP) / 0.01
 set wr_singlescale
 set wr_vecnames
-wrdata dc.dat ceiling ceiling_low floor isource4 isource isink4 isink gkeep
+wrdata dc.dat ceiling floor gkeep
 .endc
 .end

@@ -8,10 +8,6 @@ namespace eval model {
 
     # the pass device is fitted between these currents (A)
     variable pass_range {2e-6 2.2e-3}
-
-    # hinges of the current into the core's VOUT pin, in FB - VREF (V), and their knee
-    variable clamp_knots {0.02 0.04 0.06 0.08 0.1 0.15 0.2 0.3}
-    variable clamp_width 0.005
 }
 
 # Raise a failure that names no figure
@@ -355,115 +351,237 @@ proc model::pass_points {table vin} {
     return $points
 }
 
-# Squared misses of a stage sweep for a trial knee, as {sum offset slope}
-# The current into GATE is taken as offset - conductance vg - slope width softplus((vg - centre) / width),
-# with the slope never negative, since the knee only adds conductance.
-proc model::knee_misses {points conductance width centre {slope {}}} {
-    set bs {}
-    set ys {}
+# The pull-up's share of the stage's current at an overdrive, for steering coefficients
+proc model::steering {coefficients x} {
+    lassign $coefficients c0 c1 c2 c3
+    return [expr {0.5 * (1 + tanh($c0 + $x * ($c1 + $x * ($c2 + $x * $c3))))}]
+}
+
+# Fit the pair's steering to the stage's current against the FB overdrive, GATE at half the supply
+# Fully steered, the stage sources isrc and sinks isnk. Between them the pull-up's share u is read
+# from the current and fitted as u = (1 + tanh(c0 + c1 x + c2 x^2 + c3 x^3)) / 2 by least squares,
+# each point weighted by the slope of tanh there, so that the misses count as current. The cubic
+# must rise over the whole of +-1 V, since the model uses it there.
+proc model::fit_steering {table} {
+    set overdrive [dict get $table scale]
+    set current [dict get $table istage]
+    set name [dict get $table file]
+    if {[lindex $overdrive 0] > -0.4999 || [lindex $overdrive end] < 0.4999} {
+        fail "$name: the FB sweep does not run from 0.5 V below VREF to 0.5 V above it"
+    }
+
+    # Fully steered currents, which 0.4 and 0.5 V of overdrive must agree on
+    set source [positive [measure::value_at $overdrive $current 0.5] "first-stage source current"]
+    set sink [positive [expr {-[measure::value_at $overdrive $current -0.5]}] "first-stage sink current"]
+    foreach side {source sink} sign {1 -1} {
+        set nearer [expr {$sign * [measure::value_at $overdrive $current [expr {0.4 * $sign}]]}]
+        if {abs($nearer / [set $side] - 1) > 0.05} {
+            fail "first-stage $side current [format %.4g $nearer] A at 0.4 V of overdrive against\
+                [format %.4g [set $side]] A at 0.5 V: the pair is not fully steered"
+        }
+    }
+
+    # Fit the steering between the ends
+    set rows {}
+    set rhs {}
+    foreach x $overdrive i $current {
+        set u [expr {($i + $sink) / ($source + $sink)}]
+        if {$u <= 0.01 || $u >= 0.99} continue
+        set weight [expr {4 * $u * (1 - $u)}]
+        lappend rows [list $weight [expr {$weight * $x}] [expr {$weight * $x ** 2}] [expr {$weight * $x ** 3}]]
+        lappend rhs [expr {$weight * 0.5 * log($u / (1 - $u))}]
+    }
+    if {[llength $rows] < 8} {
+        fail "$name: [llength $rows] points between the fully steered ends, at least 8 are needed"
+    }
+    set coefficients [least_squares $rows $rhs]
+    lassign $coefficients c0 c1 c2 c3
+    for {set k -100} {$k <= 100} {incr k} {
+        set x [expr {0.01 * $k}]
+        if {$c1 + 2 * $c2 * $x + 3 * $c3 * $x ** 2 <= 0} {
+            fail "$name: the fitted steering does not rise with FB at [format %.2f $x] V of overdrive"
+        }
+    }
+
+    # Report the largest miss over the sweep
+    set worst 0.0
+    foreach x $overdrive i $current {
+        set u [steering $coefficients $x]
+        set worst [expr {max($worst, abs($source * $u - $sink * (1 - $u) - $i))}]
+    }
+    return [dict create source $source sink $sink coefficients $coefficients worst $worst]
+}
+
+# Current into GATE from the output mirrors, given their currents and their knees
+proc model::mirror_current {iup idn vin vg kp kn lamp lamn} {
+    set half [expr {0.5 * $vin}]
+    set vsd [expr {$vin - $vg}]
+    return [expr {$iup * tanh($vsd / $kp) * (1 + $lamp * ($vsd - $half))
+        - $idn * tanh($vg / $kn) * (1 + $lamn * ($vg - $half))}]
+}
+
+# Squared misses of one GATE sweep, a list of {vg current}, for trial knees
+proc model::curve_misses {points iup idn vin kp kn lamp lamn} {
+    set sum 0.0
     foreach point $points {
         lassign $point vg current
-        lappend bs [expr {$width * [softplus [expr {($vg - $centre) / $width}]]}]
-        lappend ys [expr {$current + $conductance * $vg}]
+        set sum [expr {$sum + ([mirror_current $iup $idn $vin $vg $kp $kn $lamp $lamn] - $current) ** 2}]
     }
-    set count [llength $bs]
-    set mean_b [expr {[tcl::mathop::+ {*}$bs] / $count}]
-    set mean_y [expr {[tcl::mathop::+ {*}$ys] / $count}]
-    if {$slope eq ""} {
-        set sbb 0.0
-        set sby 0.0
-        foreach b $bs y $ys {
-            set sbb [expr {$sbb + ($b - $mean_b) ** 2}]
-            set sby [expr {$sby + ($b - $mean_b) * ($y - $mean_y)}]
-        }
-        set slope [expr {$sbb > 0 ? max(0.0, -$sby / $sbb) : 0.0}]
-    }
-    set offset [expr {$mean_y + $slope * $mean_b}]
-    set sum 0.0
-    foreach b $bs y $ys {
-        set sum [expr {$sum + ($offset - $slope * $b - $y) ** 2}]
-    }
-    return [list $sum $offset $slope]
+    return $sum
 }
 
-# Fit the knee of the stage's output current against GATE, at a given base conductance
-# A coarse grid over width and centre finds the valley, and golden sections refine it. The centre
-# may lie up to 0.3 V past the sweep, where only the knee's lower part shows.
-proc model::fit_knee {points conductance} {
-    if {[llength $points] < 10} {
-        fail "the stage's sweep has [llength $points] usable points, at least 10 are needed"
+# Fit the output mirrors' knees and slopes to GATE sweeps at several overdrives
+# Each curve is {overdrive points}, with the pull-up and pull-down currents there taken from the
+# steering. Each curve's knees are fitted on their own, a knee against its mirror's current is
+# then a line through the curves that carry at least 15 % of that mirror's full current, and the
+# slopes follow by linear least squares over every point; two rounds settle the three together.
+proc model::fit_output {curves steering vin} {
+    set source [dict get $steering source]
+    set sink [dict get $steering sink]
+    set coefficients [dict get $steering coefficients]
+    if {[llength $curves] < 4} {
+        fail "the stage's GATE sweeps number [llength $curves], at least 4 are needed"
     }
-    set low [lindex $points 0 0]
-    set high [expr {[lindex $points end 0] + 0.3}]
-    set best {}
-    for {set width 0.02} {$width <= 0.2001} {set width [expr {$width + 0.02}]} {
-        for {set centre $low} {$centre <= $high} {set centre [expr {$centre + 0.02}]} {
-            set sum [lindex [knee_misses $points $conductance $width $centre] 0]
-            if {![llength $best] || $sum < [lindex $best 0]} {
-                set best [list $sum $width $centre]
+    foreach curve $curves {
+        if {[llength [lindex $curve 1]] < 20} {
+            fail "a GATE sweep at [format %g [lindex $curve 0]] V of overdrive has [llength [lindex $curve 1]] points, at least 20 are needed"
+        }
+    }
+
+    set lamp 0.0
+    set lamn 0.0
+    set knees [lrepeat [llength $curves] {0.1 0.1}]
+    for {set round 0} {$round < 2} {incr round} {
+        # Fit each curve's knees
+        set ups {}
+        set downs {}
+        foreach curve $curves k [lsearch -all $curves *] {
+            lassign $curve overdrive points
+            set u [steering $coefficients $overdrive]
+            set iup [expr {$source * $u}]
+            set idn [expr {$sink * (1 - $u)}]
+            lassign [lindex $knees $k] kp kn
+            for {set pass 0} {$pass < 2} {incr pass} {
+                set kp [golden [list {value} "model::curve_misses {$points} $iup $idn $vin \$value $kn $lamp $lamn"] 0.005 0.5 25]
+                set kn [golden [list {value} "model::curve_misses {$points} $iup $idn $vin $kp \$value $lamp $lamn"] 0.005 0.5 25]
+            }
+            lset knees $k [list $kp $kn]
+            if {$iup >= 0.15 * $source} {
+                lappend ups [list $iup $kp]
+            }
+            if {$idn >= 0.15 * $sink} {
+                lappend downs [list $idn $kn]
             }
         }
-    }
-    lassign $best -> width centre
-    for {set round 0} {$round < 4} {incr round} {
-        set centre [golden [list {value} "lindex \[model::knee_misses {$points} $conductance $width \$value\] 0"] \
-            [expr {$centre - 0.02}] [expr {$centre + 0.02}] 30]
-        set width [golden [list {value} "lindex \[model::knee_misses {$points} $conductance \$value $centre\] 0"] \
-            [expr {max(0.005, $width - 0.02)}] [expr {$width + 0.02}] 30]
-    }
-    lassign [knee_misses $points $conductance $width $centre] sum offset slope
-    return [dict create width $width centre $centre slope $slope offset $offset rms [expr {sqrt($sum / [llength $points])}]]
-}
 
-# Fit only the knee's centre to a second sweep, width and slope held
-proc model::fit_knee_centre {points conductance width slope} {
-    if {[llength $points] < 10} {
-        fail "the stage's second sweep has [llength $points] usable points, at least 10 are needed"
+        # Draw each knee as a line in its mirror's current
+        foreach side {ups downs} label {pull-up pull-down} {
+            if {[llength [set $side]] < 2} {
+                fail "the $label mirror carries 15 % of its current in [llength [set $side]] GATE sweeps, at least 2 are needed"
+            }
+            set line($side) [line [lmap pair [set $side] {lindex $pair 0}] [lmap pair [set $side] {lindex $pair 1}]]
+        }
+        lassign $line(ups) kp0 kp1
+        lassign $line(downs) kn0 kn1
+        positive $kp0 "the pull-up's knee at no current"
+        positive [expr {$kp0 + $kp1 * $source}] "the pull-up's knee at full current"
+        positive $kn0 "the pull-down's knee at no current"
+        positive [expr {$kn0 + $kn1 * $sink}] "the pull-down's knee at full current"
+
+        # Fit both slopes over every point
+        set rows {}
+        set rhs {}
+        set half [expr {0.5 * $vin}]
+        foreach curve $curves {
+            lassign $curve overdrive points
+            set u [steering $coefficients $overdrive]
+            set iup [expr {$source * $u}]
+            set idn [expr {$sink * (1 - $u)}]
+            set kp [expr {$kp0 + $kp1 * $iup}]
+            set kn [expr {$kn0 + $kn1 * $idn}]
+            foreach point $points {
+                lassign $point vg current
+                set up [expr {$iup * tanh(($vin - $vg) / $kp)}]
+                set down [expr {$idn * tanh($vg / $kn)}]
+                lappend rows [list [expr {$up * ($vin - $vg - $half)}] [expr {-$down * ($vg - $half)}]]
+                lappend rhs [expr {$current - $up + $down}]
+            }
+        }
+        lassign [least_squares $rows $rhs] lamp lamn
     }
-    set low [lindex $points 0 0]
-    set high [expr {[lindex $points end 0] + 0.3}]
-    set best {}
-    for {set centre $low} {$centre <= $high} {set centre [expr {$centre + 0.01}]} {
-        set sum [lindex [knee_misses $points $conductance $width $centre $slope] 0]
-        if {![llength $best] || $sum < [lindex $best 0]} {
-            set best [list $sum $centre]
+
+    # Report the misses over every point
+    set sum 0.0
+    set count 0
+    set worst 0.0
+    foreach curve $curves {
+        lassign $curve overdrive points
+        set u [steering $coefficients $overdrive]
+        set iup [expr {$source * $u}]
+        set idn [expr {$sink * (1 - $u)}]
+        foreach point $points {
+            lassign $point vg current
+            set miss [expr {[mirror_current $iup $idn $vin $vg [expr {$kp0 + $kp1 * $iup}] [expr {$kn0 + $kn1 * $idn}] \
+                $lamp $lamn] - $current}]
+            set sum [expr {$sum + $miss ** 2}]
+            set worst [expr {max($worst, abs($miss))}]
+            incr count
         }
     }
-    set centre [lindex $best 1]
-    return [golden [list {value} "lindex \[model::knee_misses {$points} $conductance $width \$value $slope\] 0"] \
-        [expr {$centre - 0.01}] [expr {$centre + 0.01}] 30]
+    set scale [expr {0.5 * ($source + $sink)}]
+    if {$worst > 0.1 * $scale} {
+        fail "the stage's GATE sweeps miss the fitted mirrors by [format %.3g [expr {$worst * 1e6}]] uA,\
+            more than a tenth of the [format %.3g [expr {$scale * 1e6}]] uA full current"
+    }
+    return [dict create kp0 $kp0 kp1 $kp1 kn0 $kn0 kn1 $kn1 lamp $lamp lamn $lamn \
+        rms [expr {sqrt($sum / $count)}] worst $worst]
 }
 
-# Pick the points of a GATE sweep that the stage can reach, up to VIN, as {vg current}
-proc model::stage_points {table column vin limit} {
-    set points {}
-    foreach vg [dict get $table scale] current [dict get $table $column] {
-        if {$vg <= $vin && $current >= -$limit} {
-            lappend points [list $vg $current]
-        }
+# Read the GATE sweeps of the stage, columns d1, i1, d2, i2 and on, as curves {overdrive points}
+proc model::stage_curves {table count} {
+    set curves {}
+    for {set k 1} {$k <= $count} {incr k} {
+        set overdrive [lindex [dict get $table d$k] 0]
+        set points [lmap vg [dict get $table scale] current [dict get $table i$k] {list $vg $current}]
+        lappend curves [list $overdrive $points]
     }
-    return $points
+    return $curves
 }
 
 # The model's current into GATE from its first stage, for a card's parameters
-proc model::stage_current {parameters overdrive vg} {
+proc model::stage_current {parameters overdrive vg vin} {
     dict with parameters {}
-    set itry [expr {$gm1 * $overdrive}]
-    set blend [expr {0.5 * (1 + tanh($itry / (0.01 * $isrc)))}]
-    set current [expr {$blend * $isrc * tanh($itry / $isrc) + (1 - $blend) * $isnk * tanh($itry / $isnk)}]
-    set current [expr {$current - ($vg - $vmid) / $r1}]
-    set current [expr {$current - $ghi * $whi * [softplus [expr {($vg - $vghi - $kghi * $overdrive) / $whi}]]}]
-    return [expr {$current + ($isrc + $isnk) * [softplus [expr {($vglo - $vg) / 0.005}]]}]
+    set u [steering [list $s0 $s1 $s2 $s3] [expr {$overdrive - $vos}]]
+    set iup [expr {$isrc * $u}]
+    set idn [expr {$isnk * (1 - $u)}]
+    return [mirror_current $iup $idn $vin $vg [expr {$kp0 + $kp1 * $iup}] [expr {$kn0 + $kn1 * $idn}] $lamp $lamn]
 }
 
 # Find the GATE voltage at which the model's stage delivers no current, by bisection
-proc model::stage_balance {parameters overdrive low high} {
-    if {[stage_current $parameters $overdrive $low] < 0 || [stage_current $parameters $overdrive $high] > 0} {
+proc model::stage_balance {parameters overdrive vin low high} {
+    if {[stage_current $parameters $overdrive $low $vin] < 0 || [stage_current $parameters $overdrive $high $vin] > 0} {
         fail "the model's stage has no balance between [format %.3g $low] and [format %.3g $high] V"
     }
     for {set step 0} {$step < 60} {incr step} {
         set middle [expr {($low + $high) / 2}]
-        if {[stage_current $parameters $overdrive $middle] > 0} {
+        if {[stage_current $parameters $overdrive $middle $vin] > 0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2}]
+}
+
+# Find the overdrive at which the model's stage delivers no current at a GATE voltage, by bisection
+proc model::stage_offset {parameters vg vin low high} {
+    if {[stage_current $parameters $low $vg $vin] > 0 || [stage_current $parameters $high $vg $vin] < 0} {
+        fail "the model's stage does not balance at GATE = [format %.3g $vg] V between\
+            [format %.3g $low] and [format %.3g $high] V of overdrive"
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        if {[stage_current $parameters $middle $vg $vin] < 0} {
             set low $middle
         } else {
             set high $middle
@@ -477,38 +595,87 @@ proc model::hinge {overdrive knot width} {
     return [expr {$width * [softplus [expr {($overdrive - $knot) / $width}]]}]
 }
 
-# Fit the current into the core's VOUT pin above its value at FB = VREF to smoothed hinges
-# Returns the change of slope at each knot, the largest miss and the measured rise at 0.1 V.
+# The model's clamp current at an overdrive
+proc model::clamp_current {clamp overdrive} {
+    dict with clamp {}
+    return [expr {$isat * tanh($gain * [hinge $overdrive $onset $width] / $isat)}]
+}
+
+# Squared misses of the clamp's current for trial parameters
+proc model::clamp_misses {points onset width gain isat} {
+    set clamp [dict create onset $onset width $width gain $gain isat $isat]
+    set sum 0.0
+    foreach point $points {
+        lassign $point x rise
+        set sum [expr {$sum + ([clamp_current $clamp $x] - $rise) ** 2}]
+    }
+    return $sum
+}
+
+# Fit the current into the core's VOUT pin, above its level at FB = VREF, to an onset, a gain and a
+# saturation: isat tanh(gain hinge(x, onset, width) / isat)
+# A pin current that never rises by 1 uA gives no clamp. One that falls as FB rises is refused.
 proc model::fit_clamp {table} {
-    variable clamp_knots
-    variable clamp_width
     set overdrive [dict get $table scale]
     set current [dict get $table ipin]
     set name [dict get $table file]
-    set last [lindex $clamp_knots end]
-    if {[lindex $overdrive 0] > 0 || [lindex $overdrive end] < $last + 0.05} {
-        fail "$name: the FB sweep does not run from VREF or below to [format %g [expr {$last + 0.05}]] V above it"
+    if {[lindex $overdrive 0] > -0.0999 || [lindex $overdrive end] < 0.4999} {
+        fail "$name: the FB sweep does not run from 0.1 V below VREF to 0.5 V above it"
     }
     set base [measure::value_at $overdrive $current 0.0]
-
-    set rows {}
-    set rhs {}
-    foreach x $overdrive y $current {
-        lappend rows [lmap knot $clamp_knots {hinge $x $knot $clamp_width}]
-        lappend rhs [expr {$y - $base}]
-    }
-    set slopes [least_squares $rows $rhs]
-
-    set worst 0.0
-    foreach row $rows y $rhs {
-        set fitted 0.0
-        foreach value $row slope $slopes {
-            set fitted [expr {$fitted + $value * $slope}]
+    set points {}
+    foreach x $overdrive i $current {
+        if {$x >= -0.1} {
+            lappend points [list $x [expr {$i - $base}]]
         }
-        set worst [expr {max($worst, abs($fitted - $y))}]
+    }
+    set rises [lmap point $points {lindex $point 1}]
+    set top [tcl::mathfunc::max {*}$rises]
+    set bottom [tcl::mathfunc::min {*}$rises]
+    if {$bottom < -1e-6} {
+        fail "$name: the current into the VOUT pin falls [format %.3g [expr {-$bottom * 1e6}]] uA below its level at FB = VREF"
     }
     set rise [expr {[measure::value_at $overdrive $current 0.1] - $base}]
-    return [dict create slopes $slopes worst $worst rise $rise]
+    if {$top < 1e-6} {
+        return [dict create onset [lindex $overdrive end] width 0.002 gain 0.0 isat 1e-3 worst $top rise $rise]
+    }
+
+    # Start from the first point past 5 % of the rise and the steepest slope
+    set onset {}
+    set steepest 0.0
+    foreach previous [lrange $points 0 end-1] point [lrange $points 1 end] {
+        lassign $previous x0 y0
+        lassign $point x1 y1
+        if {$onset eq "" && $y1 > 0.05 * $top} {
+            set onset $x0
+        }
+        set steepest [expr {max($steepest, ($y1 - $y0) / ($x1 - $x0))}]
+    }
+    set width 0.002
+    set gain $steepest
+    set isat $top
+
+    # Refine each in turn by golden sections
+    for {set round 0} {$round < 3} {incr round} {
+        set onset [golden [list {value} "model::clamp_misses {$points} \$value $width $gain $isat"] \
+            [expr {$onset - 0.02}] [expr {$onset + 0.02}] 25]
+        set width [golden [list {value} "model::clamp_misses {$points} $onset \$value $gain $isat"] 0.0002 0.02 25]
+        set gain [golden [list {value} "model::clamp_misses {$points} $onset $width \$value $isat"] \
+            [expr {0.3 * $gain}] [expr {3 * $gain}] 25]
+        set isat [golden [list {value} "model::clamp_misses {$points} $onset $width $gain \$value"] \
+            [expr {0.8 * $top}] [expr {3 * $top}] 25]
+    }
+    set clamp [dict create onset $onset width $width gain $gain isat $isat]
+    set worst 0.0
+    foreach point $points {
+        lassign $point x y
+        set worst [expr {max($worst, abs([clamp_current $clamp $x] - $y))}]
+    }
+    if {$worst > 0.05 * $top} {
+        fail "$name: the current into the VOUT pin misses an onset, a gain and a saturation by\
+            [format %.3g [expr {$worst * 1e6}]] uA of its [format %.3g [expr {$top * 1e6}]] uA rise"
+    }
+    return [dict merge $clamp [dict create worst $worst rise $rise]]
 }
 
 # Fit y(s) = (n0 + n1 s + ...) / (1 + d1 s + ...) to complex points by linear least squares
@@ -770,13 +937,11 @@ proc model::record_window {points lowest lead tail} {
 }
 
 # Turn the characterisation runs into the model's parameters and the figures beside them
-proc model::parameters {op ac dc stage pass cload clamp temperature} {
+proc model::parameters {op ac dc fb stage pass cload temperature} {
     variable boltzmann
     variable charge
     variable loads
     variable pi
-    variable clamp_knots
-    variable clamp_width
     set ut [expr {$boltzmann * ($temperature + 273.15) / $charge}]
     set vin [dict get $op vin]
     set vref [dict get $op vref]
@@ -854,69 +1019,68 @@ proc model::parameters {op ac dc stage pass cload clamp temperature} {
     positive $c1_off "GATE capacitance with the pass device off"
     positive [expr {$c1_off + $c1_on}] "GATE capacitance with the pass device fully on"
 
-    # Slew currents with the pair fully steered, which 0.4 and 0.5 V of overdrive must agree on
-    foreach side {source sink} {
-        set current($side) [positive [dict get $dc i$side] "first-stage $side current"]
-        set nearer [dict get $dc i${side}4]
-        if {abs($nearer / $current($side) - 1) > 0.05} {
-            fail "first-stage $side current [format %.4g $nearer] A at 0.4 V of overdrive against\
-                [format %.4g $current($side)] A at 0.5 V: the pair is not fully steered"
-        }
-    }
-
-    # Output of the stage against GATE: the least conductance of the three load points, and a knee
-    # near the top fitted to the sweep at the 0.1 mA FB level, its centre also 0.1 V higher
-    set conductance [positive [tcl::mathfunc::min {*}[lmap k {1 2 3} {dict get $low y${k}_re}]] "GATE conductance"]
-    set limit [expr {$current(source) + $current(sink)}]
-    set knee [fit_knee [stage_points $stage iout $vin $limit] $conductance]
-    set width [dict get $knee width]
-    set centre [dict get $knee centre]
-    set knee_slope [dict get $knee slope]
-    set overdrive [expr {[dict get $op fb1] - $vref}]
-    set raised [fit_knee_centre [stage_points $stage iout_high $vin $limit] $conductance $width $knee_slope]
-    set lift [expr {$knee_slope > 0 ? ($raised - $centre) / 0.1 : 0.0}]
-    if {$lift < -0.1} {
-        fail "the stage's knee falls by [format %.3g [expr {-$lift}]] V a volt of overdrive"
-    }
-    set floor [dict get $dc floor]
+    # First stage: the pair's steering and the output mirrors, from the FB and GATE sweeps
+    set steering [fit_steering $fb]
+    set output [fit_output [stage_curves $stage 5] $steering $vin]
+    lassign [dict get $steering coefficients] s0 s1 s2 s3
 
     # Current into the core's VOUT pin above its value at FB = VREF
-    set pin [fit_clamp $clamp]
+    set pin [fit_clamp $fb]
 
     positive $cload "load capacitance"
-    set parameters [dict create gm1 $gm1 tstage $tstage r1 [expr {1.0 / $conductance}] c1 $c1_off c1on $c1_on vmid 0.0 \
-        isrc $current(source) isnk $current(sink) vglo $floor ghi $knee_slope whi $width \
-        vghi [expr {$centre - $lift * $overdrive}] kghi $lift \
+    set parameters [dict create tstage $tstage s0 $s0 s1 $s1 s2 $s2 s3 $s3 vos 0.0 c1 $c1_off c1on $c1_on \
+        isrc [dict get $steering source] isnk [dict get $steering sink] \
+        kp0 [dict get $output kp0] kp1 [dict get $output kp1] kn0 [dict get $output kn0] kn1 [dict get $output kn1] \
+        lamp [dict get $output lamp] lamn [dict get $output lamn] \
         cc $cc cgd $cgd(2) rzref $alone(1) ipref [lindex $ips 0] zexp $zexp gkeep $gkeep \
         ispec $ispec vtp $vt np $np theta $theta lambda $lambda vsd0 $vsd0 \
         beta $beta rdiv $rdiv cfb $cfb cload $cload iq $iq kin $kin iout0 $iout0 kout $kout \
-        clamp_w $clamp_width]
-    foreach knot $clamp_knots change [dict get $pin slopes] k {1 2 3 4 5 6 7 8} {
-        dict set parameters clamp_v$k $knot
-        dict set parameters clamp_g$k $change
-    }
+        clamp_von [dict get $pin onset] clamp_w [dict get $pin width] clamp_g [dict get $pin gain] \
+        clamp_isat [dict get $pin isat]]
 
-    # Place vmid so that the stage balances at the 1 mA point, then find its top at 0.1 V of overdrive
-    set balance [stage_current $parameters [expr {[dict get $op fb2] - $vref}] [dict get $op gate2]]
-    dict set parameters vmid [expr {-$balance / $conductance}]
-    set top [stage_balance $parameters 0.1 $floor [expr {$vin + 0.5}]]
-    set figures [dict create gm1_us [expr {$gm1 * 1e6}] tstage_ns [expr {$tstage * 1e9}] \
-        r1_mohm [expr {1e-6 / $conductance}] c1_0m1_pf [expr {$c1(1) * 1e12}] c1_pf [expr {$c1(2) * 1e12}] \
+    # Shift the steering so that the stage balances at the 1 mA point
+    set overdrive [expr {[dict get $op fb2] - $vref}]
+    set gate [dict get $op gate2]
+    dict set parameters vos [expr {$overdrive - [stage_offset $parameters $gate $vin -0.1 0.1]}]
+
+    # The model's stage against the transistors': transconductance and GATE conductance at the
+    # 1 mA point, and where GATE settles 0.1 V above and 0.2 V below VREF
+    set step 1e-4
+    set model_gm1 [expr {([stage_current $parameters [expr {$overdrive + $step}] $gate $vin]
+        - [stage_current $parameters [expr {$overdrive - $step}] $gate $vin]) / (2 * $step)}]
+    set model_conductance [expr {([stage_current $parameters $overdrive [expr {$gate - $step}] $vin]
+        - [stage_current $parameters $overdrive [expr {$gate + $step}] $vin]) / (2 * $step)}]
+    if {abs($model_gm1 / $gm1 - 1) > 0.25} {
+        fail "the stage's steering gives [format %.3g [expr {$model_gm1 * 1e6}]] uS at the 1 mA point against\
+            [format %.3g [expr {$gm1 * 1e6}]] uS from the ac run"
+    }
+    set ceiling [stage_balance $parameters 0.1 $vin 0.0 $vin]
+    set floor [stage_balance $parameters -0.2 $vin 0.0 $vin]
+
+    set figures [dict create gm1_us [expr {$gm1 * 1e6}] model_gm1_us [expr {$model_gm1 * 1e6}] \
+        tstage_ns [expr {$tstage * 1e9}] \
+        gate_conductance_us [expr {[dict get $low y2_re] * 1e6}] model_gate_conductance_us [expr {$model_conductance * 1e6}] \
+        c1_0m1_pf [expr {$c1(1) * 1e12}] c1_pf [expr {$c1(2) * 1e12}] \
         c1_2m_pf [expr {$c1(3) * 1e12}] c1_off_pf [expr {$c1_off * 1e12}] cc_pf [expr {$cc * 1e12}] \
         cgd_pf [expr {$cgd(2) * 1e12}] cfb_pf [expr {$cfb * 1e12}] cload_pf [expr {$cload * 1e12}] \
-        isource_ua [expr {$current(source) * 1e6}] isink_ua [expr {$current(sink) * 1e6}] \
-        gate_floor_v $floor gate_ceiling_100mv_v [dict get $dc ceiling_low] model_gate_ceiling_100mv_v $top \
-        stage_knee_v $centre stage_knee_width_mv [expr {$width * 1e3}] stage_knee_us [expr {$knee_slope * 1e6}] \
-        stage_knee_lift $lift stage_fit_err_ua [expr {[dict get $knee rms] * 1e6}] \
+        isource_ua [expr {[dict get $steering source] * 1e6}] isink_ua [expr {[dict get $steering sink] * 1e6}] \
+        steering_fit_err_ua [expr {[dict get $steering worst] * 1e6}] \
+        pullup_knee_mv [expr {1e3 * ([dict get $output kp0] + 0.5 * [dict get $output kp1] * [dict get $steering source])}] \
+        pulldown_knee_mv [expr {1e3 * ([dict get $output kn0] + 0.5 * [dict get $output kn1] * [dict get $steering sink])}] \
+        stage_fit_err_ua [expr {[dict get $output rms] * 1e6}] stage_fit_worst_ua [expr {[dict get $output worst] * 1e6}] \
+        gate_floor_v [dict get $dc floor] model_gate_floor_v $floor \
+        gate_ceiling_100mv_v [dict get $dc ceiling] model_gate_ceiling_100mv_v $ceiling \
         rz_gm_0m1 [expr {$rz(1) * $gmp(1)}] rz_gm_2m [expr {$rz(3) * $gmp(3)}] gkeep_us [expr {$gkeep * 1e6}] \
         gmp_0m1_ms [expr {$gmp(1) * 1e3}] gmp_2m_ms [expr {$gmp(3) * 1e3}] \
         pass_np $np pass_theta $theta pass_fit_err_pct $worst_pct pass_op_err_pct [expr {100 * $op_worst}] \
         gmp_fit_err_pct [expr {100 * $gm_worst}] gout_us [expr {$gds * 1e6}] \
         core_supply_ua [expr {($iq + $kin * [lindex $ips 0]) * 1e6}] \
+        clamp_onset_mv [expr {[dict get $pin onset] * 1e3}] clamp_gain_ms [expr {[dict get $pin gain] * 1e3}] \
+        clamp_isat_ua [expr {[dict get $pin isat] * 1e6}] \
         vout_pin_rise_ua [expr {[dict get $pin rise] * 1e6}] vout_pin_fit_err_ua [expr {[dict get $pin worst] * 1e6}]]
 
     # What the design's equations need, at 0.1 and 2 mA
-    set design [dict create beta $beta gm1 $gm1 cc $cc cload $cload isink $current(sink)]
+    set design [dict create beta $beta gm1 $gm1 cc $cc cload $cload isink [dict get $steering sink]]
     foreach k {1 2 3} {
         dict set design cgd$k $cgd($k)
         dict set design c1$k $c1($k)
