@@ -6,7 +6,7 @@
 module farrail_model(vin, vss, vout, vref, gate, mil);
     inout vin, vss, vout, vref, gate, mil;
     electrical vin, vss, vout, vref, gate, mil;
-    electrical fb, lag;
+    electrical fb, lag, sense;
 
     // first stage: the pair's steering u = (1 + tanh(s)) / 2, s a cubic in x = lagged FB - VREF - vos
     parameter real tstage = 8n;       // lag of the stage's output current behind FB (s)
@@ -55,15 +55,16 @@ module farrail_model(vin, vss, vout, vref, gate, mil);
     parameter real iout0 = 1u;        // current into the core's VOUT pin at no pass current (A)
     parameter real kout = 0.01;       // current into the core's VOUT pin per pass current
 
-    // release clamp: current into the core's VOUT pin against the lagged FB overdrive, a smoothed
-    // hinge at the onset, its gain, and a tanh saturation
+    // release clamp: its drive against the lagged FB overdrive, an onset, a gain and a saturation,
+    // charges a sense node that must swing one unit from idle before the clamp conducts
     parameter real clamp_von = 40m;   // onset in FB - VREF (V)
-    parameter real clamp_w = 2m;      // width of the onset's knee (V)
     parameter real clamp_g = 0;       // gain past the onset (S)
     parameter real clamp_isat = 1m;   // saturation current (A)
+    parameter real clamp_ck = 10p;    // sense node's capacitance, in units of the drive (F)
+    parameter real clamp_gk = 1m;     // clamp current per unit of the sense node past its swing (S)
 
     real vd, vlag, xs, steer, iup, idn, vsd, vgs, half, istage;
-    real vsg, x, f, ip, gz, iclamp;
+    real vsg, x, f, ip, gz, drive, wk, iclamp;
 
     analog function real softplus;
         input u;
@@ -125,7 +126,11 @@ module farrail_model(vin, vss, vout, vref, gate, mil);
         I(mil, vout) <+ gz * V(mil, vout);
 
         // decoupling, quiescent current and the core's VOUT pin
-        iclamp = clamp_isat * tanh(clamp_g * hinge(vlag, clamp_von, clamp_w) / clamp_isat);
+        // The sense node idles at 0 and is held there by a wall ten times as stiff as the clamp.
+        drive = clamp_isat * tanh(clamp_g * (vlag - clamp_von) / clamp_isat);
+        wk = V(sense, vss);
+        iclamp = clamp_gk * hinge(wk, 1, 0.02);
+        I(sense, vss) <+ clamp_ck * ddt(wk) - drive + iclamp - 10 * clamp_gk * hinge(-wk, 0, 0.02);
         I(vout, vss) <+ cload * ddt(V(vout, vss));
         I(vin, vss) <+ iq + kin * ip;
         I(vout, vss) <+ iout0 + kout * ip + iclamp;

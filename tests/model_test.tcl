@@ -57,8 +57,9 @@ proc write_file {name text} {
 set ut [expr {$model::boltzmann * 298.15 / $model::charge}]
 set known [dict create ispec 1e-4 vt 0.8 slope [expr {1.3 * $ut}] theta 0.2 gm1 1e-4 tstage 10e-9 \
     conductance 1e-6 cfb 0.5e-12 c1_off 0.6e-12 c1_on 0.4e-12 cc 7e-12 cgd1 0.25e-12 cgd2 0.3e-12 cgd3 0.35e-12 \
-    rz1 600.0 rz3 100.0 gkeep 50e-6 lambda 0.1 divider 45e-6 iq 25e-6 kin 0.01 iout0 1e-6 kout 0.01 \
-    knee_width 0.08 knee_centre 1.3 knee_raised 1.35 knee_slope 200e-6 cload 224e-12]
+    rz1 600.0 rz3 100.0 gkeep 50e-6 lambda 0.1 divider 45e-6 iq 25e-6 kin 0.01 iout0 1e-6 kout 0.01 cload 224e-12 \
+    steering {0.0 8.3 0.5 6.0} source 11.8e-6 sink 12.2e-6 kp0 0.05 kp1 4000.0 kn0 0.045 kn1 4500.0 lamp 0.02 lamn 0.035 \
+    onset 0.037 gain 4.9e-3 isat 6.1e-4 ck 1e-11 gk 1.2e-3]
 
 proc known_op {known} {
     set op [dict create vin 1.8 vref 0.6]
@@ -119,19 +120,54 @@ proc known_ac {known op {factors {2.0 1.0 1.5}}} {
     return $table
 }
 
-# A stage sweep from GATE's 2 mA level less 0.1 V to VIN, with its knee at two overdrives
-proc known_stage {known op} {
-    set table [dict create file stage.dat scale {} iout {} iout_high {}]
-    set width [dict get $known knee_width]
-    set slope [dict get $known knee_slope]
-    set conductance [dict get $known conductance]
-    for {set vg [expr {[dict get $op gate3] - 0.1}]} {$vg <= 1.8} {set vg [expr {$vg + 0.01}]} {
+# The stage's current at GATE for known mirrors, at an overdrive
+proc known_mirrors {known overdrive vg} {
+    set u [model::steering [dict get $known steering] $overdrive]
+    set iup [expr {[dict get $known source] * $u}]
+    set idn [expr {[dict get $known sink] * (1 - $u)}]
+    return [model::mirror_current $iup $idn 1.8 $vg [expr {[dict get $known kp0] + [dict get $known kp1] * $iup}] \
+        [expr {[dict get $known kn0] + [dict get $known kn1] * $idn}] [dict get $known lamp] [dict get $known lamn]]
+}
+
+# GATE swept from rail to rail at five overdrives
+proc known_stage {known {overdrives {-0.1 -0.04 0 0.04 0.1}}} {
+    set table [dict create file stage.dat scale {}]
+    for {set k 0} {$k <= 90} {incr k} {
+        set vg [expr {0.02 * $k}]
         dict lappend table scale $vg
-        foreach column {iout iout_high} offset {1e-6 11e-6} centre [list [dict get $known knee_centre] [dict get $known knee_raised]] {
-            dict lappend table $column [expr {$offset - $conductance * $vg - $slope * [model::hinge $vg $centre $width]}]
+        foreach overdrive $overdrives index {1 2 3 4 5} {
+            dict lappend table d$index $overdrive
+            dict lappend table i$index [known_mirrors $known $overdrive $vg]
         }
     }
     return $table
+}
+
+# FB swept 0.5 V either side of VREF: the stage's current at half the supply, and the VOUT pin's
+proc known_fb {known} {
+    set table [dict create file fb.dat scale {} istage {} ipin {}]
+    set clamp [dict create onset [dict get $known onset] gain [dict get $known gain] isat [dict get $known isat]]
+    for {set k -200} {$k <= 200} {incr k} {
+        set overdrive [expr {0.0025 * $k}]
+        dict lappend table scale $overdrive
+        dict lappend table istage [known_mirrors $known $overdrive 0.9]
+        dict lappend table ipin [expr {1.7e-6 + [model::clamp_current $clamp $overdrive]}]
+    }
+    return $table
+}
+
+# The clamp's response to a step 25 mV past its onset and back, from the model's own sense node
+proc known_step {known} {
+    set clamp [dict create onset [dict get $known onset] gain [dict get $known gain] isat [dict get $known isat]]
+    set high [expr {[dict get $known onset] + 0.025}]
+    set times {}
+    set overdrives {}
+    for {set k 0} {$k <= 500} {incr k} {
+        lappend times [expr {1e-9 * $k}]
+        lappend overdrives [expr {$k > 50 && $k <= 350 ? $high : 0.0}]
+    }
+    set currents [model::clamp_response $overdrives 1e-9 $clamp [dict get $known tstage] [dict get $known ck] [dict get $known gk]]
+    return [dict create file clamp.dat scale $times overdrive $overdrives ipin [lmap i $currents {expr {1.7e-6 + $i}}]]
 }
 
 # A gate sweep of the pass device, drain at the 1 mA point
@@ -146,36 +182,22 @@ proc known_pass {known} {
     return $table
 }
 
-# The current into the core's VOUT pin, with two hinges of known slope
-proc known_clamp {} {
-    set table [dict create file clamp.dat scale {} ipin {}]
-    for {set k 0} {$k <= 100} {incr k} {
-        set overdrive [expr {-0.1 + 0.005 * $k}]
-        dict lappend table scale $overdrive
-        dict lappend table ipin [expr {1.7e-6 + 1e-4 * [model::hinge $overdrive 0.06 0.005] + 2e-4 * [model::hinge $overdrive 0.15 0.005]}]
-    }
-    return $table
-}
-
-set dc [dict create ceiling 1.4 ceiling_low 1.3 floor 0.02 isource4 19.2e-6 isource 19.6e-6 isink4 19.6e-6 isink 20e-6 gkeep 50e-6]
+set dc [dict create ceiling 1.7 floor 0.01 gkeep 50e-6]
 
 try {
     # Parameters from a regulator with known parts
     puts "model_test: parameters from a regulator with known parts"
     set op [known_op $known]
     set ac [known_ac $known $op]
-    set stage [known_stage $known $op]
+    set stage [known_stage $known]
     set pass [known_pass $known]
-    set clamp [known_clamp]
-    lassign [model::parameters $op $ac $dc $stage $pass 224e-12 $clamp 25] parameters figures design
-    check "first-stage transconductance" [dict get $parameters gm1] 1e-4
+    set fb [known_fb $known]
+    set pin [model::fit_clamp $fb]
+    set step [known_step $known]
+    lassign [model::parameters $op $ac $dc $fb $stage $pass 224e-12 $pin $step 25] parameters figures design
+    check "first-stage transconductance from the ac run" [dict get $figures gm1_us] 100.0
     check "first-stage lag" [dict get $parameters tstage] 10e-9
     check "FB input capacitance" [dict get $parameters cfb] 0.5e-12
-    check "least GATE conductance of the three points" [dict get $parameters r1] 1e6
-    foreach factors {{1.0 2.0 1.5} {1.5 2.0 1.0}} {
-        set other [lindex [model::parameters $op [known_ac $known $op $factors] $dc $stage $pass 224e-12 $clamp 25] 0]
-        check "least GATE conductance, found at point [expr {[lsearch $factors 1.0] + 1}]" [dict get $other r1] 1e6
-    }
     check "Miller capacitance" [dict get $parameters cc] 7e-12
     check "GATE capacitance with the pass device off" [dict get $parameters c1] 0.6e-12
     check "GATE capacitance of the channel" [dict get $parameters c1on] 0.4e-12
@@ -195,56 +217,71 @@ try {
     check "core supply current" [dict get $parameters iq] 25e-6
     check "replica share of the supply" [dict get $parameters kin] 0.01
     check "current into the VOUT pin" [dict get $parameters kout] 0.01
-    check "slew current into GATE, fully steered" [dict get $parameters isrc] 19.6e-6
-    check "slew current out of GATE kept apart" [dict get $parameters isnk] 20e-6
     check "load capacitance" [dict get $parameters cload] 224e-12
-    check "stage knee's conductance" [dict get $parameters ghi] 200e-6 0.02
-    check "stage knee's width" [dict get $parameters whi] 0.08 0.02
-    check "stage knee's rise with the overdrive" [dict get $parameters kghi] 0.5 0.02
-    check "stage knee with FB at VREF" [dict get $parameters vghi] [expr {1.3 - 0.5 * 0.0001}] 0.002
+    check "slew current into GATE, fully steered" [dict get $parameters isrc] 11.8e-6 0.005
+    check "slew current out of GATE kept apart" [dict get $parameters isnk] 12.2e-6 0.005
+    check_near "steering, constant term" [dict get $parameters s0] 0.0 0.01
+    check "steering, linear term" [dict get $parameters s1] 8.3 0.01
+    check "steering, cubic term" [dict get $parameters s3] 6.0 0.03
+    check "pull-up knee at no current" [dict get $parameters kp0] 0.05 0.02
+    check "pull-up knee's widening" [dict get $parameters kp1] 4000.0 0.05
+    check "pull-down knee at no current" [dict get $parameters kn0] 0.045 0.02
+    check "pull-down knee's widening" [dict get $parameters kn1] 4500.0 0.05
+    check "pull-up slope" [dict get $parameters lamp] 0.02 0.05
+    check "pull-down slope" [dict get $parameters lamn] 0.035 0.05
     check_near "stage balances at the 1 mA point" \
-        [model::stage_current $parameters [expr {0.6005 - 0.6}] [dict get $op gate2]] 0.0 1e-12
-    check "VOUT pin's hinge at 60 mV" [dict get $parameters clamp_g3] 1e-4 0.01
-    check "VOUT pin's hinge at 150 mV" [dict get $parameters clamp_g6] 2e-4 0.01
-    check_near "VOUT pin's hinge at 20 mV" [dict get $parameters clamp_g1] 0.0 1e-8
+        [model::stage_current $parameters [expr {0.6005 - 0.6}] [dict get $op gate2] 1.8] 0.0 1e-12
+    check "model's transconductance at the 1 mA point" [dict get $figures model_gm1_us] \
+        [expr {1e6 * 24e-6 * 0.5 * 8.3}] 0.03
+    check "clamp onset" [dict get $parameters clamp_von] 0.037 0.002
+    check "clamp gain" [dict get $parameters clamp_g] 4.9e-3 0.005
+    check "clamp saturation" [dict get $parameters clamp_isat] 6.1e-4 0.005
+    check "clamp's sense node" [dict get $parameters clamp_ck] 1e-11 0.02
+    check "clamp's current past its swing" [dict get $parameters clamp_gk] 1.2e-3 0.03
     check "VOUT pin's rise at 0.1 V" [dict get $figures vout_pin_rise_ua] \
-        [expr {1e6 * (1e-4 * [model::hinge 0.1 0.06 0.005] + 2e-4 * [model::hinge 0.1 0.15 0.005])}]
+        [expr {1e6 * 6.1e-4 * tanh(4.9e-3 * 0.063 / 6.1e-4)}] 0.01
     check "design: C1 at 2 mA" [dict get $design c13] \
         [expr {0.6e-12 + 0.4e-12 * [known_share $known $op 3]}]
     check "design: R_z at 0.1 mA with the keeper" [dict get $design rz1] 600.0
+    check "design: slew current" [dict get $design isink] 12.2e-6 0.005
 
     # Refuse a swapped sign, a missing point or a stage that is not fully steered
     puts "model_test: refusing bad characterisation data"
     set bad $ac
     dict set bad gm_re [lmap value [dict get $ac gm_re] {expr {-$value}}]
-    check_failure "first stage with a swapped sign" {model::parameters $op $bad $dc $stage $pass 224e-12 $clamp 25} {transconductance.*not positive}
+    check_failure "first stage with a swapped sign" {model::parameters $op $bad $dc $fb $stage $pass 224e-12 $pin $step 25} {transconductance.*not positive}
+    set bad $ac
+    dict set bad gm_re [lmap value [dict get $ac gm_re] {expr {2 * $value}}]
+    check_failure "ac transconductance twice the steering's" {model::parameters $op $bad $dc $fb $stage $pass 224e-12 $pin $step 25} {steering gives}
     set bad $ac
     dict set bad gm_im [lmap value [dict get $ac gm_im] {expr {-$value}}]
-    check_failure "first stage leading FB" {model::parameters $op $bad $dc $stage $pass 224e-12 $clamp 25} {lag of the first stage.*not positive}
+    check_failure "first stage leading FB" {model::parameters $op $bad $dc $fb $stage $pass 224e-12 $pin $step 25} {lag of the first stage.*not positive}
     set bad $ac
     dict set bad id2_im [lmap value [dict get $ac id2_im] {expr {-$value}}]
-    check_failure "gate-drain capacitance with a swapped sign" {model::parameters $op $bad $dc $stage $pass 224e-12 $clamp 25} {gate-drain.*not positive}
+    check_failure "gate-drain capacitance with a swapped sign" {model::parameters $op $bad $dc $fb $stage $pass 224e-12 $pin $step 25} {gate-drain.*not positive}
     set bad $ac
     dict set bad scale {10 2e4 1e5 1e6}
-    check_failure "ac table without its 10 kHz point" {model::parameters $op $bad $dc $stage $pass 224e-12 $clamp 25} {no point at 10000 Hz}
+    check_failure "ac table without its 10 kHz point" {model::parameters $op $bad $dc $fb $stage $pass 224e-12 $pin $step 25} {no point at 10000 Hz}
     set bad $ac
     dict set bad scale {10 1e4 1e5 2e6}
-    check_failure "ac table without its 1 MHz point" {model::parameters $op $bad $dc $stage $pass 224e-12 $clamp 25} {no point at 1e\+06 Hz}
-    set bad $dc
-    dict set bad isource4 15e-6
-    check_failure "source current still rising at 0.5 V" {model::parameters $op $ac $bad $stage $pass 224e-12 $clamp 25} {not fully steered}
-    set bad $dc
-    dict set bad isink4 25e-6
-    check_failure "sink current falling at 0.5 V" {model::parameters $op $ac $bad $stage $pass 224e-12 $clamp 25} {not fully steered}
+    check_failure "ac table without its 1 MHz point" {model::parameters $op $bad $dc $fb $stage $pass 224e-12 $pin $step 25} {no point at 1e\+06 Hz}
     set bad $dc
     dict set bad gkeep 2e-3
-    check_failure "keeper above the nulling device's total" {model::parameters $op $ac $bad $stage $pass 224e-12 $clamp 25} {nulling device's conductance.*not positive}
-    set bad [dict merge $known [dict create knee_raised 1.2]]
-    check_failure "stage knee falling with the overdrive" {model::parameters $op $ac $dc [known_stage $bad $op] $pass 224e-12 $clamp 25} {knee falls}
+    check_failure "keeper above the nulling device's total" {model::parameters $op $ac $bad $fb $stage $pass 224e-12 $pin $step 25} {nulling device's conductance.*not positive}
+    set bad $stage
+    foreach k {1 2 3 4 5} {
+        dict set bad i$k [lmap value [dict get $stage i$k] {expr {-$value}}]
+    }
+    check_failure "GATE sweeps with a swapped sign" {model::parameters $op $ac $dc $fb $bad $pass 224e-12 $pin $step 25} {miss the fitted mirrors|knee .*not positive}
+    set bad $stage
+    foreach k {1 2 3 4 5} {
+        dict set bad i$k [lmap value [dict get $stage i$k] {expr {2 * $value}}]
+    }
+    check_failure "GATE sweeps twice the FB sweep's current" {model::parameters $op $ac $dc $fb $bad $pass 224e-12 $pin $step 25} {miss the fitted mirrors|knee .*not positive}
     set bad $pass
     dict set bad ip [lmap value [dict get $pass ip] {expr {min($value, 1e-3)}}]
-    check_failure "pass sweep short of 2.2 mA" {model::parameters $op $ac $dc $stage $bad 224e-12 $clamp 25} {does not span}
-    check_failure "load capacitance of zero" {model::parameters $op $ac $dc $stage $pass 0 $clamp 25} {load capacitance.*not positive}
+    check_failure "pass sweep short of 2.2 mA" {model::parameters $op $ac $dc $fb $stage $bad 224e-12 $pin $step 25} {does not span}
+    check_failure "load capacitance of zero" {model::parameters $op $ac $dc $fb $stage $pass 0 $pin $step 25} {load capacitance.*not positive}
 
     # EKV with mobility reduction: inversion, and gm against a numerical derivative
     puts "model_test: EKV pass device"
@@ -275,44 +312,83 @@ try {
     check_failure "pass fit with too few points" {model::fit_pass [lrange $plain 0 4]} {at least 8}
     check_failure "pass fit through a negative current" {model::fit_pass [lreplace $plain 3 3 {0.8 -1e-4}]} {not positive}
 
-    # The stage's knee and its centre at a second overdrive
-    puts "model_test: stage knee"
-    set points {}
-    foreach vg [dict get $stage scale] current [dict get $stage iout] {
-        lappend points [list $vg $current]
-    }
-    set points [lrange $points 0 [expr {[llength $points] - 30}]]
-    set knee [model::fit_knee $points 1e-6]
-    check "knee width" [dict get $knee width] 0.08 0.01
-    check "knee centre" [dict get $knee centre] 1.3 0.001
-    check "knee conductance" [dict get $knee slope] 200e-6 0.01
-    set raised {}
-    foreach vg [dict get $stage scale] current [dict get $stage iout_high] {
-        lappend raised [list $vg $current]
-    }
-    check "knee centre at the second overdrive" [model::fit_knee_centre [lrange $raised 0 end-30] 1e-6 0.08 200e-6] 1.35 0.001
-    set flat [lmap point $points {list [lindex $point 0] [expr {2e-6 - 1e-6 * [lindex $point 0]}]}]
-    check_near "no knee in a straight sweep" [dict get [model::fit_knee $flat 1e-6] slope] 0.0 1e-9
-    check_failure "knee from too few points" {model::fit_knee [lrange $points 0 5] 1e-6} {at least 10}
-    check_failure "second knee from too few points" {model::fit_knee_centre [lrange $points 0 5] 1e-6 0.08 2e-4} {at least 10}
-    check "stage points up to VIN and the slew limit" \
-        [llength [model::stage_points [dict create scale {0.5 1.0 1.5 1.9} iout {1e-6 -1e-6 -5e-5 0}] iout 1.8 4e-5]] 2
+    # The pair's steering from the FB sweep
+    puts "model_test: first-stage steering"
+    set steering [model::fit_steering $fb]
+    check "steering, source current" [dict get $steering source] 11.8e-6 0.005
+    check "steering, linear term" [lindex [dict get $steering coefficients] 1] 8.3 0.01
+    check "steering, quadratic term" [lindex [dict get $steering coefficients] 2] 0.5 0.1
+    report "steering fits its sweep" [expr {[dict get $steering worst] < 0.05e-6 ? {} : [list "miss [dict get $steering worst] A"]}]
+    set bad $fb
+    dict set bad istage [lmap value [dict get $fb istage] {expr {-$value}}]
+    check_failure "steering with a swapped sign" {model::fit_steering $bad} {source current.*not positive}
+    set wide [dict merge $known [dict create steering {0.0 3.0 0.0 0.0}]]
+    check_failure "pair not fully steered at 0.4 V" {model::fit_steering [known_fb $wide]} {not fully steered}
+    set turning [dict merge $known [dict create steering {0.0 8.0 0.0 -6.0}]]
+    check_failure "steering that turns back inside 1 V" {model::fit_steering [known_fb $turning]} {does not rise}
+    set bad $fb
+    dict set bad istage [lmap x [dict get $fb scale] {expr {$x < 0 ? -12.2e-6 : 11.8e-6}}]
+    check_failure "steering with no points between its ends" {model::fit_steering $bad} {at least 8}
+    set short [dict create file fb.dat scale [lrange [dict get $fb scale] 80 320] istage [lrange [dict get $fb istage] 80 320]]
+    check_failure "FB sweep short of 0.5 V" {model::fit_steering $short} {does not run}
 
-    # The model's stage: its balance against a known knee
-    set card [dict create gm1 1e-4 isrc 2e-5 isnk 2e-5 r1 1e12 vmid 0.5 ghi 2e-4 whi 0.05 vghi 1.2 kghi 0.0 vglo 0.02]
-    check "stage balance on its knee" [model::stage_balance $card 0.1 0.02 2.3] [expr {1.2 + 0.05 * log(exp(2e-5 * tanh(0.5) / 1e-5) - 1)}] 1e-6
-    check_failure "stage with no knee has no balance" {model::stage_balance [dict set card ghi 0.0] 0.1 0.02 2.3} {no balance}
+    # The output mirrors from the GATE sweeps, in either order of the curves
+    puts "model_test: output mirrors"
+    set curves [model::stage_curves $stage 5]
+    set output [model::fit_output $curves $steering 1.8]
+    check "pull-up knee at no current" [dict get $output kp0] 0.05 0.02
+    check "pull-down knee's widening" [dict get $output kn1] 4500.0 0.05
+    check "pull-up slope" [dict get $output lamp] 0.02 0.05
+    report "mirrors fit the sweeps" [expr {[dict get $output worst] < 0.1e-6 ? {} : [list "miss [dict get $output worst] A"]}]
+    set reversed [model::fit_output [lreverse $curves] $steering 1.8]
+    check "mirrors from the curves in reverse order" [dict get $reversed kp1] [dict get $output kp1] 1e-6
+    check_failure "three GATE sweeps" {model::fit_output [lrange $curves 0 2] $steering 1.8} {at least 4}
+    set cut [lreplace $curves 2 2 [list 0.0 [lrange [lindex $curves 2 1] 0 10]]]
+    check_failure "a GATE sweep cut short" {model::fit_output $cut $steering 1.8} {at least 20}
+    set high [model::stage_curves [known_stage $known {0.2 0.25 0.3 0.35 0.4}] 5]
+    check_failure "GATE sweeps with the pull-down always starved" {model::fit_output $high $steering 1.8} {pull-down mirror carries}
+    check_failure "missing column of the GATE sweeps" {model::stage_curves [dict remove $stage i5] 5} {no column i5}
 
-    # Hinges of the current into the VOUT pin
-    puts "model_test: VOUT pin hinges"
-    set pin [model::fit_clamp $clamp]
-    check "hinge at 60 mV" [lindex [dict get $pin slopes] 2] 1e-4 0.01
-    check "hinge at 150 mV" [lindex [dict get $pin slopes] 5] 2e-4 0.01
-    report "hinges fit the sweep" [expr {[dict get $pin worst] < 1e-9 ? {} : [list "miss [dict get $pin worst] A"]}]
-    set flat [dict create file clamp.dat scale [dict get $clamp scale] ipin [lrepeat 101 1.7e-6]]
-    check_near "flat VOUT pin, no hinge" [tcl::mathfunc::max {*}[lmap g [dict get [model::fit_clamp $flat] slopes] {expr {abs($g)}}]] 0.0 1e-12
-    set short [dict create file clamp.dat scale [lrange [dict get $clamp scale] 0 70] ipin [lrange [dict get $clamp ipin] 0 70]]
-    check_failure "FB sweep short of the last hinge" {model::fit_clamp $short} {does not run}
+    # The model's stage: balance against a known knee, and the overdrive that balances it
+    set card [dict create s0 0.0 s1 10.0 s2 0.0 s3 0.0 vos 0.0 isrc 1e-5 isnk 1e-5 kp0 0.1 kp1 0.0 kn0 0.1 kn1 0.0 lamp 0.0 lamn 0.0]
+    set overdrive [expr {0.5 * log(1.6 / 0.4) / 10.0}]
+    check "stage balance near the top" [model::stage_balance $card $overdrive 1.8 0.0 1.8] [expr {1.8 - 0.05 * log(1.25 / 0.75)}] 1e-6
+    check "stage balance near the bottom" [model::stage_balance $card [expr {-$overdrive}] 1.8 0.0 1.8] [expr {0.05 * log(1.25 / 0.75)}] 1e-5
+    check_near "overdrive that balances at mid-supply" [model::stage_offset $card 0.9 1.8 -0.1 0.1] 0.0 1e-9
+    check "overdrive that balances, shifted" [model::stage_offset [dict set card vos 0.01] 0.9 1.8 -0.1 0.1] 0.01 1e-6
+    check_failure "stage sourcing over the whole range" {model::stage_balance $card 0.5 1.8 0.0 1.0} {no balance}
+    check_failure "stage that cannot balance in range" {model::stage_offset $card 0.9 1.8 0.05 0.1} {does not balance}
+
+    # The clamp's onset, gain and saturation, and its sense node
+    puts "model_test: release clamp"
+    check "clamp onset" [dict get $pin onset] 0.037 0.002
+    check "clamp saturation" [dict get $pin isat] 6.1e-4 0.005
+    report "clamp fits its sweep" [expr {[dict get $pin worst] < 0.5e-6 ? {} : [list "miss [dict get $pin worst] A"]}]
+    set flat [dict create file fb.dat scale [dict get $fb scale] ipin [lrepeat 401 1.7e-6]]
+    check_near "flat VOUT pin, no clamp" [dict get [model::fit_clamp $flat] gain] 0.0 1e-12
+    set bad $fb
+    dict set bad ipin [lmap value [dict get $fb ipin] {expr {3.4e-6 - $value}}]
+    check_failure "VOUT pin falling with FB" {model::fit_clamp $bad} {falls}
+    set short [dict create file fb.dat scale [lrange [dict get $fb scale] 0 300] ipin [lrange [dict get $fb ipin] 0 300]]
+    check_failure "FB sweep short of 0.5 V above VREF" {model::fit_clamp $short} {does not run}
+    set step [known_step $known]
+    set sense [model::fit_clamp_step $step $pin 10e-9]
+    check "clamp's sense node from its step" [dict get $sense ck] 1e-11 0.02
+    check "clamp's dead time, model against record" [dict get $sense model_on] [dict get $sense on] 0.02
+    set bad $step
+    dict set bad ipin [lmap value [dict get $step ipin] {expr {2 * $value}}]
+    check_failure "clamp step twice the FB sweep's current" {model::fit_clamp_step $bad $pin 10e-9} {holds}
+    set bad $step
+    dict set bad ipin [lmap value [dict get $step ipin] {expr {3.4e-6 - $value}}]
+    check_failure "clamp step with a swapped sign" {model::fit_clamp_step $bad $pin 10e-9} {held current.*not positive}
+    set bad $step
+    dict set bad overdrive [lrepeat 501 0.0]
+    check_failure "clamp record with no step" {model::fit_clamp_step $bad $pin 10e-9} {does not step}
+
+    # Overshoot peak between two times
+    check "highest output inside a window" [model::highest {0 1 2 3 4} {1.0 1.3 1.1 1.2 1.4} 0.5 3.5 release] 1.3
+    check "highest output, the other way round" [model::highest {0 1 2 3 4} {1.0 1.1 1.3 1.2 1.4} 0.5 3.5 release] 1.3
+    check_failure "no sample inside the window" {model::highest {0 1 2 3 4} {1.0 1.1 1.3 1.2 1.4} 1.2 1.8 release} {no sample}
 
     # Zeros of a rational fit: first order, both half planes, two zeros in both orders, a pair
     puts "model_test: zeros"

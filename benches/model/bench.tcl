@@ -5,7 +5,7 @@ source [file join $root benches/post/measure.tcl]
 source [file join $root benches/post/figures.tcl]
 source [file join $root benches/model/extract.tcl]
 
-set decks {char_op char_dc char_fb char_stage char_ac char_pass char_loop step_transistors step_model gap_model
+set decks {char_op char_dc char_fb char_clamp char_stage char_ac char_pass char_loop step_transistors step_model gap_model
     gap_transistors wake_model wake_transistors cdr_model cdr_window_model cdr_window_transistors}
 set gaps {0.2e-6 0.3e-6 0.5e-6 0.7e-6 1e-6 1.5e-6 2e-6 3e-6 5e-6 7e-6 10e-6 15e-6 20e-6}
 set release 2e-6
@@ -98,7 +98,19 @@ proc main {} {
     set pass [measure::read_table pass.dat {ip}]
     measure::require_increasing $pass
     set cload [dict get [model::read_print load.txt {cload}] cload]
-    lassign [model::parameters $op $ac $dc $fb $stage $pass $cload $env(SIGNOFF_TEMP)] parameters figures design
+
+    # Step the overdrive 25 mV past the clamp's onset, where it must first swing its sense node
+    set pin [model::fit_clamp $fb]
+    set step {}
+    if {[dict get $pin gain] > 0} {
+        write_lines clamp_step.sp [list ".param clamp_step=[format %.6g [expr {[dict get $pin onset] + 0.025}]]"]
+        simulate char_clamp
+        set step [measure::read_table clamp.dat {overdrive ipin}]
+        measure::require_increasing $step
+    } else {
+        progress "the core's VOUT pin carries no clamp current, so char_clamp.sp is not run"
+    }
+    lassign [model::parameters $op $ac $dc $fb $stage $pass $cload $pin $step $env(SIGNOFF_TEMP)] parameters figures design
     model::card $parameters model.sp
 
     # Step 0.1 to 1 mA on the model and on the transistors
@@ -117,6 +129,15 @@ proc main {} {
     set gap_transistor_drop [lindex [model::drop_after_last_rise [dict get $table scale] [dict get $table vout] \
         [dict get $table iload] [dict get $op vout1] gap_transistors.dat] 1]
     model::positive $gap_transistor_drop "the transistors' drop at the worst gap"
+
+    # Overshoot after the release at that gap, where the clamp works, each above its own level
+    set step_start [expr {$release + 0.1e-6 + $gap}]
+    set column g[expr {[lsearch -exact $gaps $gap] + 1}]
+    set release_model [expr {[model::highest [dict get $sweep scale] [dict get $sweep $column] $release $step_start \
+        "gap_model.dat, $column"] - [lindex [dict get $sweep level] end]}]
+    set release_transistors [expr {[model::highest [dict get $table scale] [dict get $table vout] $release $step_start \
+        gap_transistors.dat] - [dict get $op vout1]}]
+    model::positive $release_transistors "the transistors' overshoot after the release"
 
     # Wake-up slew at 0.1 and 2 mA, the model from the state that power-down leaves
     # The slew is read once VOUT has passed half of its final value, because the model starts its
@@ -225,6 +246,9 @@ proc main {} {
     dict set figures gap_transistor_undershoot_mv [expr {1000 * $gap_transistor_drop}]
     dict set figures gap_err_pct [expr {abs([model::signed_error $gap_model_drop $gap_transistor_drop])}]
     dict set figures gap_signed_err_pct [model::signed_error $gap_model_drop $gap_transistor_drop]
+    dict set figures release_overshoot_mv [expr {1000 * $release_model}]
+    dict set figures transistor_release_overshoot_mv [expr {1000 * $release_transistors}]
+    dict set figures release_signed_err_pct [model::signed_error $release_model $release_transistors]
     dict set figures cdr_undershoot_mv [expr {1000 * ($level - [dict get $cdr vout_min])}]
     dict set figures cdr_lowest_us [expr {1e6 * [dict get $cdr lowest_time]}]
     dict set figures cdr_window_us [expr {1e6 * $window_start}]

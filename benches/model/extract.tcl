@@ -430,11 +430,28 @@ proc model::curve_misses {points iup idn vin kp kn lamp lamn} {
     return $sum
 }
 
+# Misses of every point of the GATE sweeps for trial mirrors {kp0 kp1 kn0 kn1 lamp lamn}
+# Each curve is {iup idn points}.
+proc model::mirror_misses {curves vin trial} {
+    lassign $trial kp0 kp1 kn0 kn1 lamp lamn
+    set misses {}
+    foreach curve $curves {
+        lassign $curve iup idn points
+        set kp [expr {$kp0 + $kp1 * $iup}]
+        set kn [expr {$kn0 + $kn1 * $idn}]
+        foreach point $points {
+            lassign $point vg current
+            lappend misses [expr {[mirror_current $iup $idn $vin $vg $kp $kn $lamp $lamn] - $current}]
+        }
+    }
+    return $misses
+}
+
 # Fit the output mirrors' knees and slopes to GATE sweeps at several overdrives
 # Each curve is {overdrive points}, with the pull-up and pull-down currents there taken from the
-# steering. Each curve's knees are fitted on their own, a knee against its mirror's current is
-# then a line through the curves that carry at least 15 % of that mirror's full current, and the
-# slopes follow by linear least squares over every point; two rounds settle the three together.
+# steering. A first guess fits each curve's knees on their own, draws each knee as a line in its
+# mirror's current through the curves that carry at least 15 % of that mirror's full current, and
+# takes both slopes by linear least squares. Gauss-Newton steps on all six then finish the fit.
 proc model::fit_output {curves steering vin} {
     set source [dict get $steering source]
     set sink [dict get $steering sink]
@@ -442,105 +459,119 @@ proc model::fit_output {curves steering vin} {
     if {[llength $curves] < 4} {
         fail "the stage's GATE sweeps number [llength $curves], at least 4 are needed"
     }
-    foreach curve $curves {
-        if {[llength [lindex $curve 1]] < 20} {
-            fail "a GATE sweep at [format %g [lindex $curve 0]] V of overdrive has [llength [lindex $curve 1]] points, at least 20 are needed"
-        }
-    }
-
-    set lamp 0.0
-    set lamn 0.0
-    set knees [lrepeat [llength $curves] {0.1 0.1}]
-    for {set round 0} {$round < 2} {incr round} {
-        # Fit each curve's knees
-        set ups {}
-        set downs {}
-        foreach curve $curves k [lsearch -all $curves *] {
-            lassign $curve overdrive points
-            set u [steering $coefficients $overdrive]
-            set iup [expr {$source * $u}]
-            set idn [expr {$sink * (1 - $u)}]
-            lassign [lindex $knees $k] kp kn
-            for {set pass 0} {$pass < 2} {incr pass} {
-                set kp [golden [list {value} "model::curve_misses {$points} $iup $idn $vin \$value $kn $lamp $lamn"] 0.005 0.5 25]
-                set kn [golden [list {value} "model::curve_misses {$points} $iup $idn $vin $kp \$value $lamp $lamn"] 0.005 0.5 25]
-            }
-            lset knees $k [list $kp $kn]
-            if {$iup >= 0.15 * $source} {
-                lappend ups [list $iup $kp]
-            }
-            if {$idn >= 0.15 * $sink} {
-                lappend downs [list $idn $kn]
-            }
-        }
-
-        # Draw each knee as a line in its mirror's current
-        foreach side {ups downs} label {pull-up pull-down} {
-            if {[llength [set $side]] < 2} {
-                fail "the $label mirror carries 15 % of its current in [llength [set $side]] GATE sweeps, at least 2 are needed"
-            }
-            set line($side) [line [lmap pair [set $side] {lindex $pair 0}] [lmap pair [set $side] {lindex $pair 1}]]
-        }
-        lassign $line(ups) kp0 kp1
-        lassign $line(downs) kn0 kn1
-        positive $kp0 "the pull-up's knee at no current"
-        positive [expr {$kp0 + $kp1 * $source}] "the pull-up's knee at full current"
-        positive $kn0 "the pull-down's knee at no current"
-        positive [expr {$kn0 + $kn1 * $sink}] "the pull-down's knee at full current"
-
-        # Fit both slopes over every point
-        set rows {}
-        set rhs {}
-        set half [expr {0.5 * $vin}]
-        foreach curve $curves {
-            lassign $curve overdrive points
-            set u [steering $coefficients $overdrive]
-            set iup [expr {$source * $u}]
-            set idn [expr {$sink * (1 - $u)}]
-            set kp [expr {$kp0 + $kp1 * $iup}]
-            set kn [expr {$kn0 + $kn1 * $idn}]
-            foreach point $points {
-                lassign $point vg current
-                set up [expr {$iup * tanh(($vin - $vg) / $kp)}]
-                set down [expr {$idn * tanh($vg / $kn)}]
-                lappend rows [list [expr {$up * ($vin - $vg - $half)}] [expr {-$down * ($vg - $half)}]]
-                lappend rhs [expr {$current - $up + $down}]
-            }
-        }
-        lassign [least_squares $rows $rhs] lamp lamn
-    }
-
-    # Report the misses over every point
-    set sum 0.0
-    set count 0
-    set worst 0.0
+    set loaded {}
     foreach curve $curves {
         lassign $curve overdrive points
+        if {[llength $points] < 20} {
+            fail "a GATE sweep at [format %g $overdrive] V of overdrive has [llength $points] points, at least 20 are needed"
+        }
         set u [steering $coefficients $overdrive]
-        set iup [expr {$source * $u}]
-        set idn [expr {$sink * (1 - $u)}]
-        foreach point $points {
-            lassign $point vg current
-            set miss [expr {[mirror_current $iup $idn $vin $vg [expr {$kp0 + $kp1 * $iup}] [expr {$kn0 + $kn1 * $idn}] \
-                $lamp $lamn] - $current}]
-            set sum [expr {$sum + $miss ** 2}]
-            set worst [expr {max($worst, abs($miss))}]
-            incr count
+        lappend loaded [list [expr {$source * $u}] [expr {$sink * (1 - $u)}] $points]
+    }
+
+    # Guess each curve's knees with the slopes at zero
+    set ups {}
+    set downs {}
+    foreach curve $loaded {
+        lassign $curve iup idn points
+        set kp 0.1
+        set kn 0.1
+        for {set pass 0} {$pass < 2} {incr pass} {
+            set kp [golden [list {value} "model::curve_misses {$points} $iup $idn $vin \$value $kn 0.0 0.0"] 0.005 0.5 25]
+            set kn [golden [list {value} "model::curve_misses {$points} $iup $idn $vin $kp \$value 0.0 0.0"] 0.005 0.5 25]
+        }
+        if {$iup >= 0.15 * $source} {
+            lappend ups [list $iup $kp]
+        }
+        if {$idn >= 0.15 * $sink} {
+            lappend downs [list $idn $kn]
         }
     }
+    foreach side {ups downs} label {pull-up pull-down} {
+        if {[llength [set $side]] < 2} {
+            fail "the $label mirror carries 15 % of its current in [llength [set $side]] GATE sweeps, at least 2 are needed"
+        }
+        set line($side) [line [lmap pair [set $side] {lindex $pair 0}] [lmap pair [set $side] {lindex $pair 1}]]
+    }
+    lassign $line(ups) kp0 kp1
+    lassign $line(downs) kn0 kn1
+
+    # Guess both slopes over every point
+    set rows {}
+    set rhs {}
+    set half [expr {0.5 * $vin}]
+    foreach curve $loaded {
+        lassign $curve iup idn points
+        set kp [expr {$kp0 + $kp1 * $iup}]
+        set kn [expr {$kn0 + $kn1 * $idn}]
+        foreach point $points {
+            lassign $point vg current
+            set up [expr {$iup * tanh(($vin - $vg) / $kp)}]
+            set down [expr {$idn * tanh($vg / $kn)}]
+            lappend rows [list [expr {$up * ($vin - $vg - $half)}] [expr {-$down * ($vg - $half)}]]
+            lappend rhs [expr {$current - $up + $down}]
+        }
+    }
+    lassign [least_squares $rows $rhs] lamp lamn
+
+    # Refine all six by Gauss-Newton, halving a step that does not lower the misses
+    set trial [list $kp0 $kp1 $kn0 $kn1 $lamp $lamn]
+    set floors [list 1e-3 [expr {1e-3 / $source}] 1e-3 [expr {1e-3 / $sink}] 1e-3 1e-3]
+    set misses [mirror_misses $loaded $vin $trial]
+    set sum [tcl::mathop::+ {*}[lmap miss $misses {expr {$miss ** 2}}]]
+    for {set iteration 0} {$iteration < 6} {incr iteration} {
+        set columns {}
+        foreach value $trial floor $floors k {0 1 2 3 4 5} {
+            set delta [expr {max(1e-4 * abs($value), 1e-4 * $floor)}]
+            set moved [mirror_misses $loaded $vin [lreplace $trial $k $k [expr {$value + $delta}]]]
+            lappend columns [lmap a $moved b $misses {expr {($a - $b) / $delta}}]
+        }
+        set rows [lmap i [lsearch -all $misses *] {lmap column $columns {lindex $column $i}}]
+        if {[catch {least_squares $rows [lmap miss $misses {expr {-$miss}}]} change]} {
+            break
+        }
+        for {set halving 0} {$halving < 8} {incr halving} {
+            set next [lmap value $trial step $change {expr {$value + $step}}]
+            set next_misses [mirror_misses $loaded $vin $next]
+            set next_sum [tcl::mathop::+ {*}[lmap miss $next_misses {expr {$miss ** 2}}]]
+            if {$next_sum < $sum} {
+                break
+            }
+            set change [lmap step $change {expr {0.5 * $step}}]
+        }
+        if {$next_sum >= $sum} {
+            break
+        }
+        set trial $next
+        set misses $next_misses
+        set sum $next_sum
+    }
+    lassign $trial kp0 kp1 kn0 kn1 lamp lamn
+    positive $kp0 "the pull-up's knee at no current"
+    positive [expr {$kp0 + $kp1 * $source}] "the pull-up's knee at full current"
+    positive $kn0 "the pull-down's knee at no current"
+    positive [expr {$kn0 + $kn1 * $sink}] "the pull-down's knee at full current"
+
+    # Refuse a fit that misses any point by a tenth of the full current
+    set worst [tcl::mathfunc::max {*}[lmap miss $misses {expr {abs($miss)}}]]
     set scale [expr {0.5 * ($source + $sink)}]
     if {$worst > 0.1 * $scale} {
         fail "the stage's GATE sweeps miss the fitted mirrors by [format %.3g [expr {$worst * 1e6}]] uA,\
             more than a tenth of the [format %.3g [expr {$scale * 1e6}]] uA full current"
     }
     return [dict create kp0 $kp0 kp1 $kp1 kn0 $kn0 kn1 $kn1 lamp $lamp lamn $lamn \
-        rms [expr {sqrt($sum / $count)}] worst $worst]
+        rms [expr {sqrt($sum / [llength $misses])}] worst $worst]
 }
 
 # Read the GATE sweeps of the stage, columns d1, i1, d2, i2 and on, as curves {overdrive points}
 proc model::stage_curves {table count} {
     set curves {}
     for {set k 1} {$k <= $count} {incr k} {
+        foreach column [list d$k i$k] {
+            if {![dict exists $table $column]} {
+                fail "[dict get $table file]: no column $column"
+            }
+        }
         set overdrive [lindex [dict get $table d$k] 0]
         set points [lmap vg [dict get $table scale] current [dict get $table i$k] {list $vg $current}]
         lappend curves [list $overdrive $points]
@@ -595,15 +626,15 @@ proc model::hinge {overdrive knot width} {
     return [expr {$width * [softplus [expr {($overdrive - $knot) / $width}]]}]
 }
 
-# The model's clamp current at an overdrive
+# The model's clamp current held at an overdrive: isat tanh(gain (x - onset) / isat) past the onset
 proc model::clamp_current {clamp overdrive} {
     dict with clamp {}
-    return [expr {$isat * tanh($gain * [hinge $overdrive $onset $width] / $isat)}]
+    return [expr {$isat * tanh($gain * max($overdrive - $onset, 0.0) / $isat)}]
 }
 
 # Squared misses of the clamp's current for trial parameters
-proc model::clamp_misses {points onset width gain isat} {
-    set clamp [dict create onset $onset width $width gain $gain isat $isat]
+proc model::clamp_misses {points onset gain isat} {
+    set clamp [dict create onset $onset gain $gain isat $isat]
     set sum 0.0
     foreach point $points {
         lassign $point x rise
@@ -613,7 +644,7 @@ proc model::clamp_misses {points onset width gain isat} {
 }
 
 # Fit the current into the core's VOUT pin, above its level at FB = VREF, to an onset, a gain and a
-# saturation: isat tanh(gain hinge(x, onset, width) / isat)
+# saturation
 # A pin current that never rises by 1 uA gives no clamp. One that falls as FB rises is refused.
 proc model::fit_clamp {table} {
     set overdrive [dict get $table scale]
@@ -637,7 +668,7 @@ proc model::fit_clamp {table} {
     }
     set rise [expr {[measure::value_at $overdrive $current 0.1] - $base}]
     if {$top < 1e-6} {
-        return [dict create onset [lindex $overdrive end] width 0.002 gain 0.0 isat 1e-3 worst $top rise $rise]
+        return [dict create onset [lindex $overdrive end] gain 0.0 isat 1e-3 worst $top rise $rise]
     }
 
     # Start from the first point past 5 % of the rise and the steepest slope
@@ -651,21 +682,19 @@ proc model::fit_clamp {table} {
         }
         set steepest [expr {max($steepest, ($y1 - $y0) / ($x1 - $x0))}]
     }
-    set width 0.002
     set gain $steepest
     set isat $top
 
     # Refine each in turn by golden sections
     for {set round 0} {$round < 3} {incr round} {
-        set onset [golden [list {value} "model::clamp_misses {$points} \$value $width $gain $isat"] \
+        set onset [golden [list {value} "model::clamp_misses {$points} \$value $gain $isat"] \
             [expr {$onset - 0.02}] [expr {$onset + 0.02}] 25]
-        set width [golden [list {value} "model::clamp_misses {$points} $onset \$value $gain $isat"] 0.0002 0.02 25]
-        set gain [golden [list {value} "model::clamp_misses {$points} $onset $width \$value $isat"] \
+        set gain [golden [list {value} "model::clamp_misses {$points} $onset \$value $isat"] \
             [expr {0.3 * $gain}] [expr {3 * $gain}] 25]
-        set isat [golden [list {value} "model::clamp_misses {$points} $onset $width $gain \$value"] \
+        set isat [golden [list {value} "model::clamp_misses {$points} $onset $gain \$value"] \
             [expr {0.8 * $top}] [expr {3 * $top}] 25]
     }
-    set clamp [dict create onset $onset width $width gain $gain isat $isat]
+    set clamp [dict create onset $onset gain $gain isat $isat]
     set worst 0.0
     foreach point $points {
         lassign $point x y
@@ -676,6 +705,199 @@ proc model::fit_clamp {table} {
             [format %.3g [expr {$worst * 1e6}]] uA of its [format %.3g [expr {$top * 1e6}]] uA rise"
     }
     return [dict merge $clamp [dict create worst $worst rise $rise]]
+}
+
+# Step the clamp's sense node by implicit Euler, solving its equation by Newton's method
+# The node idles at 0, held there by a wall ten times as stiff as the clamp, and the clamp conducts
+# gk per unit past 1. The equation's slope never falls below ck / dt, so Newton's method converges.
+proc model::sense_step {previous drive ck gk dt} {
+    set w $previous
+    for {set iteration 0} {$iteration < 30} {incr iteration} {
+        set on [expr {$gk * [hinge $w 1.0 0.02]}]
+        set wall [expr {10 * $gk * [hinge [expr {-$w}] 0.0 0.02]}]
+        set miss [expr {$ck * ($w - $previous) / $dt - $drive + $on - $wall}]
+        set slope [expr {$ck / $dt + $gk * [sigmoid [expr {($w - 1.0) / 0.02}]] + 10 * $gk * [sigmoid [expr {-$w / 0.02}]]}]
+        set change [expr {$miss / $slope}]
+        set w [expr {$w - $change}]
+        if {abs($change) < 1e-9} break
+    }
+    return $w
+}
+
+# Smooth step 1 / (1 + exp(-u)), safe for large u
+proc model::sigmoid {u} {
+    if {$u > 0} {
+        return [expr {1.0 / (1 + exp(-$u))}]
+    }
+    set e [expr {exp($u)}]
+    return [expr {$e / (1 + $e)}]
+}
+
+# The model's clamp currents over a uniform grid of overdrives, from rest at the first one
+proc model::clamp_response {overdrives dt clamp tstage ck gk} {
+    set lag [lindex $overdrives 0]
+    set w 0.0
+    for {set step 0} {$step < 20} {incr step} {
+        set w [sense_step $w [clamp_drive $clamp $lag] $ck $gk 1e-6]
+    }
+    set currents {}
+    foreach x $overdrives {
+        set lag [expr {($lag + $dt / $tstage * $x) / (1 + $dt / $tstage)}]
+        set w [sense_step $w [clamp_drive $clamp $lag] $ck $gk $dt]
+        lappend currents [expr {$gk * [hinge $w 1.0 0.02]}]
+    }
+    return $currents
+}
+
+# The clamp's drive, its current held at an overdrive, negative below the onset
+proc model::clamp_drive {clamp overdrive} {
+    dict with clamp {}
+    return [expr {$isat * tanh($gain * ($overdrive - $onset) / $isat)}]
+}
+
+# Squared misses of the clamp's step response for a trial sense node
+proc model::step_misses {overdrives rises dt clamp tstage ck tau} {
+    set sum 0.0
+    foreach current [clamp_response $overdrives $dt $clamp $tstage $ck [expr {$ck / $tau}]] rise $rises {
+        set sum [expr {$sum + ($current - $rise) ** 2}]
+    }
+    return $sum
+}
+
+# Misses of the clamp's step response for a trial {ln ck, ln tau}
+proc model::step_response_misses {overdrives rises dt clamp tstage trial} {
+    set ck [expr {exp([lindex $trial 0])}]
+    set gk [expr {$ck / exp([lindex $trial 1])}]
+    return [lmap current [clamp_response $overdrives $dt $clamp $tstage $ck $gk] rise $rises {expr {$current - $rise}}]
+}
+
+# Time at which a series first crosses a level after a time
+proc model::crossing_after {times values level start direction} {
+    foreach previous [lrange $times 0 end-1] time [lrange $times 1 end] \
+        v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        if {$previous < $start} continue
+        if {($direction eq "rise" && $v0 < $level && $v1 >= $level) || ($direction eq "fall" && $v0 > $level && $v1 <= $level)} {
+            return [expr {$previous + ($time - $previous) * ($level - $v0) / ($v1 - $v0)}]
+        }
+    }
+    return {}
+}
+
+# Fit the clamp's sense node to its response to a step of the overdrive and back
+# The record is resampled at 1 ns. The capacitance sets the dead time before the clamp conducts,
+# and ck / gk its rise; both are searched on a log scale by golden sections. Returns ck, gk, the
+# rms miss, and the measured and fitted times to half the held current after each edge.
+proc model::fit_clamp_step {table clamp tstage} {
+    set name [dict get $table file]
+    set times [dict get $table scale]
+    set overdrive [dict get $table overdrive]
+    set current [dict get $table ipin]
+    set base [lindex $current 0]
+
+    # Resample at 1 ns
+    set dt 1e-9
+    set count [expr {int([lindex $times end] / $dt)}]
+    set grid {}
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend grid [expr {$k * $dt}]
+    }
+    set overdrives [resample $times $overdrive $grid]
+    set rises [lmap i [resample $times $current $grid] {expr {$i - $base}}]
+
+    # Find the edges and the held current
+    set high [tcl::mathfunc::max {*}$overdrive]
+    set up [crossing_after $grid $overdrives [expr {0.5 * $high}] 0 rise]
+    set down [crossing_after $grid $overdrives [expr {0.5 * $high}] $up fall]
+    if {$up eq {} || $down eq {}} {
+        fail "$name: the overdrive does not step up and back"
+    }
+    set held [positive [measure::value_at $grid $rises [expr {$down - 2e-9}]] "$name: the clamp's held current"]
+    set expected [clamp_current $clamp $high]
+    if {abs($held / $expected - 1) > 0.2} {
+        fail "$name: the clamp holds [format %.3g [expr {$held * 1e6}]] uA after the step, against\
+            [format %.3g [expr {$expected * 1e6}]] uA from the FB sweep"
+    }
+    set measured_on [crossing_after $grid $rises [expr {0.5 * $held}] $up rise]
+    set measured_off [crossing_after $grid $rises [expr {0.5 * $held}] $down fall]
+    if {$measured_on eq {} || $measured_off eq {}} {
+        fail "$name: the clamp's current does not cross half its held value after each edge"
+    }
+
+    # Search the capacitance and the rise time on log scales, then finish by Gauss-Newton steps
+    set drive [clamp_drive $clamp $high]
+    set ck [expr {$drive * max($measured_on - $up, $dt)}]
+    set tau 5e-9
+    set exponent [golden [list {value} "model::step_misses {$overdrives} {$rises} $dt {$clamp} $tstage \[expr {10 ** \$value}\] $tau"] \
+        [expr {log10($ck) - 1}] [expr {log10($ck) + 1}] 10]
+    set ck [expr {10 ** $exponent}]
+    set exponent [golden [list {value} "model::step_misses {$overdrives} {$rises} $dt {$clamp} $tstage $ck \[expr {10 ** \$value}\]"] \
+        -10.0 -7.0 10]
+    set tau [expr {10 ** $exponent}]
+    set trial [list [expr {log($ck)}] [expr {log($tau)}]]
+    set misses [step_response_misses $overdrives $rises $dt $clamp $tstage $trial]
+    set sum [tcl::mathop::+ {*}[lmap miss $misses {expr {$miss ** 2}}]]
+    for {set iteration 0} {$iteration < 8} {incr iteration} {
+        set columns {}
+        foreach k {0 1} {
+            set moved [step_response_misses $overdrives $rises $dt $clamp $tstage \
+                [lreplace $trial $k $k [expr {[lindex $trial $k] + 1e-4}]]]
+            lappend columns [lmap a $moved b $misses {expr {($a - $b) / 1e-4}}]
+        }
+        set rows [lmap a [lindex $columns 0] b [lindex $columns 1] {list $a $b}]
+        if {[catch {least_squares $rows [lmap miss $misses {expr {-$miss}}]} change]} {
+            break
+        }
+        for {set halving 0} {$halving < 8} {incr halving} {
+            set next [lmap value $trial step $change {expr {$value + $step}}]
+            set next_misses [step_response_misses $overdrives $rises $dt $clamp $tstage $next]
+            set next_sum [tcl::mathop::+ {*}[lmap miss $next_misses {expr {$miss ** 2}}]]
+            if {$next_sum < $sum} {
+                break
+            }
+            set change [lmap step $change {expr {0.5 * $step}}]
+        }
+        if {$next_sum >= $sum} {
+            break
+        }
+        set trial $next
+        set misses $next_misses
+        set sum $next_sum
+    }
+    set ck [expr {exp([lindex $trial 0])}]
+    set gk [expr {$ck / exp([lindex $trial 1])}]
+
+    # Report the misses and the half-current times
+    set fitted [clamp_response $overdrives $dt $clamp $tstage $ck $gk]
+    set sum 0.0
+    foreach value $fitted rise $rises {
+        set sum [expr {$sum + ($value - $rise) ** 2}]
+    }
+    set rms [expr {sqrt($sum / [llength $rises])}]
+    if {$rms > 0.2 * $held} {
+        fail "$name: the clamp's step response misses the fitted sense node by [format %.3g [expr {$rms * 1e6}]] uA rms"
+    }
+    set model_on [crossing_after $grid $fitted [expr {0.5 * $held}] $up rise]
+    set model_off [crossing_after $grid $fitted [expr {0.5 * $held}] $down fall]
+    return [dict create ck $ck gk $gk rms $rms on [expr {$measured_on - $up}] off [expr {$measured_off - $down}] \
+        model_on [expr {$model_on eq {} ? -1 : $model_on - $up}] model_off [expr {$model_off eq {} ? -1 : $model_off - $down}]]
+}
+
+# Interpolate a series onto a rising grid in one pass
+proc model::resample {xs ys grid} {
+    set values {}
+    set index 0
+    set last [expr {[llength $xs] - 1}]
+    foreach x $grid {
+        while {$index < $last - 1 && [lindex $xs $index+1] < $x} {
+            incr index
+        }
+        set x0 [lindex $xs $index]
+        set x1 [lindex $xs $index+1]
+        set y0 [lindex $ys $index]
+        set y1 [lindex $ys $index+1]
+        lappend values [expr {$x1 == $x0 ? $y1 : $y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+    }
+    return $values
 }
 
 # Fit y(s) = (n0 + n1 s + ...) / (1 + d1 s + ...) to complex points by linear least squares
@@ -937,7 +1159,7 @@ proc model::record_window {points lowest lead tail} {
 }
 
 # Turn the characterisation runs into the model's parameters and the figures beside them
-proc model::parameters {op ac dc fb stage pass cload temperature} {
+proc model::parameters {op ac dc fb stage pass cload pin step temperature} {
     variable boltzmann
     variable charge
     variable loads
@@ -1024,8 +1246,12 @@ proc model::parameters {op ac dc fb stage pass cload temperature} {
     set output [fit_output [stage_curves $stage 5] $steering $vin]
     lassign [dict get $steering coefficients] s0 s1 s2 s3
 
-    # Current into the core's VOUT pin above its value at FB = VREF
-    set pin [fit_clamp $fb]
+    # The clamp's sense node from its step response, unless the core has no clamp
+    if {[dict get $pin gain] > 0} {
+        set sense [fit_clamp_step $step $pin $tstage]
+    } else {
+        set sense [dict create ck 1e-12 gk 1e-3 rms 0.0 on 0.0 off 0.0 model_on 0.0 model_off 0.0]
+    }
 
     positive $cload "load capacitance"
     set parameters [dict create tstage $tstage s0 $s0 s1 $s1 s2 $s2 s3 $s3 vos 0.0 c1 $c1_off c1on $c1_on \
@@ -1035,8 +1261,8 @@ proc model::parameters {op ac dc fb stage pass cload temperature} {
         cc $cc cgd $cgd(2) rzref $alone(1) ipref [lindex $ips 0] zexp $zexp gkeep $gkeep \
         ispec $ispec vtp $vt np $np theta $theta lambda $lambda vsd0 $vsd0 \
         beta $beta rdiv $rdiv cfb $cfb cload $cload iq $iq kin $kin iout0 $iout0 kout $kout \
-        clamp_von [dict get $pin onset] clamp_w [dict get $pin width] clamp_g [dict get $pin gain] \
-        clamp_isat [dict get $pin isat]]
+        clamp_von [dict get $pin onset] clamp_g [dict get $pin gain] clamp_isat [dict get $pin isat] \
+        clamp_ck [dict get $sense ck] clamp_gk [dict get $sense gk]]
 
     # Shift the steering so that the stage balances at the 1 mA point
     set overdrive [expr {[dict get $op fb2] - $vref}]
@@ -1077,7 +1303,10 @@ proc model::parameters {op ac dc fb stage pass cload temperature} {
         core_supply_ua [expr {($iq + $kin * [lindex $ips 0]) * 1e6}] \
         clamp_onset_mv [expr {[dict get $pin onset] * 1e3}] clamp_gain_ms [expr {[dict get $pin gain] * 1e3}] \
         clamp_isat_ua [expr {[dict get $pin isat] * 1e6}] \
-        vout_pin_rise_ua [expr {[dict get $pin rise] * 1e6}] vout_pin_fit_err_ua [expr {[dict get $pin worst] * 1e6}]]
+        vout_pin_rise_ua [expr {[dict get $pin rise] * 1e6}] vout_pin_fit_err_ua [expr {[dict get $pin worst] * 1e6}] \
+        clamp_on_ns [expr {[dict get $sense on] * 1e9}] model_clamp_on_ns [expr {[dict get $sense model_on] * 1e9}] \
+        clamp_off_ns [expr {[dict get $sense off] * 1e9}] model_clamp_off_ns [expr {[dict get $sense model_off] * 1e9}] \
+        clamp_step_fit_err_ua [expr {[dict get $sense rms] * 1e6}]]
 
     # What the design's equations need, at 0.1 and 2 mA
     set design [dict create beta $beta gm1 $gm1 cc $cc cload $cload isink [dict get $steering sink]]
@@ -1140,6 +1369,20 @@ proc model::drop_after_last_rise {time vout load level label} {
     }
     set start [measure::at $time [lindex $rises end]]
     return [list $start [expr {$level - [measure::furthest $time $vout $start low]}]]
+}
+
+# Highest output between two times, the release's overshoot peak
+proc model::highest {time vout start stop label} {
+    set found {}
+    foreach t $time v $vout {
+        if {$t >= $start && $t <= $stop && ($found eq {} || $v > $found)} {
+            set found $v
+        }
+    }
+    if {$found eq {}} {
+        fail "$label: no sample between [format %g $start] and [format %g $stop] s"
+    }
+    return $found
 }
 
 # Pick the gap whose second step drops furthest below the settled level, as {gap drop}
