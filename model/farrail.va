@@ -62,6 +62,7 @@ module farrail_model(vin, vss, vout, vref, gate, mil);
     parameter real clamp_isat = 1m;   // saturation current (A)
     parameter real clamp_ck = 10p;    // sense node's capacitance, in units of the drive (F)
     parameter real clamp_gk = 1m;     // clamp current per unit of the sense node past its swing (S)
+    parameter real clamp_ws = 0.3;    // swing over which the threshold's spare current fades
 
     real vd, vlag, xs, steer, iup, idn, vsd, vgs, half, istage;
     real vsg, x, f, ip, gz, drive, wk, iclamp;
@@ -126,11 +127,14 @@ module farrail_model(vin, vss, vout, vref, gate, mil);
         I(mil, vout) <+ gz * V(mil, vout);
 
         // decoupling, quiescent current and the core's VOUT pin
-        // The sense node idles at 0 and is held there by a wall ten times as stiff as the clamp.
+        // The threshold's spare current, clamp_isat at the idle end, helps the drive until the
+        // threshold saturates, so the sense node rests partly swung just below the onset. A wall
+        // ten times as stiff as the clamp keeps the node from passing its idle end.
         drive = clamp_isat * tanh(clamp_g * (vlag - clamp_von) / clamp_isat);
         wk = V(sense, vss);
         iclamp = clamp_gk * hinge(wk, 1, 0.02);
-        I(sense, vss) <+ clamp_ck * ddt(wk) - drive + iclamp - 10 * clamp_gk * hinge(-wk, 0, 0.02);
+        I(sense, vss) <+ clamp_ck * ddt(wk) - drive - clamp_isat * (1 - tanh(wk / clamp_ws)) + iclamp
+            - 10 * clamp_gk * hinge(-wk, 0, 0.02);
         I(vout, vss) <+ cload * ddt(V(vout, vss));
         I(vin, vss) <+ iq + kin * ip;
         I(vout, vss) <+ iout0 + kout * ip + iclamp;

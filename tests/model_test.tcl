@@ -59,7 +59,7 @@ set known [dict create ispec 1e-4 vt 0.8 slope [expr {1.3 * $ut}] theta 0.2 gm1 
     conductance 1e-6 cfb 0.5e-12 c1_off 0.6e-12 c1_on 0.4e-12 cc 7e-12 cgd1 0.25e-12 cgd2 0.3e-12 cgd3 0.35e-12 \
     rz1 600.0 rz3 100.0 gkeep 50e-6 lambda 0.1 divider 45e-6 iq 25e-6 kin 0.01 iout0 1e-6 kout 0.01 cload 224e-12 \
     steering {0.0 8.3 0.5 6.0} source 11.8e-6 sink 12.2e-6 kp0 0.05 kp1 4000.0 kn0 0.045 kn1 4500.0 lamp 0.02 lamn 0.035 \
-    onset 0.037 gain 4.9e-3 isat 6.1e-4 ck 1e-11 gk 1.2e-3]
+    onset 0.037 gain 4.9e-3 isat 6.1e-4 ck 1e-11 gk 1.2e-3 ws 0.35]
 
 proc known_op {known} {
     set op [dict create vin 1.8 vref 0.6]
@@ -156,18 +156,23 @@ proc known_fb {known} {
     return $table
 }
 
-# The clamp's response to a step 25 mV past its onset and back, from the model's own sense node
+# The clamp's responses to steps 8 and 25 mV past its onset and back, from the model's own sense node
 proc known_step {known} {
     set clamp [dict create onset [dict get $known onset] gain [dict get $known gain] isat [dict get $known isat]]
-    set high [expr {[dict get $known onset] + 0.025}]
+    set sense [dict create ck [dict get $known ck] gk [dict get $known gk] ws [dict get $known ws]]
     set times {}
-    set overdrives {}
     for {set k 0} {$k <= 500} {incr k} {
         lappend times [expr {1e-9 * $k}]
-        lappend overdrives [expr {$k > 50 && $k <= 350 ? $high : 0.0}]
     }
-    set currents [model::clamp_response $overdrives 1e-9 $clamp [dict get $known tstage] [dict get $known ck] [dict get $known gk]]
-    return [dict create file clamp.dat scale $times overdrive $overdrives ipin [lmap i $currents {expr {1.7e-6 + $i}}]]
+    set table [dict create file clamp.dat scale $times]
+    foreach index {1 2} past {0.008 0.025} {
+        set high [expr {[dict get $known onset] + $past}]
+        set overdrives [lmap time $times {expr {$time > 50.5e-9 && $time < 350.5e-9 ? $high : 0.0}}]
+        set currents [model::clamp_response $overdrives 1e-9 $clamp [dict get $known tstage] $sense]
+        dict set table overdrive$index $overdrives
+        dict set table ipin$index [lmap i $currents {expr {1.7e-6 + $i}}]
+    }
+    return $table
 }
 
 # A gate sweep of the pass device, drain at the 1 mA point
@@ -238,6 +243,9 @@ try {
     check "clamp saturation" [dict get $parameters clamp_isat] 6.1e-4 0.005
     check "clamp's sense node" [dict get $parameters clamp_ck] 1e-11 0.02
     check "clamp's current past its swing" [dict get $parameters clamp_gk] 1.2e-3 0.03
+    check "clamp's sense node swing" [dict get $parameters clamp_ws] 0.35 0.03
+    report "model's clamp at rest against the FB sweep" \
+        [expr {[dict get $figures model_vout_pin_err_ua] < 12.0 ? {} : [list "[dict get $figures model_vout_pin_err_ua] uA"]}]
     check "VOUT pin's rise at 0.1 V" [dict get $figures vout_pin_rise_ua] \
         [expr {1e6 * 6.1e-4 * tanh(4.9e-3 * 0.063 / 6.1e-4)}] 0.01
     check "design: C1 at 2 mA" [dict get $design c13] \
@@ -312,6 +320,18 @@ try {
     check_failure "pass fit with too few points" {model::fit_pass [lrange $plain 0 4]} {at least 8}
     check_failure "pass fit through a negative current" {model::fit_pass [lreplace $plain 3 3 {0.8 -1e-4}]} {not positive}
 
+    # Gauss-Newton on a known exponential, from a start well off
+    puts "model_test: Gauss-Newton"
+    proc exponential_misses {trial} {
+        lassign $trial a b
+        return [lmap x {0.0 0.5 1.0 1.5 2.0} {expr {$a * exp($b * $x) - 2.0 * exp(-0.7 * $x)}}]
+    }
+    lassign [model::gauss_newton exponential_misses {1.0 -0.2} {1e-6 1e-6} 20] trial misses sum
+    check "Gauss-Newton amplitude" [lindex $trial 0] 2.0 1e-6
+    check "Gauss-Newton rate" [lindex $trial 1] -0.7 1e-6
+    lassign [model::gauss_newton exponential_misses {1.0 -0.2} {1e-6 1e-6} 1] trial
+    report "Gauss-Newton stops at its count" [expr {abs([lindex $trial 0] - 2.0) > 1e-3 ? {} : [list "converged in one step"]}]
+
     # The pair's steering from the FB sweep
     puts "model_test: first-stage steering"
     set steering [model::fit_steering $fb]
@@ -373,17 +393,21 @@ try {
     check_failure "FB sweep short of 0.5 V above VREF" {model::fit_clamp $short} {does not run}
     set step [known_step $known]
     set sense [model::fit_clamp_step $step $pin 10e-9]
-    check "clamp's sense node from its step" [dict get $sense ck] 1e-11 0.02
-    check "clamp's dead time, model against record" [dict get $sense model_on] [dict get $sense on] 0.02
+    check "clamp's sense node from its steps" [dict get $sense ck] 1e-11 0.02
+    check "clamp's swing from its steps" [dict get $sense ws] 0.35 0.03
+    check "clamp's dead time just past the onset, model against record" [dict get $sense model_near_on] [dict get $sense near_on] 0.02
+    check "clamp's dead time well past the onset, model against record" [dict get $sense model_far_on] [dict get $sense far_on] 0.02
+    report "dead time shorter for the larger step" [expr {[dict get $sense far_on] < [dict get $sense near_on] ? {} : [list "not shorter"]}]
     set bad $step
-    dict set bad ipin [lmap value [dict get $step ipin] {expr {2 * $value}}]
-    check_failure "clamp step twice the FB sweep's current" {model::fit_clamp_step $bad $pin 10e-9} {holds}
+    dict set bad ipin2 [lmap value [dict get $step ipin2] {expr {2 * $value}}]
+    check_failure "clamp step twice the FB sweep's current" {model::fit_clamp_step $bad $pin 10e-9} {holds .* after step 2}
     set bad $step
-    dict set bad ipin [lmap value [dict get $step ipin] {expr {3.4e-6 - $value}}]
-    check_failure "clamp step with a swapped sign" {model::fit_clamp_step $bad $pin 10e-9} {held current.*not positive}
+    dict set bad ipin1 [lmap value [dict get $step ipin1] {expr {3.4e-6 - $value}}]
+    check_failure "clamp step with a swapped sign" {model::fit_clamp_step $bad $pin 10e-9} {held current in ipin1.*not positive}
     set bad $step
-    dict set bad overdrive [lrepeat 501 0.0]
-    check_failure "clamp record with no step" {model::fit_clamp_step $bad $pin 10e-9} {does not step}
+    dict set bad overdrive2 [lrepeat 501 0.0]
+    check_failure "clamp record with no step" {model::fit_clamp_step $bad $pin 10e-9} {overdrive2 does not step}
+    check_failure "clamp record without its second step" {model::fit_clamp_step [dict remove $step ipin2] $pin 10e-9} {no column ipin2}
 
     # Overshoot peak between two times
     check "highest output inside a window" [model::highest {0 1 2 3 4} {1.0 1.3 1.1 1.2 1.4} 0.5 3.5 release] 1.3

@@ -99,13 +99,14 @@ proc main {} {
     measure::require_increasing $pass
     set cload [dict get [model::read_print load.txt {cload}] cload]
 
-    # Step the overdrive 25 mV past the clamp's onset, where it must first swing its sense node
+    # Step the overdrive 8 and 25 mV past the clamp's onset, where it must first swing its sense node
     set pin [model::fit_clamp $fb]
     set step {}
     if {[dict get $pin gain] > 0} {
-        write_lines clamp_step.sp [list ".param clamp_step=[format %.6g [expr {[dict get $pin onset] + 0.025}]]"]
+        write_lines clamp_step.sp [list ".param clamp_near=[format %.6g [expr {[dict get $pin onset] + 0.008}]]\
+            clamp_far=[format %.6g [expr {[dict get $pin onset] + 0.025}]]"]
         simulate char_clamp
-        set step [measure::read_table clamp.dat {overdrive ipin}]
+        set step [measure::read_table clamp.dat {overdrive1 ipin1 overdrive2 ipin2}]
         measure::require_increasing $step
     } else {
         progress "the core's VOUT pin carries no clamp current, so char_clamp.sp is not run"

@@ -1,4 +1,4 @@
-farrail model characterisation, the release clamp's response to a step of the FB overdrive
+farrail model characterisation, the release clamp's response to steps of the FB overdrive
 .include corner.sp
 .include levels.sp
 .include core_mil.sp
@@ -19,22 +19,27 @@ RREF vrefs vref 10k
 VBR vbr 0 1.8
 VEN en 0 1.8
 
-* FB stepped from VREF to past the clamp's onset and back, 1 ns edges
-VFD fd vref pwl(0 0 50n 0 51n {clamp_step} 350n {clamp_step} 351n 0 500n 0)
+* FB stepped from VREF to just past the clamp's onset and to well past it, and back, 1 ns edges
+VF1 f1 vref pwl(0 0 50n 0 51n {clamp_near} 350n {clamp_near} 351n 0 500n 0)
+VF2 f2 vref pwl(0 0 50n 0 51n {clamp_far} 350n {clamp_far} 351n 0 500n 0)
 
 * GATE and VOUT held at the 0.1 mA level, the current into the core's VOUT pin
 VGC gc 0 {gate1}
-VOC oc 0 {vout1}
 VDC dr 0 {vout1}
-XC vin vref vbr en fd gc oc dr mc held
+VO1 o1 0 {vout1}
+VO2 o2 0 {vout1}
+X1 vin vref vbr en f1 gc o1 dr m1 held
+X2 vin vref vbr en f2 gc o2 dr m2 held
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(fd) v(vref) i(VOC)
+save v(f1) v(f2) v(vref) i(VO1) i(VO2)
 tran 0.5n 500n 0 0.5n
-let overdrive = v(fd) - v(vref)
-let ipin = -i(VOC)
-wrdata clamp.dat overdrive ipin
+let overdrive1 = v(f1) - v(vref)
+let overdrive2 = v(f2) - v(vref)
+let ipin1 = -i(VO1)
+let ipin2 = -i(VO2)
+wrdata clamp.dat overdrive1 ipin1 overdrive2 ipin2
 .endc
 .end

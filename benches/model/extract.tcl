@@ -258,6 +258,49 @@ proc model::pass_misses {points ispec theta} {
     return [list $sum $vt $slope]
 }
 
+# Refine a trial by Gauss-Newton steps on the misses that a command prefix returns for it
+# The Jacobian is taken by forward differences of the given sizes, a step that does not lower the
+# squared misses is halved up to eight times, and the search stops after a count of steps or once
+# a step gains less than a millionth. Returns {trial misses sum}.
+proc model::gauss_newton {command trial deltas count} {
+    set misses [{*}$command $trial]
+    set sum [sum_squares $misses]
+    for {set iteration 0} {$iteration < $count} {incr iteration} {
+        set columns {}
+        foreach value $trial delta $deltas k [lsearch -all $trial *] {
+            set moved [{*}$command [lreplace $trial $k $k [expr {$value + $delta}]]]
+            lappend columns [lmap a $moved b $misses {expr {($a - $b) / $delta}}]
+        }
+        set rows {}
+        foreach miss $misses i [lsearch -all $misses *] {
+            lappend rows [lmap column $columns {lindex $column $i}]
+        }
+        if {[catch {least_squares $rows [lmap miss $misses {expr {-$miss}}]} change]} {
+            break
+        }
+        for {set halving 0} {$halving < 8} {incr halving} {
+            set next [lmap value $trial step $change {expr {$value + $step}}]
+            set next_misses [{*}$command $next]
+            set next_sum [sum_squares $next_misses]
+            if {$next_sum < $sum} {
+                break
+            }
+            set change [lmap step $change {expr {0.5 * $step}}]
+        }
+        if {$next_sum >= $sum} {
+            break
+        }
+        set settled [expr {$sum - $next_sum < 1e-6 * $sum}]
+        set trial $next
+        set misses $next_misses
+        set sum $next_sum
+        if {$settled} {
+            break
+        }
+    }
+    return [list $trial $misses $sum]
+}
+
 # Minimise a one-argument script over an interval by golden section, a fixed count of steps
 proc model::golden {script low high count} {
     set ratio [expr {(sqrt(5) - 1) / 2}]
@@ -514,38 +557,10 @@ proc model::fit_output {curves steering vin} {
     }
     lassign [least_squares $rows $rhs] lamp lamn
 
-    # Refine all six by Gauss-Newton, halving a step that does not lower the misses
-    set trial [list $kp0 $kp1 $kn0 $kn1 $lamp $lamn]
-    set floors [list 1e-3 [expr {1e-3 / $source}] 1e-3 [expr {1e-3 / $sink}] 1e-3 1e-3]
-    set misses [mirror_misses $loaded $vin $trial]
-    set sum [tcl::mathop::+ {*}[lmap miss $misses {expr {$miss ** 2}}]]
-    for {set iteration 0} {$iteration < 6} {incr iteration} {
-        set columns {}
-        foreach value $trial floor $floors k {0 1 2 3 4 5} {
-            set delta [expr {max(1e-4 * abs($value), 1e-4 * $floor)}]
-            set moved [mirror_misses $loaded $vin [lreplace $trial $k $k [expr {$value + $delta}]]]
-            lappend columns [lmap a $moved b $misses {expr {($a - $b) / $delta}}]
-        }
-        set rows [lmap i [lsearch -all $misses *] {lmap column $columns {lindex $column $i}}]
-        if {[catch {least_squares $rows [lmap miss $misses {expr {-$miss}}]} change]} {
-            break
-        }
-        for {set halving 0} {$halving < 8} {incr halving} {
-            set next [lmap value $trial step $change {expr {$value + $step}}]
-            set next_misses [mirror_misses $loaded $vin $next]
-            set next_sum [tcl::mathop::+ {*}[lmap miss $next_misses {expr {$miss ** 2}}]]
-            if {$next_sum < $sum} {
-                break
-            }
-            set change [lmap step $change {expr {0.5 * $step}}]
-        }
-        if {$next_sum >= $sum} {
-            break
-        }
-        set trial $next
-        set misses $next_misses
-        set sum $next_sum
-    }
+    # Refine all six together
+    set deltas [list 1e-5 [expr {1e-5 / $source}] 1e-5 [expr {1e-5 / $sink}] 1e-5 1e-5]
+    lassign [gauss_newton [list model::mirror_misses $loaded $vin] [list $kp0 $kp1 $kn0 $kn1 $lamp $lamn] $deltas 6] \
+        trial misses sum
     lassign $trial kp0 kp1 kn0 kn1 lamp lamn
     positive $kp0 "the pull-up's knee at no current"
     positive [expr {$kp0 + $kp1 * $source}] "the pull-up's knee at full current"
@@ -708,16 +723,21 @@ proc model::fit_clamp {table} {
 }
 
 # Step the clamp's sense node by implicit Euler, solving its equation by Newton's method
-# The node idles at 0, held there by a wall ten times as stiff as the clamp, and the clamp conducts
-# gk per unit past 1. The equation's slope never falls below ck / dt, so Newton's method converges.
-proc model::sense_step {previous drive ck gk dt} {
+# The node idles at 0 and the clamp conducts gk per unit past 1. The threshold's spare current,
+# isat at the idle end and fading over ws, helps the drive, and a wall ten times as stiff as the
+# clamp stops the node at its idle end. Newton's steps are held to half a unit, since the
+# equation is nearly flat between the wall and the clamp when dt is long.
+proc model::sense_step {previous drive isat sense dt} {
+    dict with sense {}
     set w $previous
-    for {set iteration 0} {$iteration < 30} {incr iteration} {
+    for {set iteration 0} {$iteration < 60} {incr iteration} {
         set on [expr {$gk * [hinge $w 1.0 0.02]}]
         set wall [expr {10 * $gk * [hinge [expr {-$w}] 0.0 0.02]}]
-        set miss [expr {$ck * ($w - $previous) / $dt - $drive + $on - $wall}]
-        set slope [expr {$ck / $dt + $gk * [sigmoid [expr {($w - 1.0) / 0.02}]] + 10 * $gk * [sigmoid [expr {-$w / 0.02}]]}]
-        set change [expr {$miss / $slope}]
+        set spare [expr {$isat * (1 - tanh($w / $ws))}]
+        set miss [expr {$ck * ($w - $previous) / $dt - $drive - $spare + $on - $wall}]
+        set slope [expr {$ck / $dt + $isat / $ws * [sech2 [expr {$w / $ws}]]
+            + $gk * [sigmoid [expr {($w - 1.0) / 0.02}]] + 10 * $gk * [sigmoid [expr {-$w / 0.02}]]}]
+        set change [expr {max(-0.5, min(0.5, $miss / $slope))}]
         set w [expr {$w - $change}]
         if {abs($change) < 1e-9} break
     }
@@ -733,20 +753,10 @@ proc model::sigmoid {u} {
     return [expr {$e / (1 + $e)}]
 }
 
-# The model's clamp currents over a uniform grid of overdrives, from rest at the first one
-proc model::clamp_response {overdrives dt clamp tstage ck gk} {
-    set lag [lindex $overdrives 0]
-    set w 0.0
-    for {set step 0} {$step < 20} {incr step} {
-        set w [sense_step $w [clamp_drive $clamp $lag] $ck $gk 1e-6]
-    }
-    set currents {}
-    foreach x $overdrives {
-        set lag [expr {($lag + $dt / $tstage * $x) / (1 + $dt / $tstage)}]
-        set w [sense_step $w [clamp_drive $clamp $lag] $ck $gk $dt]
-        lappend currents [expr {$gk * [hinge $w 1.0 0.02]}]
-    }
-    return $currents
+# Squared hyperbolic secant, safe for large u
+proc model::sech2 {u} {
+    set e [expr {exp(-2 * abs($u))}]
+    return [expr {4 * $e / (1 + $e) ** 2}]
 }
 
 # The clamp's drive, its current held at an overdrive, negative below the onset
@@ -755,20 +765,53 @@ proc model::clamp_drive {clamp overdrive} {
     return [expr {$isat * tanh($gain * ($overdrive - $onset) / $isat)}]
 }
 
-# Squared misses of the clamp's step response for a trial sense node
-proc model::step_misses {overdrives rises dt clamp tstage ck tau} {
-    set sum 0.0
-    foreach current [clamp_response $overdrives $dt $clamp $tstage $ck [expr {$ck / $tau}]] rise $rises {
-        set sum [expr {$sum + ($current - $rise) ** 2}]
+# The sense node at rest at an overdrive, by long implicit steps from the idle end
+proc model::sense_rest {clamp sense overdrive} {
+    set w 0.0
+    for {set step 0} {$step < 40} {incr step} {
+        set previous $w
+        set w [sense_step $w [clamp_drive $clamp $overdrive] [dict get $clamp isat] $sense 1e-6]
+        if {abs($w - $previous) < 1e-9} break
     }
-    return $sum
+    return $w
 }
 
-# Misses of the clamp's step response for a trial {ln ck, ln tau}
-proc model::step_response_misses {overdrives rises dt clamp tstage trial} {
-    set ck [expr {exp([lindex $trial 0])}]
-    set gk [expr {$ck / exp([lindex $trial 1])}]
-    return [lmap current [clamp_response $overdrives $dt $clamp $tstage $ck $gk] rise $rises {expr {$current - $rise}}]
+# The model's clamp currents over a uniform grid of overdrives, from rest at the first one
+proc model::clamp_response {overdrives dt clamp tstage sense} {
+    set lag [lindex $overdrives 0]
+    set w [sense_rest $clamp $sense $lag]
+    set isat [dict get $clamp isat]
+    set gk [dict get $sense gk]
+    set currents {}
+    foreach x $overdrives {
+        set lag [expr {($lag + $dt / $tstage * $x) / (1 + $dt / $tstage)}]
+        set w [sense_step $w [clamp_drive $clamp $lag] $isat $sense $dt]
+        lappend currents [expr {$gk * [hinge $w 1.0 0.02]}]
+    }
+    return $currents
+}
+
+# Misses of the clamp's step responses for a trial {ln ck, ln tau, ln ws}, tau = ck / gk
+proc model::step_response_misses {records dt clamp tstage trial} {
+    lassign [lmap value $trial {expr {exp($value)}}] ck tau ws
+    set sense [dict create ck $ck gk [expr {$ck / $tau}] ws $ws]
+    set misses {}
+    foreach record $records {
+        lassign $record overdrives rises
+        foreach current [clamp_response $overdrives $dt $clamp $tstage $sense] rise $rises {
+            lappend misses [expr {$current - $rise}]
+        }
+    }
+    return $misses
+}
+
+# Sum of squares of a list
+proc model::sum_squares {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value ** 2}]
+    }
+    return $sum
 }
 
 # Time at which a series first crosses a level after a time
@@ -783,103 +826,95 @@ proc model::crossing_after {times values level start direction} {
     return {}
 }
 
-# Fit the clamp's sense node to its response to a step of the overdrive and back
-# The record is resampled at 1 ns. The capacitance sets the dead time before the clamp conducts,
-# and ck / gk its rise; both are searched on a log scale by golden sections. Returns ck, gk, the
-# rms miss, and the measured and fitted times to half the held current after each edge.
+# Read one step record of the clamp at 1 ns, with its edges, held current and half-current times
+proc model::clamp_record {table k clamp grid} {
+    set name [dict get $table file]
+    foreach column [list overdrive$k ipin$k] {
+        if {![dict exists $table $column]} {
+            fail "$name: no column $column"
+        }
+    }
+    set overdrives [resample [dict get $table scale] [dict get $table overdrive$k] $grid]
+    set currents [resample [dict get $table scale] [dict get $table ipin$k] $grid]
+    set base [lindex $currents 0]
+    set rises [lmap i $currents {expr {$i - $base}}]
+    set high [tcl::mathfunc::max {*}$overdrives]
+    set up [crossing_after $grid $overdrives [expr {0.5 * $high}] 0 rise]
+    set down [expr {$up eq {} ? {} : [crossing_after $grid $overdrives [expr {0.5 * $high}] $up fall]}]
+    if {$up eq {} || $down eq {}} {
+        fail "$name: overdrive$k does not step up and back"
+    }
+    set held [positive [measure::value_at $grid $rises [expr {$down - 2e-9}]] "$name: the clamp's held current in ipin$k"]
+    set expected [clamp_current $clamp $high]
+    if {abs($held / $expected - 1) > 0.2} {
+        fail "$name: the clamp holds [format %.3g [expr {$held * 1e6}]] uA after step $k, against\
+            [format %.3g [expr {$expected * 1e6}]] uA from the FB sweep"
+    }
+    set on [crossing_after $grid $rises [expr {0.5 * $held}] $up rise]
+    set off [crossing_after $grid $rises [expr {0.5 * $held}] $down fall]
+    if {$on eq {} || $off eq {}} {
+        fail "$name: the clamp's current in ipin$k does not cross half its held value after each edge"
+    }
+    return [dict create overdrives $overdrives rises $rises high $high up $up down $down held $held \
+        on [expr {$on - $up}] off [expr {$off - $down}]]
+}
+
+# Fit the clamp's sense node to its responses to two steps of the overdrive and back
+# The records are resampled at 1 ns. The capacitance sets the dead time before the clamp
+# conducts, ck / gk its rise, and ws how much sooner a step just past the onset gets there; all
+# three are fitted on log scales. Returns ck, gk, ws, the rms miss and, for each step, the
+# measured and fitted times to half the held current after each edge.
 proc model::fit_clamp_step {table clamp tstage} {
     set name [dict get $table file]
-    set times [dict get $table scale]
-    set overdrive [dict get $table overdrive]
-    set current [dict get $table ipin]
-    set base [lindex $current 0]
-
-    # Resample at 1 ns
     set dt 1e-9
-    set count [expr {int([lindex $times end] / $dt)}]
+    set count [expr {int([lindex [dict get $table scale] end] / $dt)}]
     set grid {}
     for {set k 0} {$k <= $count} {incr k} {
         lappend grid [expr {$k * $dt}]
     }
-    set overdrives [resample $times $overdrive $grid]
-    set rises [lmap i [resample $times $current $grid] {expr {$i - $base}}]
+    set steps [list [clamp_record $table 1 $clamp $grid] [clamp_record $table 2 $clamp $grid]]
+    set records [lmap step $steps {list [dict get $step overdrives] [dict get $step rises]}]
 
-    # Find the edges and the held current
-    set high [tcl::mathfunc::max {*}$overdrive]
-    set up [crossing_after $grid $overdrives [expr {0.5 * $high}] 0 rise]
-    set down [crossing_after $grid $overdrives [expr {0.5 * $high}] $up fall]
-    if {$up eq {} || $down eq {}} {
-        fail "$name: the overdrive does not step up and back"
-    }
-    set held [positive [measure::value_at $grid $rises [expr {$down - 2e-9}]] "$name: the clamp's held current"]
-    set expected [clamp_current $clamp $high]
-    if {abs($held / $expected - 1) > 0.2} {
-        fail "$name: the clamp holds [format %.3g [expr {$held * 1e6}]] uA after the step, against\
-            [format %.3g [expr {$expected * 1e6}]] uA from the FB sweep"
-    }
-    set measured_on [crossing_after $grid $rises [expr {0.5 * $held}] $up rise]
-    set measured_off [crossing_after $grid $rises [expr {0.5 * $held}] $down fall]
-    if {$measured_on eq {} || $measured_off eq {}} {
-        fail "$name: the clamp's current does not cross half its held value after each edge"
-    }
-
-    # Search the capacitance and the rise time on log scales, then finish by Gauss-Newton steps
-    set drive [clamp_drive $clamp $high]
-    set ck [expr {$drive * max($measured_on - $up, $dt)}]
-    set tau 5e-9
-    set exponent [golden [list {value} "model::step_misses {$overdrives} {$rises} $dt {$clamp} $tstage \[expr {10 ** \$value}\] $tau"] \
-        [expr {log10($ck) - 1}] [expr {log10($ck) + 1}] 10]
-    set ck [expr {10 ** $exponent}]
-    set exponent [golden [list {value} "model::step_misses {$overdrives} {$rises} $dt {$clamp} $tstage $ck \[expr {10 ** \$value}\]"] \
-        -10.0 -7.0 10]
-    set tau [expr {10 ** $exponent}]
-    set trial [list [expr {log($ck)}] [expr {log($tau)}]]
-    set misses [step_response_misses $overdrives $rises $dt $clamp $tstage $trial]
-    set sum [tcl::mathop::+ {*}[lmap miss $misses {expr {$miss ** 2}}]]
-    for {set iteration 0} {$iteration < 8} {incr iteration} {
-        set columns {}
-        foreach k {0 1} {
-            set moved [step_response_misses $overdrives $rises $dt $clamp $tstage \
-                [lreplace $trial $k $k [expr {[lindex $trial $k] + 1e-4}]]]
-            lappend columns [lmap a $moved b $misses {expr {($a - $b) / 1e-4}}]
-        }
-        set rows [lmap a [lindex $columns 0] b [lindex $columns 1] {list $a $b}]
-        if {[catch {least_squares $rows [lmap miss $misses {expr {-$miss}}]} change]} {
-            break
-        }
-        for {set halving 0} {$halving < 8} {incr halving} {
-            set next [lmap value $trial step $change {expr {$value + $step}}]
-            set next_misses [step_response_misses $overdrives $rises $dt $clamp $tstage $next]
-            set next_sum [tcl::mathop::+ {*}[lmap miss $next_misses {expr {$miss ** 2}}]]
-            if {$next_sum < $sum} {
-                break
-            }
-            set change [lmap step $change {expr {0.5 * $step}}]
-        }
-        if {$next_sum >= $sum} {
-            break
-        }
-        set trial $next
-        set misses $next_misses
-        set sum $next_sum
-    }
-    set ck [expr {exp([lindex $trial 0])}]
-    set gk [expr {$ck / exp([lindex $trial 1])}]
+    # Start from the dead time of the larger step, a rise of 5 ns and a swing of 0.3
+    set far [lindex $steps 1]
+    set ck [expr {[clamp_drive $clamp [dict get $far high]] * max([dict get $far on], $dt)}]
+    set trial [list [expr {log($ck)}] [expr {log(5e-9)}] [expr {log(0.3)}]]
+    lassign [gauss_newton [list model::step_response_misses $records $dt $clamp $tstage] $trial {1e-4 1e-4 1e-4} 8] \
+        trial misses sum
+    lassign [lmap value $trial {expr {exp($value)}}] ck tau ws
+    set sense [dict create ck $ck gk [expr {$ck / $tau}] ws $ws]
 
     # Report the misses and the half-current times
-    set fitted [clamp_response $overdrives $dt $clamp $tstage $ck $gk]
-    set sum 0.0
-    foreach value $fitted rise $rises {
-        set sum [expr {$sum + ($value - $rise) ** 2}]
+    set rms [expr {sqrt($sum / [llength $misses])}]
+    if {$rms > 0.2 * [dict get $far held]} {
+        fail "$name: the clamp's step responses miss the fitted sense node by [format %.3g [expr {$rms * 1e6}]] uA rms"
     }
-    set rms [expr {sqrt($sum / [llength $rises])}]
-    if {$rms > 0.2 * $held} {
-        fail "$name: the clamp's step response misses the fitted sense node by [format %.3g [expr {$rms * 1e6}]] uA rms"
+    set result [dict merge $sense [dict create rms $rms]]
+    foreach step $steps label {near far} {
+        set fitted [clamp_response [dict get $step overdrives] $dt $clamp $tstage $sense]
+        set half [expr {0.5 * [dict get $step held]}]
+        set on [crossing_after $grid $fitted $half [dict get $step up] rise]
+        set off [crossing_after $grid $fitted $half [dict get $step down] fall]
+        dict set result ${label}_on [dict get $step on]
+        dict set result ${label}_off [dict get $step off]
+        dict set result model_${label}_on [expr {$on eq {} ? -1 : $on - [dict get $step up]}]
+        dict set result model_${label}_off [expr {$off eq {} ? -1 : $off - [dict get $step down]}]
     }
-    set model_on [crossing_after $grid $fitted [expr {0.5 * $held}] $up rise]
-    set model_off [crossing_after $grid $fitted [expr {0.5 * $held}] $down fall]
-    return [dict create ck $ck gk $gk rms $rms on [expr {$measured_on - $up}] off [expr {$measured_off - $down}] \
-        model_on [expr {$model_on eq {} ? -1 : $model_on - $up}] model_off [expr {$model_off eq {} ? -1 : $model_off - $down}]]
+    return $result
+}
+
+# The model's clamp current at rest against the FB sweep, as the largest miss
+proc model::clamp_rest_miss {table clamp sense} {
+    set overdrive [dict get $table scale]
+    set current [dict get $table ipin]
+    set base [measure::value_at $overdrive $current 0.0]
+    set worst 0.0
+    foreach x $overdrive i $current k [lsearch -all $overdrive *] {
+        if {$x < -0.1 || $k % 5} continue
+        set rest [expr {[dict get $sense gk] * [hinge [sense_rest $clamp $sense $x] 1.0 0.02]}]
+        set worst [expr {max($worst, abs($rest - ($i - $base)))}]
+    }
+    return $worst
 }
 
 # Interpolate a series onto a rising grid in one pass
@@ -1250,7 +1285,16 @@ proc model::parameters {op ac dc fb stage pass cload pin step temperature} {
     if {[dict get $pin gain] > 0} {
         set sense [fit_clamp_step $step $pin $tstage]
     } else {
-        set sense [dict create ck 1e-12 gk 1e-3 rms 0.0 on 0.0 off 0.0 model_on 0.0 model_off 0.0]
+        set sense [dict create ck 1e-12 gk 1e-3 ws 0.3 rms 0.0]
+        foreach label {near far} {
+            foreach key [list ${label}_on ${label}_off model_${label}_on model_${label}_off] {
+                dict set sense $key 0.0
+            }
+        }
+    }
+    set rest_miss [clamp_rest_miss $fb $pin $sense]
+    if {$rest_miss > 0.05 * max([dict get $pin isat], 1e-6)} {
+        fail "the model's clamp at rest misses the FB sweep by [format %.3g [expr {$rest_miss * 1e6}]] uA"
     }
 
     positive $cload "load capacitance"
@@ -1262,7 +1306,7 @@ proc model::parameters {op ac dc fb stage pass cload pin step temperature} {
         ispec $ispec vtp $vt np $np theta $theta lambda $lambda vsd0 $vsd0 \
         beta $beta rdiv $rdiv cfb $cfb cload $cload iq $iq kin $kin iout0 $iout0 kout $kout \
         clamp_von [dict get $pin onset] clamp_g [dict get $pin gain] clamp_isat [dict get $pin isat] \
-        clamp_ck [dict get $sense ck] clamp_gk [dict get $sense gk]]
+        clamp_ck [dict get $sense ck] clamp_gk [dict get $sense gk] clamp_ws [dict get $sense ws]]
 
     # Shift the steering so that the stage balances at the 1 mA point
     set overdrive [expr {[dict get $op fb2] - $vref}]
@@ -1304,8 +1348,10 @@ proc model::parameters {op ac dc fb stage pass cload pin step temperature} {
         clamp_onset_mv [expr {[dict get $pin onset] * 1e3}] clamp_gain_ms [expr {[dict get $pin gain] * 1e3}] \
         clamp_isat_ua [expr {[dict get $pin isat] * 1e6}] \
         vout_pin_rise_ua [expr {[dict get $pin rise] * 1e6}] vout_pin_fit_err_ua [expr {[dict get $pin worst] * 1e6}] \
-        clamp_on_ns [expr {[dict get $sense on] * 1e9}] model_clamp_on_ns [expr {[dict get $sense model_on] * 1e9}] \
-        clamp_off_ns [expr {[dict get $sense off] * 1e9}] model_clamp_off_ns [expr {[dict get $sense model_off] * 1e9}] \
+        model_vout_pin_err_ua [expr {$rest_miss * 1e6}] clamp_sense_swing [dict get $sense ws] \
+        clamp_near_on_ns [expr {[dict get $sense near_on] * 1e9}] model_clamp_near_on_ns [expr {[dict get $sense model_near_on] * 1e9}] \
+        clamp_on_ns [expr {[dict get $sense far_on] * 1e9}] model_clamp_on_ns [expr {[dict get $sense model_far_on] * 1e9}] \
+        clamp_off_ns [expr {[dict get $sense far_off] * 1e9}] model_clamp_off_ns [expr {[dict get $sense model_far_off] * 1e9}] \
         clamp_step_fit_err_ua [expr {[dict get $sense rms] * 1e6}]]
 
     # What the design's equations need, at 0.1 and 2 mA
