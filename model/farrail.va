@@ -14,7 +14,7 @@ module farrail_model(vin, vss, vout, vref, gate, mil);
     parameter real s1 = 14;           // (1/V)
     parameter real s2 = 0;            // (1/V^2)
     parameter real s3 = 0;            // (1/V^3)
-    parameter real vos = 0;           // FB - VREF at which the stage balances at the 1 mA point (V)
+    parameter real vos = 0;           // shift of x that balances the stage at the 1 mA point (V)
     parameter real c1 = 0.6p;         // GATE to VIN with the pass device off: overlap, drains, wiring (F)
     parameter real c1on = 0.4p;       // added to it as the pass device's channel forms (F)
 

@@ -35,7 +35,7 @@ X2 vin vref vbr en f2 gc o2 dr m2 held
 set wr_singlescale
 set wr_vecnames
 save v(f1) v(f2) v(vref) i(VO1) i(VO2)
-tran 0.5n 500n 0 0.5n
+tran 1n 500n 0 1n
 let overdrive1 = v(f1) - v(vref)
 let overdrive2 = v(f2) - v(vref)
 let ipin1 = -i(VO1)
