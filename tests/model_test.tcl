@@ -408,6 +408,10 @@ try {
     dict set bad overdrive2 [lrepeat 501 0.0]
     check_failure "clamp record with no step" {model::fit_clamp_step $bad $pin 10e-9} {overdrive2 does not step}
     check_failure "clamp record without its second step" {model::fit_clamp_step [dict remove $step ipin2] $pin 10e-9} {no column ipin2}
+    set rest [model::clamp_rest_miss $fb $pin [dict create ck 1e-11 gk 1.2e-3 ws 0.35]]
+    report "clamp at rest close to its sweep" [expr {$rest < 0.02 * 6.1e-4 ? {} : [list "miss $rest A"]}]
+    set rest [model::clamp_rest_miss $fb $pin [dict create ck 1e-11 gk 1.2e-3 ws 3.0]]
+    report "clamp at rest far from its sweep with a wide swing" [expr {$rest > 0.05 * 6.1e-4 ? {} : [list "miss only $rest A"]}]
 
     # Overshoot peak between two times
     check "highest output inside a window" [model::highest {0 1 2 3 4} {1.0 1.3 1.1 1.2 1.4} 0.5 3.5 release] 1.3
