@@ -5,7 +5,7 @@ CORNER  ?= tt_25_1v80
 LOAD    ?= 1m
 CORNERS := $(shell sed -n 's/^name = "\(.*_.*_.*\)"$$/\1/p' signoff/farrail.limits.toml)
 LOADED  := ac wake noise
-FIXED   := dc step rewake pd iq tran
+FIXED   := dc step rewake pd iq tran clamp
 
 .PHONY: sim test test-measure signoff layout extract layout-png model cdr datasheet check-args clean crossings
 

@@ -1,11 +1,14 @@
 # farrail design
 
-farrail is a two-stage regulator. The first stage is a PMOS pair (lvt, n-well at VIN) with an
-NMOS mirror load and a PMOS tail mirror fed from IBIAS. It compares FB = VOUT/2 with VREF and
-drives the gate of the pass device, a pfet_01v8 common-source stage that is the second stage.
-The Miller capacitor Cc runs from the pass gate (GATE) to an internal node MIL, and MIL reaches
-VOUT through M_z, a pfet_01v8_lvt in triode that is the nulling resistor. The chip's 200 pF MIM
-decoupling is the output load.
+farrail is a two-stage regulator. The first stage is a current-mirror transconductance amplifier:
+a PMOS pair (lvt, n-well at VIN) on a PMOS tail mirror fed from IBIAS, whose drains go to two NMOS
+diodes. The pass gate (GATE) is pulled down by three copies of the FB side's diode and pulled up
+by three copies of a PMOS diode, which is fed from the VREF side's diode through an NMOS
+turnaround. GATE therefore swings from about Vdsat_n to VIN - Vdsat_p. The pass device is a
+pfet_01v8 common-source stage, the second stage. The Miller capacitor Cc runs from GATE to an
+internal node MIL, and MIL reaches VOUT through M_z, a pfet_01v8_lvt in triode that is the
+nulling resistor. A release clamp sinks current from VOUT while the output stands well above its
+settled level after a load release. The chip's 200 pF MIM decoupling is the output load.
 
 M_z's gate ZG sits one Vsg below VOUT. M10, a diode-connected pfet_01v8_lvt with its source at
 VOUT, sets that Vsg while it carries I_p/N, a copy of the pass current made by the replica M11
@@ -13,11 +16,17 @@ VOUT, sets that Vsg while it carries I_p/N, a copy of the pass current made by t
 the pass current as 1/gm_p does. The technique follows "Lecture 23: MOS R and Slew Rate
 (revisited)", sections "Nulling Resistor in Series w/ Cc" and "Actual Implementation".
 
+The first cut of this design drove GATE from one side of the pair directly. Its output could not
+rise above the pair's common source, so at fast and hot devices with a 1.98 V supply and light
+load the pass device could not be turned down far enough (window 2 below). Revision 2 replaced
+that stage with the current-mirror stage described here.
+
 ## Small-signal model
 
-The first stage has transconductance gm1 (one side of the pair) and output resistance
-R1 = 1/(gds2 + gds4) at GATE, where C1 collects the pass device's gate capacitance, the
-drains of M2 and M4, the replica's gate and the wiring. The second stage has gm_p and
+The first stage has transconductance gm1 = B gm_pair, with gm_pair that of one side of the pair
+and B = 3 the gain of the output mirrors, and output resistance R1 = 1/(gds_n + gds_p) of the
+output copies at GATE. C1 at GATE collects the pass device's gate capacitance, the output
+copies' drains, the replica's gate and the wiring. The second stage has gm_p and
 R2 = 1/(gds_p + 1/R_L + 1/R_div) at VOUT, loaded by C2, the 200 pF decoupling. Cc in series
 with R_z ties GATE to VOUT. The divider gives beta = 0.5.
 
@@ -38,11 +47,120 @@ zero, which adds phase. The unity-gain frequency lies above p1 and below p2, whe
 |T| = beta gm1 / (s Cc), so
 
     UGB = beta gm1 / (2 pi Cc)
-    PM  = 90 deg - atan(UGB/p2) - atan(UGB/p3) - atan(UGB/z)
+    PM  = 90 deg - atan(UGB/p2) - atan(UGB/p3) - atan(UGB/z) - phi_m
 
 with z counted positive in the right half plane ("Two-stage CMOS op amp (lecture notes)",
-section "Phase margin"). UGB does not depend on the load, but p2 does, through gm_p, so the
-phase margin is least at 0.1 mA.
+section "Phase margin"). phi_m is the lag of the first stage's mirror nodes, given below. UGB
+does not depend on the load, but p2 does, through gm_p, so the phase margin is least at 0.1 mA.
+
+## The error amplifier
+
+### Current and gain
+
+The pair is kept from the first cut (two halves of W = 20, L = 4 um a side, common-centroid).
+With a tail of I_t and output mirrors of gain B, the stage's gm1 is B times the gm of one side at
+I_t / 2, and its largest output current, which slews Cc, is B I_t. The first cut's gm1 of about
+90 uS at typical set the phase margin and the supply rejection, so B I_t was chosen to hold it.
+The pair sits in moderate inversion, so the choice is read from its own gm/Id curve, not from the
+weak-inversion rule. The windows testbench sweeps one side of the drawn pair at its gate:
+
+| | tt_25_1v80 | ss_-40_1v62 | ss_125_1v62 | ff_-40_1v98 | ff_125_1v98 |
+|---|---|---|---|---|---|
+| gm/Id of one side at 2 uA (1/V) | 14.8 | 18.3 | 12.8 | 17.3 | 12.3 |
+| gm1 at B = 3, I_t = 4 uA (uS) | 89.1 | 109.9 | 77.1 | 103.7 | 73.7 |
+| B I_t for gm1 = 96 uS at B = 3 (uA) | 13.2 | 10.2 | 15.9 | 10.9 | 17.0 |
+
+B = 3 and I_t = 4 uA (B I_t = 12 uA) give 89 uS at typical. The stage then draws I_t, twice I_t/2
+in the turnaround and B I_t / 2 at its output, 14 uA in all, against the 20 uA tail of the first
+cut, and its slew current falls from 20 to 12 uA. The wake-up, re-wake and load-step rows were
+run again at every corner (results below).
+
+### Mirror nodes
+
+Every signal path now runs through mirror nodes: the pull-down path through the FB side's diode
+(DIP), and the pull-up path through the VREF side's diode (DIN) and the PMOS diode (PMIR). Each
+node is a pole at the diode's gm over the node's capacitance. The windows testbench drives INP of
+the drawn cell with OUT held and reads each node against the node that drives it, and the
+capacitances are those of the kit's devices as placed (schematic, both supply ends):
+
+| | tt_25_1v80 | ss_-40_1v62 | ss_125_1v62 | ff_-40_1v98 | ff_125_1v98 |
+|---|---|---|---|---|---|
+| DIP pole (MHz), 1.62 / 1.98 V | 12.2 / 12.4 | 14.2 / 14.2 | 10.3 / 10.5 | 13.7 / 13.9 | 10.1 / 10.3 |
+| DIN pole (MHz) | 13.2 / 14.5 | 16.0 / 18.2 | 10.5 / 11.2 | 16.1 / 18.1 | 10.5 / 11.2 |
+| PMIR pole (MHz) | 25.3 / 26.2 | 27.6 / 28.9 | 22.2 / 22.9 | 28.3 / 29.6 | 22.8 / 23.4 |
+| UGB = beta gm1 / (2 pi Cc) (MHz) | 0.97 / 1.04 | 1.01 / 1.11 | 0.76 / 0.81 | 1.25 / 1.38 | 0.95 / 1.01 |
+| sum of UGB / p over the three nodes | 0.191 / 0.196 | 0.171 / 0.178 | 0.182 / 0.185 | 0.213 / 0.222 | 0.226 / 0.230 |
+
+Half of the signal takes each path, so the chain lags the loop by about half of that sum, 5 to 7
+deg. The plan's budget was a sum of 0.14 (about 4 deg). It is not met: mirror units short enough
+to meet it (W = 3, L = 1.5 um) spread the output by more than 8 mV (one sigma) and raise the
+noise above 190 uV, so the units were sized for matching and noise (W = 4, L = 3 um, see the
+design notes) and the phase margin was checked on the whole loop instead. It is at least
+55.5 deg on the extracted core at every corner. The two paths differ by one node of lag, which
+leaves a pole-zero doublet: with the poles above, the sum of the two paths has its first zero at
+10.4 MHz at ss_125_1v62 (DIP pole 10.3 MHz) and at 15.1 MHz at ff_-40_1v98 and 1.98 V (DIP pole
+13.9 MHz), so the doublet nearly cancels itself, with its second zero at 45 to 71 MHz. The ac
+testbench's loop gain at those two corners (extracted core, 0.1 mA, 1.62 V) falls smoothly
+through 10 MHz, with no step in gain or phase (-44.3 dB and -256 deg at 10 MHz at ss_125_1v62).
+
+### Balance point and offset
+
+The turnaround copy's drain sits at the PMOS diode's gate, VIN - Vsg(PMIR), while its own diode
+sits at Vgs_n, so the two do not match (0.37 to 0.99 V against 0.58 to 0.70 V). To first order in
+the devices' output conductance, the stage then balances, with no input offset, when GATE stands
+at VIN - Vsg(PMIR), where the pull-up copies see their diode's Vsd. Because the PMOS diode is a
+pfet_01v8 like the pass device, that balance point follows VIN and the pass device's threshold,
+so the systematic error stays small at both supply ends without a cascode. Elsewhere the input
+offset is (V_gate - V_balance) / A1. The windows testbench holds OUT at each gate end of the pass
+device and sweeps INP to find the offset there (schematic):
+
+| | tt_25_1v80 | ss_-40_1v62 | ss_125_1v62 | ff_-40_1v98 | ff_125_1v98 |
+|---|---|---|---|---|---|
+| offset at 2 mA / 0.1 mA, 1.62 V (mV) | 0.44 / 1.53 | 0.24 / 1.17 | 0.46 / 1.77 | 0.46 / 1.39 | 0.69 / 2.04 |
+| offset at 2 mA / 0.1 mA, 1.98 V (mV) | 0.44 / 1.41 | 0.26 / 1.04 | 0.47 / 1.67 | 0.46 / 1.26 | 0.70 / 1.95 |
+| A1 between the gate ends, 1.62 / 1.98 V | 183 / 207 | 181 / 215 | 187 / 205 | 178 / 207 | 178 / 193 |
+| GATE at balance, 1.62 / 1.98 V (V) | 0.47 / 0.83 | 0.37 / 0.73 | 0.61 / 0.96 | 0.39 / 0.75 | 0.63 / 0.99 |
+
+The systematic error at the output is twice the offset, at most 4.1 mV, against the budget's
+12 mV. Random mismatch is carried by the mirrors more than by the pair: one sigma of the output
+over 30 samples is 5.3 to 5.6 mV with the chosen units (schematic, tt_25_1v80 and ss_-40_1v62 at
+1.62 V). Each mirror's error is referred to the input through the pair's gm/Id, so the units are
+long (L = 3 um for the NMOS, 2 um for the PMOS), and the turnaround copies twice the VREF side's
+current into a PMOS diode of two units, which lowers its share by a fifth.
+
+## The release clamp
+
+After a 1 to 0.1 mA release the pass device cannot sink, so only the load and the divider pull
+VOUT back down from the release's overshoot. Meanwhile the stage keeps driving GATE up, and when
+the next burst comes 0.3 to 1 us later the pass device must come back from nearly off. In the
+first cut that burst fell 207 mV below the settled 0.1 mA output at ss_125_1v62 (the
+specification's undershoot limit is 180 mV), and revision 2's full-swing stage alone made it
+211 mV.
+
+farrail_clamp senses the pair's steering. Two copies of the VREF side's diode sink 2 I_INN from a
+node CK, and five tail units source 5 uA into it. While I_INN stays below 0.625 I_t, CK sits near
+VIN and nothing conducts. Beyond that the excess flows out of a PMOS diode at CK and is amplified
+200 times by a PMOS copy and an NMOS mirror whose output sinks from VOUT. The threshold and sense
+devices are repeated units of the tail and diode devices, because the kit's models are binned by
+width and a ratio of widths does not hold. The clamp is off in power-down (CK pulled to VIN).
+
+Measured with a load sourcing current into VOUT (schematic, onset at 1 uA of clamp current):
+
+| | tt_25_1v80 | ss_-40_1v62 | ss_125_1v62 | ff_-40_1v98 | ff_125_1v98 |
+|---|---|---|---|---|---|
+| onset at 1.62 V (V) | 1.2649 | 1.2621 | 1.2655 | 1.2589 | 1.2654 |
+| onset at 1.98 V (V) | 1.2540 | 1.2490 | 1.2577 | 1.2456 | 1.2560 |
+
+The onset lies 42 to 62 mV above the settled output and above the specification's band (1.236 V)
+at every corner, so the clamp is idle in regulation. It draws 4 uA from VIN, the sense current,
+and under 5 nA from VOUT. Its own loop, through the pair, the sense node and the clamp into the
+200 pF, is checked with the load sourcing 0.1 and 0.4 mA into VOUT and the pass device off (clamp
+testbench, own row clamp_pm): the margin is at least 52 deg on the extracted core.
+
+The clamp brings the release's overshoot down to about 120 mV and holds the gate's rise to 22 mV
+above its settled 0.1 mA level at ss_125_1v62. On transistors (extracted core, a 1 to 0.1 to 1 mA sequence with gaps of 0.3 to 1.5 us)
+the burst after the release now falls at most 161.1 mV below the settled 0.1 mA output, at
+ss_125_1v62 with a 0.7 us gap, against the 165 mV target.
 
 ## The nulling device
 
@@ -63,22 +181,24 @@ the same Vsg. The same condition then reads
 
     (W/L)_z = N (W/L)_10 / n_p
 
-Both sizings agree when (W/L)_10 = n_p^2 (W/L)_p / N. With (W/L)_p = 600, N = 100 and
-n_p = 2.2 (the pass device's measured slope of 133 mV a decade at 25 C) this gives
-(W/L)_10 = 29 and (W/L)_z = 1300. In simulation R_z gm_p came out near 2.6 at 0.1 mA with
-(W/L)_10 = 29, so M10 was halved to W/L = 14, which gives 1.5 at 0.1 mA and 1.1 at 2 mA at
-typical. Over temperature it spreads from 0.8 (125 C) to 2.4 (-40 C) at 0.1 mA, because M10 and
-M_z sit in moderate inversion at 1 uA. The zero then stays between 50 and 100 MHz or beyond, and
-the margin moves by under 2 deg, as the table at the end shows.
+M10 (W/L = 14) and M_z (W/L = 1300) were sized in the first cut for a pass device of W/L = 600.
+The pass device is now W/L = 2000 and works at lower current density, where its gm is close to
+the weak-inversion value, so the second condition governs and the sizes were kept. The zero
+testbench (schematic) reads R_z gm_p of 0.80 to 2.59 at 0.1 mA and 1.51 to 2.05 at 2 mA. It
+spreads with temperature because M10 and M_z sit in moderate inversion at 1 uA. The
+right-half-plane zero of the shorted case lies 50 times or more above the UGB, so the phase
+margin with M_z in place is 0.7 to 2.1 deg above the shorted case at 0.1 mA and 0.2 deg above it
+at 2 mA.
 
 ## Slew rate and load steps
 
-When the pair is fully steered, the tail current charges Cc, and the output ramps at
+When the pair is fully steered, the stage's output current B I_t charges Cc, and the output ramps
+at
 
-    SR = I_tail / Cc
+    SR = B I_t / Cc
 
 ("Two-stage CMOS op amp (lecture notes)", section "Slew-rate"). At wake-up GATE first falls
-from VIN at about I_tail / (Cc + C1), because MIL is held at VOUT, until the pass device
+from VIN at about B I_t / (Cc + C1), because MIL is held at VOUT, until the pass device
 conducts. VOUT then ramps at SR to its final value and settles at the UGB.
 
 For a load step faster than the loop, Cc holds GATE to VOUT. The pass device must find the extra
@@ -86,370 +206,178 @@ current from Vsg alone, so the output falls by about
 
     dV = dVsg_p(0.1 -> 1 mA) (1 + C1/Cc)
 
-less what the first stage slews GATE during the 100 ns edge. Supply rejection at 100 kHz is
-about |1 + T|, since GATE is referred to ground through the mirror and the pass device passes
-the supply ripple to VOUT with a gain near one.
+less what the first stage moves GATE during the 100 ns edge. The first stage stays nearly linear
+through the step, so its help is set by the UGB rather than by B I_t. The pass device's length
+was therefore chosen for dVsg_p: at ss_125_1v62 the step fell 177 mV with W = 300, L = 0.5 um,
+161 mV with L = 0.35 um, and 146 mV with W = 500, L = 0.25 um (schematic, measured from VOUT at a
+tenth of the load's rise; 150.6 mV from the level before the edge, as the step testbench now
+measures it). The wider, shorter
+device has the same gate area as the first cut's, so C1/Cc stays near 0.13. It leaks 0.21 uA at
+ff_125_1v98 in power-down, and supply rejection at 2 mA is 18.5 dB or more at ff_125_1v98.
 
-## First-cut sizing
+Supply rejection at 100 kHz is about |1 + T|, since GATE follows VOUT through Cc there and the pass
+device passes the supply ripple to VOUT with a gain near one. The PMOS output copies' conductance
+to VIN is small against Cc's admittance at 100 kHz, so they add about 0.1 dB.
+
+## Sizing
 
 | Device | Size (um) | Reason |
 |---|---|---|
-| pass M_p, pfet_01v8 | W = 300, L = 0.5, 60 fingers | narrowest width that keeps window 3 open at ss_-40_1v62; L = 0.5 for leakage |
-| pair M1, M2, pfet_01v8_lvt | W = 40, L = 4 a side, two halves each | best windows 1 and 2 of the lvt candidates with the highest gain |
-| mirror M3, M4, nfet_01v8 | W = 20, L = 4 | Vdsat near 0.1 V for window 3; a larger mirror puts a doublet near 3 MHz |
-| tail, pfet_01v8 | four units W = 16, L = 1 from a W = 16 diode | 20 uA with a small Vdsat for window 1 |
-| Cc, cap_mim_m3_1 | four 30 x 29.2 units, 7.0 pF | UGB near 1 MHz at typical and 0.75 MHz at ss_125_1v62 (2 mA); C1/Cc = 0.13 |
-| M11 replica, pfet_01v8 | W = 3, L = 0.5 | W_p / N with N = 100 |
-| M10, pfet_01v8_lvt | W = 5, L = 0.35 | R_z gm_p near 1 over the load range at typical |
+| pass M_p, pfet_01v8 | W = 500, L = 0.25, 50 fingers | smallest Vsg step from 0.1 to 1 mA at the first cut's gate area |
+| pair M1, M2, pfet_01v8_lvt | W = 40, L = 4 a side, two halves each | window 1 at ss_-40_1v62, gm/Id near 15 at 2 uA |
+| tail, pfet_01v8 | four units W = 4, L = 2 from a five-unit diode | I_t = 4 uA, B I_t = 12 uA for gm1 near 90 uS |
+| NMOS diodes and copies, nfet_01v8 | units W = 4, L = 3; B = 3 on DIP, 1:2 turnaround on DIN | matching and flicker noise against the mirror poles |
+| PMOS mirror, pfet_01v8 | units W = 6, L = 2; two in the diode, three copies | balance point inside the pass gate's range |
+| Cc, cap_mim_m3_1 | four 30 x 29.2 units, 7.0 pF | UGB of 0.76 MHz at ss_125_1v62 for supply rejection, C1/Cc near 0.13 |
+| clamp sense and threshold | two DIN units, five tail units | onset at I_INN = 0.625 I_t |
+| clamp gain | pfet_01v8 W = 2 and 20, L = 0.5; nfet_01v8 W = 2 and 40, L = 0.5 | current gain 200, own loop above 50 deg |
+| M11 replica, pfet_01v8 | W = 5, L = 0.25 | W_p / N with N = 100 |
+| M10, pfet_01v8_lvt | W = 5, L = 0.35 | R_z gm_p near 1 to 2 over the load range |
 | M_z, pfet_01v8_lvt | W = 455, L = 0.35, 35 fingers | (W/L)_z = 1300 |
-| divider, res_high_po | two strings of four 2.85 x 29 units | 45 uA, which lifts gm_p at light load; 330 um2 a string for matching |
-| MIL keeper, res_high_po | 0.69 x 40 | at least 24 R_z at 0.1 mA |
+| divider, res_high_po | two strings of four 2.85 x 29 units | 36 to 52 uA, which lifts gm_p at light load; 330 um2 a string for matching |
+| MIL keeper, res_high_po | 0.69 x 40 | at least 20 R_z at 0.1 mA |
 
-UGB was set from the floor of 0.7 MHz that supply rejection needs at ss_125_1v62 (16 dB needs
-|1 + T(100 kHz)| of 6.3), then checked against p2 at 0.1 mA at every corner. The quiescent
-current is the tail (20 uA), the divider (45 uA), the reference leg (5 uA) and the IBIAS input
-(5 uA), 74.9 uA at typical.
+The quiescent current is the stage (14 uA), the clamp's sense (4 uA), the divider (44 uA), the
+reference leg (5 uA), the IBIAS input (5 uA) and the replica, 72.9 uA at typical on the extracted
+core.
 
 ## Swing windows
 
-The first stage drives the pass gate, and its output cannot rise above the pair's common source,
-VREF + Vsg_in. At light load the gate must still reach VIN - Vsg_p(I_min), so the pair, the tail,
-the mirror load and the pass device together must leave four windows open at every corner and at
-both supply ends (VREF = 0.60 V, VOUT = 1.20 V, 10 uA a side of the 20 uA tail). Each window is a
-margin that must not be negative.
+The windows of revision 2 are margins that must not be negative at any corner or supply end
+(VREF = 0.60 V, VOUT = 1.20 V, I_t / 2 = 2 uA a side):
 
 | window | margin | binding case |
 | --- | --- | --- |
 | 1, tail | VIN - (VREF + Vsg_in) - Vdsat_tail | ss, -40 C, 1.62 V |
-| 2, high swing | (VREF + Vsg_in - Vdsat2) - (VIN - Vsg_p(I_min)) | 125 C, 1.98 V |
-| 3, low swing | (VIN - Vsg_p(2 mA)) - Vdsat4 - 0.05 V | ss, 1.62 V |
+| 2, high swing | Vsg_p(I_min) - Vdsat_p(pull-up copy), target 0.3 V | 125 C, 1.98 V |
+| 3, low swing | VIN - Vsg_p(2 mA) - Vdsat_n(pull-down copy) - 0.05 V | ss, -40 C, 1.62 V |
 | 4, nulling bias | VOUT - Vsg10(I_p/N) - Vdsat(sink) | ss, -40 C, 2 mA |
+| 5, pair drains | VREF + Vsg_in - Vsd_sat(pair) - Vgs_n(I_t/2) | fast, 125 C |
 
-I_min is 0.1 mA + I_div + I_p/N, with I_p/N = I_min / 100. Vsg_in is taken at 10 uA with the gate
-at 0.60 V and the n-well at VIN, so its body effect follows the supply. Vsg_p is taken with the
-drain at 1.20 V and the source and n-well at VIN.
-
-### How the table is made
-
-The windows testbench simulates the devices alone, at both supply ends in one run, and the
-figures script computes every figure below from its data. All figures are from the schematic, one `signoff sim` run of the windows
-bench at each of the five corners, with DC analyses only. You can repeat a corner with
-`signoff sim signoff/farrail.toml windows --corner ss_-40_1v62`. Each device carries its own
-current and is biased the way its cell biases it.
-
-| device | size | current | bias |
-| --- | --- | --- | --- |
-| pair candidate, one side | two halves of W/2, W = 20 um | 10 uA from an ideal source | gate at 0.60 V, n-well at VIN, drain on a diode-connected mirror load |
-| tail unit | pfet_01v8, W = 16 um, L = 1 um | 5 uA, a quarter of the tail | gate from its own diode |
-| mirror load M4 | nfet_01v8, W = 20 um, L = 4 um | 10 uA | gate from its diode |
-| M10 | pfet_01v8_lvt, W = 5 um, L = 0.35 um | I_p/N at 0.1 mA and 2 mA of load | diode-connected, source and n-well at 1.20 V |
-| sink | nfet_01v8, W = 2 um, L = 1 um | I_p/N at 0.1 mA and 2 mA of load | gate from its diode |
-| pass device | farrail_pass cell, W = 300 um, L = 0.5 um | 2 mA + I_div + I_p/N, and I_min | drain at 1.20 V, gate swept |
-| divider | farrail_div cell | I_div at 1.20 V | |
-
-The pair as drawn (lvt, W = 40 um, L = 4 um a side) is included for reference. The other pass
-widths are read from the W = 300 um cell at 300/W times the current. I_div is taken from the
-divider cell at each corner, so I_min follows the divider's own resistance (23 to 33 kohm). Over
-the corners I_div is 36 to 52 uA and I_min is 138 to 154 uA.
-
+I_min is 0.1 mA + I_div + I_p/N. The windows testbench simulates each device alone as its cell
+biases it, at both supply ends in one run, and the figures script computes every figure below.
 Each Vdsat is the |Vds| at which the device's current falls 5 % below its saturation line, the
-straight line through its currents at |Vds| = 0.9 V and 1.0 V, with the gate held at the bias of
-its own current. The line is used because drain-induced barrier lowering keeps raising the current
-of the short devices well past saturation, so a single reference current would report Vdsat
-values near 0.9 V for them.
+straight line through its currents at |Vds| = 0.9 V and 1.0 V with the gate held at the bias of
+its own current. All figures are from the schematic, one `signoff sim signoff/farrail.toml windows
+--corner CORNER --schematic` run at each corner. The margins in mV at VIN = 1.62 V / 1.98 V:
 
-A1 is read on the farrail_ea cell itself, with 5 uA into IBIAS, INN at 0.60 V, FOOT on VSS and OUT
-unloaded. INP is swept in 100 uV steps to find where OUT equals each gate end, then in 5 uV steps
-around that point, and A1 is the slope of OUT against INP there.
+| window | tt_25_1v80 | ss_-40_1v62 | ss_125_1v62 | ff_-40_1v98 | ff_125_1v98 |
+|---|---|---|---|---|---|
+| 1, tail | 263 / 564 | 114 / 413 | 315 / 613 | 249 / 552 | 450 / 752 |
+| 2, high swing | 724 / 713 | 906 / 897 | 516 / 505 | 852 / 839 | 459 / 444 |
+| 3, low swing | 370 / 741 | 250 / 619 | 481 / 852 | 309 / 681 | 545 / 919 |
+| 4, nulling bias, 0.1 mA / 2 mA | 713 / 348 | 511 / 200 | 772 / 336 | 697 / 387 | 927 / 512 |
+| 5, pair drains | 423 / 483 | 547 / 609 | 368 / 430 | 440 / 499 | 260 / 320 |
 
-### Windows 1 and 2
+The pass gate's ends, in V at 2 mA / I_min:
 
-The columns give each corner's process and temperature, and each cell the margin in mV at
-VIN = 1.62 V / 1.98 V.
+| VIN | tt_25_1v80 | ss_-40_1v62 | ss_125_1v62 | ff_-40_1v98 | ff_125_1v98 |
+|---|---|---|---|---|---|
+| 1.62 V | 0.550 / 0.750 | 0.412 / 0.581 | 0.690 / 0.936 | 0.470 / 0.636 | 0.752 / 0.994 |
+| 1.98 V | 0.921 / 1.121 | 0.781 / 0.950 | 1.061 / 1.306 | 0.843 / 1.009 | 1.127 / 1.369 |
 
-Window 1:
+Every window is open, the least being window 1 at ss_-40_1v62 (114 mV). Window 2, which bound the
+first cut at ff_125_1v98 and 1.98 V, now has 444 mV there. The crossing corners, run once by `make
+crossings` (the crossing-corners record in doc/), keep every window open as well. Window 4 holds
+at 1.20 V by 200 mV or more; during wake-up the nulling device is biased only once VOUT passes
+0.27 to 0.69 V at light load and 0.69 to 1.00 V at 2 mA, which is why farrail_pd keeps MIL at VOUT
+through the keeper.
 
-| pair (W = 20 a side) | tt_25_1v80 | ss_-40_1v62 | ss_125_1v62 | ff_-40_1v98 | ff_125_1v98 |
-| --- | --- | --- | --- | --- | --- |
-| lvt, L = 0.5 | 326 / 637 | 160 / 468 | 374 / 682 | 316 / 629 | 528 / 839 |
-| lvt, L = 1 | 229 / 533 | 84 / 385 | 269 / 572 | 224 / 530 | 411 / 717 |
-| lvt, L = 2 | 163 / 466 | 26 / 327 | 202 / 503 | 158 / 465 | 336 / 640 |
-| lvt, L = 4 | 91 / 398 | -27 / 278 | 119 / 422 | 95 / 406 | 243 / 551 |
-| lvt, L = 4, W = 40 (drawn) | 163 / 467 | 32 / 334 | 201 / 502 | 159 / 466 | 329 / 633 |
-| pfet_01v8, L = 0.15 | 150 / 470 | -21 / 294 | 251 / 562 | 104 / 433 | 400 / 725 |
-| pfet_01v8, L = 0.25 | -26 / 269 | -138 / 157 | 95 / 386 | -103 / 194 | 134 / 427 |
-| pfet_01v8, L = 0.5 | -131 / 159 | -225 / 64 | -22 / 267 | -200 / 91 | 5 / 295 |
+### The first cut's bound on window 2
 
-Window 2, with the pass device at W = 300 um:
-
-| pair (W = 20 a side) | tt_25_1v80 | ss_-40_1v62 | ss_125_1v62 | ff_-40_1v98 | ff_125_1v98 |
-| --- | --- | --- | --- | --- | --- |
-| lvt, L = 0.5 | 371 / 61 | 697 / 390 | 115 / -193 | 510 / 198 | -74 / -385 |
-| lvt, L = 1 | 456 / 152 | 764 / 463 | 208 / -96 | 589 / 284 | 29 / -279 |
-| lvt, L = 2 | 507 / 205 | 814 / 514 | 255 / -46 | 643 / 339 | 80 / -223 |
-| lvt, L = 4 | 541 / 237 | 840 / 538 | 293 / -9 | 673 / 366 | 123 / -183 |
-| lvt, L = 4, W = 40 (drawn) | 518 / 215 | 820 / 519 | 268 / -34 | 653 / 347 | 97 / -207 |
-| pfet_01v8, L = 0.15 | n/a | n/a | n/a | n/a | n/a |
-| pfet_01v8, L = 0.25 | 809 / 513 | 1085 / 789 | 489 / 195 | 1010 / 712 | 409 / 112 |
-| pfet_01v8, L = 0.5 | 889 / 595 | 1133 / 840 | 575 / 282 | 1082 / 789 | 520 / 226 |
-
-The pfet_01v8 pair at L = 0.15 um never saturates. Its current rises about eightfold from
-|Vds| = 0.1 V to 1.0 V at tt_25_1v80, its saturation line crosses zero, and its Vdsat2 has no
-meaning. Even with Vdsat2 taken as zero its window 2 is -50 mV at ff_125_1v98 and 1.98 V.
-
-Worst case over the five corners and both supplies:
-
-| pair | worst window 1 (mV) | at | worst window 2 (mV) | at | worst of both (mV) |
-| --- | --- | --- | --- | --- | --- |
-| lvt, L = 0.5 | 160 | ss_-40_1v62, 1.62 V | -385 | ff_125_1v98, 1.98 V | -385 |
-| lvt, L = 1 | 84 | ss_-40_1v62, 1.62 V | -279 | ff_125_1v98, 1.98 V | -279 |
-| lvt, L = 2 | 26 | ss_-40_1v62, 1.62 V | -223 | ff_125_1v98, 1.98 V | -223 |
-| lvt, L = 4 | -27 | ss_-40_1v62, 1.62 V | -183 | ff_125_1v98, 1.98 V | -183 |
-| lvt, L = 4, W = 40 (drawn) | 32 | ss_-40_1v62, 1.62 V | -207 | ff_125_1v98, 1.98 V | -207 |
-| pfet_01v8, L = 0.15 | -21 | ss_-40_1v62, 1.62 V | below -50 | ff_125_1v98, 1.98 V | below -50 |
-| pfet_01v8, L = 0.25 | -138 | ss_-40_1v62, 1.62 V | 112 | ff_125_1v98, 1.98 V | -138 |
-| pfet_01v8, L = 0.5 | -225 | ss_-40_1v62, 1.62 V | 226 | ff_125_1v98, 1.98 V | -225 |
-
-By margin alone the pfet_01v8 pair at L = 0.25 um is the best candidate, at -138 mV, set by
-window 1 at ss_-40_1v62 and 1.62 V. Its current rises 25 % from |Vds| = 0.5 V to 1.0 V at
-tt_25_1v80, against under 2 % for lvt at L = 4 um, so it gives far less gain than the A1 target
-of 120. Among the lvt candidates L = 4 um is best, at -183 mV, and the drawn pair is at -207 mV.
-No candidate leaves both windows open everywhere.
-
-Window 2 is negative for every lvt candidate at 125 C and 1.98 V. At ff_125_1v98 it is -183 mV
-(L = 4), -223 mV (L = 2), -279 mV (L = 1) and -385 mV (L = 0.5), and -207 mV for the drawn pair.
-At ss_125_1v62 run at 1.98 V it is -9, -46, -96 and -193 mV, and -34 mV for the drawn pair. The
-lvt pair at L = 0.5 um also loses 74 mV at ff_125_1v98 and 1.62 V. The pfet_01v8 pairs at
-L = 0.25 and 0.5 um keep window 2 at 112 mV or more, but lose window 1 by 138 and 225 mV at
-ss_-40_1v62 and 1.62 V.
-
-Note that a shift of Vsg_in by the same amount at every corner moves windows 1 and 2 in opposite
-directions, so the sum of a candidate's worst windows 1 and 2 depends only on how Vsg_in and
-Vdsat2 move with process and temperature. The pfet_01v8 pairs track the pass device, and their
-sums are -25 mV (L = 0.25) and about 0 mV (L = 0.5). The lvt pairs sum to -175 to -225 mV, so no
-shift of their Vsg_in can open both windows.
-
-### The bound on window 2
-
-The window table bounds what the five blocks can reach. Every lvt pair leaves window 2 negative
-at ff_125_1v98 and 1.98 V, and the sums of its worst windows 1 and 2 run from -175 mV (the drawn
-pair) to -225 mV. The pfet_01v8 pairs reach sums of -26 mV (L = 0.25 um) and +1 mV (L = 0.5 um),
-but they lose window 1 by 138 and 225 mV at ss_-40_1v62 and 1.62 V. A pfet_01v8_hvt pair was not
-simulated. Its threshold lies above pfet_01v8's, so it can only lose more of window 1.
-
-The levers left within the five blocks, stacked on the drawn pair:
-
-| Lever | Effect | Source |
-|---|---|---|
-| wider tail | about +34 mV on window 1 (smaller Vdsat_tail) | hand estimate |
-| output-side pair device allowed into triode | about +39 mV on window 2, for about 20 mV of output error | hand estimate |
-| longer pass device, W = 450, L = 0.75 um | 45 mV lower output at ff_125_1v98 and 1.98 V, undershoot 189 mV at ss_125_1v62 | attempt 4, simulated |
-
-Together they bring the drawn pair's sum from -175 mV to about -57 mV, still negative, and the
-longer pass device alone already breaks the undershoot limit. The rows that rest on window 2
-(vout_high, undershoot and function, and the re-enable peak) therefore stay unmet at
-ff_125_1v98 and 1.98 V with 0.1 mA, where the output settles near 1.356 V. The four attempts are
-recorded, each with its change, the commands that ran and its figures, in the window 2 attempt
-records under doc/attempts.
-
-### Window 3 and the pass device
-
-Vsg_p at 2 mA / I_min, in V, at VIN = 1.62 V (the values at 1.98 V are 3 to 17 mV lower):
-
-| W (um) | tt_25_1v80 | ss_-40_1v62 | ss_125_1v62 | ff_-40_1v98 | ff_125_1v98 |
-| --- | --- | --- | --- | --- | --- |
-| 200 | 1.372 / 1.048 | 1.463 / 1.174 | 1.275 / 0.886 | 1.425 / 1.147 | 1.229 / 0.857 |
-| 300 | 1.292 / 1.020 | 1.392 / 1.151 | 1.180 / 0.853 | 1.356 / 1.124 | 1.137 / 0.823 |
-| 400 | 1.246 / 1.002 | 1.350 / 1.136 | 1.125 / 0.830 | 1.315 / 1.108 | 1.084 / 0.801 |
-| 600 | 1.191 / 0.977 | 1.301 / 1.115 | 1.061 / 0.800 | 1.267 / 1.088 | 1.022 / 0.770 |
-
-Window 3 in mV at VIN = 1.62 V / 1.98 V:
-
-| W (um) | tt_25_1v80 | ss_-40_1v62 | ss_125_1v62 | ff_-40_1v98 | ff_125_1v98 |
-| --- | --- | --- | --- | --- | --- |
-| 200 | 59 / 430 | -12 / 357 | 123 / 500 | 26 / 396 | 170 / 546 |
-| 300 | 139 / 507 | 59 / 426 | 218 / 588 | 96 / 463 | 261 / 631 |
-| 400 | 185 / 552 | 101 / 467 | 273 / 641 | 137 / 503 | 314 / 682 |
-| 600 | 240 / 605 | 151 / 515 | 337 / 703 | 185 / 550 | 377 / 743 |
-
-W = 300 um is the narrowest of the four widths that keeps window 3 open everywhere, by 59 mV at
-ss_-40_1v62. W = 200 um misses by 12 mV there. A wider device costs window 2 the fall in
-Vsg_p(I_min), 22 mV at W = 400 um and 53 mV at W = 600 um at 125 C, while W = 200 um would gain
-33 mV.
-
-### Window 4
-
-Window 4 at VOUT = 1.20 V, and the VOUT above which it holds (M_z conducts only above it):
-
-| load | tt_25_1v80 | ss_-40_1v62 | ss_125_1v62 | ff_-40_1v98 | ff_125_1v98 |
-| --- | --- | --- | --- | --- | --- |
-| 0.1 mA, Vsg10 (V) | 0.326 | 0.542 | 0.250 | 0.352 | 0.091 |
-| 0.1 mA, window 4 (mV) | 713 | 511 | 772 | 697 | 927 |
-| 0.1 mA, holds above VOUT (V) | 0.487 | 0.689 | 0.428 | 0.503 | 0.273 |
-| 2 mA, Vsg10 (V) | 0.547 | 0.729 | 0.505 | 0.542 | 0.334 |
-| 2 mA, window 4 (mV) | 348 | 200 | 336 | 387 | 512 |
-| 2 mA, holds above VOUT (V) | 0.852 | 1.000 | 0.864 | 0.813 | 0.688 |
-
-Window 4 holds at 1.20 V at every corner, by 200 mV or more. During wake-up the nulling device
-is biased only once VOUT passes 0.27 to 0.69 V at light load, and 0.69 to 1.00 V at 2 mA.
-
-### First-stage gain at the gate ends
-
-A1 of the drawn first stage, given as gate voltage (V) / A1, at the gate ends for the W = 300 um
-pass device. The rows marked 20 mV give OUT with INP 20 mV above INN, near the top of the stage's
-range.
-
-| VIN, gate end | tt_25_1v80 | ss_-40_1v62 | ss_125_1v62 | ff_-40_1v98 | ff_125_1v98 |
-| --- | --- | --- | --- | --- | --- |
-| 1.62 V, 2 mA | 0.33 / 83 | 0.23 / 63 | 0.44 / 93 | 0.26 / 73 | 0.48 / 89 |
-| 1.62 V, I_min | 0.60 / 110 | 0.47 / 110 | 0.77 / 90 | 0.50 / 106 | 0.80 / 34 |
-| 1.62 V, OUT at INP - INN = 20 mV | 1.19 | 1.36 | 1.10 | 1.22 | 0.96 |
-| 1.98 V, 2 mA | 0.70 / 115 | 0.60 / 120 | 0.81 / 97 | 0.63 / 115 | 0.85 / 36 |
-| 1.98 V, I_min | 0.96 / 86 | 0.83 / 123 | 1.13 / 7 | 0.86 / 110 | 1.16 / not reached |
-| 1.98 V, OUT at INP - INN = 20 mV | 1.25 | 1.42 | 1.16 | 1.28 | 1.02 |
-
-A1 reaches 120 only at ss_-40_1v62 run at 1.98 V. At tt_25_1v80 and at -40 C it is 63 to 115,
-and at ss_125_1v62 it is 90 to 97 except at the light-load end at 1.98 V. At ff_125_1v98 it is 89
-at the heavy-load end for 1.62 V, but 34 at the light-load end for 1.62 V and 36 at the heavy-load
-end for 1.98 V, because those gate voltages (0.80 and 0.85 V) already sit near the top of the
-stage's range. At 125 C and 1.98 V the light-load gate end lies where the stage has run out of
-swing (A1 = 7 at ss_125_1v62) or beyond its reach (ff_125_1v98, where OUT tops out near 1.02 V
-against the 1.16 V needed), which is window 2 seen on the real cell.
-
-## Equations against simulation
-
-The table compares the equations above with the schematic at tt_25_1v80 and 1.8 V. The
-simulated figures come from `signoff sim signoff/farrail.toml zero --corner tt_25_1v80 --at
-iload=0.1m` (and 2m) and from the wake bench at the same corner and loads. The equations take
-gm_p, gm1 and the pass device's gate capacitance from the operating point printed by the zero
-bench, Cc = 7.01 pF (four 30 x 29.2 um units at 2 fF/um2), C2 = 200 pF, and C1 as the pass gate
-capacitance plus 0.12 pF of drains, replica gate and wiring.
-
-| Quantity | 0.1 mA, equation | 0.1 mA, simulated | 2 mA, equation | 2 mA, simulated |
-|---|---|---|---|---|
-| operating point | gm_p 2.23 mS, gm1 96 uS, C1 0.80 pF, R_z gm_p 1.52 | | gm_p 12.3 mS, gm1 96 uS, C1 0.97 pF, R_z gm_p 1.09 | |
-| UGB | 1.09 MHz | 0.90 MHz | 1.09 MHz | 1.03 MHz |
-| p2 | 1.58 MHz | 1.37 MHz | 8.5 MHz | 4.5 MHz |
-| zero, M_z shorted | 50.5 MHz, right half plane | | 278 MHz, right half plane | |
-| zero, M_z in place | 98 MHz, left half plane | | 3.1 GHz, left half plane | |
-| loop phase at 10 MHz, in place less shorted | +15.0 deg | +15.0 deg | +1.9 deg | +2.2 deg |
-| PM, in place less shorted | +1.7 deg | +1.5 deg | +0.2 deg | +0.2 deg |
-| PM | 56 deg | 57.7 deg | 83 deg | 79.2 deg |
-| SR at wake-up | 2.85 V/us | 2.59 V/us | 2.85 V/us | 2.56 V/us |
-
-Notes on reading the table:
-- The simulated p2 is the frequency at which the loop phase passes -135 deg. That is p2 only
-  while every other pole lies far above it. At 2 mA the mirror's pole-zero pair and the
-  feedback-node pole add about 20 deg near 4.5 MHz, so the reading falls well below the
-  equation.
-- The simulated UGB at 0.1 mA sits below beta gm1 / (2 pi Cc), because p2 lies only 1.6 times
-  above it and already lowers |T| there.
-- The phase difference at 10 MHz is the zero's move. The equation counts the right-half-plane
-  zero of the shorted case (-11.2 deg), the left-half-plane zero with M_z in place (+5.8 deg)
-  and p3 = 1/(2 pi R_z C1) at 292 MHz (-2.0 deg).
-- PM from the equation uses the equation's UGB and p2 and the zero and p3 above. It ignores
-  the higher poles, which the simulation includes.
-- The simulated SR is the steepest rise of VOUT over 50 ns during wake-up. It falls below
-  I_tail / Cc because part of the tail current charges C1 and the keeper's share of MIL.
-
-The zero bench also shows why the nulling resistor matters little here. The right-half-plane
-zero of the uncompensated stage lies 50 times above the UGB at light load, so removing it gains
-1.5 deg of margin. The technique holds the zero out of the way as gm_p moves over a factor of 5.5
-with load.
+In the first cut the stage's output stopped at the pair's common source, VREF + Vsg_in. Every lvt
+pair left window 2 negative at ff_125_1v98 and 1.98 V (by 183 to 385 mV), and every pfet_01v8
+pair lost window 1 at ss_-40_1v62. Four attempts on that topology are kept as the window 2 attempt
+records under doc/attempts. The rows that rested on window 2 (vout_high, undershoot, function and
+rewake_peak at ff_125_1v98) are met by revision 2.
 
 ## The drawn core
 
-farrail_core is drawn in Magic from the kit's device generators and goes back into the loop as
-its extracted netlist (capacitance only). The pass device and the divider stay schematic with
-estimated wire loads, plus about 100 um of met2 from the core's GATE and VOUT ports to the pass
-device (10 fF each).
+farrail_core (the error amplifier, the clamp, the nulling device and its replica, the power-down
+switches and the Miller capacitor) is drawn in Magic by layout/core.tcl from the kit's device
+generators and goes back into the loop as its extracted netlist (capacitance only). The pass
+device and the divider stay schematic with estimated wire loads, plus about 100 um of met2 from
+the core's GATE and VOUT ports to the pass device (10 fF each).
 
-### Margins before drawing
+The core is 108.03 x 109.06 um, 11,782 um2 by signoff's area figure. The bottom tier holds, in
+one VIN well, the PBIAS-gated row (the clamp's threshold units, the PBIAS diode and the tail
+units interdigitated between dummies), the PMOS mirror (copies on both sides of each diode,
+between dummies) and the clamp's PMOS devices. The pair sits in its own VIN well as an ABBA
+array between dummies. Beside it one VSS ring holds the nine NMOS loads and copies with the
+clamp's sense units between dummies, their sources on FOOT. The Miller capacitor, the keeper and
+a column of power-down and nulling devices fill the upper part; M_z, M10 and the ZG cut keep
+their own n-well at VOUT.
 
-Extraction was expected to move the rows through four effects. The MIM array adds about 0.3 pF
-of wiring between its plates (the kit's layout notes), so Cc grows by 4 %, which lowers UGB and
-the loop gain at 100 kHz by 4 %. The wiring at GATE may exceed the 35 fF that the schematic
-carried by up to 0.1 pF, which raises C1/Cc from 0.13 to about 0.14. The mirror's gates already
-carry about 1.3 pF, so wiring at DIO and TAIL moves the mirror's pole-zero pair by under 5 %.
-Each finger also gets its own mismatch draw, which keeps sigma for the same gate area but draws
-a new set of samples.
+Two layout choices follow from the extraction of the first drawn core. The met2 bands over the
+pair (TAIL, DIP, DIN, FB and VREF) run across all six pair units, dummies included, so every
+unit has 7.20 um2 of met2 over its channel; in the first core the FB units had 9.7 um2 and the
+VREF units 14.4 um2, a systematic offset that no simulation shows ("Effects of metal coverage on
+MOSFET matching"). The MIM top plates are contacted through 3 um strips on each unit's inner
+edge instead of full plates, because met4 over the plate extracted as 0.33 pF of extra Miller
+capacitance; the strips bring that to 55.9 fF.
 
-| Row | Schematic worst (limit) | Where | Expected move | Expected after extraction |
-|---|---|---|---|---|
-| undershoot | 173.5 mV (180) | ss_125_1v62 | -1 mV from Cc, +1.5 mV from C1 | about 174 mV |
-| psrr | 17.4 dB (16) | ss_125_1v62, 2 mA, 1.62 V | -0.37 dB from Cc | about 17.0 dB |
-| pm | 56.9 deg (50) | ss_125_1v62, 0.1 mA, 1.62 V | +1 deg from Cc, -0.3 deg from C1 | about 57.5 deg |
-| vout_high | 1.2354 V (1.236) | ss_125_1v62 run at 1.98 V | none systematic, about 1 mV from the new draws | either side of the limit |
-| wake_time | 1.30 us (5) | ss_-40_1v62 | +4 % from Cc | about 1.35 us |
-| iq | 74.9 uA (80) | tt_25_1v80 | none | 74.9 uA |
-
-The schematic figures are from the first-cut sign-off run, and the undershoot from
-`signoff sim signoff/farrail.toml step --corner ss_125_1v62`. No row was expected to fail on its
-own, so no size was re-centred before drawing. The one margin under 1 mV, vout_high at
-ss_125_1v62 run at 1.98 V, rests on window 2 and belongs to the bound above.
-
-### After extraction
-
-The core as drawn (layout/core.tcl) is 109.7 x 97.45 um, 10,684 um2 by signoff's area figure.
 Magic's extraction (`make extract`, capacitance only) gives these loads, summed over every
-coupling to the net, against the wire loads that the schematic carried:
+coupling to the net:
 
-| Net | Extracted | Schematic estimate | Main part |
+| Net | Extracted |
+|---|---|
+| GATE, without the coupling to MIL | 39.8 fF |
+| GATE to MIL, besides the four MIM units | 55.9 fF |
+| MIL, without the coupling to GATE | 150.1 fF |
+| TAIL | 31.8 fF |
+| DIP, DIN, PMIR | 30.9, 34.3, 34.0 fF |
+| PBIAS | 43.5 fF |
+| CK, KD | 33.5, 20.5 fF |
+| ZG | 48.6 fF |
+
+The rows moved as follows from the schematic to the extracted core (worst case over the corners,
+`signoff sim` on each view):
+
+| Row | Schematic | Extracted core | Where |
 |---|---|---|---|
-| GATE, without the plates' coupling | 41.6 fF | 35 fF | 15 fF to VSS, the rest to the pair's and the mirror's nets |
-| GATE to MIL, besides the four MIM units | 327.6 fF | none in the cell (0.3 pF in the estimate) | the MIM array's wiring between its plates |
-| MIL, without the GATE coupling | 147.7 fF | 150 fF | 66 fF to VSS, 66 fF to VOUT |
-| TAIL | 34.8 fF | 10 fF | the met2 band across the pair and the tail mirror |
-| DIO | 25.7 fF | 10 fF | the met2 band from the pair to the mirror's diode |
-| ZG | 50.7 fF | 20 fF | 25 fF to VOUT over M_z's gate bars |
+| pm | 55.95 deg | 55.52 deg | ss_125_1v62, 0.1 mA, 1.98 V |
+| psrr | 17.34 dB | 17.13 dB | ss_125_1v62, 2 mA, 1.62 V |
+| undershoot | 150.6 mV | 152.2 mV | ss_125_1v62 |
+| burst after a release | 160.0 mV | 161.1 mV | ss_125_1v62, 0.7 us gap |
 
-Cc grows by 4.7 %, a little over the 4 % of the estimate, and C1/Cc stays near 0.13. The rows
-moved as follows, from `signoff run signoff/farrail.toml` on the extracted core, with the pass
-device and the divider on the schematic:
-
-| Row | Schematic before drawing | Estimate | Extracted core | Where |
-|---|---|---|---|---|
-| undershoot | 173.5 mV | about 174 mV | 174.4 mV | ss_125_1v62 |
-| psrr | 17.4 dB | about 17.0 dB | 17.02 dB | ss_125_1v62, 2 mA, 1.62 V |
-| pm | 56.9 deg | about 57.5 deg | 57.8 deg | ss_125_1v62, 0.1 mA, 1.62 V |
-| vout_high | 1.2354 V | either side of 1.236 V | 1.2347 V | ss_125_1v62 run at 1.98 V, 3 sigma |
-| wake_time | 1.30 us | about 1.35 us | 1.36 us | ss_-40_1v62 |
-| iq | 74.9 uA | 74.9 uA | 74.9 uA | tt_25_1v80 |
-
-Every move is within about 1 mV, 0.4 dB or 1 deg of the estimate, and no margin was lost, so no
-size was re-centred after drawing. The same cells simulated on the schematic with no wire loads
-(`signoff sim signoff/farrail.toml step --corner ss_125_1v62 --schematic`) give 173.0 mV, so the
-drawn wiring costs 1.4 mV of undershoot there. The rows that rest on window 2 at ff_125_1v98 are
-unchanged to within 10 mV.
+With full top plates the worst phase margin was 56.36 deg. The narrower strips give up 0.8 deg of
+it for the smaller, better-defined Miller capacitance.
 
 ## The model
 
 model/farrail.va is a Verilog-A macromodel of the regulator, compiled by OpenVAF (`make model`).
-Its nodes are VIN, VSS, VOUT and VREF outside, and GATE and MIL inside. Every function in it is
-smooth, because OpenVAF's event functions give wrong results.
+Its nodes are VIN, VSS, VOUT and VREF outside, GATE and MIL brought out so that a run can start
+from the power-down state, and FB, a lag node and the clamp's sense node inside. Every function
+in it is smooth, because OpenVAF's event functions give wrong results.
 
-The first stage is a transconductance into R1 and C1 at GATE. With vd = beta V(VOUT) - VREF,
-it delivers
+The first stage is the pair's steering feeding two output mirrors. With x the FB overdrive
+(FB - VREF) delayed by one pole of time constant t_stage and shifted by the stage's offset, the
+share of the tail on the VREF side is
 
-    i1 = I_src tanh(gm1 vd / I_src)   for vd > 0,   I_sink tanh(gm1 vd / I_sink)   for vd < 0
+    u = (1 + tanh(s0 + s1 x + s2 x^2 + s3 x^3)) / 2
 
-blended by a tanh of width 0.01 I_src, so slew is a continuous limit on the current into Cc. R1
-returns to V_mid, the GATE voltage at which the stage balances at 1 mA, and C1 goes to VIN.
-GATE is held between a floor and a ceiling by a soft clamp of 5 mV knee (an exponential
-softplus at a conductance of (I_src + I_sink) / 5 mV). The ceiling rises with the overdrive,
+and the stage delivers into GATE
 
-    V_ceiling = V_ghi + k_ghi vd
+    i1 = I_src u tanh(Vsd_up / (k_p0 + k_p1 I_src u)) (1 + lambda_p (Vsd_up - VIN/2))
+       - I_snk (1 - u) tanh(V_gate / (k_n0 + k_n1 I_snk (1 - u))) (1 + lambda_n (V_gate - VIN/2))
 
-because the output-side pair device enters triode and the mirror's sink current falls as FB
-rises. Cc runs from GATE to MIL and R_z from MIL to VOUT. R_z follows the pass current as
-R_z = R_z,ref (I_p / I_p,ref)^(-z), fitted at 0.1 and 2 mA. The pass device is an EKV
-transconductance,
+so each mirror leaves saturation over a knee near its rail that widens with its current, and its
+current rises with its drain voltage. GATE's capacitance to VIN grows from c1 to c1 + c1_on as the
+pass device's channel forms. Cc runs from GATE to MIL, and MIL reaches VOUT through R_z, which
+follows the pass current as R_z = R_z,ref (I_p / I_p,ref)^(-z), in parallel with the keeper. The
+pass device is an EKV transconductance with mobility reduction,
 
-    I_p = I_spec ln(1 + exp((V_sg - V_t) / (2 n U_t)))^2 exp(lambda (V_sd - V_sd0))
+    I_p = I_spec f^2 / (1 + theta f) exp(lambda (V_sd - V_sd0)),   f = ln(1 + exp((V_sg - V_t) / (2 n U_t)))
 
-which is never negative, with its gate-drain capacitance to VOUT. The divider is a resistor with
-its ratio beta, the decoupling is 200 pF, and the core draws I_q + k_in I_p from VIN and
-I_out0 + k_out I_p into its VOUT pin (the replica and M10).
+which is never negative. The divider is a resistor with its ratio beta and the core's input
+capacitance at FB, the decoupling is the fixture's MIM array as measured at the corner, and the
+core draws I_q + k_in I_p from VIN and I_out0 + k_out I_p into its VOUT pin.
+
+The release clamp's drive rises with the lagged overdrive past an onset, with a gain and a
+saturation, and charges a sense node that must swing one unit from rest before the clamp sinks
+from VOUT. At rest the node sits partly swung, just below the onset, as the transistors' CK does.
+This reproduces the clamp's dead time, 110 to 130 ns for a step of FB 25 mV past the onset and
+210 to 250 ns for one of 8 mV on the extracted core, which a static clamp term would miss.
 
 ### Parameters from the blocks
 
@@ -459,56 +387,78 @@ the model card and runs the model.
 
 | Parameter | Run | How |
 |---|---|---|
-| gate, VOUT and FB levels, I_q, k_in, I_out0, k_out, beta, R_div | closed loop at 0.1, 1 and 2 mA (op) | ammeters on the core's VIN and VOUT pins and the pass device's source; lines through the three points |
-| gm1 | GATE and VOUT held at the 1 mA levels, FB driven (ac) | current into the GATE source at 10 Hz |
-| R1, C1, Cc, C_gd | GATE driven at the 1 mA level, VOUT and the pass drain held (ac) | GATE admittance at 10 Hz and 10 kHz, current into VOUT and into the pass drain at 10 kHz |
-| R_z, z | GATE driven at the 0.1 and 2 mA levels | V(MIL) over the current through Cc at 100 kHz |
-| I_spec, V_t, n, lambda, V_sd0 | the three closed-loop points, and the pass drain driven (ac) | EKV curve through the three points, brought to one V_sd by lambda; the fit's gm is printed against the measured gm_p |
-| I_src, I_sink, floor, V_ghi, k_ghi | FB at VREF + 0.1, + 0.2 and - 0.2 V with GATE free or held (op) | |
+| levels, I_q, k_in, I_out0, k_out, beta, R_div | closed loop at 0.1, 1 and 2 mA (op) | ammeters on the core's pins and the pass device's source; lines through the three points |
+| steering s0 to s3, offset | FB ramped with GATE held at VIN/2 (slow transient) | fit of the stage's output current |
+| I_src, I_snk, knees, lambda_p, lambda_n | GATE ramped at five overdrives | Gauss-Newton fit; the slew currents read at 0.5 V of overdrive and checked at 0.4 V |
+| t_stage | stage driven at FB (ac) | gm1's phase at 1 MHz |
+| c1, c1_on, Cc, C_gd, C_fb | GATE and FB driven (ac) | admittances at 10 kHz with the pass device on and off |
+| R_z,ref, z, keeper | GATE driven at 0.1 and 2 mA, and with the pass device off | V(MIL) over the current through Cc at 100 kHz |
+| I_spec, V_t, n, theta, lambda | the pass device's gate swept from 2 uA to 2.2 mA | least-squares fit in log current |
+| clamp onset, gain, saturation | VOUT-pin current against FB overdrive with GATE held | hinge fit |
+| clamp sense node | two FB steps past the onset | fit of the clamp current's step response |
+| C_load | the fixture's MIM array (ac) | 178 to 224 pF over the cap corners |
 
-The fit's gm_p lies within 4 to 6 % of the measured one at 0.1 and 2 mA at every corner.
+Its extraction has its own tests (tests/model_test.tcl): known parts give their parameters back,
+a swapped sign, a factor of two or a missing point fails, and each worst is found in both orders.
 
 ### Model against transistors
 
-Each run of the model bench also simulates the transistors (extracted core, pass device and
-divider schematic) on the 0.1 to 1 mA step and, at the gap that the model finds worst, on a 1 to
-0.1 to 1 mA sequence. Figures from `signoff sim signoff/farrail.toml model`:
+Each run of the model bench also simulates the transistors on the 0.1 to 1 mA step, on a 1 to
+0.1 to 1 mA sequence at the gap after the release that the model finds worst (gaps of 0.2 to
+20 us), and on the stretch of the CDR record around the model's lowest output. Figures from
+`signoff sim signoff/farrail.toml model --corner CORNER` with the extracted core, each drop taken
+from each side's own settled 0.1 mA output:
 
 | Corner | Step, model | Step, transistors | Error | Worst gap | Gap, model | Gap, transistors | Error | CDR record, model |
 |---|---|---|---|---|---|---|---|---|
-| tt_25_1v80 | 136.8 mV | 141.2 mV | 3.1 % | 0.5 us | 150.6 mV | 160.3 mV | 6.0 % | 153.2 mV |
-| ss_-40_1v62 | 120.3 mV | 123.4 mV | 2.5 % | 0.5 us | 127.8 mV | 137.5 mV | 7.0 % | 129.5 mV |
-| ss_125_1v62 | 170.9 mV | 174.4 mV | 2.0 % | 0.5 us | 188.2 mV | 207.1 mV | 9.1 % | 189.2 mV |
-| ff_-40_1v98 | 109.7 mV | 113.9 mV | 3.7 % | 0.3 us | 124.2 mV | 131.6 mV | 5.6 % | 124.2 mV |
-| ff_125_1v98 | 210.6 mV | 203.6 mV | 3.4 % | 0.5 us | 212.8 mV | 206.1 mV | 3.3 % | 212.9 mV |
+| tt_25_1v80 | 122.6 mV | 121.9 mV | +0.7 mV (+0.5 %) | 0.5 us | 131.1 mV | 129.0 mV | +1.6 % | 134.0 mV |
+| ss_-40_1v62 | 101.1 mV | 100.1 mV | +1.0 mV (+1.0 %) | 0.3 us | 112.1 mV | 110.7 mV | +1.3 % | 114.8 mV |
+| ss_125_1v62 | 151.3 mV | 152.2 mV | -0.9 mV (-0.6 %) | 0.7 us | 161.4 mV | 161.1 mV | +0.1 % | 164.2 mV |
+| ff_-40_1v98 | 96.0 mV | 95.6 mV | +0.4 mV (+0.4 %) | 0.3 us | 105.5 mV | 104.5 mV | +0.9 % | 106.7 mV |
+| ff_125_1v98 | 148.3 mV | 150.1 mV | -1.8 mV (-1.2 %) | 0.5 us | 156.4 mV | 156.7 mV | -0.2 % | 156.4 mV |
 
-The gap figures are drops below each side's own settled 0.1 mA output. At ff_125_1v98 the
-transistors' 0.1 mA start is out of regulation (window 2), and the model reproduces it through
-its ceiling: it settles at 1.3627 V against the transistors' 1.3564 V. With a ceiling read with
-the stage fully steered, it settled at 1.261 V, and its step agreed only to 16.7 %.
+The release overshoot agrees within 0.9 % and the record's worst stretch within 1.8 % at every
+corner. The wake-up slew, read once VOUT passes half its final value, agrees within 4.5 %.
 
-The model sees only the divider's DC ratio, so it knows nothing of a pole at FB. The planted
-fault that writes FB's wire load as 15 pF makes the transistors ring after a release (gap drops
-of 210 to 290 mV) while the model stays put, and the gap comparison fails at every corner.
+### Equations against simulation
 
-### The CDR record
+The model bench compares the design's equations, evaluated from its own characterisation, with
+simulation of the transistors at every corner and at both loads, with a tolerance of 15 %. The
+simulated UGB is |T| f at 100 kHz, p2 is read from the loop gain, the zeros are measured with M_z
+in place and with MIL shorted to VOUT, and SR is the wake-up slew. Extracted core:
+
+| Corner | Load | UGB eq / sim (MHz) | p2 eq / sim (MHz) | zero, MIL shorted, eq / sim (MHz) | zero, M_z in place, eq / sim (MHz) | SR eq / sim (V/us) |
+|---|---|---|---|---|---|---|
+| tt_25_1v80 | 0.1 mA | 0.99 / 0.938 | 1.64 / 1.83 | 50 / 49.2 | -96.9 / -65.3 (missed) | 1.68 / 1.56 |
+| tt_25_1v80 | 2 mA | 0.99 / 0.956 | 14.4 / 16.1 | 439 / 434 | -499 / -459 | 1.68 / 1.55 |
+| ss_-40_1v62 | 0.1 mA | 0.985 / 0.943 | 1.83 / 2.19 (missed) | 54.9 / 54 | -35 / -30 (missed) | 1.44 / 1.31 |
+| ss_-40_1v62 | 2 mA | 0.985 / 0.951 | 14.5 / 16.4 | 437 / 432 | -404 / -351 | 1.44 / 1.3 |
+| ss_125_1v62 | 0.1 mA | 0.755 / 0.711 | 1.19 / 1.31 | 35.9 / 35.3 | -312 / -111 (missed) | 1.49 / 1.39 |
+| ss_125_1v62 | 2 mA | 0.755 / 0.721 | 10.7 / 12.1 | 325 / 321 | -517 / -396 (missed) | 1.49 / 1.36 |
+| ff_-40_1v98 | 0.1 mA | 1.34 / 1.28 | 2.31 / 2.67 | 71.3 / 70.1 | -61.2 / -51.6 (missed) | 1.91 / 1.79 |
+| ff_-40_1v98 | 2 mA | 1.34 / 1.3 | 18.6 / 20.9 | 577 / 570 | -483 / -431 | 1.91 / 1.77 |
+| ff_125_1v98 | 0.1 mA | 0.985 / 0.918 | 1.54 / 1.66 | 47.7 / 46.8 | 243 / 121 (missed) | 1.94 / 1.82 |
+| ff_125_1v98 | 2 mA | 0.985 / 0.944 | 13.7 / 15 | 425 / 419 | -646 / -500 (missed) | 1.94 / 1.79 |
+
+The UGB, p2 and slew equations hold within the tolerance except p2 at ss_-40_1v62 and 0.1 mA
+(16 % low). The zero of the shorted case follows its equation within 2 %. With M_z in place the
+first-order zero 1/(Cc (1/gm_p - R_z)) divides by a small difference, since R_z gm_p is 0.8 to 2.6,
+and misses; what remains is a pair of zeros set by about 0.7 pF of direct capacitance from GATE to
+VOUT, at 30 MHz or more. That comparison is printed and gates nothing.
+
+## The CDR record
 
 The load record (tests/cases/cdr_load.pwl, written by tests/cases/make_cdr_load.tcl with a fixed
 seed) is 1.896 ms long: 240 bursts from 0.1 to 1 mA with 100 ns edges, holds and gaps of 0.2 to
-20 us, and 60 gaps after a release placed between 0.2 and 1 us. The model runs it in about 2.5 s
-a corner. cdr_undershoot is the lowest output over the record below the model's settled 0.1 mA
-output.
+20 us, and 60 gaps after a release placed between 0.2 and 1 us. The model runs it in about 4 s a
+corner. cdr_undershoot is the lowest output over the record below the model's settled 0.1 mA
+output. It reads 106.7 to 164.2 mV over the corners, the worst at ss_125_1v62, against the
+specification's 180 mV. In the first cut it read 206.6 mV there on the repaired model (189.2 mV on
+the model before its repair, which read about 9 % low after a release), because the burst after a
+release found the pass device nearly off; the release clamp and the pass device's length closed
+that (sections "The release clamp" and "Slew rate and load steps"). The three attempts on the
+first cut's record are kept under doc/attempts/cdr.
 
-The record misses its limit at ss_125_1v62 (189.2 mV against 180). A release overshoots by
-about 150 mV, the loop then turns the pass device nearly off, and VOUT falls back only at the
-divider and load current over 200 pF. A burst that comes 0.3 to 0.5 us later finds the pass gate
-22 mV above its 0.1 mA level and VOUT still falling, so it drops 15 to 20 mV more than a step
-from rest. The transistors agree (207 mV at a 0.5 us gap). Three attempts are recorded in
-doc/attempts/cdr. More divider current helps by about 0.6 mV a microampere, but the quiescent
-current leaves 5 uA. A shorter pass device meets the record at every corner but closes window 2
-further and fails vout_high at ss_125_1v62 run at 1.98 V, and psrr at ff_125_1v98. The miss at
-ff_125_1v98 (212.9 mV) comes from the out-of-regulation 0.1 mA start of window 2. On the model,
-with its ss_125_1v62 card edited by hand, doubling either slew current moved the 0.5 us gap by
-under 1.1 mV and raising gm1 by half saved 3.5 mV, because the first stage stays linear
-through these drops. A pull-down at VOUT that conducts only while the pass device is nearly
-off would act on both this miss and window 2, but it is a sixth block and was not built.
+The planted fault that writes FB's wire load as 15 pF makes the transistors ring after a release
+while the model, which takes only the core's own input capacitance at FB, does not, and the gap
+comparison fails.
