@@ -5,8 +5,11 @@ The plan was reviewed once before any design work, from the specification and th
 alone, with each case worked by hand from the kit's model cards (R1 to R9). Rows S1 and S2
 come from a second reading of the plan, and S3 and S4 from the first simulations. Rows V1 to V5
 come from closing the corners, drawing the core and running the crossing corners, and M1 to
-M6 and D1 from the model, its CDR record and the datasheet's curves. Figures are
-from the extracted core in the loop unless a row says otherwise.
+M6 and D1 from the model, its CDR record and the datasheet's curves. Rows W1 to W12 come from a
+review of the design after the model, and X1 to X5 from a review of revision 2's plan (the
+current-mirror error amplifier). Figures are from the extracted core in the loop, from
+``signoff run signoff/farrail.toml``, unless a row says otherwise; rows R1 to M6 keep the first
+cut's figures where they describe what was found then.
 Each row gives the failing case, its severity, the fix taken or the reason for none, and
 the testbench or run that covers it. Every covering bench named here runs in
 ``signoff run signoff/farrail.toml`` unless the row says otherwise.
@@ -34,11 +37,11 @@ the testbench or run that covers it. Every covering bench named here runs in
        attempts are recorded on window 2, one record an attempt (pair candidates, a pair
        at W = 80 and L = 8 um, a pass device at W = 240 um, and a pass device at
        L = 0.75 um and W = 450 um). vout_high, function, undershoot and rewake_peak carry
-       those records as out of reach and stay on the pending list with their best
-       figures. ss_125 at 1.98 V holds, 1.3 mV inside the limit at 3 sigma.
+       those records as out of reach. Revision 2 replaced the stage (W1), window 2 now
+       has 444 mV at ff_125_1v98 and 1.98 V, and all four rows are met; the records stay
+       as the record of the first cut's topology.
      - windows bench, run by ``make sim`` on the schematic (both supplies in one run); dc
-       bench at both supply ends with 30 mismatch samples; signoff reads the attempt
-       records on every run.
+       bench at both supply ends with 30 mismatch samples.
    * - R2
      - Wake and tran decks with an ideal 1 mA sink while EN is low drive VOUT far
        negative (a testbench fault).
@@ -48,7 +51,7 @@ the testbench or run that covers it. Every covering bench named here runs in
        script refuses a record in which VOUT goes below -50 mV.
      - wake, rewake, pd, iq and tran benches at every corner; figures script tests.
    * - R3
-     - Wake-up at ss_-40_1v62, 1 mA: M_z has no bias until VOUT passes window 4, so a
+     - Wake-up at ``ss_-40_1v62``, 1 mA: M_z has no bias until VOUT passes window 4, so a
        floating MIL lets GATE fall fast and then kicks it back to VIN (a relaxation
        cycle). Pre-charging MIL to VIN would forward-bias M_z's drain into its VOUT
        n-well in power-down.
@@ -60,38 +63,39 @@ the testbench or run that covers it. Every covering bench named here runs in
      - ss_125_1v62, 2 mA: UGB falls to about 0.67 of typical while PM at 0.1 mA needs
        UGB/p2 under 0.7.
      - Breaks psrr or pm.
-     - Cc = 7 pF with a 20 uA tail gives UGB 0.65 MHz at ss_125 and 0.9 to 1.1 MHz at
-       typical. PSRR is at least 17.0 dB and PM at least 57.8 deg at every corner.
+     - Cc = 7 pF sets the UGB; in revision 2 gm1 is held near the first cut's by B I_t
+       (X1), and the UGB is 0.76 MHz at ss_125_1v62 and 0.97 to 1.04 MHz at typical.
+       PSRR is at least 17.1 dB and PM at least 55.5 deg at every corner.
      - ac bench at every corner, both loads and both supplies.
    * - R5
      - Accuracy: the divider had no share of the error budget, and the systematic error
        near the ends of the gate range was under-counted.
      - Breaks vout_low and vout_high.
-     - Divider strings of four 2.85 x 29 um res_high_po units, 330 um2 a string. The
-       first stage gain is 83 to 115 over the gate range at typical. It falls short of 120 because the
-       nfet_01v8 mirror's output conductance hardly falls with L, so the systematic
-       error is carried in the budget instead (under 9 mV at every corner but
-       ff_125_1v98 at 1.98 V).
+     - Divider strings of four 2.85 x 29 um res_high_po units, 330 um2 a string. In
+       revision 2 the stage's gain between the gate ends is 178 to 215 and the systematic
+       error at the output at most 4.1 mV (X4); the output spans 1.1816 to 1.2221 V at
+       3 sigma over every corner and both supplies.
      - dc bench, 30 mismatch samples at every corner and both supplies.
    * - R6
      - tt, 0.1 mA: UGB/p2 of 0.6 leaves PM under the 60 deg stretch.
      - pm_60 (stretch) missed.
-     - PM at 0.1 mA is 57.8 to 61.5 deg. Lowering UGB further would cost PSRR at
-       ss_125_1v62, which has 1.0 dB of margin. Left open as a stretch row.
+     - PM at 0.1 mA is 55.5 to 60.7 deg in revision 2. Lowering UGB would cost PSRR at
+       ss_125_1v62, which has 1.1 dB of margin (a 3 uA tail gives 60.6 deg there and
+       15.3 dB). Left open as a stretch row.
      - ac bench, pm_60 row.
    * - R7
      - 125 C, 0.1 to 1 mA: the pass device's Vsg step times (1 + C1/Cc) is near 180 mV
        before the first stage recovers.
      - Margin on undershoot.
-     - C1/Cc is 0.13, and the 20 uA tail slews GATE during the 100 ns edge.
-       Undershoot is 113.9 to 174.4 mV at every corner but ff_125_1v98, where the 0.1 mA
-       start is out of regulation (R1).
+     - C1/Cc is 0.13. In revision 2 the pass device is W = 500, L = 0.25 um for the
+       smaller Vsg step, and the undershoot is 95.6 to 152.2 mV at every corner,
+       measured from the settled level before the edge (W4).
      - step bench at every corner.
    * - R8
      - tt, no load: the plan's current budget sums to 72 to 79 uA.
      - Margin on iq.
-     - Tail 20 uA, divider 45 uA (raised to lift p2 at light load), reference leg 5 uA
-       and the IBIAS input 5 uA: 74.9 uA.
+     - Revision 2: stage 14 uA, clamp sense 4 uA, divider 44 uA, reference leg 5 uA and
+       the IBIAS input 5 uA: 72.9 uA.
      - iq bench.
    * - R9
      - CI time of the whole run.
@@ -106,8 +110,7 @@ the testbench or run that covers it. Every covering bench named here runs in
      - Breaks wake_peak or wake_time in that case.
      - The keeper is always fitted (no VOUT inverter). A rewake bench re-enables at
        VOUT near 1 V and is held to the wake-up limits at 0.1 and 2 mA. It meets them
-       at every corner but ff_125_1v98 at 0.1 mA, where the settled output is itself
-       high (R1).
+       at every corner (at most 1.87 us and 1.2213 V).
      - rewake bench at every corner, rows rewake_time and rewake_peak.
    * - S2
      - A CDR burst soon after a load release: VOUT is high, GATE is driven towards
@@ -221,18 +224,18 @@ the testbench or run that covers it. Every covering bench named here runs in
    * - M4
      - The CDR record at ss_125_1v62: a burst 0.3 to 0.5 us after a release finds the pass
        device nearly off and VOUT still falling back from the release's overshoot.
-     - cdr_undershoot missed: 189.2 mV against 180.
-     - Three attempts are recorded on the CDR record (divider current up by 4 and 15 uA, a
-       pass device at L = 0.35 um). Divider current costs iq, and a shorter pass device
-       fails vout_high at ss_125_1v62 run at 1.98 V and psrr at ff_125_1v98. The row
-       stays on the pending list with its best figure.
+     - cdr_undershoot missed in the first cut: 189.2 mV against 180 (206.6 mV on the
+       repaired model, W5).
+     - Three attempts on the first cut are recorded on the CDR record (divider current up
+       by 4 and 15 uA, a pass device at L = 0.35 um). Revision 2 closes the row with the
+       release clamp and the shorter, wider pass device (X3): 164.2 mV at ss_125_1v62.
      - model bench, row cdr_undershoot; the attempt records on the CDR record.
    * - M5
      - The model takes only the divider's DC ratio, so a pole at FB is invisible to it.
      - A slip at FB would pass the model's rows while the transistors ring.
      - The worst-gap comparison catches it: with FB's wire load written as 15 pF the
-       transistors drop 210 to 290 mV after a release and the comparison fails at every
-       corner. This is the planted fault aimed at the model bench.
+       transistors ring after a release and the comparison fails (19 to 32 % over the
+       corners in revision 2). This is the planted fault aimed at the model bench.
      - model bench, row gap_agreement; the faults check in
        ``signoff run signoff/farrail.toml``.
    * - M6
@@ -253,3 +256,140 @@ the testbench or run that covers it. Every covering bench named here runs in
      - Reported in the datasheet as characterisation, with the curve from 10 Hz to 10 MHz.
        No change was made, since the row at 100 kHz holds at every corner.
      - ``make datasheet`` (the psrr testbench of the datasheet, at tt_25_1v80).
+   * - W1
+     - ff_125_1v98, 1.98 V, 0.1 mA: VOUT 1.353 V, loop gain 27.9 dB, supply rejection
+       -0.4 dB; ss_125_1v62 run at 1.98 V heads the same way.
+     - vout_high, function, undershoot and rewake_peak (out of reach for the first cut).
+     - Revision 2: a current-mirror error amplifier whose output reaches VIN - Vdsat_p.
+       At ff_125_1v98, 1.98 V and 0.1 mA the loop gain is now 65 dB and the rejection
+       19.6 dB; every row is met at every corner (design document, sections The error
+       amplifier and Swing windows).
+     - dc, tran, ac, step and rewake benches at every corner and both supplies.
+   * - W2
+     - Figures taken where the loop does not regulate: pm 78.4 deg at ff_125_1v98 with the
+       stage at its top, rewake_time settling to 1.353 V, iq never reading VOUT.
+     - A row can pass on a broken circuit.
+     - The ac, wake, rewake and iq figures are refused unless VOUT is within 3 % of
+       1.20 V at the operating point that they measure, with the VOUT seen in the message.
+     - ac, wake, rewake and iq benches; figures script tests hold a case on each side of
+       the band and one just inside.
+   * - W3
+     - Power-down: the macro sank the 5.18 uA bias from an ideal bench source, and ipd
+       counted VIN alone.
+     - ipd read 0.21 uA where the macro drew 5.4 uA.
+     - The bench bias is a kit PMOS mirror on the bench's 1.8 V rail. farrail_pd opens
+       IBIAS (the bias diode and the reference leg sit on the switched FOOT) instead of
+       shunting it, and ipd counts VIN and IBIAS: 0.21 uA at ff_125_1v98.
+     - pd bench at every corner.
+   * - W4
+     - The step's undershoot was read from VOUT at 10 % of the load rise, about 2 mV below
+       the settled level.
+     - Undershoot margin overstated.
+     - Step and release are measured from the level just before the load moves; the
+       model bench takes the same procedure.
+     - step bench; figures script tests with a known answer for a rise and a fall.
+   * - W5
+     - The model read 6 to 9 % low after a release; the CDR attempts were judged on it.
+     - cdr_undershoot's margin and its attempts.
+     - The pass device is fitted from 2 uA to 2.2 mA with a mobility term, with the stage's
+       lag, the core's FB capacitance and a GATE capacitance that falls as the pass device
+       turns off. gap_agreement is 0.1 to 1.6 % on revision 2; the signed errors are
+       printed beside the step, gap, release and CDR figures.
+     - model bench, rows gap_agreement and cdr_undershoot.
+   * - W6
+     - The slew current was read at 0.2 V of overdrive and the load fixed at 200 pF.
+     - Model figures at the corners.
+     - Slew read at 0.5 V of overdrive and checked at 0.4 V; the fixture's MIM array is
+       measured at each corner (178 to 224 pF). The model's wake-up slew is within 4.5 %
+       of the transistors'.
+     - model bench and its tests.
+   * - W7
+     - The model's planted fault (FB's load written as 15p) moved no figure of the model.
+     - Fault coverage.
+     - A fourth tail unit's drain left off TAIL, in the schematic and the layout alike (so
+       LVS still matches): the model's gm1 and slew currents fall, and supply rejection
+       reads 15.2 dB at ss_125_1v62. The FB slip stays.
+     - faults check of ``signoff run signoff/farrail.toml``, rows psrr and gap_agreement.
+   * - W8
+     - The equations were compared with simulation at tt only, with no tolerance, and the
+       zero was inferred.
+     - "Show that the simulated figures follow them."
+     - The model bench compares UGB, p2, the zero with MIL shorted and with M_z in place
+       (both measured) and SR at every corner and both loads against a 15 % tolerance.
+       UGB, SR and the shorted zero hold everywhere, p2 everywhere but ``ss_-40_1v62`` at
+       0.1 mA (16 %). The first-order zero with M_z in place misses, because R_z gm_p is
+       close to 1 there; what remains lies at 30 MHz or more.
+     - model bench prints; design document, section Equations against simulation.
+   * - W9
+     - met2 bands crossed the pair's gates unequally (9.7 against 14.4 um2), a systematic
+       offset that no model sees ("Effects of metal coverage on MOSFET matching").
+     - Offset.
+     - The bands over the pair run across all six units, dummies included: 7.20 um2 of
+       met2 over every unit's channel.
+     - layout script; LVS and DRC in ``signoff run signoff/core.toml``.
+   * - W10
+     - Extraction counted met4 over the MIM plate as 0.29 pF of extra Miller capacitance,
+       and pm was quoted with it.
+     - pm margin.
+     - The top plates are contacted through 3 um strips; the extra capacitance is now
+       55.9 fF, and pm is quoted on that extraction (55.5 deg worst; 56.4 deg with full
+       plates).
+     - ``signoff run signoff/core.toml`` (pm on the extracted core).
+   * - W11
+     - The datasheet offers no characteristics table, absolute maximum ratings, dropout,
+       EN thresholds or IBIAS compliance, and hides supply-rejection peaking.
+     - An integrator cannot design with it.
+     - Not built in this revision; the datasheet keeps its present form, regenerated from
+       the last run. The item stands on the pending list (datasheet_form).
+     - ``make datasheet``; pending list.
+   * - W12
+     - ``make sim`` printed signoff's "on the schematic" for every row; without PDK_ROOT,
+       ``make layout`` deleted the GDS and failed with an opaque Magic error.
+     - Figures' sources; a lost build.
+     - ``make sim`` labels every figure with its netlist (extracted core, schematic or
+       model), and ``make layout`` checks PDK_ROOT, the magicrc and Magic before it
+       touches build/.
+     - ``make sim`` and ``make layout`` by hand.
+   * - X1
+     - Revision 2 as first written scaled gm1 by the weak-inversion rule; with B I_t of
+       20 uA, gm1 would rise 1.4 to 1.7 times and pm fall to 48 to 53 deg.
+     - pm.
+     - B I_t read from the drawn pair's gm/Id curve: 12 uA (B = 3, I_t = 4 uA) gives
+       gm1 of 74 to 110 uS over the corners; wake, re-wake and the release were run again
+       (wake at most 1.79 us).
+     - windows bench (gm/Id table); ac, wake and rewake benches.
+   * - X2
+     - Every path of the stage runs through mirror nodes.
+     - pm.
+     - The phase budget was written first: the sum of UGB/p over DIP, DIN and PMIR is
+       0.17 to 0.23 against the 0.14 budgeted, not met, because shorter mirror units spread
+       the output and raise the noise past their own budgets (design notes). pm is 55.5 deg
+       or more on the extracted core. The doublet's pole and zero nearly coincide (10.3 and
+       10.4 MHz at ss_125_1v62) and the loop gain at ss_125_1v62 and ``ff_-40_1v98`` shows no
+       step.
+     - windows bench (mirror poles); ac bench at every corner.
+   * - X3
+     - Revision 2 did not touch the burst after a release at ss_125_1v62; the shorter pass
+       device alone gave 183.8 mV on transistors.
+     - cdr_undershoot.
+     - Levers judged on transistors at the worst gap: the pass device at W = 500,
+       L = 0.25 um, and the release clamp (farrail_clamp), idle in regulation and off in
+       power-down, with its own loop at 52 deg or more. A gate ceiling was tried as an
+       ideal element and gave little once the clamp was in. Worst gap on transistors
+       161.1 mV, CDR record on the model 164.2 mV.
+     - model bench (gap rows, record); clamp bench (row clamp_pm); iq, vout_low and
+       vout_high unchanged in regulation.
+   * - X4
+     - The turnaround copy's drain sits at 0.4 to 1.0 V against its diode's 0.6 to 0.7 V.
+     - Accuracy budget.
+     - No cascode (it has no headroom at ``ss_-40_1v62``, 1.62 V): the PMOS diode is a
+       pfet_01v8, so the stage balances at VIN - Vsg(PMIR), which follows the pass gate's
+       range. The offset at the gate ends is 0.24 to 2.04 mV at FB, at most 4.1 mV at the
+       output.
+     - windows bench (offset at each gate end, both supplies); dc bench.
+   * - X5
+     - The plan claimed better supply rejection from the PMOS copy; at 100 kHz it is worth
+       about 0.1 dB.
+     - None (a claim).
+     - Claim dropped; the design document gives the rejection as ``|1 + T|``.
+     - ac bench, row psrr.

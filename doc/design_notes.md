@@ -147,3 +147,18 @@ loop gain around its crossing (a phase margin reading of 117 deg with 13 dB of g
 In the windows testbench a node named gt broke a .control expression with a syntax error,
 because gt is ngspice's comparison operator. The gm/Id sweep now drives the pair's gate through a
 node named gsw.
+
+## The model's first stage refused revision 2
+
+The model bench stopped at ss_125_1v62 on revision 2 with "the stage's knee falls by 0.425 V a
+volt of overdrive": the first cut's model held GATE under a ceiling that rose with the overdrive,
+which a full-swing stage does not have. The first stage is now modelled as the pair's steering
+feeding the two output mirrors, each with a knee near its rail, fitted to sweeps of FB and GATE.
+
+## The model's clamp acted too early
+
+With the clamp modelled as a static sink against the FB overdrive, the model cut the release's
+overshoot that the transistors let through, because the transistor clamp conducts only after its
+comparison node has swung, 110 to 250 ns after the overdrive passes the onset. The model's clamp
+now charges a sense node fitted to two step responses, and the release overshoot agrees within
+0.9 %.

@@ -1,5 +1,9 @@
 # CDR record, attempt 1: divider current raised by 4 uA
 
+This attempt was made on the first cut, before revision 2, and judged on the first cut's model, which
+read about 9 % low after a release; the repaired model put the drawn design at 206.6 mV at
+ss_125_1v62. Revision 2 meets the record with the release clamp and a shorter, wider pass device.
+
 ## Change
 
 The eight divider units were shortened from l = 29 to l = 26.5 um (cells/div.spice), which raises

@@ -1,5 +1,9 @@
 # CDR record, attempt 3: pass device at L = 0.35 um
 
+This attempt was made on the first cut, before revision 2, and judged on the first cut's model, which
+read about 9 % low after a release; the repaired model put the drawn design at 206.6 mV at
+ss_125_1v62. Revision 2 meets the record with the release clamp and a shorter, wider pass device.
+
 ## Change
 
 The pass device's length went from 0.5 to 0.35 um at the same width, W = 300 um in 60 fingers
