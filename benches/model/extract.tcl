@@ -123,6 +123,20 @@ proc model::line {xs ys} {
     return [list [expr {$mean_y - $slope * $mean_x}] $slope]
 }
 
+# Reflect a vector from row start on through the Householder vector v, whose squared norm is vv
+proc model::reflect {target v vv start} {
+    set size [llength $target]
+    set dot 0.0
+    for {set i $start} {$i < $size} {incr i} {
+        set dot [expr {$dot + [lindex $v $i] * [lindex $target $i]}]
+    }
+    set factor [expr {2 * $dot / $vv}]
+    for {set i $start} {$i < $size} {incr i} {
+        lset target $i [expr {[lindex $target $i] - $factor * [lindex $v $i]}]
+    }
+    return $target
+}
+
 # Least squares over rows of a tall system, by Householder reflections on its scaled columns
 proc model::least_squares {rows rhs} {
     set count [llength [lindex $rows 0]]
@@ -171,25 +185,9 @@ proc model::least_squares {rows rhs} {
             set vv [expr {$vv + [lindex $v $i] ** 2}]
         }
         for {set k $j} {$k < $count} {incr k} {
-            set target [lindex $columns $k]
-            set dot 0.0
-            for {set i $j} {$i < $size} {incr i} {
-                set dot [expr {$dot + [lindex $v $i] * [lindex $target $i]}]
-            }
-            set factor [expr {2 * $dot / $vv}]
-            for {set i $j} {$i < $size} {incr i} {
-                lset target $i [expr {[lindex $target $i] - $factor * [lindex $v $i]}]
-            }
-            lset columns $k $target
+            lset columns $k [reflect [lindex $columns $k] $v $vv $j]
         }
-        set dot 0.0
-        for {set i $j} {$i < $size} {incr i} {
-            set dot [expr {$dot + [lindex $v $i] * [lindex $rhs $i]}]
-        }
-        set factor [expr {2 * $dot / $vv}]
-        for {set i $j} {$i < $size} {incr i} {
-            lset rhs $i [expr {[lindex $rhs $i] - $factor * [lindex $v $i]}]
-        }
+        set rhs [reflect $rhs $v $vv $j]
         lappend diagonal [expr {abs($alpha)}]
     }
     if {[tcl::mathfunc::min {*}$diagonal] < 1e-10 * [tcl::mathfunc::max {*}$diagonal]} {
