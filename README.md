@@ -133,6 +133,10 @@ its stability row) and signoff/farrail.toml (the regulator, every row on the ext
 Each reads its locked limits through a copy that is never edited (signoff/core.limits.toml and
 signoff/farrail.limits.toml).
 
+A release run (`signoff run CONFIG --release`, 2026-12-25) gives SIGNOFF PASS for both
+signoff/core.toml and signoff/farrail.toml. The stretch row pm_60 is printed as missed there and
+gates nothing.
+
 Four planted faults are patches that signoff applies to a copy, each starting with the words
 deliberate test bug: the pass device's n-well on VOUT (caught by the ipd row), the feedback
 node's wire load written as 15p for 15f (caught by the model bench's comparison at the worst gap,

@@ -62,7 +62,7 @@ These items are open on the pending list of the sign-off, with their reasons as 
 
 | Item | Reason |
 |---|---|
-| pm_60 | stretch row missed: best 55.5 deg at ss_125_1v62, 0.1 mA, 1.98 V on the extracted core; every point at 0.1 mA misses (55.5 to 58.9 deg) and every point at 2 mA holds; the crossing corners miss it too |
+| pm_60 | stretch row missed: best 55.5 deg at ss_125_1v62, 0.1 mA, 1.98 V on the extracted core; eight of the ten points at 0.1 mA miss (55.5 to 58.9 deg), the two at -40 C and 1.62 V hold (60.6 and 60.7 deg) and every point at 2 mA holds; the crossing corners miss it too; a tail of 3 uA reaches 60.6 deg at ss_125_1v62 but takes supply rejection to 15.3 dB there (schematic) |
 | datasheet_form | the datasheet is not yet in the form of a product datasheet: no characteristics table with minimum, typical and maximum, no absolute maximum ratings, dropout, EN thresholds or IBIAS compliance, and supply-rejection peaking above the loop's bandwidth shown only as a curve; make datasheet writes its present form |
 
 ## Curves
