@@ -139,13 +139,18 @@ proc bench::rejection_at {psrr frequency label} {
     return [measure::value_at $log_frequency [dict get $psrr psrr_db] $target]
 }
 
-# Measure loop gain, margins and supply rejection, only with the output in regulation
-proc bench::ac {folder} {
+# Read VOUT at the operating point that op.dat holds, a single row
+proc bench::operating_vout {folder} {
     set op [measure::read_table [file join $folder op.dat] {vout_op} 1]
     if {[llength [dict get $op vout_op]] != 1} {
         fail "op.dat: [llength [dict get $op vout_op]] rows where an operating point has one"
     }
-    require_regulation [lindex [dict get $op vout_op] 0] op.dat "at the operating point of the ac analysis"
+    return [lindex [dict get $op vout_op] 0]
+}
+
+# Measure loop gain, margins and supply rejection, only with the output in regulation
+proc bench::ac {folder} {
+    require_regulation [operating_vout $folder] op.dat "at the operating point of the ac analysis"
     set figures [margins [file join $folder loop.dat]]
     set psrr [frequency_sweep $folder psrr.dat {psrr_db}]
     lappend figures psrr_100k_db [rejection_at $psrr 1e5 "100 kHz"]
@@ -156,11 +161,7 @@ proc bench::ac {folder} {
 proc bench::clamp {folder} {
     variable nominal
     variable regulation_band
-    set op [measure::read_table [file join $folder op.dat] {vout_op} 1]
-    if {[llength [dict get $op vout_op]] != 1} {
-        fail "op.dat: [llength [dict get $op vout_op]] rows where an operating point has one"
-    }
-    set vout [lindex [dict get $op vout_op] 0]
+    set vout [operating_vout $folder]
     set top [expr {$nominal * (1 + $regulation_band)}]
     if {$vout <= $top} {
         fail [format "op.dat: VOUT is %.4f V, not above %.3f V, so the clamp is not what holds it" $vout $top]
