@@ -18,7 +18,7 @@ XSPM PMIR ENI VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 
 * pass-gate pull-up
 * w = 2 takes GATE within 0.1 V of VIN in 50 to 80 ns, against the pass gate and Cc; the
-* pull-up copies source the same way and the pull-down copies are open, so nothing fights it
+* pull-up copies are cut with PMIR at VIN and the pull-down copies are open, so nothing fights it
 XSPG GATE ENI VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * mirror foot switch
