@@ -162,7 +162,7 @@ clocked acts during a run, so there is no logic testbench, OpenROAD flow or logi
 | `make datasheet` | the datasheet, doc/datasheet.md with its plots, and the results table below from the last `signoff run signoff/farrail.toml` and its own runs at tt_25_1v80 (build/datasheet); outside CI |
 
 `.ci/run` installs what is missing and runs `make test`. Its last clean-clone run (2026-12-25,
-with an empty HOME) took 338 s of wall time on 8 cores and printed the same figures as the run
+with an empty HOME) took 326 s of wall time on 8 cores and printed the same figures as the run
 that the results table was generated from.
 
 ## Files
