@@ -15,8 +15,8 @@ ILD vout 0 {iload}
 * and current are injected in turn and combined, because the pair's input
 * capacitance against the divider makes voltage injection alone read high above
 * a few MHz.
-Xcore vin 0 vref fbin gate vout ibias en farrail_core
-Xpass vin gate vout farrail_pass
+Xcore vin 0 vref fbin gate vout ibias en rn farrail_core
+Xpass vin gate vout rn farrail_pass
 Xdiv vout fbret 0 farrail_div
 VINJ fbin fbret dc 0 ac 1
 IINJ 0 fbret dc 0 ac 0

@@ -76,10 +76,10 @@ XMNB_2M dsink_2m rn_2m 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 
 * The gate is swept rather than servoed, because a servo loop forces gmin stepping at every point.
 BGATE_1V62 gate_1v62 0 V=v(vin_1v62)-0.2-1.45*v(sw)
 VAM_PASS_1V62 dpass_1v62 vout 0
-Xpass_1v62 vin_1v62 gate_1v62 dpass_1v62 farrail_pass
+Xpass_1v62 vin_1v62 gate_1v62 dpass_1v62 0 farrail_pass
 BGATE_1V98 gate_1v98 0 V=v(vin_1v98)-0.2-1.45*v(sw)
 VAM_PASS_1V98 dpass_1v98 vout 0
-Xpass_1v98 vin_1v98 gate_1v98 dpass_1v98 farrail_pass
+Xpass_1v98 vin_1v98 gate_1v98 dpass_1v98 0 farrail_pass
 
 * Hold the first stage's output and drive INP, for the poles of its mirror nodes.
 * Each copy carries the clamp, whose sense units load DIN. FOOT goes straight to VSS, where the

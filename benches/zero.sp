@@ -10,11 +10,11 @@ REN ens en 100
 * regulator as built, loop broken at the feedback input
 * Voltage and current are injected in turn and combined, as in the ac testbench.
 Xea vin 0 fbin vref gate ibias pbias foot pmir din farrail_ea
-Xnul vin 0 gate vout mil zg farrail_nul
+Xnul 0 vout mil zg rn farrail_nul
 Xpd vin 0 en pbias gate mil vout zg foot pmir eni farrail_pd
 Xclamp vin 0 vout din pbias foot eni farrail_clamp
 Xcc gate mil farrail_cc
-Xpass vin gate vout farrail_pass
+Xpass vin gate vout rn farrail_pass
 Xdiv vout fbret 0 farrail_div
 VINJ fbin fbret dc 0 ac 1
 IINJ 0 fbret dc 0 ac 0
@@ -26,11 +26,11 @@ ILD vout 0 {iload}
 RREFS vrefs vrefs2 10k
 XMBS ibias2 pbr vbr vbr sky130_fd_pr__pfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xeas vin 0 fbin2 vrefs2 gate2 ibias2 pbias2 foot2 pmir2 din2 farrail_ea
-Xnuls vin 0 gate2 vout2 mil2 zg2 farrail_nul
+Xnuls 0 vout2 mil2 zg2 rn2 farrail_nul
 Xpds vin 0 en pbias2 gate2 mil2 vout2 zg2 foot2 pmir2 eni2 farrail_pd
 Xclamps vin 0 vout2 din2 pbias2 foot2 eni2 farrail_clamp
 Xccs gate2 mil2 farrail_cc
-Xpasss vin gate2 vout2 farrail_pass
+Xpasss vin gate2 vout2 rn2 farrail_pass
 Xdivs vout2 fbret2 0 farrail_div
 VINJS fbin2 fbret2 dc 0 ac 1
 IINJS 0 fbret2 dc 0 ac 0

@@ -1,8 +1,8 @@
 * farrail drawn core
 
-.subckt farrail_core VIN VSS VREF FB GATE VOUT IBIAS EN
+.subckt farrail_core VIN VSS VREF FB GATE VOUT IBIAS EN RN
 Xea VIN VSS FB VREF GATE IBIAS PBIAS FOOT PMIR DIN farrail_ea
-Xnul VIN VSS GATE VOUT MIL ZG farrail_nul
+Xnul VSS VOUT MIL ZG RN farrail_nul
 Xpd VIN VSS EN PBIAS GATE MIL VOUT ZG FOOT PMIR ENI farrail_pd
 Xclamp VIN VSS VOUT DIN PBIAS FOOT ENI farrail_clamp
 Xcc GATE MIL farrail_cc

@@ -10,7 +10,7 @@
 .include div.spice
 
 .subckt farrail VIN VSS VOUT VREF IBIAS EN
-Xcore VIN VSS VREF FB GATE VOUT IBIAS EN farrail_core
-Xpass VIN GATE VOUT farrail_pass
+Xcore VIN VSS VREF FB GATE VOUT IBIAS EN RN farrail_core
+Xpass VIN GATE VOUT RN farrail_pass
 Xdiv VOUT FB VSS farrail_div
 .ends farrail

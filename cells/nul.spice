@@ -1,13 +1,11 @@
 * farrail nulling resistor and its replica bias
 * M_z is a triode PMOS from MIL to VOUT. Its gate ZG sits one Vsg(M10) below VOUT, where M10 carries
-* a 1/N copy of the pass current, so R_z follows 1/gm of the pass device over load and temperature.
+* a 1/N copy of the pass current from the replica finger in the pass array (RN), so R_z follows
+* 1/gm of the pass device over load and temperature.
 
-.subckt farrail_nul VIN VSS GATE VOUT MIL ZG
+.subckt farrail_nul VSS VOUT MIL ZG RN
 
-* replica of the pass device, N = 100
-XM11 RN GATE VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* sink mirror, copies I_p/N into ZG
+* sink mirror, copies the replica's I_p/N (RN, from farrail_pass) into ZG
 XMNA RN RN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNB ZG RN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

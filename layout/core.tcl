@@ -451,7 +451,7 @@ drop B ZG [jog XMNB 1] $row
 drop A VSS 95.5 47.5
 
 
-# ---- Right column, middle: the power-down PMOS, the inverters' PMOS and the replica in one VIN ring
+# ---- Right column, middle: the power-down PMOS and the inverters' PMOS in one VIN ring
 
 set row 68.5
 device XSPG pfet_01v8 83.7 $row w 2 l 0.15 nf 1 guard 0
@@ -459,11 +459,10 @@ device XSPB pfet_01v8 87.3 $row w 1 l 0.15 nf 1 guard 0
 device XSPM pfet_01v8 91.3 $row w 1 l 0.15 nf 1 guard 0
 device XIP2 pfet_01v8 96.3 $row w 1 l 0.15 nf 1 guard 0
 device XIP1 pfet_01v8 98.9 $row w 1 l 0.15 nf 1 guard 0
-device XM11 pfet_01v8 101.5 $row w 5 l 0.25 nf 1 guard 0
 tap_ring switch_ring n 79.5 64.5 104.0 72.5
 
 # Tie the sources to the ring's top side
-foreach name {XSPG XSPB XSPM XIP2 XIP1 XM11} {
+foreach name {XSPG XSPB XSPM XIP2 XIP1} {
     set x [jog $name 1]
     wire m1 $x $row $x 72.5
 }
@@ -479,8 +478,6 @@ drop B ENI [jog XIP2 0] $row
 drop B ENB 96.3 [bar XIP2 bottom]
 drop B ENB [jog XIP1 0] $row
 drop B EN 98.9 [bar XIP1 bottom]
-drop B RN [jog XM11 0] $row
-drop B GATE 101.5 [bar XM11 bottom]
 
 # Bring VIN up the corridor to the ring's left side
 lift 76.0 $track(A,VIN) $row
@@ -573,6 +570,7 @@ port_label VSS m2 85.0 $track(A,VSS) ground inout
 port_label GATE m2 40.0 $track(A,GATE) signal output
 port_label VOUT m1 75.0 [expr {68.7 + 21.0}] signal inout
 port_label EN m2 90.0 $track(B,EN) signal input
+port_label RN m2 91.0 $track(B,RN) signal input
 
 # Write the GDS only, so that no .mag files land in the working folder
 select top cell

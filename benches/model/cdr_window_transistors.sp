@@ -8,8 +8,8 @@ VEN ens 0 1.8
 REN ens en 100
 
 * regulator under the window
-Xcore vin 0 vref fb gate vout ibias en farrail_core
-Xpass vin gate vout farrail_pass
+Xcore vin 0 vref fb gate vout ibias en rn farrail_core
+Xpass vin gate vout rn farrail_pass
 Xdiv vout fb 0 farrail_div
 ALOAD %id([vout 0]) window
 

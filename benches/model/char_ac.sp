@@ -7,8 +7,8 @@ farrail model characterisation, first stage and compensation
 .subckt held vin vref vbr en fb gate vout drain mil
 IB vbr ibias 5u
 RB vbr ibias 10meg
-Xcore vin 0 vref fb gate vout ibias en mil farrail_core_mil
-Xpass vin gate drain farrail_pass
+Xcore vin 0 vref fb gate vout ibias en rn mil farrail_core_mil
+Xpass vin gate drain rn farrail_pass
 .ends
 
 * supply, reference, bias rail and enable
@@ -59,7 +59,7 @@ XS3 vin vref vbr en fbs3 gs3 os3 ds3 ms3 held
 * pass device's output conductance at the 1 mA point
 VGL gl 0 {gate2}
 VDL dl 0 dc {vout2} ac 1
-XL vin gl dl farrail_pass
+XL vin gl dl 0 farrail_pass
 
 .control
 ac dec 1 10 10meg

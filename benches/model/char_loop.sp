@@ -8,8 +8,8 @@ REN ens en 100
 ILD vout 0 0.1m
 
 * regulator with the loop broken at the feedback input, as in the loop-gain testbench
-Xcore vin 0 vref fbin gate vout ibias en farrail_core
-Xpass vin gate vout farrail_pass
+Xcore vin 0 vref fbin gate vout ibias en rn farrail_core
+Xpass vin gate vout rn farrail_pass
 Xdiv vout fbret 0 farrail_div
 VINJ fbin fbret dc 0 ac 1
 IINJ 0 fbret dc 0 ac 0

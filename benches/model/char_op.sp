@@ -8,8 +8,8 @@ VSP vin vinp 0
 VSO vout voutc 0
 IB vbr ibias 5u
 RB vbr ibias 10meg
-Xcore vinc 0 vref fb gate voutc ibias en farrail_core
-Xpass vinp gate vout farrail_pass
+Xcore vinc 0 vref fb gate voutc ibias en rn farrail_core
+Xpass vinp gate vout rn farrail_pass
 Xdiv vout fb 0 farrail_div
 ILD vout 0 {iload}
 .ends

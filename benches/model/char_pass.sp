@@ -10,7 +10,7 @@ RIB ibias 0 100k
 * pass device, drain at the 1 mA output, gate swept
 VGP gp 0 0
 VDP dp 0 {vout2}
-XP vin gp dp farrail_pass
+XP vin gp dp 0 farrail_pass
 
 .control
 dc VGP 0 2 0.005

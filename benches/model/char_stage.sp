@@ -7,8 +7,8 @@ farrail model characterisation, the first stage's output current against GATE
 .subckt held vin vref vbr en fb gate vout drain mil
 IB vbr ibias 5u
 RB vbr ibias 10meg
-Xcore vin 0 vref fb gate vout ibias en mil farrail_core_mil
-Xpass vin gate drain farrail_pass
+Xcore vin 0 vref fb gate vout ibias en rn mil farrail_core_mil
+Xpass vin gate drain rn farrail_pass
 .ends
 
 * supply, reference, bias rail and enable

@@ -7,8 +7,8 @@ VEN ens 0 1.8
 REN ens en 100
 
 * regulator
-Xcore vin 0 vref fb gate vout ibias en farrail_core
-Xpass vin gate vout farrail_pass
+Xcore vin 0 vref fb gate vout ibias en rn farrail_core
+Xpass vin gate vout rn farrail_pass
 Xdiv vout fb 0 farrail_div
 
 * 0.1 to 1 mA with 100 ns edges

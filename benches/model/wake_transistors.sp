@@ -7,8 +7,8 @@ VEN ens 0 pulse(0 1.8 1u 1n 1n 100u 200u)
 REN ens en 100
 
 * regulator
-Xcore vin 0 vref fb gate vout ibias en farrail_core
-Xpass vin gate vout farrail_pass
+Xcore vin 0 vref fb gate vout ibias en rn farrail_core
+Xpass vin gate vout rn farrail_pass
 Xdiv vout fb 0 farrail_div
 
 * load from a 1:20 kit mirror on the bias rail, which collapses near 0 V
