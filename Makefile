@@ -52,7 +52,7 @@ signoff:
 crossings:
 	tclsh scripts/crossings.tcl benches/crossings.toml doc/crossings.md
 
-# the drawn core, from the kit's generators; the kit is checked before build/ is touched, and Magic
+# the drawn core, pass device and divider, from the kit's generators; the kit is checked before build/ is touched, and Magic
 # exits 0 even when the script stops on an error, so the log and the GDS are checked afterwards
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS     := build/layout/farrail_core.gds
@@ -69,6 +69,13 @@ layout:
 	@if grep -q '^Error' build/layout/magic.log || [ ! -s $(GDS) ]; then \
 	  grep '^Error' build/layout/magic.log >&2; echo "make layout: Magic did not finish the core" >&2; exit 1; fi
 	@grep '^farrail_core:' build/layout/magic.log
+	@for leaf in pass div; do \
+	  rm -f build/layout/farrail_$$leaf.gds; \
+	  echo "$(MAGIC) layout/$$leaf.tcl"; \
+	  $(MAGIC) layout/$$leaf.tcl </dev/null >build/layout/$$leaf.log 2>&1 || { cat build/layout/$$leaf.log; exit 1; }; \
+	  if grep -q '^Error' build/layout/$$leaf.log || [ ! -s build/layout/farrail_$$leaf.gds ]; then \
+	    grep '^Error' build/layout/$$leaf.log >&2; echo "make layout: Magic did not finish farrail_$$leaf" >&2; exit 1; fi; \
+	  grep "^farrail_$$leaf: .* written" build/layout/$$leaf.log; done
 
 # the extracted core that the benches simulate (build/extracted/farrail_core.spice)
 extract: layout
