@@ -60,6 +60,9 @@ set ring_top [expr {$y_centre + 17.06}]
 set ring_bottom [expr {$y_centre - 17.06}]
 set edge_top [expr {$y_centre + 17.23}]
 
+# The ring's implant reaches 0.125 um past its li, and sets the cell's top edge
+set edge_cell [expr {$edge_top + 0.125}]
+
 
 # ---- Strings
 puts "farrail_div: strings"
@@ -129,18 +132,18 @@ rect m3 [expr {[column 2] - 1.2}] [expr {$y_fb - 0.5}] [expr {[column 8] + 1.2}]
 
 # Run FB up to the edge from the middle of its track
 set x_fb [column 5]
-rect m3 [expr {$x_fb - 0.5}] $y_fb [expr {$x_fb + 0.5}] $edge_top
+rect m3 [expr {$x_fb - 0.5}] $y_fb [expr {$x_fb + 0.5}] $edge_cell
 
 # Feed the top of the upper string from its own line, straight up from column 1 to the VOUT pin
 set x_vout [column 1]
 cuts via1 [expr {$x_vout - 1.0}] [expr {$y0 + 0.3}] [expr {$x_vout + 1.0}] [expr {$y1 - 0.3}]
 rect m2 [expr {$x_vout - 1.2}] [expr {$y0 + 0.2}] [expr {$x_vout + 1.2}] [expr {$y1 - 0.2}]
-rect m2 [expr {$x_vout - 0.5}] [expr {$y1 - 0.4}] [expr {$x_vout + 0.5}] $edge_top
+rect m2 [expr {$x_vout - 0.5}] [expr {$y1 - 0.4}] [expr {$x_vout + 0.5}] $edge_cell
 
 # Take VSS up from the ring tie over column 9
 set x_vss [column 9]
 cuts via1 [expr {$x_vss - 0.8}] [expr {$y1 + 0.05}] [expr {$x_vss + 0.8}] [expr {$edge_top - 0.1}]
-rect m2 [expr {$x_vss - 1.0}] [expr {$y1 + 0.0}] [expr {$x_vss + 1.0}] $edge_top
+rect m2 [expr {$x_vss - 1.0}] $y1 [expr {$x_vss + 1.0}] $edge_cell
 
 set y_port [expr {$edge_top - 0.2}]
 port_label VOUT m2 $x_vout $y_port signal input
