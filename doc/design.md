@@ -223,7 +223,7 @@ to VIN is small against Cc's admittance at 100 kHz, so they add about 0.1 dB.
 
 | Device | Size (um) | Reason |
 |---|---|---|
-| pass M_p, pfet_01v8 | W = 500, L = 0.25, 50 fingers | smallest Vsg step from 0.1 to 1 mA at the first cut's gate area |
+| pass M_p, pfet_01v8 | W = 500, L = 0.25, 100 fingers of 5 | smallest Vsg step from 0.1 to 1 mA at the first cut's gate area |
 | pair M1, M2, pfet_01v8_lvt | W = 40, L = 4 a side, two halves each | window 1 at ss_-40_1v62, gm/Id near 15 at 2 uA |
 | tail, pfet_01v8 | four units W = 4, L = 2 from a five-unit diode | I_t = 4 uA, B I_t = 12 uA for gm1 near 90 uS |
 | NMOS diodes and copies, nfet_01v8 | units W = 4, L = 3; B = 3 on DIP, 1:2 turnaround on DIN | matching and flicker noise against the mirror poles |
@@ -295,9 +295,8 @@ rewake_peak at ff_125_1v98) are met by revision 2.
 
 farrail_core (the error amplifier, the clamp, the nulling device and its replica, the power-down
 switches and the Miller capacitor) is drawn in Magic by layout/core.tcl from the kit's device
-generators and goes back into the loop as its extracted netlist (capacitance only). The pass
-device and the divider stay schematic with estimated wire loads, plus about 100 um of met2 from
-the core's GATE and VOUT ports to the pass device (10 fF each).
+generators and goes back into the loop as its extracted netlist (capacitance only), as do the
+pass device and the divider (next section).
 
 The core is 108.03 x 109.06 um, 11,782 um2 by signoff's area figure. The bottom tier holds, in
 one VIN well, the PBIAS-gated row (the clamp's threshold units, the PBIAS diode and the tail
@@ -342,6 +341,109 @@ The rows moved as follows from the schematic to the extracted core (worst case o
 
 With full top plates the worst phase margin was 56.36 deg. The narrower strips give up 0.8 deg of
 it for the smaller, better-defined Miller capacitance.
+
+## The drawn pass device and divider
+
+farrail_pass and farrail_div are drawn in Magic by layout/pass.tcl and layout/div.tcl from the
+kit's generators, and `make layout` builds them with the core. Both go back into the loop as
+their extracted netlists (capacitance only). signoff/pass.toml and signoff/div.toml judge each
+one's DRC, LVS and extraction with its own row, the other blocks on the schematic.
+
+### Pass device
+
+The pass device is two rows of 54 fingers from one generated pfet_01v8 (w = 5, l = 0.25) in one
+n-well at VIN, inside an n-tap ring on VIN and a p-tap ring on the substrate. The cell is
+37.77 x 20.12 um, 760 um2 by signoff's area figure.
+
+| Row | Fingers |
+|---|---|
+| lower | 2 dummies, 50 pass fingers, 2 dummies |
+| upper | 1 dummy, 24 pass fingers, dummy, replica M11, 26 pass fingers, 1 dummy |
+
+The replica is finger 26 of the upper row, close to the middle of the array, so that it sees the
+same well, stress and gradients as the fingers around it and R_z keeps tracking 1/gm of the pass
+device. Its source strip is shared with the pass fingers on its left, and its drain strip (RN)
+with an off dummy, so that both its edges face a gate at the array's own pitch. That dummy's drain
+is RN, so it is a real device in the schematic (XMD, gate and source on VIN). Its leakage is 1 %
+of the pass device's, about 2 nA at ff_125_1v98, against a replica current of at least 1 uA.
+Every other dummy has all four terminals on VIN and LVS drops it.
+
+The generator's gate pads alternate between the top and the bottom of a row. Each side's pads
+are strapped on met1 (0.5 um), with a gap wherever a dummy's pad is tied to its VIN strip. The
+two outer straps are doubled on met2 (0.4 um) and joined with the two inner straps by a met2 bar
+on the right.
+
+Source and drain strips are met1, picked up by met2 bands (2.1 um) over each row and via2 arrays
+along the whole band to met3. VOUT is one met3 sheet across the inner halves of both rows
+(6.9 um). VIN is a met3 band over the outer half of each row and the ring (4.8 um each), and the
+two are joined by a 2.2 um bar on the right.
+
+The electromigration limits of the kit's tech LEF at 90 C are derated by 3.5 for 125 C (Black's
+equation, 0.9 eV, current exponent 2), to 0.8 mA/um on met2, 1.9 mA/um on met3 and 80 uA a
+via1. The drop is estimated by hand from 0.125 ohm/sq on met1 and met2 and 0.047 ohm/sq on met3,
+with the current collected evenly along the array and taken out at the left edge.
+
+| At 2 mA | Width | Current density | Margin to the 125 C limit | Drop inside the cell, 25 C |
+|---|---|---|---|---|
+| VOUT met3 sheet | 6.9 um | 0.29 mA/um | 6.5 | 0.26 mV |
+| VIN met3 band, both VIN pins strapped | 4.8 um | 0.21 mA/um | 9 | 0.19 mV |
+| VIN met3 band, one VIN pin strapped | 4.8 um | 0.42 mA/um | 4.5 | 1.0 mV |
+| a drain strip's via1 array (two fingers) | 5 or 6 cuts | 40 uA a strip | 10 | under 0.03 mV |
+
+Metal resistance rises by about 30 % from 25 to 125 C and falls by about 20 % at -40 C, so the
+drop from VIN to VOUT inside the cell stays under 0.7 mV at every corner with both VIN pins
+strapped:
+
+| Corner | ss_-40_1v62 | ss_125_1v62 | ff_-40_1v98 | ff_125_1v98 | tt_25_1v80 |
+|---|---|---|---|---|---|
+| VIN to VOUT drop at 2 mA | 0.40 mV | 0.65 mV | 0.40 mV | 0.65 mV | 0.50 mV |
+
+The ports are labelled metal on the left edge, which faces the core (cell coordinates in um).
+
+| Port | Layer | Edge | Span | Use |
+|---|---|---|---|---|
+| VIN | met3 | x = 1.02 | y 1.00 to 5.80 and 13.50 to 18.30 | power |
+| VOUT | met3 | x = 1.02 | y 6.20 to 13.10 | power |
+| GATE | met2 | x = 1.02 | y 2.85 to 3.25 | signal |
+| RN | met2 | x = 1.02 | y 9.50 to 9.80 | signal |
+
+Strap both VIN shapes: with one only, the far row's current runs round the right-hand bar and
+the drop inside the cell reaches about 1.3 mV. The
+p-tap ring has no port, since the pass device's schematic has no ground, so it reaches VSS only
+through the substrate.
+
+### Divider
+
+The divider is one generated row of ten res_high_po_2p85 units (l = 29) in the generator's
+p-tap guard ring on VSS, 34.37 x 34.71 um, 1,193 um2 by signoff's area figure. The columns are
+D U1 L1 L2 U2 U3 L3 L4 U4 D, so both strings have their centroid in the middle of the row and
+the dummies give the end units the same neighbours as the others. The dummies' ends are tied to
+the guard ring. Neighbouring units are joined on met1 and distant ones on met2. The two FB ends
+(columns 2 and 8) are joined on met3 over the top pads. The top of the upper string has its own
+met2 line from the VOUT pin, so no other current flows in it.
+
+| Port | Layer | Edge | Span | Use |
+|---|---|---|---|---|
+| VOUT | met2 | y = 34.855 | x 5.345 to 6.345 | signal |
+| FB | met3 | y = 34.855 | x 18.665 to 19.665 | signal |
+| VSS | met2 | y = 34.855 | x 31.485 to 33.485 | ground |
+
+### Extracted wiring
+
+Magic's extraction, capacitance only (`signoff run signoff/pass.toml` and
+`signoff run signoff/div.toml`):
+
+| Cell | Total | Main couplings |
+|---|---|---|
+| farrail_pass | 257.3 fF | VIN to VOUT 106.4 fF, VIN to substrate 75.2 fF, GATE to VIN 47.3 fF, GATE to VOUT 19.3 fF, RN 7.0 fF in all |
+| farrail_div | 27.8 fF | FB 7.0 fF in all (4.2 fF to VSS), VOUT 1.7 fF |
+
+The schematic's estimated loads were 40 fF on GATE and 80 fF on VOUT, plus 10 fF each for the
+route from the core, and 15 fF on FB. The extracted GATE load is 70 fF, and the load-step row
+with the extracted pass device in the loop is 149.8 mV at ss_125_1v62 (limit 180 mV). The phase
+margin with the extracted divider in the loop is 56.30 deg at ss_125_1v62, 0.1 mA, 1.98 V
+(limit 50 deg). Both figures are from the configurations above, with the core and the other leaf
+on the schematic.
 
 ## The model
 

@@ -162,3 +162,21 @@ overshoot that the transistors let through, because the transistor clamp conduct
 comparison node has swung, 110 to 250 ns after the overdrive passes the onset. The model's clamp
 now charges a sense node fitted to two step responses, and the release overshoot agrees within
 0.9 %.
+
+## The divider's VOUT line missed its pad
+
+In the first drawn divider LVS found the top of the upper string on a net of its own: the VOUT
+line's met2 started at the pad's edge, 0.2 um above the met2 that covers the via1 array on the pad.
+The line now starts inside that met2.
+
+## The divider's pins stopped short of its edge
+
+The divider's pins first ended at the guard ring's li, 0.125 um inside the cell's bounding box,
+which the ring's implant sets. A top cell that reads the bounding box would have found no pin on
+the edge. The pins now run to the implant's edge.
+
+## A dummy beside the replica is a device
+
+The replica M11 shares its drain strip with the next finger of the array, so that finger cannot be
+a dummy with all its terminals on VIN. It is drawn as an off device (gate and source on VIN, drain
+on RN) and carried in the schematic as XMD, since LVS keeps it.
