@@ -177,9 +177,9 @@ proc riser {net x from to} {
     foreach channel [list $from $to] { lappend reach($channel,$net) $x }
 }
 
-# Label a port on the metal under a point
-proc port_label {name layer x y use class} {
-    area $x $y $x $y
+# Label a port on a rectangle of metal, corners in um
+proc port_label {name layer x0 y0 x1 y1 use class} {
+    area $x0 $y0 $x1 $y1
     label $name c $layer
     port make
     port use $use
@@ -279,8 +279,6 @@ foreach name {XM1A XM1B} { via 1 [dict get $part($name) x] $fb_y }
 foreach name {XM2A XM2B} { via 1 [dict get $part($name) x] $vref_y }
 wire m2 [strip DP0 0] $fb_y [strip DP1 1] $fb_y
 wire m2 [strip DP0 0] $vref_y [strip DP1 1] $vref_y
-port_label FB m2 17.6 $fb_y signal input
-port_label VREF m2 17.6 $vref_y signal input
 
 
 # ---- Tier 2, right: the NMOS loads and the clamp's NMOS in one VSS ring
@@ -363,7 +361,7 @@ band $foot_low [strip XSFT 0] 50.0 {{XSFT 0} {XSFT 2} {XSFT 4} {XMR 1} {XMB 1}}
 set y [bar XMB top]
 rect m1 [dict get $part(XMR) x] [expr {$y - 0.115}] [dict get $part(XMB) x] [expr {$y + 0.115}]
 diode XMB 0
-port_label IBIAS m1 46.5 $y signal input
+set ibias_y $y
 
 
 # ---- Risers in the lower block
@@ -565,12 +563,56 @@ foreach key [array names reach] {
     wire m2 [lindex $xs 0] $track($key) [lindex $xs end] $track($key) 0.4
 }
 
-port_label VIN m2 25.0 $track(A,VIN) power inout
-port_label VSS m2 85.0 $track(A,VSS) ground inout
-port_label GATE m2 40.0 $track(A,GATE) signal output
-port_label VOUT m1 75.0 [expr {68.7 + 21.0}] signal inout
-port_label EN m2 90.0 $track(B,EN) signal input
-port_label RN m2 91.0 $track(B,RN) signal input
+
+# ---- Pins on the edges
+
+# Pins leave on the bottom edge (inputs from outside the macro) and the right edge (the pass device
+# and the divider). The top edge and the free corner at the right of the lower block are kept for
+# the core to grow into, so these pins stay where they are.
+set edge_right 108.5
+set edge_bottom 0.0
+
+# Take VREF and IBIAS straight down to the bottom edge on met3
+via 2 17.6 $vref_y
+rect m3 17.4 $edge_bottom 17.8 $vref_y
+via 1 46.05 $ibias_y
+via 2 46.05 $ibias_y
+rect m3 45.85 $edge_bottom 46.25 $ibias_y
+
+# Take EN along its track and down the free column at the right
+wire m2 98.9 $track(B,EN) 100.5 $track(B,EN) 0.4
+via 2 100.5 $track(B,EN)
+rect m3 100.3 $edge_bottom 100.7 $track(B,EN)
+
+# Run FB from the pair's gate wire over the load ring on a track of its own
+set fb_track 38.5
+set x [expr {[strip DP1 1] + 0.2}]
+wire m2 $x $fb_y $x $fb_track 0.4
+wire m2 $x $fb_track [expr {$edge_right - 0.2}] $fb_track 0.4
+
+# Carry VIN, VSS, GATE and RN on to the right edge along their tracks
+wire m2 76.0 $track(A,VIN) [expr {$edge_right - 0.2}] $track(A,VIN) 0.4
+wire m2 95.5 $track(A,VSS) [expr {$edge_right - 0.2}] $track(A,VSS) 0.4
+wire m2 82.0 $track(B,GATE) [expr {$edge_right - 0.2}] $track(B,GATE) 0.4
+wire m2 93.0 $track(B,RN) [expr {$edge_right - 0.2}] $track(B,RN) 0.4
+
+# Widen VOUT from the corridor to the right edge, since it carries the clamp's sink
+set vout_width 1.2
+rect m2 77.0 [expr {$track(A,VOUT) - $vout_width / 2.0}] $edge_right [expr {$track(A,VOUT) + $vout_width / 2.0}]
+
+# Label each pin on its last micrometre at the edge
+foreach {name y half use class} [list \
+    FB $fb_track 0.2 signal input \
+    VIN $track(A,VIN) 0.2 power inout \
+    VSS $track(A,VSS) 0.2 ground inout \
+    VOUT $track(A,VOUT) [expr {$vout_width / 2.0}] signal inout \
+    GATE $track(B,GATE) 0.2 signal output \
+    RN $track(B,RN) 0.2 signal input] {
+    port_label $name m2 [expr {$edge_right - 1.0}] [expr {$y - $half}] $edge_right [expr {$y + $half}] $use $class
+}
+foreach {name x class} {VREF 17.6 input IBIAS 46.05 input EN 100.5 input} {
+    port_label $name m3 [expr {$x - 0.2}] $edge_bottom [expr {$x + 0.2}] [expr {$edge_bottom + 1.0}] signal $class
+}
 
 # Write the GDS only, so that no .mag files land in the working folder
 select top cell
