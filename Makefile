@@ -52,11 +52,21 @@ signoff:
 crossings:
 	tclsh scripts/crossings.tcl benches/crossings.toml doc/crossings.md
 
-# the drawn core, from the kit's generators; the kit is checked before build/ is touched, and Magic
-# exits 0 even when the script stops on an error, so the log and the GDS are checked afterwards
+# the drawn leaves, from the kit's generators, then the top cell and its LEF from the same session as
+# its GDS; the kit is checked before build/ is touched, and Magic exits 0 even when a script stops on
+# an error, so each log and GDS is checked afterwards
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS     := build/layout/farrail_core.gds
 PYTHON_EXE ?= python3
+
+# $(call magic_run,script,cell): run layout/script.tcl, then check its log and the cell's GDS
+define magic_run
+	@rm -f build/layout/$(2).gds
+	$(MAGIC) layout/$(1).tcl </dev/null >build/layout/$(1).log 2>&1 || { cat build/layout/$(1).log; exit 1; }
+	@if grep -q '^Error' build/layout/$(1).log || [ ! -s build/layout/$(2).gds ]; then \
+	  grep '^Error' build/layout/$(1).log >&2; echo "make layout: Magic did not finish $(2)" >&2; exit 1; fi
+	@grep '^$(2):' build/layout/$(1).log
+endef
 
 layout:
 	@test -n "$(PDK_ROOT)" || { echo "make layout: PDK_ROOT is not set; it must name the folder that holds sky130A" >&2; exit 1; }
@@ -64,19 +74,21 @@ layout:
 	  { echo "make layout: no sky130A.magicrc under PDK_ROOT ($(PDK_ROOT)/sky130A/libs.tech/magic)" >&2; exit 1; }
 	@command -v magic >/dev/null || { echo "make layout: magic is not on the PATH" >&2; exit 1; }
 	@mkdir -p build/layout
-	@rm -f $(GDS)
-	$(MAGIC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
-	@if grep -q '^Error' build/layout/magic.log || [ ! -s $(GDS) ]; then \
-	  grep '^Error' build/layout/magic.log >&2; echo "make layout: Magic did not finish the core" >&2; exit 1; fi
-	@grep '^farrail_core:' build/layout/magic.log
+	$(call magic_run,core,farrail_core)
+	$(call magic_run,pass,farrail_pass)
+	$(call magic_run,div,farrail_div)
+	@rm -f build/layout/farrail.lef
+	$(call magic_run,farrail,farrail)
+	@test -s build/layout/farrail.lef || { echo "make layout: Magic wrote no LEF for farrail" >&2; exit 1; }
 
 # the extracted core that the benches simulate (build/extracted/farrail_core.spice)
 extract: layout
 	signoff extract signoff/core.toml farrail_core
 
-# the layout plot in the README; generated, rerun after the layout changes
+# the layout plots in the README and the datasheet; generated, rerun after the layout changes
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(GDS) $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/core_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/farrail.gds $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/macro_layout.png
 
 # the Verilog-A model, compiled into build/
 model:

@@ -1,0 +1,274 @@
+# farrail top cell
+
+set folder build/layout
+set gds $folder/farrail.gds
+set lef $folder/farrail.lef
+
+# Stop the session with a line that the build's log check finds
+proc fail {message} {
+    puts "Error: farrail: $message"
+    quit -noprompt
+}
+
+# Read the three leaves as drawn
+foreach leaf {core pass div} {
+    set file $folder/farrail_$leaf.gds
+    if {![file exists $file] || [file size $file] == 0} { fail "$file is missing; build the leaves first" }
+    gds read $file
+}
+
+load farrail
+box values 0um 0um 1um 1um
+set per_um [lindex [box values] 2]
+
+proc um {value} {
+    return [expr {$value / double($::per_um)}]
+}
+
+# Set the box from two corners in um
+proc area {x0 y0 x1 y1} {
+    box values {*}[lmap value [list [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
+        [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]] { format %.3fum $value }]
+}
+
+# Paint a rectangle, corners in um
+proc rect {layer x0 y0 x1 y1} {
+    area $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# Fill a rectangle with via2 or via3 cuts and their enclosures
+proc vias {level x0 y0 x1 y1} {
+    area $x0 $y0 $x1 $y1
+    sky130::via${level}_draw
+}
+
+# Return a leaf's bounding box in um
+proc bounds {cell} {
+    load $cell
+    select top cell
+    set box [lmap value [box values] { um $value }]
+    select clear
+    return $box
+}
+
+# Return a leaf's pin as its layer and the metal rectangle under its label, in the leaf's um
+proc leaf_pin {cell name} {
+    load $cell
+    select top cell
+    findlabel $name
+    select clear
+    select area label
+
+    # Pair each label with its layer; setlabel repeats every text once for each of its attributes
+    set texts {}
+    foreach text [setlabel text] { if {$text ni $texts} { lappend texts $text } }
+    set layers [setlabel layer]
+    set index [lsearch -exact $texts $name]
+    if {[llength $layers] == 1} { set index [expr {$index < 0 ? -1 : 0}] }
+    if {$index < 0 || ([llength $layers] > 1 && [llength $texts] != [llength $layers])} {
+        fail "$cell has no label $name that can be told apart (found: $texts on $layers)"
+    }
+    set layer [lindex $layers $index]
+    select clear
+    select chunk $layer
+    set rectangle [lmap value [select bbox] { um $value }]
+    select clear
+    lassign $rectangle x0 y0 x1 y1
+    if {$x1 - $x0 < 0.1 || $y1 - $y0 < 0.1} { fail "no $layer under the label $name of $cell" }
+    return [list $layer {*}$rectangle]
+}
+
+
+# ---- Leaves: their sizes and pins
+puts "farrail: leaves"
+
+set pins(core) {VIN VSS VOUT VREF IBIAS EN FB GATE RN}
+set pins(pass) {VIN VOUT GATE RN}
+set pins(div) {VOUT FB VSS}
+foreach leaf {core pass div} {
+    set box($leaf) [bounds farrail_$leaf]
+    foreach name $pins($leaf) { set pin($leaf,$name) [leaf_pin farrail_$leaf $name] }
+    lassign $box($leaf) x0 y0 x1 y1
+    puts [format "farrail: farrail_%s is %.2f x %.2f um" $leaf [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+}
+load farrail
+
+# Return a placed pin's layer and rectangle in the top cell's um
+proc placed {leaf name} {
+    global pin origin
+    lassign $pin($leaf,$name) layer x0 y0 x1 y1
+    lassign $origin($leaf) dx dy
+    return [list $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+}
+
+proc centre_y {leaf name} {
+    lassign [placed $leaf $name] layer x0 y0 x1 y1
+    return [expr {($y0 + $y1) / 2.0}]
+}
+
+
+# ---- Floorplan: the core at the origin, the pass device and the divider beyond a channel on its right
+puts "farrail: floorplan"
+
+# Columns in the channel, from the core outwards, 1.6 um apart
+set columns {VSS FB VOUT VIN}
+set pitch 1.6
+set channel [expr {$pitch * ([llength $columns] + 1) + 1.0}]
+
+lassign $box(core) x0 y0 x1 y1
+set origin(core) [list [expr {-$x0}] [expr {-$y0}]]
+set core_right [expr {$x1 - $x0}]
+set core_top [expr {$y1 - $y0}]
+set leaf_left [expr {$core_right + $channel}]
+set index 0
+foreach net $columns { set column($net) [expr {$core_right + $pitch * [incr index]}] }
+
+# Put the pass device's GATE in line with the core's, so GATE runs straight across
+lassign $box(pass) x0 y0 x1 y1
+set gate_y [centre_y core GATE]
+set origin(pass) [list 0 0]
+set shift [expr {$gate_y - [centre_y pass GATE]}]
+set origin(pass) [list [expr {$leaf_left - $x0}] $shift]
+set pass_bottom [expr {$y0 + $shift}]
+
+# Put the divider's FB in line with the core's, or else just under the pass device
+lassign $box(div) x0 y0 x1 y1
+set origin(div) [list 0 0]
+set shift [expr {[centre_y core FB] - [centre_y div FB]}]
+set gap 3.0
+if {$y1 + $shift > $pass_bottom - $gap} { set shift [expr {$pass_bottom - $gap - $y1}] }
+if {$y0 + $shift < 0.0} { fail "the divider does not fit under the pass device" }
+set origin(div) [list [expr {$leaf_left - $x0}] $shift]
+
+# Place the leaves
+foreach leaf {core pass div} {
+    lassign $origin($leaf) dx dy
+    select cell [getcell farrail_$leaf child 0 0 parent ${dx}um ${dy}um]
+    identify X$leaf
+    select clear
+}
+set right 0.0
+foreach leaf {pass div} {
+    set right [expr {max($right, [lindex $box($leaf) 2] + [lindex $origin($leaf) 0])}]
+}
+set right [expr {$right + 1.0}]
+
+
+# ---- Signals across the channel
+
+# Join a core pin to a leaf pin: met2 out of the core to a column, up or down it, and met2 into the leaf
+proc bridge {net leaf {riser m3}} {
+    global column leaf_left
+    lassign [placed core $net] layer x0 y0 x1 y1
+    set from [expr {($y0 + $y1) / 2.0}]
+    set to [centre_y $leaf $net]
+    set x $column($net)
+    rect m2 $x1 [expr {$from - 0.2}] [expr {$x + 0.2}] [expr {$from + 0.2}]
+    rect m2 [expr {$x - 0.2}] [expr {$to - 0.2}] [expr {$leaf_left + 0.5}] [expr {$to + 0.2}]
+    if {abs($to - $from) < 0.01} return
+    if {$riser eq "m2"} {
+        rect m2 [expr {$x - 0.2}] [expr {min($from, $to) - 0.2}] [expr {$x + 0.2}] [expr {max($from, $to) + 0.2}]
+    } else {
+        rect m3 [expr {$x - 0.2}] [expr {min($from, $to) - 0.2}] [expr {$x + 0.2}] [expr {max($from, $to) + 0.2}]
+        foreach y [list $from $to] { vias 2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
+    }
+}
+
+# GATE runs straight; RN steps on met2, since it meets the pass device's VOUT sheet on met3
+set column(GATE) [expr {$leaf_left - 1.0}]
+set column(RN) [expr {$leaf_left - 1.0}]
+bridge GATE pass m2
+bridge RN pass m2
+bridge FB div
+
+
+# ---- VSS: a column from the bottom edge to the core and the divider
+puts "farrail: VSS, VOUT and VIN"
+
+set x $column(VSS)
+set top [expr {max([centre_y core VSS], [centre_y div VSS]) + 0.5}]
+rect m3 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] $top
+foreach leaf {core div} {
+    set y [centre_y $leaf VSS]
+    lassign [placed $leaf VSS] layer x0 y0 x1 y1
+    set from [expr {$leaf eq "core" ? $x1 : $x0}]
+    rect m2 [expr {min($from, $x - 0.5)}] [expr {$y - 0.2}] [expr {max($from, $x + 0.5)}] [expr {$y + 0.2}]
+    vias 2 [expr {$x - 0.4}] [expr {$y - 0.2}] [expr {$x + 0.4}] [expr {$y + 0.2}]
+}
+
+
+# ---- VOUT: a met4 strap over the pass device's VOUT sheet to the right edge, branches to the core and divider
+
+# Cover the sheet with met4 and via3 from the left edge of the pass device to the macro's edge
+lassign [placed pass VOUT] layer x0 y0 x1 y1
+set vout_low $y0
+set vout_high $y1
+rect m4 $leaf_left $y0 $right $y1
+vias 3 [expr {$leaf_left + 0.3}] [expr {$y0 + 0.2}] [expr {$x1 - 0.3}] [expr {$y1 - 0.2}]
+
+# Run a met3 column from the core's VOUT and the divider's up into the sheet
+set x $column(VOUT)
+set bottom [expr {min([centre_y core VOUT], [centre_y div VOUT]) - 0.6}]
+rect m3 [expr {$x - 0.5}] $bottom [expr {$x + 0.5}] $y1
+rect m3 [expr {$x - 0.5}] [expr {$y0 + 0.2}] [expr {$leaf_left + 0.5}] [expr {$y1 - 0.2}]
+lassign [placed core VOUT] layer x0 y0 x1 y1
+rect m2 $x1 $y0 [expr {$x + 0.5}] $y1
+vias 2 [expr {$x - 0.4}] $y0 [expr {$x + 0.4}] $y1
+set y [centre_y div VOUT]
+rect m2 [expr {$x - 0.5}] [expr {$y - 0.2}] [expr {$leaf_left + 0.5}] [expr {$y + 0.2}]
+vias 2 [expr {$x - 0.4}] [expr {$y - 0.2}] [expr {$x + 0.4}] [expr {$y + 0.2}]
+
+
+# ---- VIN: the pass device's VIN sheet carried on met3 to the right edge, a met4 branch to the core
+
+# Lengthen the sheet that carries the label to the macro's edge
+lassign [placed pass VIN] layer x0 y0 x1 y1
+set vin_low $y0
+set vin_high $y1
+rect m3 [expr {$x1 - 1.0}] $y0 $right $y1
+
+# Take the core's VIN up a met4 column into the same sheet
+set x $column(VIN)
+lassign [placed core VIN] layer x0 y0 x1 y1
+set y [expr {($y0 + $y1) / 2.0}]
+rect m2 $x1 $y0 [expr {$x + 0.5}] $y1
+rect m3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+vias 2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+vias 3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+set middle [expr {($vin_low + $vin_high) / 2.0}]
+rect m4 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$middle + 0.5}]
+rect m3 [expr {$x - 0.5}] $vin_low [expr {$leaf_left + 0.5}] $vin_high
+vias 3 [expr {$x - 0.3}] [expr {$middle - 0.3}] [expr {$x + 0.3}] [expr {$middle + 0.3}]
+
+
+# ---- Pins on the macro's edges
+
+# Label a port on a rectangle of metal painted in the top cell
+proc macro_pin {name layer x0 y0 x1 y1 use class} {
+    rect $layer $x0 $y0 $x1 $y1
+    area $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make
+    port use $use
+    port class $class
+}
+
+macro_pin VIN m3 [expr {$right - 1.0}] $vin_low $right $vin_high power inout
+set x $column(VSS)
+macro_pin VSS m3 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 1.0 ground inout
+macro_pin VOUT m4 [expr {$right - 1.0}] $vout_low $right $vout_high power output
+foreach name {VREF IBIAS EN} {
+    lassign [placed core $name] layer x0 y0 x1 y1
+    if {abs($y0) > 0.001} { fail "the core's $name pin does not reach the bottom edge" }
+    macro_pin $name m3 $x0 0 $x1 [expr {min($y1, 1.0)}] signal input
+}
+
+# Write the GDS and the LEF from this session, so that the LEF keeps the pins
+select top cell
+set size [lmap value [box values] { um $value }]
+gds write $gds
+lef write [file rootname $lef] -hide
+lassign $size left bottom right top
+puts [format "farrail: %.2f x %.2f um, written to %s and %s" [expr {$right - $left}] [expr {$top - $bottom}] $gds $lef]
+quit -noprompt
