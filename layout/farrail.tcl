@@ -132,14 +132,12 @@ set shift [expr {$gate_y - [centre_y pass GATE]}]
 set origin(pass) [list [expr {$leaf_left - $x0}] $shift]
 set pass_bottom [expr {$y0 + $shift}]
 
-# Put the divider's FB in line with the core's, or else just under the pass device
+# Put the divider under the pass device, with room between them for a track for each of its pins
 lassign $box(div) x0 y0 x1 y1
-set origin(div) [list 0 0]
-set shift [expr {[centre_y core FB] - [centre_y div FB]}]
-set gap 3.0
-if {$y1 + $shift > $pass_bottom - $gap} { set shift [expr {$pass_bottom - $gap - $y1}] }
-if {$y0 + $shift < 0.0} { fail "the divider does not fit under the pass device" }
-set origin(div) [list [expr {$leaf_left - $x0}] $shift]
+set step 1.0
+set div_top [expr {$pass_bottom - $step * ([llength $pins(div)] + 1.5)}]
+set origin(div) [list [expr {$leaf_left - $x0}] [expr {$div_top - $y1}]]
+if {$y0 + $div_top - $y1 < 0.0} { fail "the divider does not fit under the pass device" }
 
 # Place the leaves
 foreach leaf {core pass div} {
@@ -157,7 +155,7 @@ set right [expr {$right + 1.0}]
 
 # ---- Signals across the channel
 
-# Join a core pin to a leaf pin: met2 out of the core to a column, up or down it, and met2 into the leaf
+# Join a core pin to a pass device pin: met2 out of the core to a column, up or down it, and met2 in
 proc bridge {net leaf {riser m3}} {
     global column leaf_left
     lassign [placed core $net] layer x0 y0 x1 y1
@@ -180,22 +178,43 @@ set column(GATE) [expr {$leaf_left - 1.0}]
 set column(RN) [expr {$leaf_left - 1.0}]
 bridge GATE pass m2
 bridge RN pass m2
-bridge FB div
+
+# Lift each divider pin (on its top edge) to a met2 track of its own, the rightmost pin to the lowest
+# track, so that the met3 risers cross only the tracks of pins further right
+set order [lsort -real -decreasing -index 1 [lmap net $pins(div) { list $net [lindex [placed div $net] 1] }]]
+set index 0
+foreach item $order {
+    set net [lindex $item 0]
+    lassign [placed div $net] layer x0 y0 x1 y1
+    if {abs($y1 - $div_top) > 0.01} { fail "the divider's $net pin is not on its top edge" }
+    set x [expr {($x0 + $x1) / 2.0}]
+    set y [expr {$div_top + $step * [incr index]}]
+    if {$layer ne "metal3"} { vias 2 [expr {$x - 0.2}] [expr {$y1 - 0.5}] [expr {$x + 0.2}] [expr {$y1 - 0.1}] }
+    rect m3 [expr {$x - 0.3}] [expr {$y1 - 0.6}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    vias 2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m2 [expr {$column($net) - 0.5}] [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
+    vias 2 [expr {$column($net) - 0.2}] [expr {$y - 0.2}] [expr {$column($net) + 0.2}] [expr {$y + 0.2}]
+    set track($net) $y
+}
+
+# Take the core's FB out to its column and up it to the divider's track
+lassign [placed core FB] layer x0 y0 x1 y1
+set y [expr {($y0 + $y1) / 2.0}]
+set x $column(FB)
+rect m2 $x1 [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+vias 2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+rect m3 [expr {$x - 0.3}] [expr {min($y, $track(FB)) - 0.3}] [expr {$x + 0.3}] [expr {max($y, $track(FB)) + 0.3}]
 
 
 # ---- VSS: a column from the bottom edge to the core and the divider
 puts "farrail: VSS, VOUT and VIN"
 
 set x $column(VSS)
-set top [expr {max([centre_y core VSS], [centre_y div VSS]) + 0.5}]
-rect m3 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] $top
-foreach leaf {core div} {
-    set y [centre_y $leaf VSS]
-    lassign [placed $leaf VSS] layer x0 y0 x1 y1
-    set from [expr {$leaf eq "core" ? $x1 : $x0}]
-    rect m2 [expr {min($from, $x - 0.5)}] [expr {$y - 0.2}] [expr {max($from, $x + 0.5)}] [expr {$y + 0.2}]
-    vias 2 [expr {$x - 0.4}] [expr {$y - 0.2}] [expr {$x + 0.4}] [expr {$y + 0.2}]
-}
+set y [centre_y core VSS]
+rect m3 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] [expr {max($y, $track(VSS)) + 0.5}]
+lassign [placed core VSS] layer x0 y0 x1 y1
+rect m2 $x1 [expr {$y - 0.2}] [expr {$x + 0.5}] [expr {$y + 0.2}]
+vias 2 [expr {$x - 0.4}] [expr {$y - 0.2}] [expr {$x + 0.4}] [expr {$y + 0.2}]
 
 
 # ---- VOUT: a met4 strap over the pass device's VOUT sheet to the right edge, branches to the core and divider
@@ -207,17 +226,14 @@ set vout_high $y1
 rect m4 $leaf_left $y0 $right $y1
 vias 3 [expr {$leaf_left + 0.3}] [expr {$y0 + 0.2}] [expr {$x1 - 0.3}] [expr {$y1 - 0.2}]
 
-# Run a met3 column from the core's VOUT and the divider's up into the sheet
+# Run a met3 column from the core's VOUT past the divider's track up into the sheet
 set x $column(VOUT)
-set bottom [expr {min([centre_y core VOUT], [centre_y div VOUT]) - 0.6}]
+set bottom [expr {min([centre_y core VOUT], $track(VOUT)) - 0.6}]
 rect m3 [expr {$x - 0.5}] $bottom [expr {$x + 0.5}] $y1
 rect m3 [expr {$x - 0.5}] [expr {$y0 + 0.2}] [expr {$leaf_left + 0.5}] [expr {$y1 - 0.2}]
 lassign [placed core VOUT] layer x0 y0 x1 y1
 rect m2 $x1 $y0 [expr {$x + 0.5}] $y1
 vias 2 [expr {$x - 0.4}] $y0 [expr {$x + 0.4}] $y1
-set y [centre_y div VOUT]
-rect m2 [expr {$x - 0.5}] [expr {$y - 0.2}] [expr {$leaf_left + 0.5}] [expr {$y + 0.2}]
-vias 2 [expr {$x - 0.4}] [expr {$y - 0.2}] [expr {$x + 0.4}] [expr {$y + 0.2}]
 
 
 # ---- VIN: the pass device's VIN sheet carried on met3 to the right edge, a met4 branch to the core
