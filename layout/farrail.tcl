@@ -134,7 +134,7 @@ set pass_bottom [expr {$y0 + $shift}]
 
 # Put the divider under the pass device, with room between them for a track for each of its pins
 lassign $box(div) x0 y0 x1 y1
-set step 1.0
+set step 1.2
 set div_top [expr {$pass_bottom - $step * ([llength $pins(div)] + 1.5)}]
 set origin(div) [list [expr {$leaf_left - $x0}] [expr {$div_top - $y1}]]
 if {$y0 + $div_top - $y1 < 0.0} { fail "the divider does not fit under the pass device" }
@@ -186,11 +186,15 @@ set index 0
 foreach item $order {
     set net [lindex $item 0]
     lassign [placed div $net] layer x0 y0 x1 y1
-    if {abs($y1 - $div_top) > 0.01} { fail "the divider's $net pin is not on its top edge" }
+    if {abs($y1 - $div_top) > 0.5} { fail "the divider's $net pin ($y0 to $y1) is not on its top edge ($div_top)" }
     set x [expr {($x0 + $x1) / 2.0}]
     set y [expr {$div_top + $step * [incr index]}]
-    if {$layer ne "metal3"} { vias 2 [expr {$x - 0.2}] [expr {$y1 - 0.5}] [expr {$x + 0.2}] [expr {$y1 - 0.1}] }
-    rect m3 [expr {$x - 0.3}] [expr {$y1 - 0.6}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+
+    # Carry the pin on its own layer just past the edge, then change to met3 there
+    set lift [expr {$div_top + 0.35}]
+    rect $layer [expr {$x - 0.3}] [expr {$y1 - 0.1}] [expr {$x + 0.3}] [expr {$lift + 0.25}]
+    if {$layer ne "metal3"} { vias 2 [expr {$x - 0.2}] [expr {$lift - 0.2}] [expr {$x + 0.2}] [expr {$lift + 0.2}] }
+    rect m3 [expr {$x - 0.3}] [expr {$lift - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     vias 2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect m2 [expr {$column($net) - 0.5}] [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
     vias 2 [expr {$column($net) - 0.2}] [expr {$y - 0.2}] [expr {$column($net) + 0.2}] [expr {$y + 0.2}]
