@@ -15,7 +15,4 @@ XRL2 L1 L2 VSS sky130_fd_pr__res_high_po_2p85 l=29
 XRL3 L2 L3 VSS sky130_fd_pr__res_high_po_2p85 l=29
 XRL4 L3 VSS VSS sky130_fd_pr__res_high_po_2p85 l=29
 
-* estimated wire loads
-CWF FB VSS 15f
-
 .ends farrail_div

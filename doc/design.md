@@ -343,6 +343,77 @@ The rows moved as follows from the schematic to the extracted core (worst case o
 With full top plates the worst phase margin was 56.36 deg. The narrower strips give up 0.8 deg of
 it for the smaller, better-defined Miller capacitance.
 
+## The macro
+
+The top cell farrail is drawn by layout/farrail.tcl in the same Magic session that writes its
+LEF. It reads the three leaves' GDS from build/layout/, takes each leaf's size and pin rectangles
+from its labels, and places the leaves and straight wires from those figures, so the top follows
+when a leaf grows. The core sits at the origin. The pass device and the divider sit to its right
+beyond a 9 um channel, the pass device with its GATE pin in line with the core's so that GATE runs
+straight across, and the divider under it with its pins on its top edge.
+
+| Leaf | Lower left | Size |
+|---|---|---|
+| farrail_core | (0, 0) | 108.27 x 109.30 um |
+| farrail_pass | (117.27, 52.54) | 37.77 x 20.13 um |
+| farrail_div | (117.27, 12.42) | 34.37 x 34.71 um |
+
+The macro is 156.04 x 109.30 um, 17,055 um2 by signoff's area figure. The core's top edge and the
+free area at the right of its lower block carry no pins, so the undervoltage lock-out, the parking
+switches and EN's antenna diode can be added there without moving a pin of the core or the macro.
+
+### Core pins
+
+Every port of the core is labelled metal that reaches its bounding box.
+
+| Pin | Edge | Layer | Position in the core |
+|---|---|---|---|
+| VREF, IBIAS, EN | bottom | met3, 0.4 um | x = 17.6, 46.05, 100.5 um |
+| FB, VIN, VSS | right | met2, 0.4 um | y = 38.5, 39.5, 40.5 um |
+| VOUT | right | met2, 1.2 um | y = 45.5 um |
+| GATE, RN | right | met2, 0.4 um | y = 56.0, 62.0 um |
+
+### Macro pins
+
+| Pin | Edge | Layer | Position | LEF use |
+|---|---|---|---|---|
+| VIN | right | met3 | y = 66.45 to 70.71 um | power |
+| VOUT | right | met4 | y = 59.15 to 66.05 um | power |
+| VSS | bottom | met3 | x = 109.37 to 110.37 um | ground |
+| VREF | bottom | met3 | x = 17.17 to 17.57 um | signal |
+| IBIAS | bottom | met3 | x = 45.62 to 46.02 um | signal |
+| EN | bottom | met3 | x = 100.07 to 100.47 um | signal |
+
+The LEF (views/farrail.lef) is written with `lef write -hide`, so everything inside the macro is
+one obstruction on each layer, and signoff's rebuilt check holds the committed file equal to the
+one that `make layout` writes.
+
+### Straps
+
+The kit's limits at 90 C (6.8 mA/um on met3 and met4, 2.8 mA/um on met2) are derated to 125 C by
+Black's equation with an activation energy of 0.9 eV and a current exponent of 2, a factor of
+0.28. That gives 1.9 mA/um on met3 and met4 and 0.78 mA/um on met2, so the 3.5 mA strap needs
+1.8 um of met3 or met4.
+
+| Net | Strap | Width | Margin at 125 C | Drop at 3.5 mA |
+|---|---|---|---|---|
+| VIN | the pass device's upper VIN sheet, carried 1.7 um on met3 to the edge | 4.26 um | 2.3 times | under 0.1 mV |
+| VOUT | met4 over the pass device's VOUT sheet, joined to it by 190 via3 cuts | 6.90 um | 3.6 times | about 0.2 mV |
+
+The drop on VOUT assumes the load current leaves the sheet evenly along its 38.8 um (met3 and met4
+in parallel, about 0.047 ohm a square each). The core's VOUT pin carries the clamp's sink of up to
+0.5 mA on 1.2 um of met2, a via2 array and a 1 um met3 column, and the core's VIN and VSS carry under
+0.1 mA of quiescent current on 0.4 um of met2. GATE and RN are met2 wires across the channel, and FB
+and the divider's VOUT and VSS reach their channel columns on met2 tracks above the divider. The
+top cell's met3 and met4 stay more than 40 um from the core's MIM capacitor.
+
+### Extracted macro
+
+`signoff run signoff/macro.toml` extracts the whole macro flat (capacitance only) with the
+top-level wiring and runs the load step on it. The extracted wiring totals 1,181 fF over every net
+of the macro, and the undershoot is 151.5 mV at ss_125_1v62 (92.9 to 151.5 mV over the five
+corners), against 152.2 mV with the extracted core and the schematic pass device and divider.
+
 ## The model
 
 model/farrail.va is a Verilog-A macromodel of the regulator, compiled by OpenVAF (`make model`).

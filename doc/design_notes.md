@@ -162,3 +162,22 @@ overshoot that the transistors let through, because the transistor clamp conduct
 comparison node has swung, 110 to 250 ns after the overdrive passes the onset. The model's clamp
 now charges a sense node fitted to two step responses, and the release overshoot agrees within
 0.9 %.
+
+## Two leaf labels on one point
+
+The pass device labels RN (met2) and VOUT (met3) on the same point of its left edge, so the top
+cell's pin reader found both labels and refused the pin. The reader now pairs each label with its
+own layer and takes the metal of that layer under the point.
+
+## Divider pin lifts too close to the first track
+
+The divider's pins end on its top edge, 0.13 um below its bounding box. Each pin was carried up on
+its own layer to a via2 0.4 um past the edge, and the met2 of that lift came within 0.10 um of the
+first track above it (met2.2). The lift now stops 0.6 um past the edge and the tracks are 1.2 um
+apart.
+
+## Estimated wire loads refused by LVS of the macro
+
+The pass device's and the divider's schematic cells still held their estimated wire loads (ideal
+capacitors), which LVS of the whole macro refuses. Once both leaves are drawn, their loads come
+from the extracted layout, so the capacitors were taken out of both cells.
