@@ -180,6 +180,7 @@ the edge. The pins now run to the implant's edge.
 The replica M11 shares its drain strip with the next finger of the array, so that finger cannot be
 a dummy with all its terminals on VIN. It is drawn as an off device (gate and source on VIN, drain
 on RN) and carried in the schematic as XMD, since LVS keeps it.
+
 ## Two leaf labels on one point
 
 The pass device labels RN (met2) and VOUT (met3) on the same point of its left edge, so the top
