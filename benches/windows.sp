@@ -87,7 +87,7 @@ Xpass_1v98 vin_1v98 gate_1v98 dpass_1v98 0 farrail_pass
 .subckt stage vin inp out
 VINN inn 0 0.6
 IBIAS vin ibias 5u
-Xea vin 0 inp inn out ibias pbias 0 pmir din farrail_ea
+Xea vin 0 inp inn out ibias pbias 0 pmir dip din farrail_ea
 Xclamp vin 0 vout_open din pbias 0 vin farrail_clamp
 VOPEN vout_open 0 1.2
 .ends
@@ -133,8 +133,8 @@ echo "windows: gm/Id sweep done"
 alter vinp acmag=1
 ac dec 10 100 100meg
 foreach sup 1v62 1v98
-  let dip_re_{$sup} = real(v(xstage_{$sup}.xea.dip))
-  let dip_im_{$sup} = imag(v(xstage_{$sup}.xea.dip))
+  let dip_re_{$sup} = real(v(xstage_{$sup}.dip))
+  let dip_im_{$sup} = imag(v(xstage_{$sup}.dip))
   let din_re_{$sup} = real(v(xstage_{$sup}.din))
   let din_im_{$sup} = imag(v(xstage_{$sup}.din))
   let pmir_re_{$sup} = real(v(xstage_{$sup}.pmir) / v(xstage_{$sup}.din))

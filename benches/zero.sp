@@ -9,9 +9,10 @@ REN ens en 100
 
 * regulator as built, loop broken at the feedback input
 * Voltage and current are injected in turn and combined, as in the ac testbench.
-Xea vin 0 fbin vref gate ibias pbias foot pmir din farrail_ea
+Xea vin 0 fbin vref gate ibias pbias foot pmir dip din farrail_ea
 Xnul 0 vout mil zg rn farrail_nul
-Xpd vin 0 en pbias gate mil vout zg foot pmir eni farrail_pd
+Xpd vin 0 en uv pbias gate mil vout zg foot pmir dip din enb eni farrail_pd
+Xuvlo vin 0 vref enb uv farrail_uvlo
 Xclamp vin 0 vout din pbias foot eni farrail_clamp
 Xcc gate mil farrail_cc
 Xpass vin gate vout rn farrail_pass
@@ -25,9 +26,10 @@ ILD vout 0 {iload}
 * the right-half-plane zero gm_p / (2 pi Cc) for comparison.
 RREFS vrefs vrefs2 10k
 XMBS ibias2 pbr vbr vbr sky130_fd_pr__pfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xeas vin 0 fbin2 vrefs2 gate2 ibias2 pbias2 foot2 pmir2 din2 farrail_ea
+Xeas vin 0 fbin2 vrefs2 gate2 ibias2 pbias2 foot2 pmir2 dip2 din2 farrail_ea
 Xnuls 0 vout2 mil2 zg2 rn2 farrail_nul
-Xpds vin 0 en pbias2 gate2 mil2 vout2 zg2 foot2 pmir2 eni2 farrail_pd
+Xpds vin 0 en uv2 pbias2 gate2 mil2 vout2 zg2 foot2 pmir2 dip2 din2 enb2 eni2 farrail_pd
+Xuvlos vin 0 vrefs2 enb2 uv2 farrail_uvlo
 Xclamps vin 0 vout2 din2 pbias2 foot2 eni2 farrail_clamp
 Xccs gate2 mil2 farrail_cc
 Xpasss vin gate2 vout2 rn2 farrail_pass

@@ -1,7 +1,7 @@
 * farrail error amplifier
 * INP (FB) feeds the pull-down side and INN (VREF) the pull-up side, so OUT rises with INP.
 
-.subckt farrail_ea VIN VSS INP INN OUT IBIAS PBIAS FOOT PMIR DIN
+.subckt farrail_ea VIN VSS INP INN OUT IBIAS PBIAS FOOT PMIR DIP DIN
 
 * bias mirror, opened through FOOT in power-down
 XMB IBIAS IBIAS FOOT VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

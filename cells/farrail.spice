@@ -4,6 +4,7 @@
 .include ea.spice
 .include nul.spice
 .include pd.spice
+.include uvlo.spice
 .include cc.spice
 .include clamp.spice
 .include pass.spice

@@ -1,13 +1,31 @@
 * farrail power-down switches
 
-.subckt farrail_pd VIN VSS EN PBIAS GATE MIL VOUT ZG FOOT PMIR ENI
+.subckt farrail_pd VIN VSS EN UV PBIAS GATE MIL VOUT ZG FOOT PMIR DIP DIN ENB ENI
 
-* enable buffer on VIN
-* near-minimum inverters, since each drives only a few small gates
-XIP1 ENB EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIN1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XIP2 ENI ENB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* EN antenna diode, the size of the kit's diode_2 cell
+XDA VSS EN sky130_fd_pr__diode_pw2nd_05v5 area=0.4347 perim=2.64
+
+* EN input inverter
+* l = 1 on both sides holds the current from VIN near 1 nA with EN 0.36 V below VIN, where a
+* minimum-length pfet draws several uA.
+XIP1 ENB EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIN1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* internal enable, EN and not UV
+XIP2 ENA ENB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIP3 ENI UV ENA VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIN2 ENI ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIN3 ENI UV VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* inverted internal enable for the parking switches
+XIP4 ENIB ENI VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN4 ENIB ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* mirror gates parked at VSS
+* Without them DIP and DIN float up from IBIAS in power-down and every copy conducts at the
+* enable edge. Minimum size, since each adds its drain to a mirror pole.
+XSDP DIP ENIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSDN DIN ENIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * tail cut
 * nothing fights it, because the reference leg is off once FOOT opens

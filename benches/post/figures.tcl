@@ -229,7 +229,7 @@ proc bench::step {folder} {
 
 # Measure wake-up time and peak after the last enable edge
 proc bench::wake {folder} {
-    set table [sweep $folder wake.dat {vout en}]
+    set table [sweep $folder wake.dat {vout en mil isink}]
     measure::require_floor $table
     set time [dict get $table scale]
     set vout [dict get $table vout]
@@ -270,7 +270,25 @@ proc bench::wake {folder} {
         set later [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($target - $t0) / ($t1 - $t0)}]
         set slew [expr {max($slew, ($later - [lindex $vout $i]) / $window)}]
     }
-    return [list t_wake_us $wake_us vout_peak_v $peak slew_v_us [expr {1e-6 * $slew}]]
+
+    # Take MIL's lowest and the core's peak sink current in the first 0.5 us after the edge
+    set mil_min {}
+    set sink_peak {}
+    foreach t $time v [dict get $table mil] i [dict get $table isink] {
+        if {$t >= $edge && $t <= $edge + 0.5e-6} {
+            if {$mil_min eq {} || $v < $mil_min} {
+                set mil_min $v
+            }
+            if {$sink_peak eq {} || $i > $sink_peak} {
+                set sink_peak $i
+            }
+        }
+    }
+    if {$mil_min eq {}} {
+        fail "wake.dat: no sample in the 0.5 us after the enable edge"
+    }
+    return [list t_wake_us $wake_us vout_peak_v $peak slew_v_us [expr {1e-6 * $slew}] \
+        mil_min_v $mil_min core_sink_peak_ua [expr {1e6 * $sink_peak}]]
 }
 
 proc bench::rewake {folder} {
@@ -443,6 +461,58 @@ proc bench::tran {folder} {
     return [list vout_err_pct $worst]
 }
 
+# Find the supply at which GATE first leaves VIN by 0.2 V, the sign that the regulator is enabled
+# GATE starts at 0 V with VIN, so the search starts where VIN reaches 1 V and GATE must then be held at VIN.
+proc bench::release_supply {table} {
+    set name [dict get $table file]
+    set supply [dict get $table vin]
+    set drive [lmap level $supply gate [dict get $table gate] {expr {$level - $gate}}]
+    set crossing [measure::reach $supply 1.0 "$name: VIN"]
+    set start [expr {[lindex $crossing 0] + 1}]
+    if {[lindex $drive $start] >= 0.2} {
+        fail "$name: GATE is [format %.3f [lindex $drive $start]] V below VIN at VIN = 1 V, so the regulator is not held off"
+    }
+    foreach found [measure::crossings $drive 0.2 rise] {
+        if {[lindex $found 0] >= $start} {
+            return [list $found [measure::at $supply $found] $drive]
+        }
+    }
+    fail "$name: GATE never falls 0.2 V below VIN, so the regulator never starts"
+}
+
+# Measure the output's peak while VIN ramps up with EN tied to it
+proc bench::powerup {folder} {
+    set table [sweep $folder powerup.dat {vout vin gate}]
+    measure::require_floor $table
+    set vout [dict get $table vout]
+    require_regulation [lindex $vout end] powerup.dat "at the end of the run"
+    lassign [release_supply $table] crossing release
+    return [list vout_peak_v [tcl::mathfunc::max {*}$vout] vin_release_v $release]
+}
+
+# Measure the lock-out's turn-on and turn-off supplies on a slow ramp up and back down
+proc bench::uvlo {folder} {
+    set table [sweep $folder uvlo.dat {vout vin gate}]
+    set supply [dict get $table vin]
+    lassign [release_supply $table] crossing on drive
+
+    # Require the ramp to turn round after the release, then find the last return of GATE to VIN
+    set top [tcl::mathfunc::max {*}$supply]
+    set turn [lsearch -exact $supply $top]
+    if {$turn <= [lindex $crossing 0] || [lindex $supply end] >= $top - 0.05} {
+        fail "uvlo.dat: VIN does not ramp back down after the regulator starts"
+    }
+    set returns [lmap found [measure::crossings $drive 0.2 fall] {
+        if {[lindex $found 0] < $turn} continue
+        set found
+    }]
+    if {![llength $returns]} {
+        fail "uvlo.dat: GATE never returns to VIN on the way down, so the regulator never turns off"
+    }
+    set off [measure::at $supply [lindex $returns end]]
+    return [list von_v $on voff_v $off hysteresis_mv [expr {1000 * ($on - $off)}]]
+}
+
 # Measure the swing windows, the pass gate ends, the mirror poles and the first stage's offset
 proc bench::windows {folder} {
     set supplies {1v62 1v98}
@@ -592,7 +662,7 @@ proc bench::main {arguments} {
         } else {
             fail "SIGNOFF_DIR is not set and no folder was given"
         }
-        if {$name ni {ac clamp zero dc step wake rewake pd iq tran windows release psrr line}} {
+        if {$name ni {ac clamp zero dc step wake rewake pd iq tran windows release psrr line powerup uvlo}} {
             fail "unknown bench"
         }
         set figures [$name $folder]
