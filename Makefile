@@ -41,6 +41,7 @@ test: test-measure layout model cdr signoff
 test-measure:
 	tclsh tests/measure_test.tcl
 	tclsh tests/model_test.tcl
+	tclsh tests/startup_test.tcl
 
 signoff:
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

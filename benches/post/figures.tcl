@@ -462,13 +462,19 @@ proc bench::tran {folder} {
 }
 
 # Find the supply at which GATE first leaves VIN by 0.2 V, the sign that the regulator is enabled
-# GATE starts at 0 V with VIN, so the search starts where VIN reaches 1 V and GATE must then be held at VIN.
+# GATE starts at 0 V with VIN, so the search starts at the first sample at or above 1 V, where GATE
+# must be held at VIN.
 proc bench::release_supply {table} {
     set name [dict get $table file]
     set supply [dict get $table vin]
     set drive [lmap level $supply gate [dict get $table gate] {expr {$level - $gate}}]
-    set crossing [measure::reach $supply 1.0 "$name: VIN"]
-    set start [expr {[lindex $crossing 0] + 1}]
+    set start 0
+    while {$start < [llength $supply] && [lindex $supply $start] < 1.0} {
+        incr start
+    }
+    if {$start >= [llength $supply]} {
+        fail "$name: VIN never reaches 1 V"
+    }
     if {[lindex $drive $start] >= 0.2} {
         fail "$name: GATE is [format %.3f [lindex $drive $start]] V below VIN at VIN = 1 V, so the regulator is not held off"
     }
@@ -511,6 +517,39 @@ proc bench::uvlo {folder} {
     }
     set off [measure::at $supply [lindex $returns end]]
     return [list von_v $on voff_v $off hysteresis_mv [expr {1000 * ($on - $off)}]]
+}
+
+# Find the clamp's onset, VOUT above its settled level once the core sinks 10 uA, as the sourced current rises
+proc bench::onset {folder} {
+    set table [sweep $folder onset.dat {vout isink}]
+    set vout [dict get $table vout]
+    set settled [lindex $vout 0]
+    if {[dict get $table scale] ne [lsort -real -unique [dict get $table scale]] || [lindex [dict get $table scale] 0] != 0} {
+        fail "onset.dat: the sourced current must rise from 0"
+    }
+    require_regulation $settled onset.dat "with no current sourced"
+    set level [measure::x_at_level $vout [dict get $table isink] 10e-6 "onset.dat: the core's sink current"]
+    return [list onset_mv [expr {1000 * ($level - $settled)}] vout_settled_v $settled]
+}
+
+# Find the enable thresholds and the extra supply current with EN 0.36 V below VIN
+# VIL is where VOUT first leaves 10 % of nominal and VIH where it first reaches the lowest
+# output the specification allows (1.164 V), as EN rises.
+proc bench::en {folder} {
+    variable nominal
+    variable regulation_band
+    set table [sweep $folder en.dat {vout ivin}]
+    set level [dict get $table scale]
+    set vout [dict get $table vout]
+    set supply [lindex $level end]
+    if {[lindex $vout end] < $nominal * (1 - $regulation_band)} {
+        fail "en.dat: VOUT is [format %.4f [lindex $vout end]] V with EN at the supply, so the regulator is not on"
+    }
+    set low [measure::x_at_level $level $vout [expr {0.1 * $nominal}] "en.dat: VOUT"]
+    set high [measure::x_at_level $level $vout [expr {$nominal * (1 - $regulation_band)}] "en.dat: VOUT"]
+    set current [dict get $table ivin]
+    set extra [expr {[measure::value_at $level $current [expr {$supply - 0.36}]] - [lindex $current end]}]
+    return [list vil_v $low vih_v $high ien_ua [expr {1e6 * $extra}]]
 }
 
 # Measure the swing windows, the pass gate ends, the mirror poles and the first stage's offset
@@ -662,7 +701,7 @@ proc bench::main {arguments} {
         } else {
             fail "SIGNOFF_DIR is not set and no folder was given"
         }
-        if {$name ni {ac clamp zero dc step wake rewake pd iq tran windows release psrr line powerup uvlo}} {
+        if {$name ni {ac clamp zero dc step wake rewake pd iq tran windows release psrr line powerup uvlo onset en}} {
             fail "unknown bench"
         }
         set figures [$name $folder]
