@@ -8,13 +8,16 @@
 XKS1 CK DIN FOOT VSS sky130_fd_pr__nfet_01v8 w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKS2 CK DIN FOOT VSS sky130_fd_pr__nfet_01v8 w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* threshold, five tail units
-* 5 uA against 2 I_INN, so the clamp starts at I_INN = 0.625 I_t
+* threshold, five tail units and a narrow sixth
+* About 5.3 uA against 2 I_INN, so the clamp starts near I_INN = 0.66 I_t. Five units alone put the
+* onset's mean - 3 sigma 22 mV above the settled output at ff_-40_1v98, and a sixth full unit
+* doubles the onset. In regulation CK sits at VIN, so the extra unit adds no current.
 XKT1 CK PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKT2 CK PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKT3 CK PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKT4 CK PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKT5 CK PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKT6 CK PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * excess current gain, 10 x 20
 * pfet_01v8, not lvt: CK idles 0.1 to 0.15 V below VIN, where an lvt diode leaks enough at
