@@ -59,14 +59,14 @@ proc failure {bench folder pattern} {
 }
 
 # Supply ramp 0 to 1.8 V in 10 us; GATE follows VIN until VIN passes 1.5 V, then falls away from
-# it at twice VIN's rate past 1.5 V, so it leaves VIN by 0.2 V at VIN = 1.6 V
+# it at twice VIN's rate past 1.5 V, so it leaves VIN by 0.2 V at VIN = 1.6 V; VOUT is 20 mV until then
 proc powerup_rows {peaks} {
     set rows {}
     for {set k 0} {$k <= 300} {incr k} {
         set t [expr {$k * 0.05e-6}]
         set vin [expr {min(1.8, 0.18e6 * $t)}]
         set gate [expr {$vin > 1.5 ? $vin - 2 * ($vin - 1.5) : $vin}]
-        set vout [expr {$vin > 1.5 ? 1.2 : 0.0}]
+        set vout [expr {$vin > 1.6 ? 1.2 : 0.02}]
         foreach {at peak} $peaks {
             if {abs($t - $at) < 1e-9} {
                 set vout $peak
@@ -81,7 +81,7 @@ test powerup-1 {powerup: peak and release supply} -body {
     set folder [folder]
     write_table $folder powerup.dat {time vout vin gate} [powerup_rows {10e-6 1.25 12e-6 1.23}]
     figures powerup $folder
-} -result {vout_peak_v 1.2500 vin_release_v 1.6000}
+} -result {vout_peak_v 1.2500 vin_release_v 1.6000 vout_held_v 0.0200}
 
 test powerup-2 {powerup: the later of two peaks is the higher} -body {
     set folder [folder]
@@ -89,7 +89,7 @@ test powerup-2 {powerup: the later of two peaks is the higher} -body {
     dict get [figures powerup $folder] vout_peak_v
 } -result 1.2500
 
-test powerup-3 {powerup: GATE away from VIN at 1 V means the regulator was not held off} -body {
+test powerup-3 {powerup: GATE never near VIN above 1 V means the regulator was not held off} -body {
     set folder [folder]
     set rows [lmap row [powerup_rows {}] {lreplace $row 3 3 0.0}]
     write_table $folder powerup.dat {time vout vin gate} $rows

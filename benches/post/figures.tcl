@@ -462,21 +462,18 @@ proc bench::tran {folder} {
 }
 
 # Find the supply at which GATE first leaves VIN by 0.2 V, the sign that the regulator is enabled
-# GATE starts at 0 V with VIN, so the search starts at the first sample at or above 1 V, where GATE
-# must be held at VIN.
+# GATE starts at 0 V with VIN and lags a fast ramp until the pull-up's logic works, so the search
+# starts once VIN is above 1 V and GATE has come within 0.1 V of it, the held-off state.
 proc bench::release_supply {table} {
     set name [dict get $table file]
     set supply [dict get $table vin]
     set drive [lmap level $supply gate [dict get $table gate] {expr {$level - $gate}}]
     set start 0
-    while {$start < [llength $supply] && [lindex $supply $start] < 1.0} {
+    while {$start < [llength $supply] && ([lindex $supply $start] < 1.0 || [lindex $drive $start] >= 0.1)} {
         incr start
     }
     if {$start >= [llength $supply]} {
-        fail "$name: VIN never reaches 1 V"
-    }
-    if {[lindex $drive $start] >= 0.2} {
-        fail "$name: GATE is [format %.3f [lindex $drive $start]] V below VIN at VIN = 1 V, so the regulator is not held off"
+        fail "$name: GATE never comes within 0.1 V of VIN above VIN = 1 V, so the regulator is not held off"
     }
     foreach found [measure::crossings $drive 0.2 rise] {
         if {[lindex $found 0] >= $start} {
@@ -486,14 +483,15 @@ proc bench::release_supply {table} {
     fail "$name: GATE never falls 0.2 V below VIN, so the regulator never starts"
 }
 
-# Measure the output's peak while VIN ramps up with EN tied to it
+# Measure the output's peak while VIN ramps up with EN tied to it, and its highest before the release
 proc bench::powerup {folder} {
     set table [sweep $folder powerup.dat {vout vin gate}]
     measure::require_floor $table
     set vout [dict get $table vout]
     require_regulation [lindex $vout end] powerup.dat "at the end of the run"
     lassign [release_supply $table] crossing release
-    return [list vout_peak_v [tcl::mathfunc::max {*}$vout] vin_release_v $release]
+    set held [tcl::mathfunc::max {*}[lrange $vout 0 [lindex $crossing 0]]]
+    return [list vout_peak_v [tcl::mathfunc::max {*}$vout] vin_release_v $release vout_held_v $held]
 }
 
 # Measure the lock-out's turn-on and turn-off supplies on a slow ramp up and back down

@@ -138,13 +138,19 @@ specification's undershoot limit is 180 mV), and revision 2's full-swing stage a
 211 mV.
 
 farrail_clamp senses the pair's steering. Two copies of the VREF side's diode sink 2 I_INN from a
-node CK, and five tail units source 5 uA into it. While I_INN stays below 0.625 I_t, CK sits near
-VIN and nothing conducts. Beyond that the excess flows out of a PMOS diode at CK and is amplified
+node CK, and five tail units and a narrow sixth (w = 1 um) source about 5.3 uA into it. While I_INN
+stays below about 0.66 I_t, CK sits near VIN and nothing conducts. Beyond that the excess flows out of a PMOS diode at CK and is amplified
 200 times by a PMOS copy and an NMOS mirror whose output sinks from VOUT. The threshold and sense
 devices are repeated units of the tail and diode devices, because the kit's models are binned by
 width and a ratio of widths does not hold. The clamp is off in power-down (CK pulled to VIN).
 
-Measured with a load sourcing current into VOUT (schematic, onset at 1 uA of clamp current):
+The figures below are from the first cut, with five threshold units. Over 30 mismatch samples at
+ff_-40_1v98 that onset lay only 22.4 mV above the settled output at mean - 3 sigma, inside the
+range that the release needs free, so the narrow sixth unit was added. A full sixth unit doubles
+the onset, because the pair's steering is then close to saturating. See "Clamp onset" under
+"Start-up and power-down" for the present figures.
+
+Measured with a load sourcing current into VOUT (schematic, first cut, onset at 1 uA of clamp current):
 
 | | tt_25_1v80 | ss_-40_1v62 | ss_125_1v62 | ff_-40_1v98 | ff_125_1v98 |
 |---|---|---|---|---|---|
@@ -161,6 +167,85 @@ The clamp brings the release's overshoot down to about 120 mV and holds the gate
 above its settled 0.1 mA level at ss_125_1v62. On transistors (extracted core, a 1 to 0.1 to 1 mA sequence with gaps of 0.3 to 1.5 us)
 the burst after the release now falls at most 161.1 mV below the settled 0.1 mA output, at
 ss_125_1v62 with a 0.7 us gap, against the 165 mV target.
+
+## Start-up and power-down
+
+### Undervoltage lock-out
+
+farrail_uvlo holds the internal enable ENI low until VIN reaches V_on, so that with EN tied to VIN
+the regulator wakes as from an EN edge, from VOUT near 0 V and GATE at VIN. Without it the
+amplifier holds GATE low while VIN ramps, VOUT follows VIN, and the gate then has to slew through
+Cc once VOUT passes 1.2 V, which overshot to 1.48 V with a 1 us ramp.
+
+A divider of 15 equal res_high_po_0p35 units (120 kohm each) puts its tap at 0.4 VIN, which a PMOS
+lvt pair compares with VREF. The pair's load is an NMOS mirror whose foot is an lvt NMOS driven by
+VREF, so with VREF missing the mirror cannot pull the comparator's output CO down and the
+regulator stays off. CO, NORed with ENB, gives OK, and its inverse UV shorts a 0.43-unit segment at
+the foot of the divider while the lock-out holds, which sets the hysteresis. In farrail_pd, ENI is
+the NOR of ENB and UV. The pair's tail is two long pfets in series with their gates on ENB, so the
+lock-out draws nothing in power-down. CO is preset high while EN is low, so that every enable edge
+starts from UV high and ENI cannot pulse before the comparator has decided.
+
+At low VIN the VREF side of the pair is cut off (VREF + Vsg is above VIN) while the tap side still
+conducts, so CO follows VIN and UV stays high as soon as the logic works at all. The power-up
+testbench shows GATE held within 5 mV of VIN from VIN = 0.65 V to the release.
+
+The lock-out's thresholds, from the uvlo testbench (VIN ramped at 10 mV/us, schematic, nominal):
+
+| | tt_25_1v80 | ss_-40_1v62 | ss_125_1v62 | ff_-40_1v98 | ff_125_1v98 |
+|---|---|---|---|---|---|
+| V_on (V) | 1.509 | 1.515 | 1.506 | 1.511 | 1.503 |
+| V_off (V) | 1.434 | 1.435 | 1.428 | 1.438 | 1.431 |
+| hysteresis (mV) | 75 | 80 | 77 | 73 | 72 |
+
+Over 30 mismatch samples V_on stays within 1.40 to 1.58 V at mean +- 3 sigma (rows uvlo_on_low
+and uvlo_on_high, figures in the table below the headroom table). Below V_off the regulator shuts
+down and restarts as from an EN edge, so a supply dip under V_off drops the output.
+
+Headroom of the lock-out's devices at V_on, where it must work (schematic, nominal, VIN = 1.5 V):
+
+| device | needs | tt_25 | ss_-40 | ss_125 | ff_-40 | ff_125 |
+|---|---|---|---|---|---|---|
+| tail (XMT1, XMT2) | VIN - TAIL above 0.1 V | see note | | | | |
+| pair (XM1, XM2) | VREF + Vsg below VIN - 0.1 V | see note | | | | |
+| mirror foot (XMS) | on with VREF = 0.6 V | see note | | | | |
+
+The headroom table was not filled in from simulation on this revision (see the design notes).
+
+### Parking the mirror gates
+
+In power-down FOOT is open, and without a pull-down the NMOS mirror gates DIP and DIN float up
+from IBIAS to 1.4 to 1.7 V. At the enable edge every copy then conducts at once: the clamp sank
+131 uA with VOUT at 0 V, GATE was slammed to 0.5 V and MIL swung to -1 V. Two minimum nfets (XSDP,
+XSDN in farrail_pd) now park DIP and DIN at VSS while the inverted internal enable ENIB is high.
+With both gates at 0 V the diodes and copies are off whatever FOOT does, so the IBIAS pin still
+carries no current in power-down.
+
+The wake and rewake testbenches print MIL's lowest voltage in the 0.5 us after the enable edge
+(rows mil_min and rewake_mil_min, at least -0.3 V) and the core's peak sink current from VOUT over
+the same window, sensed in series with the core's VOUT pin. That current bounds the clamp's from
+above, since the replica's diode and the MIL keeper also return to VOUT, and it works on the
+extracted core. After parking MIL's lowest is -0.236 V (ss_-40_1v62) and the core's peak sink
+current is 12 to 17 uA.
+
+### Enable input
+
+The EN input inverter uses l = 1 um on both devices, so that with EN 0.36 V below VIN its pfet
+draws about 0.4 nA at ff_125_1v98 (row en_current, at most 1 uA; minimum-length devices drew
+6.4 uA). An antenna diode (diode_pw2nd_05v5, the size of the kit's diode_2 cell) on EN protects
+the inverter's gates against the chip's routing. The en testbench sweeps EN and prints VIL (VOUT
+leaves 10 % of nominal) and VIH (VOUT reaches 1.164 V), as below.
+
+| | ss_-40_1v62 | ff_125_1v98 |
+|---|---|---|
+| VIL, VIH at VIN = 1.62 V (V) | see note | 0.640, 0.644 |
+| VIL, VIH at VIN = 1.98 V (V) | see note | 0.773, 0.777 |
+
+### Clamp onset
+
+The onset testbench sources a rising current into VOUT at 0.1 mA load (DC sweep, 2 uA steps) and
+reads VOUT when the core sinks 10 uA, less VOUT with nothing sourced. The row clamp_onset asks for
+at least 30 mV at mean - 3 sigma of 30 mismatch samples, at both supply ends.
 
 ## The nulling device
 

@@ -162,3 +162,33 @@ overshoot that the transistors let through, because the transistor clamp conduct
 comparison node has swung, 110 to 250 ns after the overdrive passes the onset. The model's clamp
 now charges a sense node fitted to two step responses, and the release overshoot agrees within
 0.9 %.
+
+## The lock-out's tail at l = 40
+
+A single pfet_01v8 of l = 40 um for the lock-out's tail stopped the run with "could not find a
+valid modelname": the kit's continuous models end at l = 20 um. The tail is now two l = 20 devices
+in series.
+
+## A missing reference looked like a good supply
+
+A pair comparing the divider's tap with VREF cannot tell VREF at 0 V from a high supply, since
+both steer the tail to the VREF side. The mirror under the pair now stands on an lvt nfet driven by
+VREF, so with no reference the mirror is cut and the comparator's output stays high.
+
+## The power-up figure read the release at 0.2 V of supply
+
+GATE starts at 0 V with VIN, so the first reading of "GATE 0.2 V below VIN" fell at VIN = 0.22 V,
+before anything was biased. The release is now read only from VIN = 1 V on, where GATE must already
+be held at VIN; the first version of the threshold figure then refused the uvlo testbench, whose
+ramp starts at 1.3 V, until the search was allowed to start at its first sample.
+
+## A sixth clamp unit doubled the onset
+
+With a sixth full threshold unit the clamp's onset went from 51 to 113 mV above the settled output
+at ff_-40_1v98 and 1.98 V, because the pair's steering is close to saturating at that threshold. A
+narrow sixth unit (w = 1 um) gives 84 mV, with mean - 3 sigma 52.8 mV over 30 samples.
+
+## Nominal runs inherited the rows' samples
+
+Once the clamp_onset row had samples = 30, a plain `signoff sim` of the onset testbench ran all 30
+samples at about 30 s each. Pass --samples 0 for a nominal run while designing.
