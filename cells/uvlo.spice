@@ -52,7 +52,12 @@ XMC CO DG FT VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps
 
 * reference detect, the mirror's foot
 * With VREF missing this lvt device is off, the mirror cannot pull CO down and UV stays high.
-XMS FT VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS FT VREF FE VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* foot cut in power-down
+* CO is held at VIN then, and the tap-side device conducts backwards from CO into the tail. With
+* the foot closed that path drew 20 uA through the mirror at ff_125_1v98.
+XME FE ENX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CO preset high in power-down
 * Makes every enable edge start from UV high, so ENI cannot pulse before the comparator decides.
