@@ -1,11 +1,12 @@
 farrail power-up with EN tied to VIN
 .include ../cells/farrail.spice
-.param vdd=1.8 iload=0.1m ramp=10u
+.param vdd=1.8 iload=0.1m ramp=10u reference=0.6
 .csparam tstop={ramp+8u}
 
 * supply ramp from 0, the reference and the bias rail already up
+* reference = 0 runs the missing-reference case, in which the regulator must stay off.
 VIN vin 0 pwl(0 0 {ramp} {vdd})
-VREFS vrefs 0 dc 0.6
+VREFS vrefs 0 dc {reference}
 RREF vrefs vref 10k
 VBR vbr 0 1.8
 

@@ -186,9 +186,23 @@ the NOR of ENB and UV. The pair's tail is two long pfets in series with their ga
 lock-out draws nothing in power-down. CO is preset high while EN is low, so that every enable edge
 starts from UV high and ENI cannot pulse before the comparator has decided.
 
+With VREF held at 0 V (powerup testbench, reference = 0, 10 us ramp to 1.98 V, 0.1 mA, schematic)
+VOUT stays below 16 mV at ff_125_1v98 and below 5 mV at ss_-40_1v62, and the regulator never
+starts. The testbench's figure script then stops with VOUT out of regulation, as it must, so this
+case has no row.
+
+With VREF present, the power-up testbench (row powerup_peak, schematic, nominal) gives a highest
+output of 1.2765 V at ff_125_1v98, 0.1 mA, 10 us ramp to 1.98 V, against the 1.32 V limit and above
+the 1.26 V design target. The overshoot comes from the supply still ramping through the wake-up:
+with 100 us ramps the peak is 1.249 V or less and with 2 mA 1.245 V or less. Before the release
+VOUT stays under 20 mV at every corner.
+
 At low VIN the VREF side of the pair is cut off (VREF + Vsg is above VIN) while the tap side still
-conducts, so CO follows VIN and UV stays high as soon as the logic works at all. The power-up
-testbench shows GATE held within 5 mV of VIN from VIN = 0.65 V to the release.
+conducts, so CO follows VIN and UV stays high as soon as the logic works at all. On a 10 us ramp
+at ff_125_1v98 GATE is held within 5 mV of VIN from VIN = 0.65 V to the release. On a 1 us ramp, and
+at ss_-40_1v62 on a 10 us ramp too, GATE lags VIN by up to 0.8 V near VIN = 1 V, because the
+pull-up's logic only works from about 0.9 V there, but the pass device is then too weak to lift
+VOUT by more than 17 mV.
 
 The lock-out's thresholds, from the uvlo testbench (VIN ramped at 10 mV/us, schematic, nominal):
 
@@ -202,15 +216,23 @@ Over 30 mismatch samples V_on stays within 1.40 to 1.58 V at mean +- 3 sigma (ro
 and uvlo_on_high, figures in the table below the headroom table). Below V_off the regulator shuts
 down and restarts as from an EN edge, so a supply dip under V_off drops the output.
 
-Headroom of the lock-out's devices at V_on, where it must work (schematic, nominal, VIN = 1.5 V):
+Headroom of the lock-out's devices at VIN = 1.5 V, just below V_on, where it must decide (the
+cell alone at its operating point, schematic, nominal, VREF = 0.6 V):
 
-| device | needs | tt_25 | ss_-40 | ss_125 | ff_-40 | ff_125 |
-|---|---|---|---|---|---|---|
-| tail (XMT1, XMT2) | VIN - TAIL above 0.1 V | see note | | | | |
-| pair (XM1, XM2) | VREF + Vsg below VIN - 0.1 V | see note | | | | |
-| mirror foot (XMS) | on with VREF = 0.6 V | see note | | | | |
+| quantity | tt_25 | ff_-40 | ff_125 |
+|---|---|---|---|
+| tail, VIN - TAIL (V) | 0.405 | 0.364 | 0.612 |
+| tail, Vdsat of XMT2 (V) | 0.370 | 0.314 | 0.454 |
+| pair, TAIL - VREF (V) | 0.495 | 0.536 | 0.288 |
+| pair, Vsd of XM2 against its Vdsat (V) | 0.565 / 0.055 | 0.567 / 0.047 | 0.439 / 0.078 |
+| mirror foot XMS, Vds (mV) | 0.7 | 0.7 | 0.7 |
+| tail current (nA) | 113 | 120 | 153 |
 
-The headroom table was not filled in from simulation on this revision (see the design notes).
+The tail sits at the edge of saturation, which only moves its current, and the pair and the
+mirror keep 0.36 V or more of Vsd over Vdsat. The slow corners' operating points could not be read
+in the same way on this revision (the stand-alone deck stopped on a model parameter there); their
+thresholds in the table above come from the full testbench. The lock-out adds 1.35 uA to the
+quiescent current at tt_25_1v80 (iq testbench, 74.29 uA against 72.95 uA before).
 
 ### Parking the mirror gates
 

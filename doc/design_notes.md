@@ -192,3 +192,17 @@ narrow sixth unit (w = 1 um) gives 84 mV, with mean - 3 sigma 52.8 mV over 30 sa
 
 Once the clamp_onset row had samples = 30, a plain `signoff sim` of the onset testbench ran all 30
 samples at about 30 s each. Pass --samples 0 for a nominal run while designing.
+
+## The lock-out drew 20 uA in power-down
+
+With CO preset to VIN in power-down and the divider unpowered (tap at 0 V), the tap-side pair
+device conducted backwards from CO into the tail, and through the VREF side into the mirror, 20.3
+uA at ff_125_1v98. An nfet on ENX now cuts the mirror's foot in power-down; the power-down current
+is back to 0.157 uA there.
+
+## GATE lags a fast supply ramp
+
+The power-up figure first required GATE within 0.2 V of VIN at VIN = 1 V and refused every 1 us
+ramp and the 10 us ramps at ss_-40_1v62, where GATE lagged by 0.5 to 0.8 V because the pull-up's
+logic is not yet working. VOUT stayed under 20 mV there, so the figure now starts its search once
+GATE has come within 0.1 V of VIN above 1 V, and prints VOUT's highest before the release.
