@@ -42,6 +42,13 @@ proc write_table {folder name header rows} {
     close $channel
 }
 
+# Write a wake record with MIL following VOUT and no sink current, the columns the start-up tests check
+proc write_wake {folder rows} {
+    write_table $folder wake.dat {time vout en mil isink} [lmap row $rows {
+        concat $row [list [lindex $row 1] 0.0]
+    }]
+}
+
 proc grid {start stop step} {
     set count [expr {round(($stop - $start) / $step)}]
     set points {}
@@ -692,11 +699,11 @@ try {
         set vout [expr {$t < 5e-6 ? 0.0 : min(1.2, 2e6 * ($t - 5e-6))}]
         lappend rows [list $t $vout $enable]
     }
-    write_table $path wake.dat {time vout en} $rows
+    write_wake $path $rows
     expect "wake ramp of 2 V/us" wake $path {slew_v_us 2.0 1e-6 vout_peak_v 1.2 1e-9}
 
     set path [folder]
-    write_table $path wake.dat {time vout en} [wake_rows $time 2e-6]
+    write_wake $path [wake_rows $time 2e-6]
     set final [expr {1.2 * (1 - exp(-(40e-6 - 5.005e-6) / 2e-6))}]
     expect "wake with a 2 us time constant" wake $path \
         [list t_wake_us [expr {2 * log(50)}] 0.005 vout_peak_v $final 1e-6]
@@ -704,7 +711,7 @@ try {
     # Refuse a wake that settles more than 3 % from 1.20 V
     foreach {level outcome} {1.1635 refused 1.2365 refused 1.2355 kept 1.1645 kept} {
         set path [folder]
-        write_table $path wake.dat {time vout en} [wake_rows $time 2e-6 {} $level]
+        write_wake $path [wake_rows $time 2e-6 {} $level]
         if {$outcome eq "refused"} {
             expect_failure "wake settling at $level V" wake $path "VOUT is $level V where it settles"
         } else {
@@ -716,7 +723,7 @@ try {
     # Take the higher overshoot in either order, ignoring one before the edge
     foreach {first second} {0.06 0.03 0.03 0.06} {
         set path [folder]
-        write_table $path wake.dat {time vout en} [wake_rows $time 0.5e-6 [list 2e-6 1.35 10e-6 $first 20e-6 $second]]
+        write_wake $path [wake_rows $time 0.5e-6 [list 2e-6 1.35 10e-6 $first 20e-6 $second]]
         set center [expr {$first > $second ? 10e-6 : 20e-6}]
         set peak [expr {1.2 * (1 - exp(-($center - 5.005e-6) / 0.5e-6)) + 0.06}]
         expect "wake with overshoots of $first V then $second V" wake $path [list vout_peak_v $peak 1e-6]
@@ -754,7 +761,7 @@ try {
     }
     lassign [rewake_rows 1.2] low rows
     set path [folder]
-    write_table $path wake.dat {time vout en} $rows
+    write_wake $path $rows
     expect "rewake from the second edge" rewake $path \
         [list t_wake_us [expr {2 * log((1.2 - $low) / (0.02 * 1.2))}] 0.005]
 
@@ -762,7 +769,7 @@ try {
     foreach {level outcome} {1.1635 refused 1.2365 refused 1.1645 kept 1.2355 kept} {
         lassign [rewake_rows $level] low rows
         set path [folder]
-        write_table $path wake.dat {time vout en} $rows
+        write_wake $path $rows
         if {$outcome eq "refused"} {
             expect_failure "rewake settling at $level V" rewake $path "VOUT is $level V where it settles"
         } else {
@@ -774,19 +781,19 @@ try {
     # Refuse a slow, a negative and an absent wake
     set time [grid 0 40e-6 0.01e-6]
     set path [folder]
-    write_table $path wake.dat {time vout en} [wake_rows $time 30e-6]
+    write_wake $path [wake_rows $time 30e-6]
     expect_failure "wake that has not settled" wake $path {settled}
 
     set path [folder]
-    write_table $path wake.dat {time vout en} [wake_rows $time 2e-6 {1e-6 -0.08}]
+    write_wake $path [wake_rows $time 2e-6 {1e-6 -0.08}]
     expect_failure "wake with VOUT below -50 mV" wake $path {below -50 mV}
 
     set path [folder]
-    write_table $path wake.dat {time vout en} [lmap row [wake_rows $time 2e-6] {lreplace $row 2 2 0.0}]
+    write_wake $path [lmap row [wake_rows $time 2e-6] {lreplace $row 2 2 0.0}]
     expect_failure "wake without an enable edge" rewake $path {never rises}
 
     set path [folder]
-    write_table $path wake.dat {time vout en} [lmap row [wake_rows $time 2e-6] {lreplace $row 1 1 0.0}]
+    write_wake $path [lmap row [wake_rows $time 2e-6] {lreplace $row 1 1 0.0}]
     expect_failure "wake that never comes up" wake $path {VOUT is 0.0000 V}
 
     # Weight VIN and the bias input by time over the last quarter, 1.82 and 1.272 uA
