@@ -207,6 +207,22 @@ test en-2 {en: a regulator that stays off fails} -body {
     failure en $folder {not on}
 } -result 1
 
+test en-3 {en: a few pA below zero reads as zero} -body {
+    set folder [folder]
+    write_table $folder en.dat {en vout ivin} [lmap row [en_rows] {
+        lreplace $row 2 2 [expr {[lindex $row 0] >= 1.7 ? 70.5e-6 + 3e-12 : 70.5e-6}]
+    }]
+    dict get [figures en $folder] ien_ua
+} -result 0.0000
+
+test en-4 {en: more current with EN at VIN fails} -body {
+    set folder [folder]
+    write_table $folder en.dat {en vout ivin} [lmap row [en_rows] {
+        lreplace $row 2 2 [expr {70.5e-6 - [lindex $row 2] + 70.5e-6}]
+    }]
+    failure en $folder {more with EN at VIN}
+} -result 1
+
 # EN rises at 1 us; MIL dips to two minima and the core's sink current has two peaks
 proc wake_rows {first second} {
     set rows {}

@@ -547,6 +547,14 @@ proc bench::en {folder} {
     set high [measure::x_at_level $level $vout [expr {$nominal * (1 - $regulation_band)}] "en.dat: VOUT"]
     set current [dict get $table ivin]
     set extra [expr {[measure::value_at $level $current [expr {$supply - 0.36}]] - [lindex $current end]}]
+
+    # Read a few pA below zero as zero, the DC solution's resolution; more than 1 nA below is an error
+    if {$extra < -1e-9} {
+        fail [format "en.dat: VIN carries %.4g uA more with EN at VIN than 0.36 V below it" [expr {-1e6 * $extra}]]
+    } elseif {$extra < 0} {
+        note [format "the extra current reads %.3g pA, taken as 0" [expr {1e12 * $extra}]]
+        set extra 0.0
+    }
     return [list vil_v $low vih_v $high ien_ua [expr {1e6 * $extra}]]
 }
 
