@@ -258,16 +258,31 @@ draws about 0.4 nA at ff_125_1v98 (row en_current, at most 1 uA; minimum-length 
 the inverter's gates against the chip's routing. The en testbench sweeps EN and prints VIL (VOUT
 leaves 10 % of nominal) and VIH (VOUT reaches 1.164 V), as below.
 
-| | ss_-40_1v62 | ff_125_1v98 |
-|---|---|---|
-| VIL, VIH at VIN = 1.62 V (V) | see note | 0.640, 0.644 |
-| VIL, VIH at VIN = 1.98 V (V) | see note | 0.773, 0.777 |
+| | ss_-40_1v62 | ss_125_1v62 | ff_125_1v98 |
+|---|---|---|---|
+| VIL, VIH at VIN = 1.62 V (V) | 0.604, 0.607 | 0.648, 0.652 | 0.640, 0.644 |
+| VIL, VIH at VIN = 1.98 V (V) | 0.753, 0.757 | 0.778, 0.782 | 0.773, 0.777 |
+
+The input has no hysteresis, so VIL and VIH lie within 5 mV of each other (en testbench, schematic,
+nominal).
 
 ### Clamp onset
 
 The onset testbench sources a rising current into VOUT at 0.1 mA load (DC sweep, 2 uA steps) and
 reads VOUT when the core sinks 10 uA, less VOUT with nothing sourced. The row clamp_onset asks for
 at least 30 mV at mean - 3 sigma of 30 mismatch samples, at both supply ends.
+
+| onset (mV, schematic, nominal) | tt_25_1v80 | ss_-40_1v62 | ss_125_1v62 | ff_-40_1v98 | ff_125_1v98 |
+|---|---|---|---|---|---|
+| VIN = 1.62 V | 106.1 | 100.8 | 108.9 | 100.9 | 110.9 |
+| VIN = 1.98 V | 91.3 | 83.0 | 96.3 | 84.5 | 98.2 |
+
+The higher supply binds, because the sense copies' drains sit at CK, near VIN, and their output
+conductance raises their current with VIN. Over 30 mismatch samples at ff_-40_1v98 and 1.98 V the
+onset is 84.6 +- 10.6 mV, 52.8 mV at mean - 3 sigma. The clamp's own loop keeps at least 66.4 deg
+(ff_-40_1v98, 0.1 mA sourced, 1.98 V, schematic), and the model bench's rows still hold
+(gap_agreement at most 5.1 %, cdr_undershoot 162.8 mV at ss_125_1v62, schematic). The sense
+copies' drains were not matched to their diode in this revision.
 
 ## The nulling device
 
