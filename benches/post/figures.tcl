@@ -229,7 +229,7 @@ proc bench::step {folder} {
 
 # Measure wake-up time and peak after the last enable edge
 proc bench::wake {folder} {
-    set table [sweep $folder wake.dat {vout en}]
+    set table [sweep $folder wake.dat {vout en mil isink}]
     measure::require_floor $table
     set time [dict get $table scale]
     set vout [dict get $table vout]
@@ -270,7 +270,25 @@ proc bench::wake {folder} {
         set later [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($target - $t0) / ($t1 - $t0)}]
         set slew [expr {max($slew, ($later - [lindex $vout $i]) / $window)}]
     }
-    return [list t_wake_us $wake_us vout_peak_v $peak slew_v_us [expr {1e-6 * $slew}]]
+
+    # Take MIL's lowest and the core's peak sink current in the first 0.5 us after the edge
+    set mil_min {}
+    set sink_peak {}
+    foreach t $time v [dict get $table mil] i [dict get $table isink] {
+        if {$t >= $edge && $t <= $edge + 0.5e-6} {
+            if {$mil_min eq {} || $v < $mil_min} {
+                set mil_min $v
+            }
+            if {$sink_peak eq {} || $i > $sink_peak} {
+                set sink_peak $i
+            }
+        }
+    }
+    if {$mil_min eq {}} {
+        fail "wake.dat: no sample in the 0.5 us after the enable edge"
+    }
+    return [list t_wake_us $wake_us vout_peak_v $peak slew_v_us [expr {1e-6 * $slew}] \
+        mil_min_v $mil_min core_sink_peak_ua [expr {1e6 * $sink_peak}]]
 }
 
 proc bench::rewake {folder} {
@@ -443,6 +461,103 @@ proc bench::tran {folder} {
     return [list vout_err_pct $worst]
 }
 
+# Find the supply at which GATE first leaves VIN by 0.2 V, the sign that the regulator is enabled
+# GATE starts at 0 V with VIN and lags a fast ramp until the pull-up's logic works, so the search
+# starts once VIN is above 1 V and GATE has come within 0.1 V of it, the held-off state.
+proc bench::release_supply {table} {
+    set name [dict get $table file]
+    set supply [dict get $table vin]
+    set drive [lmap level $supply gate [dict get $table gate] {expr {$level - $gate}}]
+    set start 0
+    while {$start < [llength $supply] && ([lindex $supply $start] < 1.0 || [lindex $drive $start] >= 0.1)} {
+        incr start
+    }
+    if {$start >= [llength $supply]} {
+        fail "$name: GATE never comes within 0.1 V of VIN above VIN = 1 V, so the regulator is not held off"
+    }
+    foreach found [measure::crossings $drive 0.2 rise] {
+        if {[lindex $found 0] >= $start} {
+            return [list $found [measure::at $supply $found] $drive]
+        }
+    }
+    fail "$name: GATE never falls 0.2 V below VIN, so the regulator never starts"
+}
+
+# Measure the output's peak while VIN ramps up with EN tied to it, and its highest before the release
+proc bench::powerup {folder} {
+    set table [sweep $folder powerup.dat {vout vin gate}]
+    measure::require_floor $table
+    set vout [dict get $table vout]
+    require_regulation [lindex $vout end] powerup.dat "at the end of the run"
+    lassign [release_supply $table] crossing release
+    set held [tcl::mathfunc::max {*}[lrange $vout 0 [lindex $crossing 0]]]
+    return [list vout_peak_v [tcl::mathfunc::max {*}$vout] vin_release_v $release vout_held_v $held]
+}
+
+# Measure the lock-out's turn-on and turn-off supplies on a slow ramp up and back down
+proc bench::uvlo {folder} {
+    set table [sweep $folder uvlo.dat {vout vin gate}]
+    set supply [dict get $table vin]
+    lassign [release_supply $table] crossing on drive
+
+    # Require the ramp to turn round after the release, then find the last return of GATE to VIN
+    set top [tcl::mathfunc::max {*}$supply]
+    set turn [lsearch -exact $supply $top]
+    if {$turn <= [lindex $crossing 0] || [lindex $supply end] >= $top - 0.05} {
+        fail "uvlo.dat: VIN does not ramp back down after the regulator starts"
+    }
+    set returns [lmap found [measure::crossings $drive 0.2 fall] {
+        if {[lindex $found 0] < $turn} continue
+        set found
+    }]
+    if {![llength $returns]} {
+        fail "uvlo.dat: GATE never returns to VIN on the way down, so the regulator never turns off"
+    }
+    set off [measure::at $supply [lindex $returns end]]
+    return [list von_v $on voff_v $off hysteresis_mv [expr {1000 * ($on - $off)}]]
+}
+
+# Find the clamp's onset, VOUT above its settled level once the core sinks 10 uA, as the sourced current rises
+proc bench::onset {folder} {
+    set table [sweep $folder onset.dat {vout isink}]
+    set vout [dict get $table vout]
+    set settled [lindex $vout 0]
+    if {[dict get $table scale] ne [lsort -real -unique [dict get $table scale]] || [lindex [dict get $table scale] 0] != 0} {
+        fail "onset.dat: the sourced current must rise from 0"
+    }
+    require_regulation $settled onset.dat "with no current sourced"
+    set level [measure::x_at_level $vout [dict get $table isink] 10e-6 "onset.dat: the core's sink current"]
+    return [list onset_mv [expr {1000 * ($level - $settled)}] vout_settled_v $settled]
+}
+
+# Find the enable thresholds and the extra supply current with EN 0.36 V below VIN
+# VIL is where VOUT first leaves 10 % of nominal and VIH where it first reaches the lowest
+# output the specification allows (1.164 V), as EN rises.
+proc bench::en {folder} {
+    variable nominal
+    variable regulation_band
+    set table [sweep $folder en.dat {vout ivin}]
+    set level [dict get $table scale]
+    set vout [dict get $table vout]
+    set supply [lindex $level end]
+    if {[lindex $vout end] < $nominal * (1 - $regulation_band)} {
+        fail "en.dat: VOUT is [format %.4f [lindex $vout end]] V with EN at the supply, so the regulator is not on"
+    }
+    set low [measure::x_at_level $level $vout [expr {0.1 * $nominal}] "en.dat: VOUT"]
+    set high [measure::x_at_level $level $vout [expr {$nominal * (1 - $regulation_band)}] "en.dat: VOUT"]
+    set current [dict get $table ivin]
+    set extra [expr {[measure::value_at $level $current [expr {$supply - 0.36}]] - [lindex $current end]}]
+
+    # Read a few pA below zero as zero, the DC solution's resolution; more than 1 nA below is an error
+    if {$extra < -1e-9} {
+        fail [format "en.dat: VIN carries %.4g uA more with EN at VIN than 0.36 V below it" [expr {-1e6 * $extra}]]
+    } elseif {$extra < 0} {
+        note [format "the extra current reads %.3g pA, taken as 0" [expr {1e12 * $extra}]]
+        set extra 0.0
+    }
+    return [list vil_v $low vih_v $high ien_ua [expr {1e6 * $extra}]]
+}
+
 # Measure the swing windows, the pass gate ends, the mirror poles and the first stage's offset
 proc bench::windows {folder} {
     set supplies {1v62 1v98}
@@ -592,7 +707,7 @@ proc bench::main {arguments} {
         } else {
             fail "SIGNOFF_DIR is not set and no folder was given"
         }
-        if {$name ni {ac clamp zero dc step wake rewake pd iq tran windows release psrr line}} {
+        if {$name ni {ac clamp zero dc step wake rewake pd iq tran windows release psrr line powerup uvlo onset en}} {
             fail "unknown bench"
         }
         set figures [$name $folder]

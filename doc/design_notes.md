@@ -199,3 +199,47 @@ apart.
 The pass device's and the divider's schematic cells still held their estimated wire loads (ideal
 capacitors), which LVS of the whole macro refuses. Once both leaves are drawn, their loads come
 from the extracted layout, so the capacitors were taken out of both cells.
+
+## The lock-out's tail at l = 40
+
+A single pfet_01v8 of l = 40 um for the lock-out's tail stopped the run with "could not find a
+valid modelname": the kit's continuous models end at l = 20 um. The tail is now two l = 20 devices
+in series.
+
+## A missing reference looked like a good supply
+
+A pair comparing the divider's tap with VREF cannot tell VREF at 0 V from a high supply, since
+both steer the tail to the VREF side. The mirror under the pair now stands on an lvt nfet driven by
+VREF, so with no reference the mirror is cut and the comparator's output stays high.
+
+## The power-up figure read the release at 0.2 V of supply
+
+GATE starts at 0 V with VIN, so the first reading of "GATE 0.2 V below VIN" fell at VIN = 0.22 V,
+before anything was biased. The release is now read only from VIN = 1 V on, where GATE must already
+be held at VIN; the first version of the threshold figure then refused the uvlo testbench, whose
+ramp starts at 1.3 V, until the search was allowed to start at its first sample.
+
+## A sixth clamp unit doubled the onset
+
+With a sixth full threshold unit the clamp's onset went from 51 to 113 mV above the settled output
+at ff_-40_1v98 and 1.98 V, because the pair's steering is close to saturating at that threshold. A
+narrow sixth unit (w = 1 um) gives 84 mV, with mean - 3 sigma 52.8 mV over 30 samples.
+
+## Nominal runs inherited the rows' samples
+
+Once the clamp_onset row had samples = 30, a plain `signoff sim` of the onset testbench ran all 30
+samples at about 30 s each. Pass --samples 0 for a nominal run while designing.
+
+## The lock-out drew 20 uA in power-down
+
+With CO preset to VIN in power-down and the divider unpowered (tap at 0 V), the tap-side pair
+device conducted backwards from CO into the tail, and through the VREF side into the mirror, 20.3
+uA at ff_125_1v98. An nfet on ENX now cuts the mirror's foot in power-down; the power-down current
+is back to 0.157 uA there.
+
+## GATE lags a fast supply ramp
+
+The power-up figure first required GATE within 0.2 V of VIN at VIN = 1 V and refused every 1 us
+ramp and the 10 us ramps at ss_-40_1v62, where GATE lagged by 0.5 to 0.8 V because the pull-up's
+logic is not yet working. VOUT stayed under 20 mV there, so the figure now starts its search once
+GATE has come within 0.1 V of VIN above 1 V, and prints VOUT's highest before the release.
