@@ -80,6 +80,38 @@ proc leaf_pin {cell name} {
 }
 
 
+# Return every rectangle of metal under a leaf's labels of one name, each as its layer and rectangle
+proc leaf_pins {cell name} {
+    lassign [bounds $cell] x0 y0 x1 y1
+    area [expr {$x0 - 1.0}] [expr {$y0 - 1.0}] [expr {$x1 + 1.0}] [expr {$y1 + 1.0}]
+    select area labels
+
+    # Take every other text and box, since setlabel repeats those once for each of a label's attributes
+    set texts [setlabel text]
+    set boxes [setlabel box]
+    set layers [setlabel layer]
+    if {[llength $texts] != 2 * [llength $layers] || [llength $boxes] != [llength $texts]} {
+        fail "the labels of $cell can't be paired with their layers"
+    }
+    set points {}
+    foreach layer $layers {text -} $texts {point -} $boxes {
+        if {$text eq $name} { lappend points [list $layer {*}[lrange $point 0 1]] }
+    }
+    select clear
+    set found {}
+    foreach entry [lsort -unique $points] {
+        lassign $entry layer x y
+        area [um $x] [um $y] [um $x] [um $y]
+        select chunk $layer
+        set rectangle [lmap value [select bbox] { um $value }]
+        select clear
+        lappend found [list $layer {*}$rectangle]
+    }
+    if {$found eq ""} { fail "$cell has no label $name" }
+    return $found
+}
+
+
 # ---- Leaves: their sizes and pins
 puts "farrail: leaves"
 
@@ -92,6 +124,7 @@ foreach leaf {core pass div} {
     lassign $box($leaf) x0 y0 x1 y1
     puts [format "farrail: farrail_%s is %.2f x %.2f um" $leaf [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
 }
+set sheets [leaf_pins farrail_pass VIN]
 load farrail
 
 # Return a placed pin's layer and rectangle in the top cell's um
@@ -150,7 +183,9 @@ set right 0.0
 foreach leaf {pass div} {
     set right [expr {max($right, [lindex $box($leaf) 2] + [lindex $origin($leaf) 0])}]
 }
-set right [expr {$right + 1.0}]
+# Leave a column beyond the pass device for the bar that joins its two VIN sheets
+set vin_bar 3.0
+set right [expr {$right + 0.5 + $vin_bar}]
 
 
 # ---- Signals across the channel
@@ -240,13 +275,28 @@ rect m2 $x1 $y0 [expr {$x + 0.5}] $y1
 vias 2 [expr {$x - 0.4}] $y0 [expr {$x + 0.4}] $y1
 
 
-# ---- VIN: the pass device's VIN sheet carried on met3 to the right edge, a met4 branch to the core
+# ---- VIN: both of the pass device's VIN sheets carried on met3 to a bar on the right edge, a met4 branch to the core
 
-# Lengthen the sheet that carries the label to the macro's edge
+# Lengthen each VIN sheet to the bar, which joins them and is the macro's VIN pin
+# Both sheets are strapped, because the far row's current would otherwise run round the pass
+# device's own narrow bar and triple the drop inside it.
+lassign $origin(pass) dx dy
+if {[llength $sheets] != 2} { fail "the pass device has [llength $sheets] VIN sheets, not 2" }
+set bar_low Inf
+set bar_high -Inf
+foreach sheet $sheets {
+    lassign $sheet layer x0 y0 x1 y1
+    if {$layer ne "metal3"} { fail "a VIN sheet of the pass device is on $layer, not metal3" }
+    rect m3 [expr {$x1 + $dx - 1.0}] [expr {$y0 + $dy}] $right [expr {$y1 + $dy}]
+    set bar_low [expr {min($bar_low, $y0 + $dy)}]
+    set bar_high [expr {max($bar_high, $y1 + $dy)}]
+}
+rect m3 [expr {$right - $vin_bar}] $bar_low $right $bar_high
+
+# Take the core's VIN into the sheet whose label the leaf reader found first
 lassign [placed pass VIN] layer x0 y0 x1 y1
 set vin_low $y0
 set vin_high $y1
-rect m3 [expr {$x1 - 1.0}] $y0 $right $y1
 
 # Take the core's VIN up a met4 column into the same sheet
 set x $column(VIN)
@@ -274,7 +324,7 @@ proc macro_pin {name layer x0 y0 x1 y1 use class} {
     port class $class
 }
 
-macro_pin VIN m3 [expr {$right - 1.0}] $vin_low $right $vin_high power inout
+macro_pin VIN m3 [expr {$right - $vin_bar}] $bar_low $right $bar_high power inout
 set x $column(VSS)
 macro_pin VSS m3 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 1.0 ground inout
 macro_pin VOUT m4 [expr {$right - 1.0}] $vout_low $right $vout_high power output
