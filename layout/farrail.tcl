@@ -125,6 +125,7 @@ foreach leaf {core pass div} {
     puts [format "farrail: farrail_%s is %.2f x %.2f um" $leaf [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
 }
 set sheets [leaf_pins farrail_pass VIN]
+set ring [lindex [leaf_pins farrail_pass SUB] 0]
 load farrail
 
 # Return a placed pin's layer and rectangle in the top cell's um
@@ -254,6 +255,22 @@ rect m3 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] [expr {max($y, $track(VSS)) + 0.5}
 lassign [placed core VSS] layer x0 y0 x1 y1
 rect m2 $x1 [expr {$y - 0.2}] [expr {$x + 0.5}] [expr {$y + 0.2}]
 vias 2 [expr {$x - 0.4}] [expr {$y - 0.2}] [expr {$x + 0.4}] [expr {$y + 0.2}]
+
+
+# Tie the pass device's p-tap ring to the column along its bottom side, since the pass device has no
+# ground port and its ring would otherwise reach VSS only through the substrate
+lassign $origin(pass) dx dy
+lassign $ring layer x0 y0 x1 y1
+if {$layer ne "metal1"} { fail "the pass device's ring label is on $layer, not metal1" }
+set y [expr {($y0 + $y1) / 2.0 + $dy}]
+set reach [expr {min($x1 + $dx, $leaf_left + 6.0)}]
+rect m3 [expr {$x - 0.5}] [expr {$track(VSS) - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.4}]
+vias 2 [expr {$x - 0.4}] [expr {$y - 0.2}] [expr {$x + 0.4}] [expr {$y + 0.2}]
+rect m2 [expr {$x - 0.5}] [expr {$y - 0.2}] $reach [expr {$y + 0.2}]
+for {set via [expr {$x0 + $dx + 0.5}]} {$via < $reach - 0.3} {set via [expr {$via + 0.8}]} {
+    area [expr {$via - 0.13}] [expr {$y - 0.13}] [expr {$via + 0.13}] [expr {$y + 0.13}]
+    sky130::via1_draw
+}
 
 
 # ---- VOUT: a met4 strap over the pass device's VOUT sheet to the right edge, branches to the core and divider

@@ -267,6 +267,12 @@ puts "farrail_pass: rings"
 tap_ring pass_nring n $left_ring $bottom_ring $right_ring $top_ring
 tap_ring pass_pring p [expr {$left_ring - 1.6}] [expr {$bottom_ring - 1.6}] [expr {$right_ring + 1.6}] [expr {$top_ring + 1.6}]
 
+# Name the p-tap ring's bottom side, where the top cell ties it to VSS
+# The pass device has no ground port, so this label is not a port.
+rect m1 [expr {$left_ring + 0.5}] [expr {$bottom_ring - 1.74}] [expr {$left_ring + 1.5}] [expr {$bottom_ring - 1.46}]
+area [expr {$left_ring + 1.0}] [expr {$bottom_ring - 1.6}] [expr {$left_ring + 1.0}] [expr {$bottom_ring - 1.6}]
+label SUB c m1
+
 # Tie the n-tap ring to VIN along its bottom, top and right sides
 for {set x [expr {$left_ring + 1.5}]} {$x < $right_ring - 1.0} {set x [expr {$x + 3.0}]} {
     foreach y [list $bottom_ring $top_ring] {

@@ -1070,11 +1070,12 @@ lappend lines ""
 
 lappend lines "## Layout"
 lappend lines ""
-lappend lines "!\[farrail_core layout\](core_layout.png)"
+lappend lines "!\[farrail layout\](macro_layout.png)"
 lappend lines ""
-lappend lines "The plot shows the drawn core (the error amplifier, the nulling device and its replica, the\
-power-down switches and the Miller capacitor). The pass device and the divider are not drawn. The plot\
-is made by `make layout-png` from the GDS that `make layout` builds."
+lappend lines "The plot shows the whole macro: the core (the error amplifier, the undervoltage lock-out, the\
+nulling device, the power-down switches and the Miller capacitor) on the left, the pass device with its\
+replica on the upper right and the divider below it. The pins and the LEF are described in the design\
+document. The plot is made by `make layout-png` from the GDS that `make layout` builds."
 lappend lines ""
 
 # README results table
