@@ -270,7 +270,8 @@ nominal).
 
 The onset testbench sources a rising current into VOUT at 0.1 mA load (DC sweep, 2 uA steps) and
 reads VOUT when the core sinks 10 uA, less VOUT with nothing sourced. The row clamp_onset asks for
-at least 30 mV at mean - 3 sigma of 30 mismatch samples, at both supply ends.
+at least 30 mV at mean - 3 sigma of 30 mismatch samples at 1.98 V, the supply end that binds at
+every corner (table below).
 
 | onset (mV, schematic, nominal) | tt_25_1v80 | ss_-40_1v62 | ss_125_1v62 | ff_-40_1v98 | ff_125_1v98 |
 |---|---|---|---|---|---|
