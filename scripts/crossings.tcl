@@ -14,7 +14,7 @@ set cores 3
 # Benches, run at the loads that their rows name
 # ac is given no --at, so signoff runs the rows' own loads (0.1 and 2 mA). With --at iload=0.1m
 # it would also judge the psrr row, which is defined at 2 mA, at 0.1 mA.
-set plan {dc ac step wake rewake pd tran clamp windows}
+set plan {dc ac step wake rewake pd tran clamp windows uvlo powerup onset en}
 
 # Read the crossing corners from the configuration
 proc read_corners {path} {
@@ -149,9 +149,9 @@ foreach corner $crossings {
     foreach bench $plan {
         incr count
 
-        # Leave out mismatch at dc, and take the windows from the schematic, whose devices they probe by name
+        # Leave out mismatch where a row has samples, and take the windows from the schematic, whose devices they probe by name
         switch -- $bench {
-            dc { set arguments {--samples 0} }
+            dc - uvlo - onset { set arguments {--samples 0} }
             windows { set arguments --schematic }
             default { set arguments {} }
         }
@@ -196,8 +196,8 @@ lappend lines "This record was made by `make crossings` on $date from the corner
 $config. Every figure comes from ngspice through `signoff sim`, and $origin.\
 Each bench ran once with the fixed seed and no mismatch samples, at the loads and supply ends that\
 its rows name (shown under Conditions) and otherwise at the crossing's own supply and the bench's\
-own load. Because dc runs with `--samples 0`, signoff leaves out the rows that are defined with\
-samples, so dc shows figures with no row judged. The windows bench runs on the schematic, because it\
+own load. Because dc, uvlo and onset run with `--samples 0`, signoff leaves out the rows that are\
+defined with samples, so those benches show figures with no such row judged. The windows bench runs on the schematic, because it\
 probes the error amplifier's devices by name, and judges no row. The verdict lines are signoff's own, copied as it\
 printed them. You can find each run's deck and logs in $runs_folder."
 lappend lines ""
