@@ -5,7 +5,8 @@ CORNER  ?= tt_25_1v80
 LOAD    ?= 1m
 CORNERS := $(shell sed -n 's/^name = "\(.*_.*_.*\)"$$/\1/p' signoff/farrail.limits.toml)
 LOADED  := ac wake noise
-FIXED   := dc step rewake pd iq tran clamp
+FIXED   := dc step rewake pd iq tran clamp powerup en
+NOMINAL := uvlo onset
 
 .PHONY: sim test test-measure signoff layout extract layout-png model cdr datasheet check-args clean crossings
 
@@ -16,14 +17,16 @@ SIM := tclsh scripts/sim_views.tcl $(CONFIG)
 
 sim: check-args layout model
 	@echo "farrail at $(CORNER), load $(LOAD)"
-	@echo "each figure is labelled with its netlist: the extracted core (the core from its extracted layout, with"
-	@echo "the pass device and divider from the schematic), the schematic, or the model; signoff's rows say"
-	@echo "'on the schematic' whenever any cell is schematic, which includes the extracted core's runs"
+	@echo "each figure is labelled with its netlist: the extracted leaves (the core, the pass device and the"
+	@echo "divider from their extracted layouts, joined by the schematic's top cell without its wiring), the"
+	@echo "schematic, or the model; uvlo and onset run without their mismatch samples"
 	@status=0; \
 	for bench in $(LOADED); do \
 	  $(SIM) $$bench --corner $(CORNER) --at iload=$(LOAD) $(SIMFLAGS) || status=1; done; \
 	for bench in $(FIXED); do \
 	  $(SIM) $$bench --corner $(CORNER) $(SIMFLAGS) || status=1; done; \
+	for bench in $(NOMINAL); do \
+	  $(SIM) $$bench --corner $(CORNER) --samples 0 $(SIMFLAGS) || status=1; done; \
 	$(SIM) zero --corner $(CORNER) --at iload=$(LOAD) --schematic $(SIMFLAGS) || status=1; \
 	$(SIM) windows --corner $(CORNER) --schematic $(SIMFLAGS) || status=1; \
 	$(SIM) model --corner $(CORNER) $(SIMFLAGS) || status=1; \

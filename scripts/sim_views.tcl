@@ -1,22 +1,22 @@
 # Netlist labels for make sim
 
 # Name the netlist that one figure of a bench came from
-# The model bench characterises and runs the extracted core as well as the model, so its figures
+# The model bench characterises and runs the extracted leaves as well as the model, so its figures
 # are labelled one by one.
 proc view {bench schematic figure} {
     if {$schematic} {
         return "schematic"
     }
     if {$bench ne "model"} {
-        return "extracted core"
+        return "extracted leaves"
     }
     if {[string match *_err_pct $figure]} {
-        return "model against extracted core"
+        return "model against extracted leaves"
     }
     if {$figure in {undershoot_mv gap_undershoot_mv cdr_undershoot_mv vout_0m1_v gap_us cdr_record_ms}} {
         return "model"
     }
-    return "extracted core"
+    return "extracted leaves"
 }
 
 # Split a figure line into its head and its figures, or return an empty list for any other line
