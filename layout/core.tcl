@@ -158,7 +158,7 @@ proc lift {x y0 y1} {
 # Routing channels: one met2 track for each net, met3 risers from the pins
 array set track {
     A,VIN 39.5  A,VSS 40.5  A,GATE 41.5  A,PBIAS 42.5  A,PMIR 43.5  A,ENI 44.5  A,VOUT 45.5
-    B,GATE 56.0 B,PBIAS 57.0 B,PMIR 58.0 B,ENI 59.0 B,ENB 60.0 B,EN 61.0 B,RN 62.0 B,ZG 63.0
+    B,GATE 56.0 B,PBIAS 57.0 B,PMIR 58.0 B,ENI 59.0 B,RN 62.0 B,ZG 63.0
     C,ENI 73.8  C,ZG 74.9
 }
 
@@ -194,22 +194,27 @@ set row 5.5
 set unit {w 4 l 2 nf 1 guard 0}
 
 # Place the PBIAS row: K = clamp threshold, P = PBIAS diode, T = tail, dummies at both ends
-set bias {DB0 XKT1 XMPR1 XMT1 XKT2 XMPR2 XMT2 XMPR3 XKT3 XMT3 XMPR4 XKT4 XMT4 XMPR5 XKT5 DB1}
+set bias {DB0 XKT1 XMPR1 XMT1 XKT2 XMPR2 XMT2 XMPR3 XKT3 XMT3 XMPR4 XKT4 XMT4 XMPR5 XKT5}
 unit_row $bias pfet_01v8 3.6 $row 3.2 {*}$unit
+
+# Place the narrow sixth threshold unit with its top gate bar in line with the row's
+device XKT6 pfet_01v8 51.6 [expr {$row + 1.5}] w 1 l 2 nf 1 guard 0
+device DB1 pfet_01v8 54.8 $row {*}$unit
+lappend bias DB1
 
 # Place the PMOS mirror, copies on both sides of each diode
 set mirror {DM0 XM81 XM71 XM82 XM72 XM83 DM1}
-unit_row $mirror pfet_01v8 56.0 $row 3.2 w 6 l 2 nf 1 guard 0
+unit_row $mirror pfet_01v8 59.2 $row 3.2 w 6 l 2 nf 1 guard 0
 
 # Place the clamp's diode and gain device with their top gate bars on the CK band, and its off switch
 set clamp_y [expr {$row + 0.18}]
-device XK3 pfet_01v8 79.0 $clamp_y w 2 l 0.5 nf 1 guard 0
-device XK4 pfet_01v8 85.0 $clamp_y w 2 l 0.5 nf 10 guard 0
-device XKO pfet_01v8 91.5 [expr {$row + 1.2}] w 1 l 0.15 nf 1 guard 0
-tap_ring bias_ring n 0.5 0.5 94.0 10.5
+device XK3 pfet_01v8 82.2 $clamp_y w 2 l 0.5 nf 1 guard 0
+device XK4 pfet_01v8 88.2 $clamp_y w 2 l 0.5 nf 10 guard 0
+device XKO pfet_01v8 94.7 [expr {$row + 1.2}] w 1 l 0.15 nf 1 guard 0
+tap_ring bias_ring n 0.5 0.5 97.2 10.5
 
 # Join the PBIAS gates and make the diodes
-gate_bar XKT1 XKT5
+gate_bar XKT1 XKT6
 foreach name {XMPR1 XMPR2 XMPR3 XMPR4 XMPR5} { diode $name 0 }
 
 # Join the mirror gates on PMIR and make its diodes
@@ -223,26 +228,29 @@ foreach name {DB0 DB1 DM0 DM1} { short_unit $name }
 set sources {}
 foreach name [concat $bias $mirror XK3] { lappend sources [list $name 1] }
 for {set k 1} {$k < 10} {incr k 2} { lappend sources [list XK4 $k] }
-band [expr {$row - 0.5}] 0.5 94.0 $sources
-foreach x {0.5 94.0} { via 1 $x [expr {$row - 0.5}] }
+band [expr {$row - 0.5}] 0.5 97.2 $sources
+foreach x {0.5 97.2} { via 1 $x [expr {$row - 0.5}] }
 
 # Join the drains: TAIL, CK, the mirror copies on GATE, and XK4 on KD
 set tail_band [expr {$row + 0.5}]
-band $tail_band 1.5 [strip XMT4 0] {{XMT1 0} {XMT2 0} {XMT3 0} {XMT4 0}}
+band $tail_band 1.5 [strip DB1 1] {{XMT1 0} {XMT2 0} {XMT3 0} {XMT4 0}}
 set ck_band [expr {$row + 1.5}]
-band $ck_band [strip XKT1 0] [strip XKO 0] {{XKT1 0} {XKT2 0} {XKT3 0} {XKT4 0} {XKT5 0} {XKO 0}}
+band $ck_band [strip DB0 0] [strip XKO 0] {{XKT1 0} {XKT2 0} {XKT3 0} {XKT4 0} {XKT5 0} {XKT6 0} {XKO 0}}
 set gate_band [expr {$row - 1.5}]
-band $gate_band [strip XM81 0] [strip XM83 0] {{XM81 0} {XM82 0} {XM83 0}}
+band $gate_band [strip DM0 0] [strip DM1 1] {{XM81 0} {XM82 0} {XM83 0}}
+
+# Tie XKT6's source to the dummy beside it, clear of its top gate bar
+rect m1 [expr {[strip XKT6 1] - 0.115}] [expr {$row + 1.75}] [expr {[strip DB1 0] + 0.115}] [expr {$row + 2.05}]
 band $tail_band [strip XK4 0] [strip XK4 10] {{XK4 0} {XK4 2} {XK4 4} {XK4 6} {XK4 8} {XK4 10}}
 
 # Join the clamp's gates on CK and make XK3 its diode
 gate_bar XK4 XK4
 diode XK3 0
-via 1 79.0 $ck_band
-via 1 83.0 $ck_band
+via 1 82.2 $ck_band
+via 1 86.2 $ck_band
 
 # Tie XKO's source to the ring
-rect m1 [strip XKO 1] [expr {$row + 1.05}] 94.0 [expr {$row + 1.35}]
+rect m1 [strip XKO 1] [expr {$row + 1.05}] 97.2 [expr {$row + 1.35}]
 
 
 # ---- Tier 2, left: the input pair under its own VIN ring
@@ -284,19 +292,35 @@ wire m2 [strip DP0 0] $vref_y [strip DP1 1] $vref_y
 # ---- Tier 2, right: the NMOS loads and the clamp's NMOS in one VSS ring
 puts "farrail_core: NMOS loads"
 
-# Place the loads: each diode beside the centre, its copies spread about it
-set loads {DN0 XM61 XM51 XKS1 XM3 XM52 XM4 XKS2 XM53 XM62 DN1}
+# Place the loads with each diode on its copies' centroid: XM3 at slot 4 (copies 1, 5, 6), XM4 at
+# slot 8 (copies 7, 9)
+set loads {DN0 XM51 XKS1 XKS2 XM3 XM52 XM53 XM61 XM4 XM62 DN1}
 unit_row $loads nfet_01v8 41.0 $row 4.2 w 4 l 3 nf 1 guard 0
-tap_ring load_ring p 37.0 12.5 87.0 37.5
+tap_ring load_ring p 37.0 12.5 93.0 37.5
 
 # Tie the dummies to the ring
 foreach name {DN0 DN1} { short_unit $name }
 rect m1 37.0 [expr {$row - 0.3}] [strip DN0 0] [expr {$row + 0.3}]
-rect m1 [strip DN1 1] [expr {$row - 0.3}] 87.0 [expr {$row + 0.3}]
+rect m1 [strip DN1 1] [expr {$row - 0.3}] 88.1 [expr {$row + 0.3}]
+rect m1 87.8 12.5 88.1 [expr {$row + 0.3}]
 
 # Carry DIP over the top gate bars and DIN under the bottom ones; the pair's bands run straight on
-wire m2 $right $dip_y [dict get $part(XM53) x] $dip_y 0.6
-wire m2 $right $din_y [dict get $part(XM62) x] $din_y 0.6
+set park 89.5
+wire m2 $right $dip_y [expr {$park - 0.82}] $dip_y 0.6
+wire m2 $right $din_y [expr {$park - 0.82}] $din_y 0.6
+
+# Place the parking switches on the DIP and DIN bands beyond the dummy, gates joined on ENIB
+device XSDP nfet_01v8 $park $dip_y w 0.42 l 0.15 nf 1 guard 0
+device XSDN nfet_01v8 $park $din_y w 0.42 l 0.15 nf 1 guard 0
+foreach name {XSDP XSDN} y [list $dip_y $din_y] {
+    via 1 [jog $name 0] $y
+    set x [jog $name 1]
+    wire m1 $x $y 93.0 $y
+}
+rect m1 [expr {$park - 0.15}] [bar XSDN top] [expr {$park + 0.15}] [bar XSDP bottom]
+via 1 $park $row
+wire m2 $park $row 99.0 $row 0.4
+via 2 99.0 $row
 foreach name {XM3 XM51 XM52 XM53} { via 1 [dict get $part($name) x] $dip_y }
 foreach name {XM4 XM61 XM62 XKS1 XKS2} { via 1 [dict get $part($name) x] $din_y }
 diode XM3 0
@@ -330,7 +354,7 @@ for {set k 0} {$k <= 20} {incr k} {
 band [expr {$row - 0.5}] 37.0 [strip XK5 1] $sources
 via 1 37.0 [expr {$row - 0.5}]
 set vout_y [expr {$row + 0.5}]
-band $vout_y [strip XK6 0] [strip XK6 20] $drains
+band $vout_y [strip XK6 0] [strip XK6 20] $drains 0.6
 
 # Join the KD gates and make XK5 the diode
 set kd_y [bar XK6 top]
@@ -355,7 +379,7 @@ rect m1 [expr {$loop - 0.115}] [expr {$bottom - 0.115}] [expr {$loop + 0.115}] [
 band [expr {$row + 0.5}] 37.0 [strip XSFT 3] {{XSFT 1} {XSFT 3}}
 via 1 37.0 [expr {$row + 0.5}]
 set foot_low [expr {$row - 0.5}]
-band $foot_low [strip XSFT 0] 50.0 {{XSFT 0} {XSFT 2} {XSFT 4} {XMR 1} {XMB 1}}
+band $foot_low [strip XSFT 0] 51.5 {{XSFT 0} {XSFT 2} {XSFT 4} {XMR 1} {XMB 1}}
 
 # Join the IBIAS gates and make XMB the diode
 set y [bar XMB top]
@@ -368,27 +392,36 @@ set ibias_y $y
 puts "farrail_core: lower block risers"
 
 # Join the mirror and load bands: GATE, PMIR (from the mirror's gate bar), CK, FOOT and KD
+# Every riser over the loads runs between two units, clear of their gates
 lift 64.0 $gate_band $gate_y
-via 1 70.0 [bar XM81 top]
-lift 70.0 [bar XM81 top] $pmir_y
-lift 47.0 $ck_band $ck_y
-lift 50.0 $foot_y $foot_low
-set x [strip XK4 6]
+via 1 72.5 [bar XM81 top]
+lift 72.5 [bar XM81 top] $pmir_y
+wire m2 37.2 $ck_y [strip DN0 0] $ck_y
+lift 37.2 $ck_band $ck_y
+lift 51.5 $foot_y $foot_low
+set x [strip XK4 2]
 lift $x $tail_band $kd_y
 wire m2 59.5 $kd_y $x $kd_y
 via 1 59.5 $kd_y
 
 # Take the shared nets up to channel A, PBIAS by way of XMR's drain
 drop A GATE 64.0 $gate_y m2
-drop A PMIR 70.0 $pmir_y m2
+drop A PMIR 80.9 $pmir_y m2
 set x [strip XMR 0]
 set y [expr {[dict get $part(XMR) y] + 0.5}]
 drop A PBIAS $x [bar XKT1 top]
 via 1 $x $y
 via 2 $x $y
-drop A VOUT 55.0 $vout_y m2
+
+# Take VOUT to its track through via2 arrays and a wide riser, since it carries the clamp's sink
+area 54.5 [expr {$vout_y - 0.25}] 55.5 [expr {$vout_y + 0.25}]
+sky130::via2_draw
+rect m3 54.5 [expr {$vout_y - 0.3}] 55.5 [expr {$track(A,VOUT) + 0.45}]
+area 54.5 [expr {$track(A,VOUT) - 0.4}] 55.5 [expr {$track(A,VOUT) + 0.4}]
+sky130::via2_draw
+lappend reach(A,VOUT) 55.0
 drop A ENI 39.5 $top
-drop A ENI 91.5 [bar XKO bottom]
+drop A ENI 94.7 [bar XKO bottom]
 drop A VSS 80.0 37.5
 drop A VIN 20.0 37.5
 
@@ -423,14 +456,12 @@ lappend reach(A,GATE) 33.73
 puts "farrail_core: right column"
 
 set row 51.0
-device XIN1 nfet_01v8 82.0 $row w 0.5 l 0.15 nf 1 guard 0
-device XIN2 nfet_01v8 85.5 $row w 0.5 l 0.15 nf 1 guard 0
 device XMNA nfet_01v8 89.5 $row w 2 l 1 nf 1 guard 0
 device XMNB nfet_01v8 93.0 $row w 2 l 1 nf 1 guard 0
 tap_ring sink_ring p 79.0 47.5 96.5 54.5
 
 # Tie the sources to the ring's bottom side
-foreach pin {{XIN1 1} {XIN2 1} {XMNA 0} {XMNB 0}} {
+foreach pin {{XMNA 0} {XMNB 0}} {
     set x [jog {*}$pin]
     wire m1 $x $row $x 47.5
 }
@@ -439,10 +470,6 @@ foreach pin {{XIN1 1} {XIN2 1} {XMNA 0} {XMNB 0}} {
 diode XMNA 1
 
 # Take the drains and gates up to channel B
-drop B ENB [jog XIN1 0] $row
-drop B EN 82.0 [bar XIN1 top]
-drop B ENI [jog XIN2 0] $row
-drop B ENB 85.5 [bar XIN2 top]
 drop B RN 89.5 [bar XMNA top]
 drop B RN 93.0 [bar XMNB top]
 drop B ZG [jog XMNB 1] $row
@@ -455,12 +482,10 @@ set row 68.5
 device XSPG pfet_01v8 83.7 $row w 2 l 0.15 nf 1 guard 0
 device XSPB pfet_01v8 87.3 $row w 1 l 0.15 nf 1 guard 0
 device XSPM pfet_01v8 91.3 $row w 1 l 0.15 nf 1 guard 0
-device XIP2 pfet_01v8 96.3 $row w 1 l 0.15 nf 1 guard 0
-device XIP1 pfet_01v8 98.9 $row w 1 l 0.15 nf 1 guard 0
-tap_ring switch_ring n 79.5 64.5 104.0 72.5
+tap_ring switch_ring n 79.5 64.5 95.0 72.5
 
 # Tie the sources to the ring's top side
-foreach name {XSPG XSPB XSPM XIP2 XIP1} {
+foreach name {XSPG XSPB XSPM} {
     set x [jog $name 1]
     wire m1 $x $row $x 72.5
 }
@@ -472,10 +497,6 @@ drop B PBIAS [jog XSPB 0] $row
 drop B ENI 87.3 [bar XSPB bottom]
 drop B PMIR [jog XSPM 0] $row
 drop B ENI 91.3 [bar XSPM bottom]
-drop B ENI [jog XIP2 0] $row
-drop B ENB 96.3 [bar XIP2 bottom]
-drop B ENB [jog XIP1 0] $row
-drop B EN 98.9 [bar XIP1 bottom]
 
 # Bring VIN up the corridor to the ring's left side
 lift 76.0 $track(A,VIN) $row
@@ -555,6 +576,221 @@ via 2 68.9 [expr {$y - 21.0}]
 drop A VSS 68.9 [expr {$y - 22.645}]
 
 
+# ---- Top block: the enable logic, the lock-out comparator and its divider
+puts "farrail_core: enable logic and lock-out"
+
+# Nets enter from below on met3 risers that end here
+set top_entry 110.0
+
+# One met3 lane for each net in the channel between the device rows
+set lanes {VSS VIN EN ENB ENA ENI ENIB UV ENX OA OK CO DG FT FE VREF TAP TAIL TM DT HB}
+set index 0
+foreach net $lanes {
+    set lane($net) [expr {119.3 + 0.8 * $index}]
+    incr index
+}
+set stubs {}
+
+# Run a met2 stub from a point to its net's lane, through via1 when the point is on met1
+proc stub {net x y {from m1}} {
+    global lane stubs
+    if {$from eq "m1"} { via 1 $x $y }
+    wire m2 $x $y $x $lane($net) 0.3
+    via 2 $x $lane($net)
+    lappend stubs [list $net $x [expr {min($y, $lane($net))}] [expr {max($y, $lane($net))}]]
+}
+
+# Place a row of single-finger devices from the left and stub drain, gate and source to their lanes
+proc logic_row {x y side devices} {
+    global part
+    set previous 0.0
+    foreach item $devices {
+        lassign $item name type w l drain gate source
+        set margin [expr {[string match *lvt $type] ? 1.0 : 0.0}]
+        set x [expr {$x + $previous / 2.0 + $l / 2.0 + 2.3 + $margin}]
+        if {$type eq "diode"} {
+            set cell [magic::gencell_makecell sky130::sky130_fd_pr__diode_pw2nd_05v5 w 0.69 l 0.63 area 0.4347 peri 2.64]
+            select cell [getcell $cell child 0 0 parent ${x}um ${y}um]
+            identify $name
+            select clear
+            stub $drain $x $y
+        } else {
+            device $name $type $x $y w $w l $l nf 1 guard 0
+            stub $drain [jog $name 0] $y
+            stub $gate $x [bar $name $side]
+            stub $source [jog $name 1] $y
+        }
+        set x [expr {$x + $margin}]
+        set previous $l
+    }
+    return [expr {$x + $previous / 2.0}]
+}
+
+# Draw the NMOS row in a VSS ring and the PMOS row in a VIN ring beside it
+set row 114.3
+set right [logic_row 1.0 $row top {
+    {XIN1 nfet_01v8 0.42 1 ENB EN VSS}
+    {XDA diode 0 0.8 EN {} {}}
+    {XIN2 nfet_01v8 0.5 0.15 ENI ENB VSS}
+    {XIN3 nfet_01v8 0.5 0.15 ENI UV VSS}
+    {XIN4 nfet_01v8 0.5 0.15 ENIB ENI VSS}
+    {XUN nfet_01v8 0.5 0.15 UV OK VSS}
+    {XON1 nfet_01v8 0.42 1 OK ENB VSS}
+    {XON2 nfet_01v8 0.42 1 OK CO VSS}
+    {XEN nfet_01v8 0.42 0.5 ENX ENB VSS}
+    {XSH nfet_01v8 1 0.15 HB UV VSS}
+    {XME nfet_01v8 4 0.5 FE ENX VSS}
+    {XMS nfet_01v8_lvt 4 0.5 FT VREF FE}
+    {XMD nfet_01v8 2 4 DG DG FT}
+    {XMC nfet_01v8 2 4 CO DG FT}
+}]
+set nmos_right [expr {$right + 1.6}]
+tap_ring logic_nring p 1.0 110.8 $nmos_right 117.8
+stub VSS 2.0 117.8
+
+set pmos_left [expr {$nmos_right + 2.5}]
+set right [logic_row $pmos_left $row top {
+    {XM1 pfet_01v8_lvt 4 2 CO TAP TAIL}
+    {XM2 pfet_01v8_lvt 4 2 DG VREF TAIL}
+    {XEP pfet_01v8 0.42 0.5 ENX ENB VIN}
+    {XSD pfet_01v8 1 0.15 DT ENB VIN}
+    {XPC pfet_01v8 0.42 0.5 CO ENX VIN}
+    {XOP1 pfet_01v8 0.42 1 OA ENB VIN}
+    {XOP2 pfet_01v8 0.42 1 OK CO OA}
+    {XUP pfet_01v8 1 0.15 UV OK VIN}
+    {XIP1 pfet_01v8 0.42 1 ENB EN VIN}
+    {XIP2 pfet_01v8 2 0.15 ENA ENB VIN}
+    {XIP3 pfet_01v8 2 0.15 ENI UV ENA}
+    {XIP4 pfet_01v8 1 0.15 ENIB ENI VIN}
+}]
+set pmos_right [expr {$right + 1.6}]
+tap_ring logic_pring n $pmos_left 110.8 $pmos_right 117.8
+rect nwell [expr {$pmos_left - 0.2}] 110.6 [expr {$pmos_right + 0.2}] 118.0
+stub VIN [expr {$pmos_left + 1.0}] 117.8
+
+# Draw the comparator's tail, two long devices in a VIN ring above the channel
+set row 138.8
+set tail_left 20.0
+set right [logic_row $tail_left $row bottom {
+    {XMT1 pfet_01v8 0.42 20 TM ENB VIN}
+    {XMT2 pfet_01v8 0.42 20 TAIL ENB TM}
+}]
+set tail_right [expr {$right + 1.6}]
+tap_ring logic_tring n $tail_left 137.5 $tail_right 140.1
+rect nwell [expr {$tail_left - 0.2}] 137.3 [expr {$tail_right + 0.2}] 140.3
+stub VIN [expr {$tail_left + 1.0}] 137.5
+
+# Bring the outside nets up from their risers
+foreach {net x} {ENIB 99.0 EN 100.5 VREF 102.0 VIN 103.5 VSS 105.0 ENI 107.5} {
+    via 2 $x $top_entry
+    stub $net $x $top_entry m2
+}
+
+
+# ---- Lock-out divider: seventeen units of 107 um in one row, turned to run across the core
+
+set stack_x 57.0
+set stack_y 148.5
+set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 107 nx 17 guard 1]
+select cell [getcell $cell 90 child 0 0 parent ${stack_x}um ${stack_y}um]
+identify XRT
+select clear
+
+# Return the y of unit row r, counted from the bottom
+proc unit_y {r} { return [expr {$::stack_y + ($r - 8) * 0.83}] }
+
+# Drop via1 onto a unit's end pad at x, widening the pad's met1 around it
+proc pad_via {r x} {
+    set y [unit_y $r]
+    rect m1 [expr {$x - 0.2}] [expr {$y - 0.17}] [expr {$x + 0.2}] [expr {$y + 0.17}]
+    via 1 $x $y
+}
+
+# Join the ends of two units on a met2 track at x
+proc unit_link {x first last} {
+    pad_via $first $x
+    pad_via $last $x
+    wire m2 $x [unit_y $first] $x [unit_y $last] 0.3
+}
+
+# Rows: D T1 B1 T2 T3 B2 T4 B3 T5 B4 T6 B5 T7 T8 B6 T9 D, so both strings share a centroid at row 8.
+# The chain snakes through them, each link on a met2 track over the end pads.
+set left [expr {$stack_x - 55.3}]
+foreach {first last} {3 4 6 8 10 12 13 15} { unit_link $left $first $last }
+set left [expr {$stack_x - 54.75}]
+foreach {first last} {2 5 7 9 11 14} { unit_link $left $first $last }
+set right [expr {$stack_x + 53.7}]
+foreach {first last} {1 3 4 6 8 10 12 13} { unit_link $right $first $last }
+set right [expr {$stack_x + 54.8}]
+foreach {first last} {5 7 9 11} { unit_link $right $first $last }
+
+# Take DT, TAP and HB down to their lanes
+set x [expr {$stack_x - 54.2}]
+pad_via 1 $x
+stub DT $x [unit_y 1] m2
+set x [expr {$stack_x + 54.25}]
+unit_link $x 2 15
+stub TAP $x [unit_y 2] m2
+set hb_x [expr {$stack_x + 55.35}]
+pad_via 14 $hb_x
+stub HB $hb_x [unit_y 14] m2
+
+# Tie a unit end to the guard ring's side with met1 and an mcon on the ring
+proc ring_tie {y centre inner ring} {
+    set sign [expr {$ring > $inner ? 1 : -1}]
+    rect m1 [expr {$centre + $inner}] [expr {$y - 0.15}] [expr {$centre + $ring + $sign * 0.17}] [expr {$y + 0.15}]
+    area [expr {$centre + $ring}] [expr {$y - 0.085}] [expr {$centre + $ring + $sign * 0.17}] [expr {$y + 0.085}]
+    sky130::mcon_draw
+}
+
+# Tie both dummies' ends to the ring
+foreach r {0 16} {
+    ring_tie [unit_y $r] $stack_x 53.5 56.06
+    ring_tie [unit_y $r] $stack_x -53.5 -56.06
+}
+
+# Place the hysteresis unit above the row, its HB end over the row's HB end and its other end on the ring
+set short_x [expr {$stack_x + 30.5}]
+set short_y [expr {$stack_y + 9.0}]
+set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 46 nx 1 guard 1]
+select cell [getcell $cell 90 child 0 0 parent ${short_x}um ${short_y}um]
+identify XRH
+select clear
+rect m1 [expr {$hb_x - 0.2}] [expr {$short_y - 0.17}] [expr {$hb_x + 0.2}] [expr {$short_y + 0.17}]
+via 1 $hb_x $short_y
+wire m2 $hb_x [unit_y 14] $hb_x $short_y 0.3
+ring_tie $short_y $short_x -23.0 -25.56
+
+# Draw each lane across its stubs
+foreach net $lanes {
+    set xs [lsort -real [lmap item $stubs { if {[lindex $item 0] ne $net} continue; lindex $item 1 }]]
+    if {[llength $xs] < 2} { puts "Error: farrail_core: lane $net has [llength $xs] stub"; continue }
+    wire m3 [lindex $xs 0] $lane($net) [lindex $xs end] $lane($net) 0.3
+}
+
+# Check that no two stubs of different nets overlap
+foreach a $stubs {
+    foreach b $stubs {
+        lassign $a net0 x0 low0 high0
+        lassign $b net1 x1 low1 high1
+        if {$net0 ne $net1 && abs($x0 - $x1) < 0.5 && $low0 < $high1 + 0.5 && $low1 < $high0 + 0.5} {
+            puts "Error: farrail_core: stubs of $net0 and $net1 collide at x = $x0, $x1"
+        }
+    }
+}
+
+# Carry the outside nets up the free column at the right
+lift 99.0 25.0 $top_entry
+lift 107.5 $track(B,ENI) $top_entry
+lappend reach(B,ENI) 107.5
+lift 103.5 $track(A,VIN) $top_entry
+lift 105.0 $track(A,VSS) $top_entry
+wire m2 17.6 11.5 102.0 11.5 0.4
+via 2 17.6 11.5
+lift 102.0 11.5 $top_entry
+via 2 100.5 $top_entry
+
+
 # ---- Tracks and ports
 
 # Draw each channel track across the risers that reach it
@@ -569,7 +805,7 @@ foreach key [array names reach] {
 # Pins leave on the bottom edge (inputs from outside the macro) and the right edge (the pass device
 # and the divider). The top edge and the free corner at the right of the lower block are kept for
 # the core to grow into, so these pins stay where they are.
-set edge_right 108.5
+set edge_right 113.5
 set edge_bottom 0.0
 
 # Take VREF and IBIAS straight down to the bottom edge on met3
@@ -579,10 +815,8 @@ via 1 46.05 $ibias_y
 via 2 46.05 $ibias_y
 rect m3 45.85 $edge_bottom 46.25 $ibias_y
 
-# Take EN along its track and down the free column at the right
-wire m2 98.9 $track(B,EN) 100.5 $track(B,EN) 0.4
-via 2 100.5 $track(B,EN)
-rect m3 100.3 $edge_bottom 100.7 $track(B,EN)
+# Take EN straight up the free column at the right to the enable logic
+rect m3 100.3 $edge_bottom 100.7 $top_entry
 
 # Run FB from the pair's gate wire over the load ring on a track of its own
 set fb_track 38.5
@@ -596,8 +830,10 @@ wire m2 95.5 $track(A,VSS) [expr {$edge_right - 0.2}] $track(A,VSS) 0.4
 wire m2 82.0 $track(B,GATE) [expr {$edge_right - 0.2}] $track(B,GATE) 0.4
 wire m2 93.0 $track(B,RN) [expr {$edge_right - 0.2}] $track(B,RN) 0.4
 
-# Widen VOUT from the corridor to the right edge, since it carries the clamp's sink
+# Widen VOUT from the clamp's riser to the right edge for its sink; the first stretch sits low, clear of the
+# keeper's VSS drop
 set vout_width 1.2
+rect m2 54.5 [expr {$track(A,VOUT) - 0.65}] 77.0 [expr {$track(A,VOUT) + 0.2}]
 rect m2 77.0 [expr {$track(A,VOUT) - $vout_width / 2.0}] $edge_right [expr {$track(A,VOUT) + $vout_width / 2.0}]
 
 # Label each pin on its last micrometre at the edge
