@@ -420,14 +420,43 @@ switches and the Miller capacitor) is drawn in Magic by layout/core.tcl from the
 generators and goes back into the loop as its extracted netlist (capacitance only), as do the
 pass device and the divider (next section).
 
-The core is 108.03 x 109.06 um, 11,782 um2 by signoff's area figure. The bottom tier holds, in
+The core is 113.27 x 158.50 um, 17,947 um2 by signoff's area figure. The bottom tier holds, in
 one VIN well, the PBIAS-gated row (the clamp's threshold units, the PBIAS diode and the tail
-units interdigitated between dummies), the PMOS mirror (copies on both sides of each diode,
-between dummies) and the clamp's PMOS devices. The pair sits in its own VIN well as an ABBA
-array between dummies. Beside it one VSS ring holds the nine NMOS loads and copies with the
-clamp's sense units between dummies, their sources on FOOT. The Miller capacitor, the keeper and
-a column of power-down and nulling devices fill the upper part; M_z, M10 and the ZG cut keep
-their own n-well at VOUT.
+units interdigitated between dummies, with the narrow sixth threshold unit XKT6 beside the right
+dummy, its top gate bar in line with the row's), the PMOS mirror (copies on both sides of each
+diode, between dummies) and the clamp's PMOS devices. The pair sits in its own VIN well as an ABBA
+array between dummies. Beside it one VSS ring holds the nine NMOS loads and copies with the clamp's
+sense units between dummies, their sources on FOOT, and the two parking switches XSDP and XSDN at
+the right end of the DIP and DIN bands. The Miller capacitor, the keeper and a column of
+power-down and nulling devices fill the middle; M_z, M10 and the ZG cut keep their own n-well at
+VOUT.
+
+The loads are ordered DN0 XM51 XKS1 XKS2 XM3 XM52 XM53 XM61 XM4 XM62 DN1, so each NMOS diode
+sits on its copies' centroid (XM3 at slot 4 against copies at 1, 5 and 6, XM4 at slot 8 against
+copies at 7 and 9). The met2 bands over the PBIAS row, the PMOS mirror and the loads run from
+dummy to dummy, so every unit of a group has the same met2 over its gate, and every met3 riser
+over the loads and the mirror runs between two units, clear of their gates.
+
+The lock-out and the new enable path sit along the top edge. Above the Miller capacitor a VSS
+ring holds the enable inverter, the ENI and ENIB gates, EN's antenna diode XDA and the
+comparator's NMOS devices, and a VIN ring beside it holds their PMOS partners and the
+comparator's lvt pair. A met3 channel with one lane for each net joins them, and above it the
+comparator's two 20 um tail devices keep a VIN ring of their own. The divider runs across the
+whole top edge as seventeen res_high_po_0p35 units of 107 um in one row, turned to lie along x,
+with a dummy at each end. The two strings share a centroid at the middle row (rows D T B T T B T B
+T B T B T T B T D from the bottom), and the chain is linked through met2 tracks over the end pads.
+The 46 um hysteresis unit lies above it. EN, VREF, VIN, VSS, ENI and ENIB reach the top block on
+met3 risers in the free column at the right of the core, more than 30 um from the capacitor's
+plates.
+
+The clamp's sink (up to about 0.5 mA) leaves the core through via2 arrays at both ends of a 1 um
+met3 riser and at least 0.85 um of met2. Derated to 125 C (0.8 mA/um on met2, 1.9 mA/um on met3)
+that holds the peak with margin.
+
+About 31 fF of the 55.9 fF extracted between GATE and MIL is metal 4 over the MIM top plate.
+Magic stacks the MIM layer above metal 4, so that overlap is extracted as coupling to the layer
+below, which is not physical. The extracted Miller capacitance is therefore about 31 fF high,
+and the phase margins quoted from the extracted core are about 0.1 deg low.
 
 Two layout choices follow from the extraction of the first drawn core. The met2 bands over the
 pair (TAIL, DIP, DIN, FB and VREF) run across all six pair units, dummies included, so every
@@ -442,14 +471,15 @@ coupling to the net:
 
 | Net | Extracted |
 |---|---|
-| GATE, without the coupling to MIL | 39.8 fF |
+| GATE, without the coupling to MIL | 40.5 fF |
 | GATE to MIL, besides the four MIM units | 55.9 fF |
-| MIL, without the coupling to GATE | 150.1 fF |
-| TAIL | 31.8 fF |
-| DIP, DIN, PMIR | 30.9, 34.3, 34.0 fF |
-| PBIAS | 43.5 fF |
-| CK, KD | 33.5, 20.5 fF |
-| ZG | 48.6 fF |
+| MIL, without the coupling to GATE | 152.8 fF |
+| TAIL | 34.4 fF |
+| DIP, DIN, PMIR | 33.5, 36.0, 34.3 fF |
+| PBIAS | 45.4 fF |
+| CK, KD | 35.4, 20.9 fF |
+| ZG | 49.6 fF |
+| TAP (lock-out divider) | 16.0 fF |
 
 The rows moved as follows from the schematic to the extracted core (worst case over the corners,
 `signoff sim` on each view):
@@ -460,6 +490,11 @@ The rows moved as follows from the schematic to the extracted core (worst case o
 | psrr | 17.34 dB | 17.13 dB | ss_125_1v62, 2 mA, 1.62 V |
 | undershoot | 150.6 mV | 152.2 mV | ss_125_1v62 |
 | burst after a release | 160.0 mV | 161.1 mV | ss_125_1v62, 0.7 us gap |
+
+The table above came from the core before the lock-out was added. With the redrawn core,
+`signoff run signoff/core.toml` gives a worst phase margin of 55.84 deg on the extracted core (pass
+device and divider from the schematic), and `signoff sim signoff/farrail.toml ac` at ss_125_1v62,
+0.1 mA, 1.98 V gives 55.75 deg with every leaf extracted.
 
 With full top plates the worst phase margin was 56.36 deg. The narrower strips give up 0.8 deg of
 it for the smaller, better-defined Miller capacitance.
@@ -578,13 +613,12 @@ straight across, and the divider under it with its pins on its top edge.
 
 | Leaf | Lower left | Size |
 |---|---|---|
-| farrail_core | (0, 0) | 108.27 x 109.30 um |
-| farrail_pass | (117.27, 52.54) | 37.77 x 20.13 um |
-| farrail_div | (117.27, 12.42) | 34.37 x 34.71 um |
+| farrail_core | (0, 0) | 113.27 x 158.46 um |
+| farrail_pass | (122.27, 52.54) | 37.77 x 20.13 um |
+| farrail_div | (122.27, 12.42) | 34.37 x 34.71 um |
 
-The macro is 156.04 x 109.30 um, 17,055 um2 by signoff's area figure. The core's top edge and the
-free area at the right of its lower block carry no pins, so the undervoltage lock-out, the parking
-switches and EN's antenna diode can be added there without moving a pin of the core or the macro.
+The macro is 161.04 x 158.46 um, 25,517 um2 by signoff's area figure. The lock-out and the enable logic
+sit along the core's top edge, which carries no pins.
 
 ### Core pins
 
@@ -596,6 +630,8 @@ Every port of the core is labelled metal that reaches its bounding box.
 | FB, VIN, VSS | right | met2, 0.4 um | y = 38.5, 39.5, 40.5 um |
 | VOUT | right | met2, 1.2 um | y = 45.5 um |
 | GATE, RN | right | met2, 0.4 um | y = 56.0, 62.0 um |
+
+The right edge is at x = 113.5 um in the core's own coordinates.
 
 ### Macro pins
 
@@ -634,9 +670,8 @@ top cell's met3 and met4 stay more than 40 um from the core's MIM capacitor.
 ### Extracted macro
 
 `signoff run signoff/macro.toml` extracts the whole macro flat (capacitance only) with the
-top-level wiring and runs the load step on it. The extracted wiring totals 1,181 fF over every net
-of the macro, and the undershoot is 151.5 mV at ss_125_1v62 (92.9 to 151.5 mV over the five
-corners), against 152.2 mV with the extracted core and the schematic pass device and divider.
+top-level wiring and runs the load step on it. The extracted wiring totals 1,545 fF over every net
+of the macro, and the undershoot is 151.5 mV at ss_125_1v62, against 152.2 mV with the extracted core and the schematic pass device and divider.
 
 ## The model
 

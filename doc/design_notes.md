@@ -243,3 +243,16 @@ The power-up figure first required GATE within 0.2 V of VIN at VIN = 1 V and ref
 ramp and the 10 us ramps at ss_-40_1v62, where GATE lagged by 0.5 to 0.8 V because the pull-up's
 logic is not yet working. VOUT stayed under 20 mV there, so the figure now starts its search once
 GATE has come within 0.1 V of VIN above 1 V, and prints VOUT's highest before the release.
+
+### Redrawn core: VOUT shorted to VSS through the keeper's ground drop
+
+Widening the core's VOUT track to 1.2 um from the clamp's riser put its met2 over the via pad of the
+keeper's VSS drop at x = 68.9 um, and LVS found VOUT and VSS shorted through the substrate net. The
+stretch from the clamp's riser to the corridor is 0.85 um wide and sits below the track's centre,
+clear of that pad.
+
+### Redrawn core: met3 riser beside the corridor
+
+The PMIR riser moved off the loads' gates to x = 72.5 um ran up to channel A beside the corridor's
+PBIAS riser at 72.0 um (met3.2). PMIR now rises to the loads only at 72.5 um and reaches channel A
+from the right end of its band, at 80.9 um.
