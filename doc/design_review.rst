@@ -7,8 +7,10 @@ come from a second reading of the plan, and S3 and S4 from the first simulations
 come from closing the corners, drawing the core and running the crossing corners, and M1 to
 M6 and D1 from the model, its CDR record and the datasheet's curves. Rows W1 to W12 come from a
 review of the design after the model, and X1 to X5 from a review of revision 2's plan (the
-current-mirror error amplifier). Figures are from the extracted core in the loop, from
-``signoff run signoff/farrail.toml``, unless a row says otherwise; rows R1 to M6 keep the first
+current-mirror error amplifier). Rows Y1 to Y10 come from a review of revision 2 and of the plan
+for the whole macro, and U1 to U4 from drawing the macro. Figures in rows up to X5 are from the
+extracted core in the loop, and in rows Y1 to U4 from the three extracted leaves, each from
+``signoff run signoff/farrail.toml`` unless a row says otherwise; rows R1 to M6 keep the first
 cut's figures where they describe what was found then.
 Each row gives the failing case, its severity, the fix taken or the reason for none, and
 the testbench or run that covers it. Every covering bench named here runs in
@@ -393,3 +395,124 @@ the testbench or run that covers it. Every covering bench named here runs in
      - None (a claim).
      - Claim dropped; the design document gives the rejection as ``|1 + T|``.
      - ac bench, row psrr.
+   * - Y1
+     - VIN ramped from 0 with EN tied high and VREF already at 0.60 V, 0.1 mA: VOUT peaked
+       at 1.340 V (10 us ramp) and 1.481 V (1 us) at ff_125_1v98, because the loop holds
+       GATE low until VOUT reaches 1.2 V and then has to slew it through Cc.
+     - Breaks wake_peak's limit in a common use (EN tied high).
+     - Undervoltage lock-out (farrail_uvlo, in the core): a VIN divider against VREF holds
+       ENI low until VIN reaches V_on (1.503 to 1.515 V over the corners, schematic), with
+       72 mV of hysteresis or more. It is biased only while EN is high, draws 1.35 uA at
+       tt_25_1v80, and a missing VREF keeps the regulator off (VOUT under 16 mV with VREF
+       at 0 V). The regulator then wakes as from an EN edge.
+     - powerup bench (row powerup_peak: 1, 10 and 100 us ramps, 0.1 and 2 mA, both supply
+       ends, every corner); uvlo bench (rows uvlo_on_low and uvlo_on_high at 3 sigma of 30
+       samples, uvlo_hysteresis).
+   * - Y2
+     - In power-down FOOT floated and DIP and DIN rose to 1.4 to 1.7 V from IBIAS, so at the
+       enable edge every NMOS copy conducted at once: the clamp sank 131 to 421 uA with
+       VOUT near 0 V, GATE was slammed and MIL swung to -0.99 V.
+     - A glitch at every wake-up.
+     - DIP and DIN are parked at VSS by two minimum switches on the inverted internal enable
+       (ENIB). The current that the core sinks from VOUT at the enable edge is now 17 uA or
+       less (schematic), and MIL's lowest is -0.24 V or higher.
+     - wake and rewake benches (rows mil_min and rewake_mil_min, at least -0.3 V; figure
+       core_sink_peak_ua printed).
+   * - Y3
+     - The clamp's onset at ff_-40_1v98 over 30 samples was 46.6 +- 11.0 mV above the settled
+       output, 13.5 mV at mean - 3 sigma, and one seed fired 62 uA on a 1 us line step.
+     - The clamp entered the regulation band.
+     - A sixth, narrow threshold unit (XKT6, w = 1 um) raises the onset to 83 to 111 mV
+       nominal (a full sixth unit doubled it). The sense copies' drains are not matched to
+       their diode, because the extra threshold alone gives the margin.
+     - onset bench (row clamp_onset, mean - 3 sigma of 30 samples at 1.98 V, every corner);
+       clamp bench (row clamp_pm); model bench (gap_agreement).
+   * - Y4
+     - EN's threshold ran from 0.76 to 0.99 V with no hysteresis, the first inverter drew
+       6.4 uA from VIN with EN at 1.62 V and VIN at 1.98 V, and 0.225 um2 of gate on EN breaks
+       the antenna rule past about 125 um of chip-level met2.
+     - Integration.
+     - The EN inverter is l = 1 um on both sides (0.36 nA with EN 0.36 V below VIN at
+       ff_125_1v98, schematic), and a diode_pw2nd_05v5 antenna diode sits on EN inside the
+       core. VIL and VIH run from 0.60 V (ss_-40_1v62, 1.62 V) to 0.78 V (ss_125_1v62,
+       1.98 V). The input has no hysteresis, so EN must be driven with clean edges.
+     - en bench (row en_current at both supply ends; vil_v and vih_v printed); DRC and LVS
+       of the core.
+   * - Y5
+     - Line steps of 0.36 V with 100 ns edges at ff_-40 move VOUT by +243 / -187 mV at
+       0.1 mA; the datasheet shows tt at 1 mA only.
+     - None in the specification's rows; the datasheet hides the worst case.
+     - Taken with the product datasheet, which gives line transients at every corner; until
+       then the datasheet keeps its present form.
+     - Pending list (datasheet_form).
+   * - Y6
+     - Noise 166.8 uV at tt, with the NMOS mirrors carrying 84 %.
+     - Stretch margin (budget 150 uV, now 170 uV).
+     - The mirrors are not lengthened, because the mirror nodes already use more of the
+       phase budget than planned (X2). The figure stays under the 170 uV budget.
+     - noise bench (row noise, stretch).
+   * - Y7
+     - The NMOS diodes XM3 and XM4 sat one slot off their copies' centroid; XM83, XMT4, XMPR5
+       and XKT5 had less met2 over their gates than their partners; risers crossed XM51 and
+       XKS2.
+     - Tens of uV of offset each.
+     - The load row is DN0 XM51 XKS1 XKS2 XM3 XM52 XM53 XM61 XM4 XM62 DN1, so XM3 sits at
+       the centroid of its copies (slots 1, 5, 6) and XM4 of its own (7, 9). The met2 bands of
+       the PBIAS row, the PMOS mirror and the loads run from dummy to dummy, and every met3
+       riser runs in a gap between two units.
+     - LVS of the core (signoff run signoff/core.toml); layout script.
+   * - Y8
+     - About 31 fF of the 56 fF extracted between GATE and MIL is metal 4 over the MIM top
+       plate, which Magic stacks below the MIM layer.
+     - pm quoted about 0.1 deg low.
+     - Stated in the design document, section The drawn core; the figures are left as
+       extracted.
+     - ``signoff run signoff/core.toml`` (pm).
+   * - Y9
+     - The replica M11 was one isolated w = 5 finger while the pass device was 50 fingers of
+       w = 10 in one diffusion.
+     - R_z tracking of 1/gm_p unverifiable after layout.
+     - The pass device is 100 fingers of w = 5 in two rows, and M11 is finger 26 of the upper
+       row (farrail_pass, drain on its own port RN), with an off finger (XMD) sharing its
+       drain strip. Both are in the schematic and LVS holds them.
+     - ``signoff run signoff/pass.toml`` (DRC, LVS, undershoot); every row of
+       signoff/farrail.toml with the extracted pass device.
+   * - Y10
+     - Only the core was drawn and its ports were interior labels; a LEF from the GDS alone
+       has no pins.
+     - Nothing for an integrator to place.
+     - The pass device, the divider and the top cell are drawn (layout/pass.tcl, div.tcl,
+       farrail.tcl), every pin on the cell's edge, VIN and VOUT strapped on met3 and met4
+       for 3.5 mA at 125 C, and the LEF written from the top's own Magic session and
+       committed under views/.
+     - ``signoff run`` on signoff/pass.toml, div.toml and macro.toml (DRC, LVS, LEF,
+       undershoot on the fully extracted macro, [[rebuilt]] on the LEF).
+   * - U1
+     - The divider's estimated FB load (CWF), which a planted fault wrote as 15p, is gone
+       once the divider is drawn, since LVS refuses an ideal capacitor in a drawn cell.
+     - Fault coverage.
+     - That fault is replaced by a slip in the drawn divider, in its schematic and layout
+       alike: the foot of the lower string tied to the wrong end of its last unit, which
+       leaves three units below FB and VOUT near 1.4 V.
+     - [[fault]] divider_foot_on_wrong_end (caught by function_tt).
+   * - U2
+     - The pass device's p-tap ring had no metal path to VSS (the cell has no ground port),
+       so it reached VSS only through the substrate.
+     - Latch-up guard weakened.
+     - The top cell ties the ring's bottom side to its VSS column.
+     - DRC and LVS of the macro (``signoff run signoff/macro.toml``).
+   * - U3
+     - With one of the pass device's two VIN sheets strapped, the far row's current runs
+       round a 2.2 um bar inside the cell and the drop there reaches about 1.3 mV.
+     - Exceeds the 1 mV drop budget.
+     - The top cell carries both sheets to a 3 um met3 bar on the right edge, which is the
+       VIN pin.
+     - DRC, LVS and LEF of the macro.
+   * - U4
+     - signoff/farrail.toml joins the extracted leaves with the schematic's top cell, so the
+       top-level wiring (GATE, FB and RN across the channel, the VIN and VOUT straps) is in no
+       row there.
+     - A row could pass without the top's wiring.
+     - The load-step row is judged on the fully extracted macro in signoff/macro.toml, and
+       its figure is compared with farrail.toml's in the README.
+     - ``signoff run signoff/macro.toml`` (undershoot).
