@@ -16,14 +16,15 @@ Xdiv vout fb 0 farrail_div
 VSC voutc vout 0
 
 * the load, and a current sourced into VOUT that is swept past what the pass device can shed
-* 2 uA steps; the onset is read at 10 uA of sink current, between two steps.
+* 4 uA steps up to 200 uA, about 40 uA past the onset at every corner; the onset is read at
+* 10 uA of sink current, between two steps.
 ILD vout 0 {iload}
 ISRC 0 vout 0
 
 .control
 set num_threads=1
 save v(vout) i(VSC)
-dc ISRC 0 300u 2u
+dc ISRC 0 200u 4u
 
 * write the sweep
 set wr_singlescale

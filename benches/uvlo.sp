@@ -3,8 +3,9 @@ farrail undervoltage lock-out thresholds
 .param vdd=1.8 iload=0.1m
 
 * supply slowly up through V_on and back down through V_off
-* 10 mV/us puts the 0.1 us from the lock-out's edge to GATE's release under 1 mV of VIN.
-VIN vin 0 pwl(0 1.3 35u 1.65 70u 1.3)
+* 2.5 mV/us, because the comparator's 0.1 uA tail lags a faster ramp: at 10 mV/us the extracted
+* core reads V_on 15 to 19 mV high and V_off as much low.
+VIN vin 0 pwl(0 1.3 140u 1.65 280u 1.3)
 VREFS vrefs 0 dc 0.6
 RREF vrefs vref 10k
 VBR vbr 0 1.8
@@ -30,7 +31,7 @@ XDUT vin 0 vout vref ibias en farrail
 .control
 set num_threads=1
 save v(vout) v(vin) v(xdut.gate)
-tran 20n 70u 0 20n
+tran 20n 280u 0 50n
 
 * write the waveforms
 set wr_singlescale

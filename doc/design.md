@@ -268,7 +268,7 @@ nominal).
 
 ### Clamp onset
 
-The onset testbench sources a rising current into VOUT at 0.1 mA load (DC sweep, 2 uA steps) and
+The onset testbench sources a rising current into VOUT at 0.1 mA load (DC sweep, 4 uA steps to 200 uA) and
 reads VOUT when the core sinks 10 uA, less VOUT with nothing sourced. The row clamp_onset asks for
 at least 30 mV at mean - 3 sigma of 30 mismatch samples at 1.98 V, the supply end that binds at
 every corner (table below).
