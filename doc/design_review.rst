@@ -8,8 +8,8 @@ come from closing the corners, drawing the core and running the crossing corners
 M6 and D1 from the model, its CDR record and the datasheet's curves. Rows W1 to W12 come from a
 review of the design after the model, and X1 to X5 from a review of revision 2's plan (the
 current-mirror error amplifier). Rows Y1 to Y10 come from a review of revision 2 and of the plan
-for the whole macro, and U1 to U4 from drawing the macro. Figures in rows up to X5 are from the
-extracted core in the loop, and in rows Y1 to U4 from the three extracted leaves, each from
+for the whole macro, and U1 to U5 from drawing the macro. Figures in rows up to X5 are from the
+extracted core in the loop, and in rows Y1 to U5 from the three extracted leaves, each from
 ``signoff run signoff/farrail.toml`` unless a row says otherwise; rows R1 to M6 keep the first
 cut's figures where they describe what was found then.
 Each row gives the failing case, its severity, the fix taken or the reason for none, and
@@ -516,3 +516,13 @@ the testbench or run that covers it. Every covering bench named here runs in
      - The load-step row is judged on the fully extracted macro in signoff/macro.toml, and
        its figure is compared with farrail.toml's in the README.
      - ``signoff run signoff/macro.toml`` (undershoot).
+   * - U5
+     - The lock-out's tail devices (pfet_01v8, w = 0.42, l = 20 um) fall in a bin whose Pclm
+       is negative at ss; ngspice's model check refuses it, and signoff's runs, which skip
+       the check, simulated it anyway.
+     - The lock-out's bias at the slow corners rested on an invalid model.
+     - The tail is w = 0.5 um, a bin that passes the check at every corner; the operating
+       point of the whole macro at ss_-40_1v62 and ss_125_1v62 was run once with the check
+       on, with no error.
+     - uvlo and powerup benches; a stand-alone operating point with the model check on (by
+       hand, outside CI).

@@ -614,11 +614,12 @@ straight across, and the divider under it with its pins on its top edge.
 
 | Leaf | Lower left | Size |
 |---|---|---|
-| farrail_core | (0, 0) | 113.27 x 158.46 um |
-| farrail_pass | (122.27, 52.54) | 37.77 x 20.13 um |
-| farrail_div | (122.27, 12.42) | 34.37 x 34.71 um |
+| farrail_core | (0, 0) | 113.27 x 158.50 um |
+| farrail_pass | (122.27, 52.54) | 37.83 x 20.23 um |
+| farrail_div | (122.27, 12.42) | 34.48 x 34.82 um |
 
-The macro is 161.04 x 158.46 um, 25,517 um2 by signoff's area figure. The lock-out and the enable logic
+The macro is 163.54 x 158.46 um, 25,913 um2 by signoff's area figure. A 3 um column beyond the
+pass device carries the bar that joins its two VIN sheets. The lock-out and the enable logic
 sit along the core's top edge, which carries no pins.
 
 ### Core pins
@@ -638,9 +639,9 @@ The right edge is at x = 113.5 um in the core's own coordinates.
 
 | Pin | Edge | Layer | Position | LEF use |
 |---|---|---|---|---|
-| VIN | right | met3 | y = 66.45 to 70.71 um | power |
+| VIN | right | met3 | y = 54.49 to 70.71 um | power |
 | VOUT | right | met4 | y = 59.15 to 66.05 um | power |
-| VSS | bottom | met3 | x = 109.37 to 110.37 um | ground |
+| VSS | bottom | met3 | x = 114.37 to 115.37 um | ground |
 | VREF | bottom | met3 | x = 17.17 to 17.57 um | signal |
 | IBIAS | bottom | met3 | x = 45.62 to 46.02 um | signal |
 | EN | bottom | met3 | x = 100.07 to 100.47 um | signal |
@@ -658,7 +659,7 @@ Black's equation with an activation energy of 0.9 eV and a current exponent of 2
 
 | Net | Strap | Width | Margin at 125 C | Drop at 3.5 mA |
 |---|---|---|---|---|
-| VIN | the pass device's upper VIN sheet, carried 1.7 um on met3 to the edge | 4.26 um | 2.3 times | under 0.1 mV |
+| VIN | both of the pass device's VIN sheets, carried on met3 to a 3 um bar on the right edge, which is the pin | 4.26 um a sheet, 3 um bar | 2.3 times a sheet, 1.6 times the bar | under 0.1 mV |
 | VOUT | met4 over the pass device's VOUT sheet, joined to it by 190 via3 cuts | 6.90 um | 3.6 times | about 0.2 mV |
 
 The drop on VOUT assumes the load current leaves the sheet evenly along its 38.8 um (met3 and met4
@@ -668,11 +669,18 @@ in parallel, about 0.047 ohm a square each). The core's VOUT pin carries the cla
 and the divider's VOUT and VSS reach their channel columns on met2 tracks above the divider. The
 top cell's met3 and met4 stay more than 40 um from the core's MIM capacitor.
 
+The pass device has no ground port, so its p-tap ring is tied to VSS by the top cell: the VSS
+column runs up to the ring's bottom side and a met2 strip drops via1 cuts onto the ring's met1
+there. Without it the ring reached VSS only through the substrate.
+
 ### Extracted macro
 
 `signoff run signoff/macro.toml` extracts the whole macro flat (capacitance only) with the
 top-level wiring and runs the load step on it. The extracted wiring totals 1,545 fF over every net
-of the macro, and the undershoot is 151.5 mV at ss_125_1v62, against 152.2 mV with the extracted core and the schematic pass device and divider.
+of the macro, and the undershoot is 92.9 to 151.5 mV over the five corners, worst at ss_125_1v62.
+With the same leaves joined by the schematic's top cell (signoff/farrail.toml, no top-level
+wiring) the same row reads 151.2 mV there, and with only the pass device extracted (signoff/pass.toml)
+149.8 mV.
 
 ## The model
 

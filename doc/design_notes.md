@@ -256,3 +256,28 @@ clear of that pad.
 The PMIR riser moved off the loads' gates to x = 72.5 um ran up to channel A beside the corridor's
 PBIAS riser at 72.0 um (met3.2). PMIR now rises to the loads only at 72.5 um and reaches channel A
 from the right end of its band, at 80.9 um.
+
+## The lock-out's thresholds moved on the extracted core
+
+With the core extracted, the uvlo testbench at 10 mV/us read V_on 15 to 19 mV higher and V_off
+19 to 26 mV lower than on the schematic (1.534 and 1.409 V at ss_-40_1v62). The divider's ratio was
+the same in both netlists; the comparator, with its 0.1 uA tail and the extracted wiring on its
+nodes, lagged the ramp by about 2 us. On a ramp four times slower the extracted core gave the
+schematic's thresholds within 2 mV (tt_25_1v80), so the testbench now ramps at 2.5 mV/us. The lag
+itself remains, and the power-up testbench covers its effect on fast ramps.
+
+## Onset and lock-out runs set the sign-off's time
+
+The first whole run with three extracted leaves took 24 minutes in the spec group alone, of which
+the 150 onset runs took 12 (151 DC points each, with gmin stepping at every point) before the
+lock-out's 150 runs had started. The onset sweep now stops at 200 uA in 4 uA steps (about 40 uA past
+the onset at every corner), and the clamp's onset is judged at its binding supply end only.
+
+## A model bin that only a run without model checks accepts
+
+The lock-out's tail devices were drawn at w = 0.42, l = 20 um. At ss the kit's bin for that size
+has a negative Pclm, and ngspice's model check stops the run (seen with a stand-alone operating
+point of the cell). signoff's runs set ng_nomodcheck, so they went on and simulated the tail's
+output conductance outside the model's valid range. The tail is now w = 0.5 um, a bin that
+passes the check at every corner; the whole macro's operating point at ss_-40_1v62 and
+ss_125_1v62 now runs with the model check on.
