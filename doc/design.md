@@ -216,22 +216,20 @@ Over 30 mismatch samples V_on stays within 1.40 to 1.58 V at mean +- 3 sigma (ro
 and uvlo_on_high, figures in the table below the headroom table). Below V_off the regulator shuts
 down and restarts as from an EN edge, so a supply dip under V_off drops the output.
 
-Headroom of the lock-out's devices at VIN = 1.5 V, just below V_on, where it must decide (the
-cell alone at its operating point, schematic, nominal, VREF = 0.6 V):
+Headroom of the lock-out's devices at VIN = 1.5 V, just below V_on (the cell alone at its
+operating point, schematic, nominal, VREF = 0.6 V, run with ngspice's model check on):
 
-| quantity | tt_25 | ff_-40 | ff_125 |
-|---|---|---|---|
-| tail, VIN - TAIL (V) | 0.405 | 0.364 | 0.612 |
-| tail, Vdsat of XMT2 (V) | 0.370 | 0.314 | 0.454 |
-| pair, TAIL - VREF (V) | 0.495 | 0.536 | 0.288 |
-| pair, Vsd of XM2 against its Vdsat (V) | 0.565 / 0.055 | 0.567 / 0.047 | 0.439 / 0.078 |
-| mirror foot XMS, Vds (mV) | 0.7 | 0.7 | 0.7 |
-| tail current (nA) | 113 | 120 | 153 |
+| quantity | tt_25_1v80 | ss_-40_1v62 | ss_125_1v62 | ff_-40_1v98 | ff_125_1v98 |
+|---|---|---|---|---|---|
+| tail, VIN - TAIL (V) | 0.399 | 0.238 | 0.480 | 0.361 | 0.603 |
+| tail, Vdsat of XMT2 (V) | 0.361 | 0.321 | 0.445 | 0.287 | 0.471 |
+| pair, TAIL - VREF (V) | 0.501 | 0.662 | 0.420 | 0.539 | 0.297 |
+| pair, Vsd of XM2 against its Vdsat (V) | 0.565 / 0.057 | 0.668 / 0.040 | 0.543 / 0.071 | 0.567 / 0.048 | 0.438 / 0.082 |
+| mirror foot XMS, Vds (mV) | 0.9 | 1.2 | 1.0 | 0.8 | 1.0 |
+| tail current (nA) | 129 | 90 | 132 | 128 | 180 |
 
-The tail sits at the edge of saturation, which only moves its current, and the pair and the
-mirror keep 0.36 V or more of Vsd over Vdsat. The slow corners' operating points could not be read
-in the same way on this revision (the stand-alone deck stopped on a model parameter there); their
-thresholds in the table above come from the full testbench. The lock-out adds 1.35 uA to the
+The tail leaves saturation at ss_-40_1v62, which only lowers its current to 90 nA, and the pair
+and the mirror keep 0.36 V or more of Vsd over Vdsat at every corner. The lock-out adds 1.35 uA to the
 quiescent current at tt_25_1v80 (iq testbench, 74.29 uA against 72.95 uA before).
 
 ### Parking the mirror gates
