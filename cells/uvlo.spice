@@ -36,10 +36,11 @@ XRH HB VSS VSS sky130_fd_pr__res_high_po_0p35 l=46
 XSH HB UV VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail, two long devices in series with their gates on ENB
-* 0.05 to 0.45 uA over the corners, which is all a comparator needs. The kit's models stop at
-* l = 20, so the 40 um is split.
-XMT1 TM ENB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMT2 TAIL ENB TM VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.06 to 0.5 uA over the corners, which is all a comparator needs. The kit's models stop at
+* l = 20, so the 40 um is split. w = 0.5, because the kit's bin for w = 0.42 at l = 20 has a
+* negative Pclm at ss, which only a run without model checks accepts.
+XMT1 TM ENB VIN VIN sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMT2 TAIL ENB TM VIN sky130_fd_pr__pfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * input pair, tap side drives CO
 * At low VIN the VREF side is cut off, so the tap side wins and CO is held high.

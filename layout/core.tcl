@@ -672,8 +672,8 @@ stub VIN [expr {$pmos_left + 1.0}] 117.8
 set row 138.8
 set tail_left 20.0
 set right [logic_row $tail_left $row bottom {
-    {XMT1 pfet_01v8 0.42 20 TM ENB VIN}
-    {XMT2 pfet_01v8 0.42 20 TAIL ENB TM}
+    {XMT1 pfet_01v8 0.5 20 TM ENB VIN}
+    {XMT2 pfet_01v8 0.5 20 TAIL ENB TM}
 }]
 set tail_right [expr {$right + 1.6}]
 tap_ring logic_tring n $tail_left 137.5 $tail_right 140.1
