@@ -4,33 +4,11 @@ set gds build/layout/farrail_div.gds
 file mkdir [file dirname $gds]
 load farrail_div
 box values 0 0 0 0
+source [file join [file dirname [info script]] draw.tcl]
 
-# Set the box from two corners in um
-proc area {x0 y0 x1 y1} {
-    box values {*}[lmap value [list [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
-        [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]] { format %.3fum $value }]
-}
 
-# Paint a rectangle, corners in um
-proc rect {layer x0 y0 x1 y1} {
-    area $x0 $y0 $x1 $y1
-    paint $layer
-}
 
-# Fill a rectangle with an array of mcon, via1 or via2 cuts
-proc cuts {kind x0 y0 x1 y1} {
-    area $x0 $y0 $x1 $y1
-    sky130::${kind}_draw
-}
 
-# Label a port on the metal under a point
-proc port_label {name layer x y use class} {
-    area $x $y $x $y
-    label $name c $layer
-    port make
-    port use $use
-    port class $class
-}
 
 
 # ---- Units: ten res_high_po_2p85 of l = 29 in one row, in the generator's own guard ring
@@ -146,9 +124,9 @@ cuts via1 [expr {$x_vss - 0.8}] [expr {$y1 + 0.05}] [expr {$x_vss + 0.8}] [expr 
 rect m2 [expr {$x_vss - 1.0}] $y1 [expr {$x_vss + 1.0}] $edge_cell
 
 set y_port [expr {$edge_top - 0.2}]
-port_label VOUT m2 $x_vout $y_port signal input
-port_label FB m3 $x_fb $y_port signal output
-port_label VSS m2 $x_vss $y_port ground inout
+port_label VOUT m2 $x_vout $y_port $x_vout $y_port signal input
+port_label FB m3 $x_fb $y_port $x_fb $y_port signal output
+port_label VSS m2 $x_vss $y_port $x_vss $y_port ground inout
 
 # Write the GDS only, so that no .mag files land in the working folder
 select top cell

@@ -10,6 +10,8 @@ proc fail {message} {
     quit -noprompt
 }
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # Read the three leaves as drawn
 foreach leaf {core pass div} {
     set file $folder/farrail_$leaf.gds
@@ -25,23 +27,8 @@ proc um {value} {
     return [expr {$value / double($::per_um)}]
 }
 
-# Set the box from two corners in um
-proc area {x0 y0 x1 y1} {
-    box values {*}[lmap value [list [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
-        [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]] { format %.3fum $value }]
-}
 
-# Paint a rectangle, corners in um
-proc rect {layer x0 y0 x1 y1} {
-    area $x0 $y0 $x1 $y1
-    paint $layer
-}
 
-# Fill a rectangle with via2 or via3 cuts and their enclosures
-proc vias {level x0 y0 x1 y1} {
-    area $x0 $y0 $x1 $y1
-    sky130::via${level}_draw
-}
 
 # Return a leaf's bounding box in um
 proc bounds {cell} {
@@ -205,7 +192,7 @@ proc bridge {net leaf {riser m3}} {
         rect m2 [expr {$x - 0.2}] [expr {min($from, $to) - 0.2}] [expr {$x + 0.2}] [expr {max($from, $to) + 0.2}]
     } else {
         rect m3 [expr {$x - 0.2}] [expr {min($from, $to) - 0.2}] [expr {$x + 0.2}] [expr {max($from, $to) + 0.2}]
-        foreach y [list $from $to] { vias 2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
+        foreach y [list $from $to] { cuts via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
     }
 }
 
@@ -229,11 +216,11 @@ foreach item $order {
     # Carry the pin on its own layer just past the edge, then change to met3 there
     set lift [expr {$div_top + 0.35}]
     rect $layer [expr {$x - 0.3}] [expr {$y1 - 0.1}] [expr {$x + 0.3}] [expr {$lift + 0.25}]
-    if {$layer ne "metal3"} { vias 2 [expr {$x - 0.2}] [expr {$lift - 0.2}] [expr {$x + 0.2}] [expr {$lift + 0.2}] }
+    if {$layer ne "metal3"} { cuts via2 [expr {$x - 0.2}] [expr {$lift - 0.2}] [expr {$x + 0.2}] [expr {$lift + 0.2}] }
     rect m3 [expr {$x - 0.3}] [expr {$lift - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    vias 2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    cuts via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect m2 [expr {$column($net) - 0.5}] [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
-    vias 2 [expr {$column($net) - 0.2}] [expr {$y - 0.2}] [expr {$column($net) + 0.2}] [expr {$y + 0.2}]
+    cuts via2 [expr {$column($net) - 0.2}] [expr {$y - 0.2}] [expr {$column($net) + 0.2}] [expr {$y + 0.2}]
     set track($net) $y
 }
 
@@ -242,7 +229,7 @@ lassign [placed core FB] layer x0 y0 x1 y1
 set y [expr {($y0 + $y1) / 2.0}]
 set x $column(FB)
 rect m2 $x1 [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-vias 2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+cuts via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 rect m3 [expr {$x - 0.3}] [expr {min($y, $track(FB)) - 0.3}] [expr {$x + 0.3}] [expr {max($y, $track(FB)) + 0.3}]
 
 
@@ -254,7 +241,7 @@ set y [centre_y core VSS]
 rect m3 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] [expr {max($y, $track(VSS)) + 0.5}]
 lassign [placed core VSS] layer x0 y0 x1 y1
 rect m2 $x1 [expr {$y - 0.2}] [expr {$x + 0.5}] [expr {$y + 0.2}]
-vias 2 [expr {$x - 0.4}] [expr {$y - 0.2}] [expr {$x + 0.4}] [expr {$y + 0.2}]
+cuts via2 [expr {$x - 0.4}] [expr {$y - 0.2}] [expr {$x + 0.4}] [expr {$y + 0.2}]
 
 
 # Tie the pass device's p-tap ring to the column along its bottom side, since the pass device has no
@@ -265,7 +252,7 @@ if {$layer ne "metal1"} { fail "the pass device's ring label is on $layer, not m
 set y [expr {($y0 + $y1) / 2.0 + $dy}]
 set reach [expr {min($x1 + $dx, $leaf_left + 6.0)}]
 rect m3 [expr {$x - 0.5}] [expr {$track(VSS) - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.4}]
-vias 2 [expr {$x - 0.4}] [expr {$y - 0.2}] [expr {$x + 0.4}] [expr {$y + 0.2}]
+cuts via2 [expr {$x - 0.4}] [expr {$y - 0.2}] [expr {$x + 0.4}] [expr {$y + 0.2}]
 rect m2 [expr {$x - 0.5}] [expr {$y - 0.2}] $reach [expr {$y + 0.2}]
 for {set via [expr {$x0 + $dx + 0.5}]} {$via < $reach - 0.3} {set via [expr {$via + 0.8}]} {
     area [expr {$via - 0.13}] [expr {$y - 0.13}] [expr {$via + 0.13}] [expr {$y + 0.13}]
@@ -280,7 +267,7 @@ lassign [placed pass VOUT] layer x0 y0 x1 y1
 set vout_low $y0
 set vout_high $y1
 rect m4 $leaf_left $y0 $right $y1
-vias 3 [expr {$leaf_left + 0.3}] [expr {$y0 + 0.2}] [expr {$x1 - 0.3}] [expr {$y1 - 0.2}]
+cuts via3 [expr {$leaf_left + 0.3}] [expr {$y0 + 0.2}] [expr {$x1 - 0.3}] [expr {$y1 - 0.2}]
 
 # Run a met3 column from the core's VOUT past the divider's track up into the sheet
 set x $column(VOUT)
@@ -289,7 +276,7 @@ rect m3 [expr {$x - 0.5}] $bottom [expr {$x + 0.5}] $y1
 rect m3 [expr {$x - 0.5}] [expr {$y0 + 0.2}] [expr {$leaf_left + 0.5}] [expr {$y1 - 0.2}]
 lassign [placed core VOUT] layer x0 y0 x1 y1
 rect m2 $x1 $y0 [expr {$x + 0.5}] $y1
-vias 2 [expr {$x - 0.4}] $y0 [expr {$x + 0.4}] $y1
+cuts via2 [expr {$x - 0.4}] $y0 [expr {$x + 0.4}] $y1
 
 
 # ---- VIN: both of the pass device's VIN sheets carried on met3 to a bar on the right edge, a met4 branch to the core
@@ -321,12 +308,12 @@ lassign [placed core VIN] layer x0 y0 x1 y1
 set y [expr {($y0 + $y1) / 2.0}]
 rect m2 $x1 $y0 [expr {$x + 0.5}] $y1
 rect m3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-vias 2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-vias 3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+cuts via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+cuts via3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 set middle [expr {($vin_low + $vin_high) / 2.0}]
 rect m4 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$middle + 0.5}]
 rect m3 [expr {$x - 0.5}] $vin_low [expr {$leaf_left + 0.5}] $vin_high
-vias 3 [expr {$x - 0.3}] [expr {$middle - 0.3}] [expr {$x + 0.3}] [expr {$middle + 0.3}]
+cuts via3 [expr {$x - 0.3}] [expr {$middle - 0.3}] [expr {$x + 0.3}] [expr {$middle + 0.3}]
 
 
 # ---- Pins on the macro's edges

@@ -4,62 +4,13 @@ set gds build/layout/farrail_pass.gds
 file mkdir [file dirname $gds]
 load farrail_pass
 box values 0 0 0 0
+source [file join [file dirname [info script]] draw.tcl]
 
-# Set the box from two corners in um
-proc area {x0 y0 x1 y1} {
-    box values {*}[lmap value [list [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
-        [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]] { format %.3fum $value }]
-}
 
-# Paint a rectangle, corners in um
-proc rect {layer x0 y0 x1 y1} {
-    area $x0 $y0 $x1 $y1
-    paint $layer
-}
 
-# Draw via1, via2 or via3 centred on a point, with the kit's enclosures
-proc via {level x y} {
-    set half [expr {[dict get {1 0.26 2 0.28 3 0.32} $level] / 2.0}]
-    area [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    sky130::via${level}_draw
-}
 
-# Fill a rectangle with an array of via1 or via2 cuts
-proc via_array {level x0 y0 x1 y1} {
-    area $x0 $y0 $x1 $y1
-    sky130::via${level}_draw
-}
 
-# Label a port on the metal under a point
-proc port_label {name layer x y use class} {
-    area $x $y $x $y
-    label $name c $layer
-    port make
-    port use $use
-    port class $class
-}
 
-# Draw a tap ring on the ring centre line, in a cell of its own, with met1 on all four sides
-proc tap_ring {name kind x0 y0 x1 y1} {
-    if {$kind eq "n"} {
-        set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
-    } else {
-        set types {plus_diff_type psd plus_contact_type psc sub_type psub}
-    }
-    load $name
-    box values 0 0 0 0
-    set width [expr {$x1 - $x0}]
-    set height [expr {$y1 - $y0}]
-    set across [expr {100.0 * (1 - 0.8 / ($width - 0.17))}]
-    set along [expr {100.0 * (1 - 0.8 / ($height - 0.17))}]
-    sky130::guard_ring $width $height [dict merge $sky130::ruleset $types \
-        [list viagt $across viagb $across viagl $along viagr $along]]
-    property FIXED_BBOX ""
-    load farrail_pass
-    select cell [getcell $name child 0 0 parent [expr {($x0 + $x1) / 2.0}]um [expr {($y0 + $y1) / 2.0}]um]
-    identify $name
-    select clear
-}
 
 
 # ---- Array: two rows of 54 fingers, w = 5, l = 0.25
@@ -222,7 +173,7 @@ foreach row {A B} {
         for {set k 0} {$k <= $nf} {incr k} {
             set here [strip_net $row $k]
             if {$here eq $net} {
-                via_array 1 [expr {[strip $k] - 0.13}] [expr {$y0 + 0.1}] [expr {[strip $k] + 0.13}] [expr {$y1 - 0.1}]
+                cuts via1 [expr {[strip $k] - 0.13}] [expr {$y0 + 0.1}] [expr {[strip $k] + 0.13}] [expr {$y1 - 0.1}]
                 if {$start eq ""} { set start $k }
                 set end $k
             } elseif {$here eq "RN" && $start ne ""} {
@@ -236,7 +187,7 @@ foreach row {A B} {
             set x0 [expr {[strip $first] - 0.2}]
             set x1 [expr {[strip $last] + 0.2}]
             rect m2 $x0 $y0 $x1 $y1
-            via_array 2 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+            cuts via2 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
         }
     }
 }
@@ -244,7 +195,7 @@ foreach row {A B} {
 # Bring RN from the replica's drain down between the rows and out to the left edge on met2
 set rn_x [strip 26]
 set rn_y [expr {($centre(A) + $centre(B)) / 2.0}]
-via_array 1 [expr {$rn_x - 0.13}] [expr {$centre(B) - 2.2}] [expr {$rn_x + 0.13}] [expr {$centre(B) - 0.3}]
+cuts via1 [expr {$rn_x - 0.13}] [expr {$centre(B) - 2.2}] [expr {$rn_x + 0.13}] [expr {$centre(B) - 0.3}]
 rect m2 [expr {$rn_x - 0.2}] [expr {$rn_y - 0.15}] [expr {$rn_x + 0.2}] [expr {$centre(B) - 0.2}]
 rect m2 $edge_left [expr {$rn_y - 0.15}] [expr {$rn_x + 0.2}] [expr {$rn_y + 0.15}]
 
@@ -288,11 +239,11 @@ for {set y [expr {$bottom_ring + 1.5}]} {$y < $top_ring - 1.0} {set y [expr {$y 
 
 # ---- Ports on the left edge, which faces the core
 set edge_port [expr {$edge_left + 0.3}]
-port_label VIN m3 $edge_port [expr {$centre(A) - 2.0}] power inout
-port_label VIN m3 $edge_port [expr {$centre(B) + 2.0}] power inout
-port_label VOUT m3 $edge_port $rn_y power inout
-port_label GATE m2 $edge_port $gate_low signal input
-port_label RN m2 $edge_port $rn_y signal output
+port_label VIN m3 $edge_port [expr {$centre(A) - 2.0}] $edge_port [expr {$centre(A) - 2.0}] power inout
+port_label VIN m3 $edge_port [expr {$centre(B) + 2.0}] $edge_port [expr {$centre(B) + 2.0}] power inout
+port_label VOUT m3 $edge_port $rn_y $edge_port $rn_y power inout
+port_label GATE m2 $edge_port $gate_low $edge_port $gate_low signal input
+port_label RN m2 $edge_port $rn_y $edge_port $rn_y signal output
 
 # Write the GDS only, so that no .mag files land in the working folder
 select top cell
