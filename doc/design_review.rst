@@ -401,10 +401,12 @@ the testbench or run that covers it. Every covering bench named here runs in
        GATE low until VOUT reaches 1.2 V and then has to slew it through Cc.
      - Breaks wake_peak's limit in a common use (EN tied high).
      - Undervoltage lock-out (farrail_uvlo, in the core): a VIN divider against VREF holds
-       ENI low until VIN reaches V_on (1.503 to 1.515 V over the corners, schematic), with
-       72 mV of hysteresis or more. It is biased only while EN is high, draws 1.35 uA at
-       tt_25_1v80, and a missing VREF keeps the regulator off (VOUT under 16 mV with VREF
-       at 0 V). The regulator then wakes as from an EN edge.
+       ENI low until VIN reaches V_on (1.458 to 1.562 V at 3 sigma of 30 samples over the
+       corners), with 73.5 mV of hysteresis or more. It is biased only while EN is high,
+       draws about 1.4 uA at tt_25_1v80, and a missing VREF keeps the regulator off (VOUT
+       under 16 mV with VREF at 0 V, schematic). The regulator then wakes as from an EN
+       edge; the power-up peak is 1.291 V at worst (ff_125_1v98, 0.1 mA, 10 us ramp), under
+       the limit but above the 1.26 V target, because VIN still rises during the wake-up.
      - powerup bench (row powerup_peak: 1, 10 and 100 us ramps, 0.1 and 2 mA, both supply
        ends, every corner); uvlo bench (rows uvlo_on_low and uvlo_on_high at 3 sigma of 30
        samples, uvlo_hysteresis).
@@ -415,7 +417,7 @@ the testbench or run that covers it. Every covering bench named here runs in
      - A glitch at every wake-up.
      - DIP and DIN are parked at VSS by two minimum switches on the inverted internal enable
        (ENIB). The current that the core sinks from VOUT at the enable edge is now 17 uA or
-       less (schematic), and MIL's lowest is -0.24 V or higher.
+       less (schematic), and MIL's lowest is -0.223 V or higher.
      - wake and rewake benches (rows mil_min and rewake_mil_min, at least -0.3 V; figure
        core_sink_peak_ua printed).
    * - Y3
@@ -423,8 +425,9 @@ the testbench or run that covers it. Every covering bench named here runs in
        output, 13.5 mV at mean - 3 sigma, and one seed fired 62 uA on a 1 us line step.
      - The clamp entered the regulation band.
      - A sixth, narrow threshold unit (XKT6, w = 1 um) raises the onset to 83 to 111 mV
-       nominal (a full sixth unit doubled it). The sense copies' drains are not matched to
-       their diode, because the extra threshold alone gives the margin.
+       nominal (schematic; a full sixth unit doubled it), and to 53.0 mV or more at
+       mean - 3 sigma. The sense copies' drains are not matched to their diode, because the
+       extra threshold alone gives the margin.
      - onset bench (row clamp_onset, mean - 3 sigma of 30 samples at 1.98 V, every corner);
        clamp bench (row clamp_pm); model bench (gap_agreement).
    * - Y4
@@ -433,7 +436,7 @@ the testbench or run that covers it. Every covering bench named here runs in
        the antenna rule past about 125 um of chip-level met2.
      - Integration.
      - The EN inverter is l = 1 um on both sides (0.36 nA with EN 0.36 V below VIN at
-       ff_125_1v98, schematic), and a diode_pw2nd_05v5 antenna diode sits on EN inside the
+       ff_125_1v98), and a diode_pw2nd_05v5 antenna diode sits on EN inside the
        core. VIL and VIH run from 0.60 V (ss_-40_1v62, 1.62 V) to 0.78 V (ss_125_1v62,
        1.98 V). The input has no hysteresis, so EN must be driven with clean edges.
      - en bench (row en_current at both supply ends; vil_v and vih_v printed); DRC and LVS
@@ -449,7 +452,8 @@ the testbench or run that covers it. Every covering bench named here runs in
      - Noise 166.8 uV at tt, with the NMOS mirrors carrying 84 %.
      - Stretch margin (budget 150 uV, now 170 uV).
      - The mirrors are not lengthened, because the mirror nodes already use more of the
-       phase budget than planned (X2). The figure stays under the 170 uV budget.
+       phase budget than planned (X2). The figure, 166.8 uV, stays under the 170 uV
+       budget.
      - noise bench (row noise, stretch).
    * - Y7
      - The NMOS diodes XM3 and XM4 sat one slot off their copies' centroid; XM83, XMT4, XMPR5

@@ -191,11 +191,11 @@ VOUT stays below 16 mV at ff_125_1v98 and below 5 mV at ss_-40_1v62, and the reg
 starts. The testbench's figure script then stops with VOUT out of regulation, as it must, so this
 case has no row.
 
-With VREF present, the power-up testbench (row powerup_peak, schematic, nominal) gives a highest
-output of 1.2765 V at ff_125_1v98, 0.1 mA, 10 us ramp to 1.98 V, against the 1.32 V limit and above
-the 1.26 V design target. The overshoot comes from the supply still ramping through the wake-up:
-with 100 us ramps the peak is 1.249 V or less and with 2 mA 1.245 V or less. Before the release
-VOUT stays under 20 mV at every corner.
+With VREF present, the power-up testbench (row powerup_peak, three extracted leaves, from the
+last clean-clone sign-off run) gives a highest output of 1.291 V at ff_125_1v98, 0.1 mA, 10 us ramp
+to 1.98 V, against the 1.32 V limit and above the 1.26 V design target. The overshoot comes from
+the supply still ramping through the wake-up: with 100 us ramps the peak is 1.265 V or less and
+with 2 mA 1.259 V or less. Before the release VOUT stays under 20 mV at every corner (schematic).
 
 At low VIN the VREF side of the pair is cut off (VREF + Vsg is above VIN) while the tap side still
 conducts, so CO follows VIN and UV stays high as soon as the logic works at all. On a 10 us ramp
@@ -204,17 +204,23 @@ at ss_-40_1v62 on a 10 us ramp too, GATE lags VIN by up to 0.8 V near VIN = 1 V,
 pull-up's logic only works from about 0.9 V there, but the pass device is then too weak to lift
 VOUT by more than 17 mV.
 
-The lock-out's thresholds, from the uvlo testbench (VIN ramped at 10 mV/us, schematic, nominal):
+The lock-out's thresholds, from the uvlo testbench (VIN ramped at 2.5 mV/us, three extracted
+leaves, nominal, `signoff sim` at each corner):
 
 | | tt_25_1v80 | ss_-40_1v62 | ss_125_1v62 | ff_-40_1v98 | ff_125_1v98 |
 |---|---|---|---|---|---|
-| V_on (V) | 1.509 | 1.515 | 1.506 | 1.511 | 1.503 |
-| V_off (V) | 1.434 | 1.435 | 1.428 | 1.438 | 1.431 |
-| hysteresis (mV) | 75 | 80 | 77 | 73 | 72 |
+| V_on (V) | 1.510 | 1.516 | 1.507 | 1.513 | 1.504 |
+| V_off (V) | 1.433 | 1.433 | 1.429 | 1.436 | 1.430 |
+| hysteresis (mV) | 77 | 83 | 77 | 77 | 74 |
 
-Over 30 mismatch samples V_on stays within 1.40 to 1.58 V at mean +- 3 sigma (rows uvlo_on_low
-and uvlo_on_high, figures in the table below the headroom table). Below V_off the regulator shuts
-down and restarts as from an EN edge, so a supply dip under V_off drops the output.
+At 10 mV/us the extracted core reads V_on 15 to 19 mV higher and V_off as much lower, because the
+comparator's 0.1 uA tail lags the ramp by about 2 us (design notes); the schematic does not show
+that lag, so the testbench ramps four times slower.
+
+Over 30 mismatch samples at every corner V_on stays within 1.458 V (mean - 3 sigma, ff_125_1v98)
+and 1.562 V (mean + 3 sigma, ss_-40_1v62), inside the 1.40 to 1.58 V window (rows uvlo_on_low and
+uvlo_on_high, last clean-clone sign-off run). Below V_off the regulator shuts down and restarts as
+from an EN edge, so a supply dip under V_off drops the output.
 
 Headroom of the lock-out's devices at VIN = 1.5 V, just below V_on (the cell alone at its
 operating point, schematic, nominal, VREF = 0.6 V, run with ngspice's model check on):
@@ -277,11 +283,13 @@ every corner (table below).
 | VIN = 1.98 V | 91.3 | 83.0 | 96.3 | 84.5 | 98.2 |
 
 The higher supply binds, because the sense copies' drains sit at CK, near VIN, and their output
-conductance raises their current with VIN. Over 30 mismatch samples at ff_-40_1v98 and 1.98 V the
-onset is 84.6 +- 10.6 mV, 52.8 mV at mean - 3 sigma. The clamp's own loop keeps at least 66.4 deg
-(ff_-40_1v98, 0.1 mA sourced, 1.98 V, schematic), and the model bench's rows still hold
-(gap_agreement at most 5.1 %, cdr_undershoot 162.8 mV at ss_125_1v62, schematic). The sense
-copies' drains were not matched to their diode in this revision.
+conductance raises their current with VIN. Over 30 mismatch samples at 1.98 V the onset is
+53.0 mV or more at mean - 3 sigma, lowest at ff_-40_1v98 (row clamp_onset, three extracted leaves,
+last clean-clone sign-off run). The clamp's own loop keeps at least 54.6 deg (row clamp_pm,
+ff_125_1v98, 0.1 mA sourced, 1.98 V), and the model bench's rows still hold (gap_agreement at most
+5.5 %, cdr_undershoot 167.1 mV at ss_125_1v62), from the same run. The sense copies' drains were
+not matched to their diode in this revision, because the sixth threshold unit alone gives the
+margin.
 
 ## The nulling device
 
@@ -677,7 +685,7 @@ there. Without it the ring reached VSS only through the substrate.
 top-level wiring and runs the load step on it. The extracted wiring totals 1,545 fF over every net
 of the macro, and the undershoot is 92.9 to 151.5 mV over the five corners, worst at ss_125_1v62.
 With the same leaves joined by the schematic's top cell (signoff/farrail.toml, no top-level
-wiring) the same row reads 151.2 mV there, and with only the pass device extracted (signoff/pass.toml)
+wiring) the same row reads 151.5 mV there, and with only the pass device extracted (signoff/pass.toml)
 149.8 mV.
 
 ## The model
