@@ -138,7 +138,6 @@ proc riser {net x from to} {
 }
 
 
-
 # ---- Tier 1: the PBIAS-gated row, the PMOS mirror and the clamp's PMOS, in one VIN well
 puts "farrail_core: PBIAS row, PMOS mirror, clamp"
 

@@ -6,11 +6,6 @@ load farrail_div
 box values 0 0 0 0
 source [file join [file dirname [info script]] draw.tcl]
 
-
-
-
-
-
 # ---- Units: ten res_high_po_2p85 of l = 29 in one row, in the generator's own guard ring
 puts "farrail_div: units"
 

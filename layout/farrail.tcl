@@ -27,9 +27,6 @@ proc um {value} {
     return [expr {$value / double($::per_um)}]
 }
 
-
-
-
 # Return a leaf's bounding box in um
 proc bounds {cell} {
     load $cell

@@ -6,13 +6,6 @@ load farrail_pass
 box values 0 0 0 0
 source [file join [file dirname [info script]] draw.tcl]
 
-
-
-
-
-
-
-
 # ---- Array: two rows of 54 fingers, w = 5, l = 0.25
 puts "farrail_pass: array"
 

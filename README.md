@@ -115,6 +115,8 @@ uvlo_on_low, uvlo_on_high and uvlo_hysteresis (the lock-out's thresholds), clamp
 and rewake_mil_min (the Miller node at the enable edge) and en_current (EN driven 0.36 V below
 VIN). The power-up peak, 1.291 V at ff_125_1v98 with a 10 us ramp and 0.1 mA, meets its 1.32 V
 limit but not the design's 1.26 V target, because VIN is still rising while the regulator wakes.
+The crossing corners (`make crossings`, doc/crossings.md, outside CI, every leaf extracted) miss
+nothing but pm_60.
 
 ## The layout
 

@@ -3,7 +3,7 @@
 
 The sign-off corners pair each end of the process with the supply end that is hardest for it. The crossing corners below pair it with the other end of the supply, or pair the devices of one end with the resistors and capacitors of the other. The specification asks for each block's shortest bench to be run once at these crossings, outside CI, before the corners count as closed. The reason for each crossing's temperature and supply is given beside its corner in benches/crossings.toml.
 
-This record was made by `make crossings` on 2026-12-25 from the corners of benches/crossings.toml. Every figure comes from ngspice through `signoff sim`, and signoff's own lines name these sources: "Schematic of farrail_pass, farrail_div", "Schematic of farrail_div, farrail_pass". Each bench ran once with the fixed seed and no mismatch samples, at the loads and supply ends that its rows name (shown under Conditions) and otherwise at the crossing's own supply and the bench's own load. Because dc runs with `--samples 0`, signoff leaves out the rows that are defined with samples, so dc shows figures with no row judged. The windows bench runs on the schematic, because it probes the error amplifier's devices by name, and judges no row. The verdict lines are signoff's own, copied as it printed them. You can find each run's deck and logs in build/signoff/crossings.
+This record was made by `make crossings` on 2026-12-25 from the corners of benches/crossings.toml. Every figure comes from ngspice through `signoff sim`, and signoff's own lines name these sources: "Configured netlists", "Schematic of farrail_div, farrail_pass". Each bench ran once with the fixed seed and no mismatch samples, at the loads and supply ends that its rows name (shown under Conditions) and otherwise at the crossing's own supply and the bench's own load. Because dc, uvlo and onset run with `--samples 0`, signoff leaves out the rows that are defined with samples, so those benches show figures with no such row judged. The windows bench runs on the schematic, because it probes the error amplifier's devices by name, and judges no row. The verdict lines are signoff's own, copied as it printed them. You can find each run's deck and logs in build/signoff/crossings.
 
 ## Summary
 
@@ -22,39 +22,63 @@ Slow devices (ss) at -40 C and 1.98 V, resistors and capacitors high.
 
 | Bench | Conditions | Figures |
 |---|---|---|
-| dc | | vout_min=1.2005, vout_max=1.2021, load_reg_mv_ma=0.82483 |
-| ac | iload=0.1m vdd=1.62 | pm_deg=60.718, ugf_hz=8.5815e+05, gm_db=21.283, p2_hz=1.4225e+06, phase_10meg_deg=-221.42, dc_gain_db=67.718, psrr_100k_db=19.505 |
-| ac | iload=0.1m vdd=1.98 | pm_deg=58.267, ugf_hz=9.3308e+05, gm_db=20.958, p2_hz=1.4192e+06, phase_10meg_deg=-218.39, dc_gain_db=69.797, psrr_100k_db=20.409 |
-| ac | iload=2m vdd=1.62 | pm_deg=79.823, ugf_hz=9.4668e+05, gm_db=22.842, p2_hz=4.2312e+06, phase_10meg_deg=-188, dc_gain_db=68.497, psrr_100k_db=19.472 |
-| ac | iload=2m vdd=1.98 | pm_deg=79.131, ugf_hz=1.0562e+06, gm_db=22.415, p2_hz=4.4259e+06, phase_10meg_deg=-184.28, dc_gain_db=72.958, psrr_100k_db=20.422 |
-| step | | undershoot_mv=99.18, settle_us=0.3629 |
-| wake | | t_wake_us=1.6237, vout_peak_v=1.201, slew_v_us=6.6793 |
-| rewake | iload=0.1m | t_wake_us=0.95542, vout_peak_v=1.2102, slew_v_us=1.3143 |
-| rewake | iload=2m | t_wake_us=1.7623, vout_peak_v=1.2005, slew_v_us=1.3863 |
-| pd | | ipd_ua=0.0002485 |
-| tran | | vout_err_pct=0.16317 |
-| clamp | iload=-0.1m vdd=1.62 | pm_deg=66.674, ugf_hz=1.8968e+06, gm_db=15.399, p2_hz=3.5974e+06, phase_10meg_deg=-200.34, dc_gain_db=36.903, vout_op_v=1.286 |
-| clamp | iload=-0.1m vdd=1.98 | pm_deg=62.338, ugf_hz=2.2484e+06, gm_db=14.134, p2_hz=3.6392e+06, phase_10meg_deg=-198.46, dc_gain_db=38.468, vout_op_v=1.269 |
-| clamp | iload=-0.4m vdd=1.62 | pm_deg=87.546, ugf_hz=9.36e+05, gm_db=27.046, p2_hz=7.4908e+06, phase_10meg_deg=-149.39, dc_gain_db=27.132, vout_op_v=1.4253 |
-| clamp | iload=-0.4m vdd=1.98 | pm_deg=83.321, ugf_hz=1.4328e+06, gm_db=23.487, p2_hz=7.3743e+06, phase_10meg_deg=-150.24, dc_gain_db=30.731, vout_op_v=1.3761 |
-| windows | | vdsat_tail=0.12486, vdsat_down=0.1123, vdsat_up=0.13294, vdsat_sink_0m1=0.14692, vdsat_sink_2m=0.2719, vdsat_pair_1v62=0.12971, vdsat_pair_1v98=0.12805, i_div_ua=39.482, i_min_ua=140.89, vsg_pass_2m_1v62=1.2078, vsg_pass_min_1v62=1.0389, gate_low_1v62=0.41219, gate_high_1v62=0.58115, vsg_in_1v62=0.7808, window1_1v62=0.11434, window2_1v62=0.90591, window3_1v62=0.24989, window5_1v62=0.54687, vsg_pass_2m_1v98=1.1987, vsg_pass_min_1v98=1.0301, gate_low_1v98=0.78134, gate_high_1v98=0.94986, vsg_in_1v98=0.84172, window1_1v98=0.41342, window2_1v98=0.8972, window3_1v98=0.61904, window5_1v98=0.60945, vsg10_0m1=0.54246, window4_0m1=0.51062, vout_hold_0m1=0.68938 and 35 more |
+| dc | | vout_min=1.2005, vout_max=1.2021, load_reg_mv_ma=0.82013 |
+| ac | iload=0.1m vdd=1.62 | pm_deg=61, ugf_hz=8.582e+05, gm_db=21.311, p2_hz=1.4366e+06, phase_10meg_deg=-221.49, dc_gain_db=67.626, psrr_100k_db=19.507 |
+| ac | iload=0.1m vdd=1.98 | pm_deg=58.788, ugf_hz=9.3465e+05, gm_db=21.054, p2_hz=1.4469e+06, phase_10meg_deg=-218.11, dc_gain_db=69.562, psrr_100k_db=20.404 |
+| ac | iload=2m vdd=1.62 | pm_deg=79.819, ugf_hz=9.41e+05, gm_db=22.812, p2_hz=4.2099e+06, phase_10meg_deg=-188.55, dc_gain_db=67.502, psrr_100k_db=19.444 |
+| ac | iload=2m vdd=1.98 | pm_deg=79.128, ugf_hz=1.0504e+06, gm_db=22.358, p2_hz=4.4086e+06, phase_10meg_deg=-184.82, dc_gain_db=71.809, psrr_100k_db=20.398 |
+| step | | undershoot_mv=97.852, settle_us=0.36282 |
+| wake | | t_wake_us=2.0557, vout_peak_v=1.2273, slew_v_us=1.3914, mil_min_v=-0.24668, core_sink_peak_ua=14.368 |
+| wake | iload=0.1m | t_wake_us=2.1773, vout_peak_v=1.2491, slew_v_us=1.4529, mil_min_v=-0.24901, core_sink_peak_ua=14.363 |
+| wake | iload=2m | t_wake_us=1.9852, vout_peak_v=1.223, slew_v_us=1.38, mil_min_v=-0.24628, core_sink_peak_ua=14.368 |
+| rewake | iload=0.1m | t_wake_us=1.4294, vout_peak_v=1.2421, slew_v_us=1.3607, mil_min_v=0.49622, core_sink_peak_ua=12.447 |
+| rewake | iload=2m | t_wake_us=1.9246, vout_peak_v=1.2222, slew_v_us=1.38, mil_min_v=-0.24563, core_sink_peak_ua=11.74 |
+| pd | | ipd_ua=0.00049673 |
+| tran | | vout_err_pct=0.1635 |
+| clamp | iload=-0.1m vdd=1.62 | pm_deg=69.747, ugf_hz=1.6648e+06, gm_db=16.792, p2_hz=3.5903e+06, phase_10meg_deg=-199.4, dc_gain_db=35.762, vout_op_v=1.3231 |
+| clamp | iload=-0.1m vdd=1.98 | pm_deg=64.994, ugf_hz=2.0338e+06, gm_db=15.235, p2_hz=3.6251e+06, phase_10meg_deg=-197.82, dc_gain_db=37.578, vout_op_v=1.3016 |
+| clamp | iload=-0.4m vdd=1.62 | pm_deg=94.901, ugf_hz=3.7842e+05, gm_db=35.535, p2_hz=9.2953e+06, phase_10meg_deg=-138.38, dc_gain_db=19.539, vout_op_v=1.5293 |
+| clamp | iload=-0.4m vdd=1.98 | pm_deg=88.102, ugf_hz=9.1002e+05, gm_db=28.078, p2_hz=7.9729e+06, phase_10meg_deg=-145.95, dc_gain_db=26.907, vout_op_v=1.4373 |
+| windows | | vdsat_tail=0.12486, vdsat_down=0.1123, vdsat_up=0.13294, vdsat_sink_0m1=0.14692, vdsat_sink_2m=0.2719, vdsat_pair_1v62=0.12971, vdsat_pair_1v98=0.12805, i_div_ua=39.482, i_min_ua=140.89, vsg_pass_2m_1v62=1.2067, vsg_pass_min_1v62=1.0378, gate_low_1v62=0.41328, gate_high_1v62=0.58221, vsg_in_1v62=0.7808, window1_1v62=0.11434, window2_1v62=0.90484, window3_1v62=0.25098, window5_1v62=0.54687, vsg_pass_2m_1v98=1.1963, vsg_pass_min_1v98=1.0287, gate_low_1v98=0.78368, gate_high_1v98=0.95125, vsg_in_1v98=0.84172, window1_1v98=0.41342, window2_1v98=0.89581, window3_1v98=0.62137, window5_1v98=0.60945, vsg10_0m1=0.54246, window4_0m1=0.51062, vout_hold_0m1=0.68938 and 35 more |
+| uvlo | | von_v=1.5158, voff_v=1.4326, hysteresis_mv=83.249 |
+| powerup | iload=0.1m ramp=1u vdd=1.62 | vout_peak_v=1.2452, vin_release_v=1.62, vout_held_v=0.116 |
+| powerup | iload=0.1m ramp=1u vdd=1.98 | vout_peak_v=1.2493, vin_release_v=1.98, vout_held_v=0.11984 |
+| powerup | iload=0.1m ramp=10u vdd=1.62 | vout_peak_v=1.2453, vin_release_v=1.62, vout_held_v=0.028683 |
+| powerup | iload=0.1m ramp=10u vdd=1.98 | vout_peak_v=1.273, vin_release_v=1.6842, vout_held_v=0.035263 |
+| powerup | iload=0.1m ramp=100u vdd=1.62 | vout_peak_v=1.2467, vin_release_v=1.5427, vout_held_v=0.0014204 |
+| powerup | iload=0.1m ramp=100u vdd=1.98 | vout_peak_v=1.2475, vin_release_v=1.5479, vout_held_v=0.0018709 |
+| powerup | iload=2m ramp=1u vdd=1.62 | vout_peak_v=1.2186, vin_release_v=1.62, vout_held_v=0.05091 |
+| powerup | iload=2m ramp=1u vdd=1.98 | vout_peak_v=1.2237, vin_release_v=1.98, vout_held_v=0.056451 |
+| powerup | iload=2m ramp=10u vdd=1.62 | vout_peak_v=1.2187, vin_release_v=1.62, vout_held_v=0.0065213 |
+| powerup | iload=2m ramp=10u vdd=1.98 | vout_peak_v=1.2346, vin_release_v=1.6843, vout_held_v=0.0084961 |
+| powerup | iload=2m ramp=100u vdd=1.62 | vout_peak_v=1.2196, vin_release_v=1.5427, vout_held_v=0.00024168 |
+| powerup | iload=2m ramp=100u vdd=1.98 | vout_peak_v=1.2203, vin_release_v=1.5479, vout_held_v=0.0003202 |
+| onset | | onset_mv=83.429, vout_settled_v=1.2021 |
+| en | vdd=1.62 | vil_v=0.60385, vih_v=0.60737, ien_ua=0 |
+| en | vdd=1.98 | vil_v=0.75289, vih_v=0.75719, ien_ua=0 |
 
 | Bench | Verdict |
 |---|---|
 | dc | no row judged |
-| ac | row pm, met on the schematic: 58.26651 deg (at least 50) at ss_-40_1v98 iload=0.1m vdd=1.98; 4 values from 58.267 to 79.823 |
-| ac | row pm_60, missed on the schematic: 58.26651 deg (at least 60) at ss_-40_1v98 iload=0.1m vdd=1.98; 4 values from 58.267 to 79.823, 1 outside |
-| ac | row psrr, met on the schematic: 19.47165 dB (at least 16) at ss_-40_1v98 iload=2m vdd=1.62; 2 values from 19.472 to 20.422 |
-| step | row undershoot, met on the schematic: 99.18042 mV (at most 180) at ss_-40_1v98 |
-| wake | row wake_time, met on the schematic: 1.623748 us (at most 5) at ss_-40_1v98 |
-| wake | row wake_peak, met on the schematic: 1.200993 V (at most 1.32) at ss_-40_1v98 |
-| rewake | row rewake_time, met on the schematic: 1.762316 us (at most 5) at ss_-40_1v98 iload=2m; 2 values from 0.95542 to 1.7623 |
-| rewake | row rewake_peak, met on the schematic: 1.210215 V (at most 1.32) at ss_-40_1v98 iload=0.1m; 2 values from 1.2005 to 1.2102 |
-| pd | row ipd, met on the schematic: 0.0002484995 uA (at most 2) at ss_-40_1v98 |
-| tran | row function_tt, met on the schematic: 0.1631665 % (at most 3) at ss_-40_1v98 |
-| tran | row function, met on the schematic: 0.1631665 % (at most 3) at ss_-40_1v98 |
-| clamp | row clamp_pm, met on the schematic: 62.33814 deg (at least 45) at ss_-40_1v98 iload=-0.1m vdd=1.98; 4 values from 62.338 to 87.546 |
+| ac | row pm, met: 58.78773 deg (at least 50) at ss_-40_1v98 iload=0.1m vdd=1.98; 4 values from 58.788 to 79.819 |
+| ac | row pm_60, missed: 58.78773 deg (at least 60) at ss_-40_1v98 iload=0.1m vdd=1.98; 4 values from 58.788 to 79.819, 1 outside |
+| ac | row psrr, met: 19.44431 dB (at least 16) at ss_-40_1v98 iload=2m vdd=1.62; 2 values from 19.444 to 20.398 |
+| step | row undershoot, met: 97.85217 mV (at most 180) at ss_-40_1v98 |
+| wake | row wake_time, met: 2.055697 us (at most 5) at ss_-40_1v98 |
+| wake | row wake_peak, met: 1.227287 V (at most 1.32) at ss_-40_1v98 |
+| wake | row mil_min, met: -0.2490143 V (at least -0.3) at ss_-40_1v98 iload=0.1m; 2 values from -0.24901 to -0.24628 |
+| rewake | row rewake_time, met: 1.924578 us (at most 5) at ss_-40_1v98 iload=2m; 2 values from 1.4294 to 1.9246 |
+| rewake | row rewake_mil_min, met: -0.2456314 V (at least -0.3) at ss_-40_1v98 iload=2m; 2 values from -0.24563 to 0.49622 |
+| rewake | row rewake_peak, met: 1.242057 V (at most 1.32) at ss_-40_1v98 iload=0.1m; 2 values from 1.2222 to 1.2421 |
+| pd | row ipd, met: 0.0004967278 uA (at most 2) at ss_-40_1v98 |
+| tran | row function_tt, met: 0.163502 % (at most 3) at ss_-40_1v98 |
+| tran | row function, met: 0.163502 % (at most 3) at ss_-40_1v98 |
+| clamp | row clamp_pm, met: 64.99394 deg (at least 45) at ss_-40_1v98 iload=-0.1m vdd=1.98; 4 values from 64.994 to 94.901 |
 | windows | no row judged |
+| uvlo | row uvlo_hysteresis, met: 83.2485 mV (at least 30) at ss_-40_1v98 |
+| powerup | row powerup_peak, met: 1.272996 V (at most 1.32) at ss_-40_1v98 iload=0.1m ramp=10u vdd=1.98; 12 values from 1.2186 to 1.273 |
+| onset | no row judged |
+| en | row en_current, met: 0 uA (at most 1) at ss_-40_1v98 vdd=1.62; 2 values from 0 to 0 |
 
 ## ff_125_1v62
 
@@ -62,39 +86,63 @@ Fast devices (ff) at 125 C and 1.62 V, resistors and capacitors low.
 
 | Bench | Conditions | Figures |
 |---|---|---|
-| dc | | vout_min=1.2015, vout_max=1.2047, load_reg_mv_ma=1.6719 |
-| ac | iload=0.1m vdd=1.62 | pm_deg=57.554, ugf_hz=7.7608e+05, gm_db=17.593, p2_hz=1.1295e+06, phase_10meg_deg=-255.12, dc_gain_db=61.015, psrr_100k_db=18.734 |
-| ac | iload=0.1m vdd=1.98 | pm_deg=55.824, ugf_hz=8.1997e+05, gm_db=17.324, p2_hz=1.1291e+06, phase_10meg_deg=-252.29, dc_gain_db=62.627, psrr_100k_db=19.334 |
-| ac | iload=2m vdd=1.62 | pm_deg=78.465, ugf_hz=8.7187e+05, gm_db=21.298, p2_hz=3.4272e+06, phase_10meg_deg=-205.77, dc_gain_db=63.198, psrr_100k_db=18.745 |
-| ac | iload=2m vdd=1.98 | pm_deg=77.932, ugf_hz=9.3925e+05, gm_db=21.034, p2_hz=3.5392e+06, phase_10meg_deg=-202.73, dc_gain_db=66.491, psrr_100k_db=19.388 |
-| step | | undershoot_mv=149.72, settle_us=0.46832 |
-| wake | | t_wake_us=1.0998, vout_peak_v=1.2025, slew_v_us=1.8213 |
-| rewake | iload=0.1m | t_wake_us=0.71505, vout_peak_v=1.2185, slew_v_us=1.4797 |
-| rewake | iload=2m | t_wake_us=1.3597, vout_peak_v=1.2015, slew_v_us=1.7703 |
-| pd | | ipd_ua=0.11318 |
-| tran | | vout_err_pct=0.38078 |
-| clamp | iload=-0.1m vdd=1.62 | pm_deg=55.941, ugf_hz=1.8389e+06, gm_db=12.186, p2_hz=2.4167e+06, phase_10meg_deg=-233.63, dc_gain_db=34.023, vout_op_v=1.2944 |
-| clamp | iload=-0.1m vdd=1.98 | pm_deg=52.492, ugf_hz=2.0214e+06, gm_db=11.448, p2_hz=2.4218e+06, phase_10meg_deg=-232, dc_gain_db=34.964, vout_op_v=1.282 |
-| clamp | iload=-0.4m vdd=1.62 | pm_deg=82.238, ugf_hz=1.3389e+06, gm_db=20.802, p2_hz=5.785e+06, phase_10meg_deg=-166.68, dc_gain_db=27.848, vout_op_v=1.4424 |
-| clamp | iload=-0.4m vdd=1.98 | pm_deg=79.452, ugf_hz=1.6093e+06, gm_db=19.53, p2_hz=5.6931e+06, phase_10meg_deg=-167.29, dc_gain_db=29.403, vout_op_v=1.4115 |
-| windows | | vdsat_tail=0.15669, vdsat_down=0.1577, vdsat_up=0.167, vdsat_sink_0m1=0.18196, vdsat_sink_2m=0.35456, vdsat_pair_1v62=0.16849, vdsat_pair_1v98=0.16702, i_div_ua=47.977, i_min_ua=149.47, vsg_pass_2m_1v62=0.86775, vsg_pass_min_1v62=0.62597, gate_low_1v62=0.75225, gate_high_1v62=0.99403, vsg_in_1v62=0.41319, window1_1v62=0.45012, window2_1v62=0.45897, window3_1v62=0.54455, window5_1v62=0.26017, vsg_pass_2m_1v98=0.85303, vsg_pass_min_1v98=0.61092, gate_low_1v98=1.127, gate_high_1v98=1.3691, vsg_in_1v98=0.47132, window1_1v98=0.75199, window2_1v98=0.44392, window3_1v98=0.91927, window5_1v98=0.31977, vsg10_0m1=0.090553, window4_0m1=0.92748, vout_hold_0m1=0.27252 and 35 more |
+| dc | | vout_min=1.2016, vout_max=1.2047, load_reg_mv_ma=1.6468 |
+| ac | iload=0.1m vdd=1.62 | pm_deg=57.355, ugf_hz=7.8272e+05, gm_db=17.529, p2_hz=1.1314e+06, phase_10meg_deg=-255.19, dc_gain_db=62.659, psrr_100k_db=18.849 |
+| ac | iload=0.1m vdd=1.98 | pm_deg=55.806, ugf_hz=8.2605e+05, gm_db=17.277, p2_hz=1.1365e+06, phase_10meg_deg=-252.48, dc_gain_db=64.075, psrr_100k_db=19.427 |
+| ac | iload=2m vdd=1.62 | pm_deg=78.412, ugf_hz=8.7403e+05, gm_db=21.243, p2_hz=3.4237e+06, phase_10meg_deg=-206.1, dc_gain_db=64.015, psrr_100k_db=18.801 |
+| ac | iload=2m vdd=1.98 | pm_deg=77.88, ugf_hz=9.4213e+05, gm_db=20.967, p2_hz=3.5393e+06, phase_10meg_deg=-203.05, dc_gain_db=67.687, psrr_100k_db=19.45 |
+| step | | undershoot_mv=148.45, settle_us=0.46481 |
+| wake | | t_wake_us=1.5737, vout_peak_v=1.2107, slew_v_us=1.8554, mil_min_v=-0.015519, core_sink_peak_ua=13.817 |
+| wake | iload=0.1m | t_wake_us=1.8466, vout_peak_v=1.2526, slew_v_us=1.942, mil_min_v=-0.016693, core_sink_peak_ua=13.786 |
+| wake | iload=2m | t_wake_us=1.6159, vout_peak_v=1.2028, slew_v_us=1.7744, mil_min_v=-0.015179, core_sink_peak_ua=13.824 |
+| rewake | iload=0.1m | t_wake_us=1.4323, vout_peak_v=1.2505, slew_v_us=1.7044, mil_min_v=0.58371, core_sink_peak_ua=12.543 |
+| rewake | iload=2m | t_wake_us=1.611, vout_peak_v=1.2045, slew_v_us=1.7744, mil_min_v=-0.01538, core_sink_peak_ua=12.432 |
+| pd | | ipd_ua=0.10242 |
+| tran | | vout_err_pct=0.3856 |
+| clamp | iload=-0.1m vdd=1.62 | pm_deg=58.209, ugf_hz=1.7074e+06, gm_db=13.12, p2_hz=2.3996e+06, phase_10meg_deg=-231.71, dc_gain_db=33.401, vout_op_v=1.3339 |
+| clamp | iload=-0.1m vdd=1.98 | pm_deg=54.575, ugf_hz=1.8926e+06, gm_db=12.289, p2_hz=2.4014e+06, phase_10meg_deg=-230.3, dc_gain_db=34.414, vout_op_v=1.3192 |
+| clamp | iload=-0.4m vdd=1.62 | pm_deg=86.403, ugf_hz=1.0099e+06, gm_db=23.414, p2_hz=6.4267e+06, phase_10meg_deg=-160.35, dc_gain_db=25.494, vout_op_v=1.5059 |
+| clamp | iload=-0.4m vdd=1.98 | pm_deg=83.209, ugf_hz=1.2943e+06, gm_db=21.747, p2_hz=6.1252e+06, phase_10meg_deg=-162.5, dc_gain_db=27.589, vout_op_v=1.4658 |
+| windows | | vdsat_tail=0.15669, vdsat_down=0.1577, vdsat_up=0.167, vdsat_sink_0m1=0.18196, vdsat_sink_2m=0.35456, vdsat_pair_1v62=0.16849, vdsat_pair_1v98=0.16702, i_div_ua=47.977, i_min_ua=149.47, vsg_pass_2m_1v62=0.86102, vsg_pass_min_1v62=0.62269, gate_low_1v62=0.75898, gate_high_1v62=0.99731, vsg_in_1v62=0.41319, window1_1v62=0.45012, window2_1v62=0.45569, window3_1v62=0.55128, window5_1v62=0.26017, vsg_pass_2m_1v98=0.84805, vsg_pass_min_1v98=0.61123, gate_low_1v98=1.132, gate_high_1v98=1.3688, vsg_in_1v98=0.47132, window1_1v98=0.75199, window2_1v98=0.44423, window3_1v98=0.92425, window5_1v98=0.31977, vsg10_0m1=0.090553, window4_0m1=0.92748, vout_hold_0m1=0.27252 and 35 more |
+| uvlo | | von_v=1.504, voff_v=1.4304, hysteresis_mv=73.537 |
+| powerup | iload=0.1m ramp=1u vdd=1.62 | vout_peak_v=1.2547, vin_release_v=1.62, vout_held_v=0.020299 |
+| powerup | iload=0.1m ramp=1u vdd=1.98 | vout_peak_v=1.2613, vin_release_v=1.98, vout_held_v=0.0233 |
+| powerup | iload=0.1m ramp=10u vdd=1.62 | vout_peak_v=1.2553, vin_release_v=1.6141, vout_held_v=0.0044919 |
+| powerup | iload=0.1m ramp=10u vdd=1.98 | vout_peak_v=1.2907, vin_release_v=1.6312, vout_held_v=0.0051415 |
+| powerup | iload=0.1m ramp=100u vdd=1.62 | vout_peak_v=1.2485, vin_release_v=1.5213, vout_held_v=0.00068655 |
+| powerup | iload=0.1m ramp=100u vdd=1.98 | vout_peak_v=1.257, vin_release_v=1.5248, vout_held_v=0.0008401 |
+| powerup | iload=2m ramp=1u vdd=1.62 | vout_peak_v=1.2055, vin_release_v=1.62, vout_held_v=0.0054173 |
+| powerup | iload=2m ramp=1u vdd=1.98 | vout_peak_v=1.213, vin_release_v=1.98, vout_held_v=0.0064061 |
+| powerup | iload=2m ramp=10u vdd=1.62 | vout_peak_v=1.2062, vin_release_v=1.6143, vout_held_v=0.00084833 |
+| powerup | iload=2m ramp=10u vdd=1.98 | vout_peak_v=1.238, vin_release_v=1.6314, vout_held_v=0.0009904 |
+| powerup | iload=2m ramp=100u vdd=1.62 | vout_peak_v=1.2046, vin_release_v=1.5213, vout_held_v=0.00012051 |
+| powerup | iload=2m ramp=100u vdd=1.98 | vout_peak_v=1.2071, vin_release_v=1.5248, vout_held_v=0.00014773 |
+| onset | | onset_mv=110.4, vout_settled_v=1.2047 |
+| en | vdd=1.62 | vil_v=0.6403, vih_v=0.64381, ien_ua=0.00035797 |
+| en | vdd=1.98 | vil_v=0.77269, vih_v=0.77698, ien_ua=0.00036042 |
 
 | Bench | Verdict |
 |---|---|
 | dc | no row judged |
-| ac | row pm, met on the schematic: 55.82435 deg (at least 50) at ff_125_1v62 iload=0.1m vdd=1.98; 4 values from 55.824 to 78.465 |
-| ac | row pm_60, missed on the schematic: 55.82435 deg (at least 60) at ff_125_1v62 iload=0.1m vdd=1.98; 4 values from 55.824 to 78.465, 2 outside |
-| ac | row psrr, met on the schematic: 18.74476 dB (at least 16) at ff_125_1v62 iload=2m vdd=1.62; 2 values from 18.745 to 19.388 |
-| step | row undershoot, met on the schematic: 149.7234 mV (at most 180) at ff_125_1v62 |
-| wake | row wake_time, met on the schematic: 1.099815 us (at most 5) at ff_125_1v62 |
-| wake | row wake_peak, met on the schematic: 1.202481 V (at most 1.32) at ff_125_1v62 |
-| rewake | row rewake_time, met on the schematic: 1.359708 us (at most 5) at ff_125_1v62 iload=2m; 2 values from 0.71505 to 1.3597 |
-| rewake | row rewake_peak, met on the schematic: 1.218546 V (at most 1.32) at ff_125_1v62 iload=0.1m; 2 values from 1.2015 to 1.2185 |
-| pd | row ipd, met on the schematic: 0.1131809 uA (at most 2) at ff_125_1v62 |
-| tran | row function_tt, met on the schematic: 0.3807789 % (at most 3) at ff_125_1v62 |
-| tran | row function, met on the schematic: 0.3807789 % (at most 3) at ff_125_1v62 |
-| clamp | row clamp_pm, met on the schematic: 52.49231 deg (at least 45) at ff_125_1v62 iload=-0.1m vdd=1.98; 4 values from 52.492 to 82.238 |
+| ac | row pm, met: 55.80601 deg (at least 50) at ff_125_1v62 iload=0.1m vdd=1.98; 4 values from 55.806 to 78.412 |
+| ac | row pm_60, missed: 55.80601 deg (at least 60) at ff_125_1v62 iload=0.1m vdd=1.98; 4 values from 55.806 to 78.412, 2 outside |
+| ac | row psrr, met: 18.80091 dB (at least 16) at ff_125_1v62 iload=2m vdd=1.62; 2 values from 18.801 to 19.45 |
+| step | row undershoot, met: 148.4478 mV (at most 180) at ff_125_1v62 |
+| wake | row wake_time, met: 1.573685 us (at most 5) at ff_125_1v62 |
+| wake | row wake_peak, met: 1.210737 V (at most 1.32) at ff_125_1v62 |
+| wake | row mil_min, met: -0.01669308 V (at least -0.3) at ff_125_1v62 iload=0.1m; 2 values from -0.016693 to -0.015179 |
+| rewake | row rewake_time, met: 1.611014 us (at most 5) at ff_125_1v62 iload=2m; 2 values from 1.4323 to 1.611 |
+| rewake | row rewake_mil_min, met: -0.01538013 V (at least -0.3) at ff_125_1v62 iload=2m; 2 values from -0.01538 to 0.58371 |
+| rewake | row rewake_peak, met: 1.250521 V (at most 1.32) at ff_125_1v62 iload=0.1m; 2 values from 1.2045 to 1.2505 |
+| pd | row ipd, met: 0.1024175 uA (at most 2) at ff_125_1v62 |
+| tran | row function_tt, met: 0.3856005 % (at most 3) at ff_125_1v62 |
+| tran | row function, met: 0.3856005 % (at most 3) at ff_125_1v62 |
+| clamp | row clamp_pm, met: 54.57485 deg (at least 45) at ff_125_1v62 iload=-0.1m vdd=1.98; 4 values from 54.575 to 86.403 |
 | windows | no row judged |
+| uvlo | row uvlo_hysteresis, met: 73.53716 mV (at least 30) at ff_125_1v62 |
+| powerup | row powerup_peak, met: 1.290687 V (at most 1.32) at ff_125_1v62 iload=0.1m ramp=10u vdd=1.98; 12 values from 1.2046 to 1.2907 |
+| onset | no row judged |
+| en | row en_current, met: 0.0003604164 uA (at most 1) at ff_125_1v62 vdd=1.98; 2 values from 0.00035797 to 0.00036042 |
 
 ## ss_-40_1v62_rclow
 
@@ -102,39 +150,63 @@ Slow devices (ss) at -40 C and 1.62 V, resistors and capacitors low.
 
 | Bench | Conditions | Figures |
 |---|---|---|
-| dc | | vout_min=1.2005, vout_max=1.2023, load_reg_mv_ma=0.95881 |
-| ac | iload=0.1m vdd=1.62 | pm_deg=60.445, ugf_hz=1.0908e+06, gm_db=19.326, p2_hz=1.7656e+06, phase_10meg_deg=-218.9, dc_gain_db=67.192, psrr_100k_db=21.446 |
-| ac | iload=0.1m vdd=1.98 | pm_deg=57.996, ugf_hz=1.1878e+06, gm_db=18.942, p2_hz=1.7682e+06, phase_10meg_deg=-216.11, dc_gain_db=69.21, psrr_100k_db=22.352 |
-| ac | iload=2m vdd=1.62 | pm_deg=78.356, ugf_hz=1.1941e+06, gm_db=21.827, p2_hz=4.6592e+06, phase_10meg_deg=-180.09, dc_gain_db=68.347, psrr_100k_db=21.392 |
-| ac | iload=2m vdd=1.98 | pm_deg=77.577, ugf_hz=1.3324e+06, gm_db=21.418, p2_hz=4.8737e+06, phase_10meg_deg=-176.6, dc_gain_db=72.78, psrr_100k_db=22.347 |
-| step | | undershoot_mv=95.548, settle_us=0.31599 |
-| wake | | t_wake_us=1.3885, vout_peak_v=1.2011, slew_v_us=1.6495 |
-| rewake | iload=0.1m | t_wake_us=0.8753, vout_peak_v=1.2098, slew_v_us=1.6162 |
-| rewake | iload=2m | t_wake_us=1.536, vout_peak_v=1.2005, slew_v_us=1.6379 |
-| pd | | ipd_ua=7.3446e-05 |
-| tran | | vout_err_pct=0.17916 |
-| clamp | iload=-0.1m vdd=1.62 | pm_deg=58.072, ugf_hz=2.3043e+06, gm_db=13.084, p2_hz=3.2333e+06, phase_10meg_deg=-206.78, dc_gain_db=35.037, vout_op_v=1.281 |
-| clamp | iload=-0.1m vdd=1.98 | pm_deg=52.785, ugf_hz=2.6951e+06, gm_db=11.844, p2_hz=3.2653e+06, phase_10meg_deg=-204.81, dc_gain_db=36.584, vout_op_v=1.2649 |
-| clamp | iload=-0.4m vdd=1.62 | pm_deg=85.877, ugf_hz=1.2676e+06, gm_db=24.805, p2_hz=7.7025e+06, phase_10meg_deg=-147.87, dc_gain_db=26.427, vout_op_v=1.4147 |
-| clamp | iload=-0.4m vdd=1.98 | pm_deg=81.094, ugf_hz=1.8741e+06, gm_db=21.581, p2_hz=7.6219e+06, phase_10meg_deg=-148.41, dc_gain_db=29.745, vout_op_v=1.3691 |
-| windows | | vdsat_tail=0.12486, vdsat_down=0.1123, vdsat_up=0.13294, vdsat_sink_0m1=0.14912, vdsat_sink_2m=0.2724, vdsat_pair_1v62=0.12971, vdsat_pair_1v98=0.12805, i_div_ua=52.668, i_min_ua=154.21, vsg_pass_2m_1v62=1.2084, vsg_pass_min_1v62=1.0434, gate_low_1v62=0.4116, gate_high_1v62=0.57659, vsg_in_1v62=0.7808, window1_1v62=0.11434, window2_1v62=0.91046, window3_1v62=0.2493, window5_1v62=0.54687, vsg_pass_2m_1v98=1.1992, vsg_pass_min_1v98=1.0348, gate_low_1v98=0.78077, gate_high_1v98=0.94521, vsg_in_1v98=0.84172, window1_1v98=0.41342, window2_1v98=0.90184, window3_1v98=0.61846, window5_1v98=0.60945, vsg10_0m1=0.54728, window4_0m1=0.5036, vout_hold_0m1=0.6964 and 35 more |
+| dc | | vout_min=1.2005, vout_max=1.2023, load_reg_mv_ma=0.95912 |
+| ac | iload=0.1m vdd=1.62 | pm_deg=60.721, ugf_hz=1.0899e+06, gm_db=19.375, p2_hz=1.7815e+06, phase_10meg_deg=-218.88, dc_gain_db=67.079, psrr_100k_db=21.446 |
+| ac | iload=0.1m vdd=1.98 | pm_deg=58.503, ugf_hz=1.1887e+06, gm_db=19.039, p2_hz=1.7997e+06, phase_10meg_deg=-215.84, dc_gain_db=68.978, psrr_100k_db=22.345 |
+| ac | iload=2m vdd=1.62 | pm_deg=78.363, ugf_hz=1.1862e+06, gm_db=21.785, p2_hz=4.6397e+06, phase_10meg_deg=-180.58, dc_gain_db=67.364, psrr_100k_db=21.364 |
+| ac | iload=2m vdd=1.98 | pm_deg=77.587, ugf_hz=1.3243e+06, gm_db=21.339, p2_hz=4.8593e+06, phase_10meg_deg=-177.08, dc_gain_db=71.651, psrr_100k_db=22.323 |
+| step | | undershoot_mv=95.013, settle_us=0.31697 |
+| wake | | t_wake_us=2.116, vout_peak_v=1.2463, slew_v_us=1.6494, mil_min_v=-0.0011041, core_sink_peak_ua=3.2869 |
+| wake | iload=0.1m | t_wake_us=2.1686, vout_peak_v=1.2648, slew_v_us=1.7129, mil_min_v=-0.0010748, core_sink_peak_ua=3.2878 |
+| wake | iload=2m | t_wake_us=2.1352, vout_peak_v=1.2422, slew_v_us=1.6271, mil_min_v=-0.0011102, core_sink_peak_ua=3.2864 |
+| rewake | iload=0.1m | t_wake_us=1.742, vout_peak_v=1.2661, slew_v_us=1.6425, mil_min_v=0.60889, core_sink_peak_ua=0.95356 |
+| rewake | iload=2m | t_wake_us=2.1324, vout_peak_v=1.2432, slew_v_us=1.6271, mil_min_v=-0.00095568, core_sink_peak_ua=3.2079 |
+| pd | | ipd_ua=0.00028248 |
+| tran | | vout_err_pct=0.17929 |
+| clamp | iload=-0.1m vdd=1.62 | pm_deg=61.482, ugf_hz=2.0422e+06, gm_db=14.383, p2_hz=3.19e+06, phase_10meg_deg=-206.32, dc_gain_db=33.956, vout_op_v=1.3173 |
+| clamp | iload=-0.1m vdd=1.98 | pm_deg=55.666, ugf_hz=2.4548e+06, gm_db=12.883, p2_hz=3.2205e+06, phase_10meg_deg=-204.53, dc_gain_db=35.733, vout_op_v=1.297 |
+| clamp | iload=-0.4m vdd=1.62 | pm_deg=93.347, ugf_hz=5.9575e+05, gm_db=32.051, p2_hz=9.1385e+06, phase_10meg_deg=-139.17, dc_gain_db=20.082, vout_op_v=1.5049 |
+| clamp | iload=-0.4m vdd=1.98 | pm_deg=86.462, ugf_hz=1.246e+06, gm_db=25.748, p2_hz=8.1672e+06, phase_10meg_deg=-144.65, dc_gain_db=26.293, vout_op_v=1.4263 |
+| windows | | vdsat_tail=0.12486, vdsat_down=0.1123, vdsat_up=0.13294, vdsat_sink_0m1=0.14912, vdsat_sink_2m=0.2724, vdsat_pair_1v62=0.12971, vdsat_pair_1v98=0.12805, i_div_ua=52.668, i_min_ua=154.21, vsg_pass_2m_1v62=1.2073, vsg_pass_min_1v62=1.0423, gate_low_1v62=0.41269, gate_high_1v62=0.57774, vsg_in_1v62=0.7808, window1_1v62=0.11434, window2_1v62=0.90931, window3_1v62=0.25038, window5_1v62=0.54687, vsg_pass_2m_1v98=1.1969, vsg_pass_min_1v98=1.0333, gate_low_1v98=0.78309, gate_high_1v98=0.94673, vsg_in_1v98=0.84172, window1_1v98=0.41342, window2_1v98=0.90033, window3_1v98=0.62079, window5_1v98=0.60945, vsg10_0m1=0.54728, window4_0m1=0.5036, vout_hold_0m1=0.6964 and 35 more |
+| uvlo | | von_v=1.517, voff_v=1.4343, hysteresis_mv=82.679 |
+| powerup | iload=0.1m ramp=1u vdd=1.62 | vout_peak_v=1.2657, vin_release_v=1.62, vout_held_v=0.11147 |
+| powerup | iload=0.1m ramp=1u vdd=1.98 | vout_peak_v=1.271, vin_release_v=1.98, vout_held_v=0.11706 |
+| powerup | iload=0.1m ramp=10u vdd=1.62 | vout_peak_v=1.266, vin_release_v=1.62, vout_held_v=0.023469 |
+| powerup | iload=0.1m ramp=10u vdd=1.98 | vout_peak_v=1.2926, vin_release_v=1.6841, vout_held_v=0.029219 |
+| powerup | iload=0.1m ramp=100u vdd=1.62 | vout_peak_v=1.2665, vin_release_v=1.5437, vout_held_v=0.0011137 |
+| powerup | iload=0.1m ramp=100u vdd=1.98 | vout_peak_v=1.2677, vin_release_v=1.5488, vout_held_v=0.0014628 |
+| powerup | iload=2m ramp=1u vdd=1.62 | vout_peak_v=1.2431, vin_release_v=1.62, vout_held_v=0.045949 |
+| powerup | iload=2m ramp=1u vdd=1.98 | vout_peak_v=1.2491, vin_release_v=1.98, vout_held_v=0.051748 |
+| powerup | iload=2m ramp=10u vdd=1.62 | vout_peak_v=1.2433, vin_release_v=1.62, vout_held_v=0.0050315 |
+| powerup | iload=2m ramp=10u vdd=1.98 | vout_peak_v=1.2682, vin_release_v=1.6841, vout_held_v=0.0065975 |
+| powerup | iload=2m ramp=100u vdd=1.62 | vout_peak_v=1.2434, vin_release_v=1.5437, vout_held_v=0.00018944 |
+| powerup | iload=2m ramp=100u vdd=1.98 | vout_peak_v=1.2446, vin_release_v=1.5488, vout_held_v=0.00024965 |
+| onset | | onset_mv=101.34, vout_settled_v=1.2023 |
+| en | vdd=1.62 | vil_v=0.60385, vih_v=0.60737, ien_ua=0 |
+| en | vdd=1.98 | vil_v=0.75289, vih_v=0.75719, ien_ua=0 |
 
 | Bench | Verdict |
 |---|---|
 | dc | no row judged |
-| ac | row pm, met on the schematic: 57.99564 deg (at least 50) at ss_-40_1v62_rclow iload=0.1m vdd=1.98; 4 values from 57.996 to 78.356 |
-| ac | row pm_60, missed on the schematic: 57.99564 deg (at least 60) at ss_-40_1v62_rclow iload=0.1m vdd=1.98; 4 values from 57.996 to 78.356, 1 outside |
-| ac | row psrr, met on the schematic: 21.39162 dB (at least 16) at ss_-40_1v62_rclow iload=2m vdd=1.62; 2 values from 21.392 to 22.347 |
-| step | row undershoot, met on the schematic: 95.5477 mV (at most 180) at ss_-40_1v62_rclow |
-| wake | row wake_time, met on the schematic: 1.388481 us (at most 5) at ss_-40_1v62_rclow |
-| wake | row wake_peak, met on the schematic: 1.20107 V (at most 1.32) at ss_-40_1v62_rclow |
-| rewake | row rewake_time, met on the schematic: 1.535962 us (at most 5) at ss_-40_1v62_rclow iload=2m; 2 values from 0.8753 to 1.536 |
-| rewake | row rewake_peak, met on the schematic: 1.209769 V (at most 1.32) at ss_-40_1v62_rclow iload=0.1m; 2 values from 1.2005 to 1.2098 |
-| pd | row ipd, met on the schematic: 7.344585e-05 uA (at most 2) at ss_-40_1v62_rclow |
-| tran | row function_tt, met on the schematic: 0.1791625 % (at most 3) at ss_-40_1v62_rclow |
-| tran | row function, met on the schematic: 0.1791625 % (at most 3) at ss_-40_1v62_rclow |
-| clamp | row clamp_pm, met on the schematic: 52.78544 deg (at least 45) at ss_-40_1v62_rclow iload=-0.1m vdd=1.98; 4 values from 52.785 to 85.877 |
+| ac | row pm, met: 58.50299 deg (at least 50) at ss_-40_1v62_rclow iload=0.1m vdd=1.98; 4 values from 58.503 to 78.363 |
+| ac | row pm_60, missed: 58.50299 deg (at least 60) at ss_-40_1v62_rclow iload=0.1m vdd=1.98; 4 values from 58.503 to 78.363, 1 outside |
+| ac | row psrr, met: 21.36422 dB (at least 16) at ss_-40_1v62_rclow iload=2m vdd=1.62; 2 values from 21.364 to 22.323 |
+| step | row undershoot, met: 95.01334 mV (at most 180) at ss_-40_1v62_rclow |
+| wake | row wake_time, met: 2.11601 us (at most 5) at ss_-40_1v62_rclow |
+| wake | row wake_peak, met: 1.246322 V (at most 1.32) at ss_-40_1v62_rclow |
+| wake | row mil_min, met: -0.001110195 V (at least -0.3) at ss_-40_1v62_rclow iload=2m; 2 values from -0.0011102 to -0.0010748 |
+| rewake | row rewake_time, met: 2.132352 us (at most 5) at ss_-40_1v62_rclow iload=2m; 2 values from 1.742 to 2.1324 |
+| rewake | row rewake_mil_min, met: -0.0009556771 V (at least -0.3) at ss_-40_1v62_rclow iload=2m; 2 values from -0.00095568 to 0.60889 |
+| rewake | row rewake_peak, met: 1.266058 V (at most 1.32) at ss_-40_1v62_rclow iload=0.1m; 2 values from 1.2432 to 1.2661 |
+| pd | row ipd, met: 0.0002824834 uA (at most 2) at ss_-40_1v62_rclow |
+| tran | row function_tt, met: 0.1792926 % (at most 3) at ss_-40_1v62_rclow |
+| tran | row function, met: 0.1792926 % (at most 3) at ss_-40_1v62_rclow |
+| clamp | row clamp_pm, met: 55.66644 deg (at least 45) at ss_-40_1v62_rclow iload=-0.1m vdd=1.98; 4 values from 55.666 to 93.347 |
 | windows | no row judged |
+| uvlo | row uvlo_hysteresis, met: 82.67867 mV (at least 30) at ss_-40_1v62_rclow |
+| powerup | row powerup_peak, met: 1.29262 V (at most 1.32) at ss_-40_1v62_rclow iload=0.1m ramp=10u vdd=1.98; 12 values from 1.2431 to 1.2926 |
+| onset | no row judged |
+| en | row en_current, met: 0 uA (at most 1) at ss_-40_1v62_rclow vdd=1.62; 2 values from 0 to 0 |
 
 ## ss_125_1v62_rclow
 
@@ -142,39 +214,63 @@ Slow devices (ss) at 125 C and 1.62 V, resistors and capacitors low.
 
 | Bench | Conditions | Figures |
 |---|---|---|
-| dc | | vout_min=1.2009, vout_max=1.2035, load_reg_mv_ma=1.3631 |
-| ac | iload=0.1m vdd=1.62 | pm_deg=56.864, ugf_hz=8.0607e+05, gm_db=17.647, p2_hz=1.1476e+06, phase_10meg_deg=-250.43, dc_gain_db=64.825, psrr_100k_db=19.099 |
-| ac | iload=0.1m vdd=1.98 | pm_deg=55.318, ugf_hz=8.4877e+05, gm_db=17.42, p2_hz=1.151e+06, phase_10meg_deg=-247.74, dc_gain_db=66.384, psrr_100k_db=19.663 |
-| ac | iload=2m vdd=1.62 | pm_deg=78.001, ugf_hz=9.0495e+05, gm_db=21.133, p2_hz=3.4257e+06, phase_10meg_deg=-205.3, dc_gain_db=66.945, psrr_100k_db=19.059 |
-| ac | iload=2m vdd=1.98 | pm_deg=77.485, ugf_hz=9.7323e+05, gm_db=20.878, p2_hz=3.5404e+06, phase_10meg_deg=-202.27, dc_gain_db=71.08, psrr_100k_db=19.69 |
-| step | | undershoot_mv=148.67, settle_us=0.45004 |
-| wake | | t_wake_us=1.1609, vout_peak_v=1.2017, slew_v_us=1.7353 |
-| rewake | iload=0.1m | t_wake_us=0.72528, vout_peak_v=1.2184, slew_v_us=1.5047 |
-| rewake | iload=2m | t_wake_us=1.3899, vout_peak_v=1.2009, slew_v_us=1.7264 |
-| pd | | ipd_ua=0.007572 |
-| tran | | vout_err_pct=0.2829 |
-| clamp | iload=-0.1m vdd=1.62 | pm_deg=55.17, ugf_hz=1.8636e+06, gm_db=12.149, p2_hz=2.3989e+06, phase_10meg_deg=-233.04, dc_gain_db=34.152, vout_op_v=1.2942 |
-| clamp | iload=-0.1m vdd=1.98 | pm_deg=51.906, ugf_hz=2.0413e+06, gm_db=11.451, p2_hz=2.4105e+06, phase_10meg_deg=-231.26, dc_gain_db=35.065, vout_op_v=1.2818 |
-| clamp | iload=-0.4m vdd=1.62 | pm_deg=82.502, ugf_hz=1.323e+06, gm_db=21.16, p2_hz=5.796e+06, phase_10meg_deg=-166.27, dc_gain_db=27.86, vout_op_v=1.4426 |
-| clamp | iload=-0.4m vdd=1.98 | pm_deg=79.557, ugf_hz=1.6014e+06, gm_db=19.801, p2_hz=5.6976e+06, phase_10meg_deg=-166.97, dc_gain_db=29.473, vout_op_v=1.4116 |
-| windows | | vdsat_tail=0.15827, vdsat_down=0.15901, vdsat_up=0.16843, vdsat_sink_0m1=0.18122, vdsat_sink_2m=0.36017, vdsat_pair_1v62=0.16126, vdsat_pair_1v98=0.16025, i_div_ua=48.348, i_min_ua=149.85, vsg_pass_2m_1v62=0.93087, vsg_pass_min_1v62=0.69057, gate_low_1v62=0.68913, gate_high_1v62=0.92943, vsg_in_1v62=0.54716, window1_1v62=0.31457, window2_1v62=0.52213, window3_1v62=0.48012, window5_1v62=0.36757, vsg_pass_2m_1v98=0.91974, vsg_pass_min_1v98=0.68042, gate_low_1v98=1.0603, gate_high_1v98=1.2996, vsg_in_1v98=0.60827, window1_1v98=0.61346, window2_1v98=0.51199, window3_1v98=0.85125, window5_1v98=0.42969, vsg10_0m1=0.25536, window4_0m1=0.76343, vout_hold_0m1=0.43657 and 35 more |
+| dc | | vout_min=1.201, vout_max=1.2036, load_reg_mv_ma=1.3605 |
+| ac | iload=0.1m vdd=1.62 | pm_deg=57.006, ugf_hz=8.0484e+05, gm_db=17.711, p2_hz=1.1512e+06, phase_10meg_deg=-250.21, dc_gain_db=64.828, psrr_100k_db=19.112 |
+| ac | iload=0.1m vdd=1.98 | pm_deg=55.56, ugf_hz=8.4787e+05, gm_db=17.502, p2_hz=1.1587e+06, phase_10meg_deg=-247.47, dc_gain_db=66.305, psrr_100k_db=19.673 |
+| ac | iload=2m vdd=1.62 | pm_deg=78.043, ugf_hz=8.9951e+05, gm_db=21.147, p2_hz=3.4185e+06, phase_10meg_deg=-205.7, dc_gain_db=66.259, psrr_100k_db=19.043 |
+| ac | iload=2m vdd=1.98 | pm_deg=77.52, ugf_hz=9.6814e+05, gm_db=20.877, p2_hz=3.5351e+06, phase_10meg_deg=-202.68, dc_gain_db=70.305, psrr_100k_db=19.681 |
+| step | | undershoot_mv=148.02, settle_us=0.45152 |
+| wake | | t_wake_us=1.7157, vout_peak_v=1.2182, slew_v_us=1.7458, mil_min_v=-0.0007152, core_sink_peak_ua=1.0163 |
+| wake | iload=0.1m | t_wake_us=1.9928, vout_peak_v=1.2571, slew_v_us=1.7581, mil_min_v=-0.00069169, core_sink_peak_ua=1.0169 |
+| wake | iload=2m | t_wake_us=1.7584, vout_peak_v=1.2102, slew_v_us=1.7222, mil_min_v=-0.00072336, core_sink_peak_ua=1.0159 |
+| rewake | iload=0.1m | t_wake_us=1.5871, vout_peak_v=1.2545, slew_v_us=1.7131, mil_min_v=0.60221, core_sink_peak_ua=2.0992 |
+| rewake | iload=2m | t_wake_us=1.7485, vout_peak_v=1.2083, slew_v_us=1.7223, mil_min_v=-0.0040306, core_sink_peak_ua=2.977 |
+| pd | | ipd_ua=0.0089927 |
+| tran | | vout_err_pct=0.28845 |
+| clamp | iload=-0.1m vdd=1.62 | pm_deg=57.391, ugf_hz=1.7337e+06, gm_db=13.055, p2_hz=2.378e+06, phase_10meg_deg=-231.31, dc_gain_db=33.527, vout_op_v=1.3311 |
+| clamp | iload=-0.1m vdd=1.98 | pm_deg=53.876, ugf_hz=1.9162e+06, gm_db=12.251, p2_hz=2.3859e+06, phase_10meg_deg=-229.78, dc_gain_db=34.52, vout_op_v=1.3166 |
+| clamp | iload=-0.4m vdd=1.62 | pm_deg=86.816, ugf_hz=9.8864e+05, gm_db=23.891, p2_hz=6.4283e+06, phase_10meg_deg=-160.01, dc_gain_db=25.435, vout_op_v=1.5042 |
+| clamp | iload=-0.4m vdd=1.98 | pm_deg=83.376, ugf_hz=1.2849e+06, gm_db=22.07, p2_hz=6.1017e+06, phase_10meg_deg=-162.44, dc_gain_db=27.637, vout_op_v=1.4636 |
+| windows | | vdsat_tail=0.15827, vdsat_down=0.15901, vdsat_up=0.16843, vdsat_sink_0m1=0.18122, vdsat_sink_2m=0.36017, vdsat_pair_1v62=0.16126, vdsat_pair_1v98=0.16025, i_div_ua=48.348, i_min_ua=149.85, vsg_pass_2m_1v62=0.92333, vsg_pass_min_1v62=0.68354, gate_low_1v62=0.69667, gate_high_1v62=0.93646, vsg_in_1v62=0.54716, window1_1v62=0.31457, window2_1v62=0.51511, window3_1v62=0.48766, window5_1v62=0.36757, vsg_pass_2m_1v98=0.91117, vsg_pass_min_1v98=0.67333, gate_low_1v98=1.0688, gate_high_1v98=1.3067, vsg_in_1v98=0.60827, window1_1v98=0.61346, window2_1v98=0.50489, window3_1v98=0.85982, window5_1v98=0.42969, vsg10_0m1=0.25536, window4_0m1=0.76343, vout_hold_0m1=0.43657 and 35 more |
+| uvlo | | von_v=1.5074, voff_v=1.4307, hysteresis_mv=76.721 |
+| powerup | iload=0.1m ramp=1u vdd=1.62 | vout_peak_v=1.2606, vin_release_v=1.62, vout_held_v=0.021158 |
+| powerup | iload=0.1m ramp=1u vdd=1.98 | vout_peak_v=1.2655, vin_release_v=1.98, vout_held_v=0.024313 |
+| powerup | iload=0.1m ramp=10u vdd=1.62 | vout_peak_v=1.2606, vin_release_v=1.62, vout_held_v=0.0049693 |
+| powerup | iload=0.1m ramp=10u vdd=1.98 | vout_peak_v=1.2866, vin_release_v=1.6476, vout_held_v=0.0057895 |
+| powerup | iload=0.1m ramp=100u vdd=1.62 | vout_peak_v=1.2559, vin_release_v=1.5284, vout_held_v=0.00070154 |
+| powerup | iload=0.1m ramp=100u vdd=1.98 | vout_peak_v=1.2628, vin_release_v=1.5325, vout_held_v=0.00081804 |
+| powerup | iload=2m ramp=1u vdd=1.62 | vout_peak_v=1.2148, vin_release_v=1.62, vout_held_v=0.0059524 |
+| powerup | iload=2m ramp=1u vdd=1.98 | vout_peak_v=1.2205, vin_release_v=1.98, vout_held_v=0.0069329 |
+| powerup | iload=2m ramp=10u vdd=1.62 | vout_peak_v=1.2148, vin_release_v=1.62, vout_held_v=0.00096926 |
+| powerup | iload=2m ramp=10u vdd=1.98 | vout_peak_v=1.2355, vin_release_v=1.6476, vout_held_v=0.001154 |
+| powerup | iload=2m ramp=100u vdd=1.62 | vout_peak_v=1.2079, vin_release_v=1.5284, vout_held_v=0.00012595 |
+| powerup | iload=2m ramp=100u vdd=1.98 | vout_peak_v=1.2161, vin_release_v=1.5325, vout_held_v=0.00014706 |
+| onset | | onset_mv=109.37, vout_settled_v=1.2036 |
+| en | vdd=1.62 | vil_v=0.6484, vih_v=0.65192, ien_ua=0.00019275 |
+| en | vdd=1.98 | vil_v=0.77764, vih_v=0.78194, ien_ua=0.00019225 |
 
 | Bench | Verdict |
 |---|---|
 | dc | no row judged |
-| ac | row pm, met on the schematic: 55.31825 deg (at least 50) at ss_125_1v62_rclow iload=0.1m vdd=1.98; 4 values from 55.318 to 78.001 |
-| ac | row pm_60, missed on the schematic: 55.31825 deg (at least 60) at ss_125_1v62_rclow iload=0.1m vdd=1.98; 4 values from 55.318 to 78.001, 2 outside |
-| ac | row psrr, met on the schematic: 19.05927 dB (at least 16) at ss_125_1v62_rclow iload=2m vdd=1.62; 2 values from 19.059 to 19.69 |
-| step | row undershoot, met on the schematic: 148.666 mV (at most 180) at ss_125_1v62_rclow |
-| wake | row wake_time, met on the schematic: 1.160884 us (at most 5) at ss_125_1v62_rclow |
-| wake | row wake_peak, met on the schematic: 1.201714 V (at most 1.32) at ss_125_1v62_rclow |
-| rewake | row rewake_time, met on the schematic: 1.38988 us (at most 5) at ss_125_1v62_rclow iload=2m; 2 values from 0.72528 to 1.3899 |
-| rewake | row rewake_peak, met on the schematic: 1.218424 V (at most 1.32) at ss_125_1v62_rclow iload=0.1m; 2 values from 1.2009 to 1.2184 |
-| pd | row ipd, met on the schematic: 0.007571957 uA (at most 2) at ss_125_1v62_rclow |
-| tran | row function_tt, met on the schematic: 0.2828958 % (at most 3) at ss_125_1v62_rclow |
-| tran | row function, met on the schematic: 0.2828958 % (at most 3) at ss_125_1v62_rclow |
-| clamp | row clamp_pm, met on the schematic: 51.90563 deg (at least 45) at ss_125_1v62_rclow iload=-0.1m vdd=1.98; 4 values from 51.906 to 82.502 |
+| ac | row pm, met: 55.56049 deg (at least 50) at ss_125_1v62_rclow iload=0.1m vdd=1.98; 4 values from 55.56 to 78.043 |
+| ac | row pm_60, missed: 55.56049 deg (at least 60) at ss_125_1v62_rclow iload=0.1m vdd=1.98; 4 values from 55.56 to 78.043, 2 outside |
+| ac | row psrr, met: 19.04332 dB (at least 16) at ss_125_1v62_rclow iload=2m vdd=1.62; 2 values from 19.043 to 19.681 |
+| step | row undershoot, met: 148.0156 mV (at most 180) at ss_125_1v62_rclow |
+| wake | row wake_time, met: 1.71567 us (at most 5) at ss_125_1v62_rclow |
+| wake | row wake_peak, met: 1.218181 V (at most 1.32) at ss_125_1v62_rclow |
+| wake | row mil_min, met: -0.0007233632 V (at least -0.3) at ss_125_1v62_rclow iload=2m; 2 values from -0.00072336 to -0.00069169 |
+| rewake | row rewake_time, met: 1.748503 us (at most 5) at ss_125_1v62_rclow iload=2m; 2 values from 1.5871 to 1.7485 |
+| rewake | row rewake_mil_min, met: -0.004030571 V (at least -0.3) at ss_125_1v62_rclow iload=2m; 2 values from -0.0040306 to 0.60221 |
+| rewake | row rewake_peak, met: 1.254501 V (at most 1.32) at ss_125_1v62_rclow iload=0.1m; 2 values from 1.2083 to 1.2545 |
+| pd | row ipd, met: 0.008992742 uA (at most 2) at ss_125_1v62_rclow |
+| tran | row function_tt, met: 0.2884471 % (at most 3) at ss_125_1v62_rclow |
+| tran | row function, met: 0.2884471 % (at most 3) at ss_125_1v62_rclow |
+| clamp | row clamp_pm, met: 53.87611 deg (at least 45) at ss_125_1v62_rclow iload=-0.1m vdd=1.98; 4 values from 53.876 to 86.816 |
 | windows | no row judged |
+| uvlo | row uvlo_hysteresis, met: 76.72061 mV (at least 30) at ss_125_1v62_rclow |
+| powerup | row powerup_peak, met: 1.286573 V (at most 1.32) at ss_125_1v62_rclow iload=0.1m ramp=10u vdd=1.98; 12 values from 1.2079 to 1.2866 |
+| onset | no row judged |
+| en | row en_current, met: 0.0001927478 uA (at most 1) at ss_125_1v62_rclow vdd=1.62; 2 values from 0.00019225 to 0.00019275 |
 
 ## ff_-40_1v98_rchigh
 
@@ -182,39 +278,63 @@ Fast devices (ff) at -40 C and 1.98 V, resistors and capacitors high.
 
 | Bench | Conditions | Figures |
 |---|---|---|
-| dc | | vout_min=1.2009, vout_max=1.2026, load_reg_mv_ma=0.86646 |
-| ac | iload=0.1m vdd=1.62 | pm_deg=60.802, ugf_hz=8.3136e+05, gm_db=20.815, p2_hz=1.3777e+06, phase_10meg_deg=-226.58, dc_gain_db=64.741, psrr_100k_db=19.219 |
-| ac | iload=0.1m vdd=1.98 | pm_deg=58.217, ugf_hz=9.0408e+05, gm_db=20.599, p2_hz=1.3687e+06, phase_10meg_deg=-222.44, dc_gain_db=66.985, psrr_100k_db=20.132 |
-| ac | iload=2m vdd=1.62 | pm_deg=80.163, ugf_hz=9.1951e+05, gm_db=22.925, p2_hz=4.2409e+06, phase_10meg_deg=-188.21, dc_gain_db=66.216, psrr_100k_db=19.227 |
-| ac | iload=2m vdd=1.98 | pm_deg=79.502, ugf_hz=1.0249e+06, gm_db=22.541, p2_hz=4.4369e+06, phase_10meg_deg=-184.37, dc_gain_db=69.876, psrr_100k_db=20.164 |
-| step | | undershoot_mv=100.77, settle_us=0.37411 |
-| wake | | t_wake_us=1.5678, vout_peak_v=1.2014, slew_v_us=3.1009 |
-| rewake | iload=0.1m | t_wake_us=0.93358, vout_peak_v=1.211, slew_v_us=1.314 |
-| rewake | iload=2m | t_wake_us=1.7454, vout_peak_v=1.2009, slew_v_us=1.4161 |
-| pd | | ipd_ua=0.0003206 |
-| tran | | vout_err_pct=0.2044 |
-| clamp | iload=-0.1m vdd=1.62 | pm_deg=66.256, ugf_hz=1.9285e+06, gm_db=15.09, p2_hz=3.594e+06, phase_10meg_deg=-200.98, dc_gain_db=36.955, vout_op_v=1.2837 |
-| clamp | iload=-0.1m vdd=1.98 | pm_deg=61.916, ugf_hz=2.2698e+06, gm_db=13.89, p2_hz=3.6205e+06, phase_10meg_deg=-199.29, dc_gain_db=38.462, vout_op_v=1.268 |
-| clamp | iload=-0.4m vdd=1.62 | pm_deg=86.298, ugf_hz=1.0732e+06, gm_db=25.368, p2_hz=7.3386e+06, phase_10meg_deg=-150.7, dc_gain_db=27.979, vout_op_v=1.4149 |
-| clamp | iload=-0.4m vdd=1.98 | pm_deg=82.591, ugf_hz=1.5208e+06, gm_db=22.631, p2_hz=7.2871e+06, phase_10meg_deg=-151.02, dc_gain_db=30.932, vout_op_v=1.3722 |
-| windows | | vdsat_tail=0.12369, vdsat_down=0.11146, vdsat_up=0.13194, vdsat_sink_0m1=0.14905, vdsat_sink_2m=0.26964, vdsat_pair_1v62=0.13675, vdsat_pair_1v98=0.13463, i_div_ua=39.179, i_min_ua=140.58, vsg_pass_2m_1v62=1.1492, vsg_pass_min_1v62=0.97963, gate_low_1v62=0.47082, gate_high_1v62=0.64037, vsg_in_1v62=0.6476, window1_1v62=0.24872, window2_1v62=0.84769, window3_1v62=0.30936, window5_1v62=0.43976, vsg_pass_2m_1v98=1.1367, vsg_pass_min_1v98=0.9665, gate_low_1v98=0.84335, gate_high_1v98=1.0135, vsg_in_1v98=0.70448, window1_1v98=0.55183, window2_1v98=0.83456, window3_1v98=0.68188, window5_1v98=0.49877, vsg10_0m1=0.34689, window4_0m1=0.70405, vout_hold_0m1=0.49595 and 35 more |
+| dc | | vout_min=1.2009, vout_max=1.2025, load_reg_mv_ma=0.84426 |
+| ac | iload=0.1m vdd=1.62 | pm_deg=60.938, ugf_hz=8.4032e+05, gm_db=20.674, p2_hz=1.3983e+06, phase_10meg_deg=-227.14, dc_gain_db=66.601, psrr_100k_db=19.313 |
+| ac | iload=0.1m vdd=1.98 | pm_deg=58.648, ugf_hz=9.1407e+05, gm_db=20.364, p2_hz=1.4029e+06, phase_10meg_deg=-223.76, dc_gain_db=68.441, psrr_100k_db=20.198 |
+| ac | iload=2m vdd=1.62 | pm_deg=80.093, ugf_hz=9.2146e+05, gm_db=22.836, p2_hz=4.2292e+06, phase_10meg_deg=-188.62, dc_gain_db=67.023, psrr_100k_db=19.269 |
+| ac | iload=2m vdd=1.98 | pm_deg=79.436, ugf_hz=1.0268e+06, gm_db=22.42, p2_hz=4.4288e+06, phase_10meg_deg=-184.81, dc_gain_db=70.86, psrr_100k_db=20.204 |
+| step | | undershoot_mv=97.869, settle_us=0.36935 |
+| wake | | t_wake_us=1.8861, vout_peak_v=1.2187, slew_v_us=1.4243, mil_min_v=-0.25642, core_sink_peak_ua=14.447 |
+| wake | iload=0.1m | t_wake_us=2.1051, vout_peak_v=1.2434, slew_v_us=1.4292, mil_min_v=-0.25871, core_sink_peak_ua=14.441 |
+| wake | iload=2m | t_wake_us=1.9238, vout_peak_v=1.2141, slew_v_us=1.4157, mil_min_v=-0.25602, core_sink_peak_ua=14.447 |
+| rewake | iload=0.1m | t_wake_us=1.387, vout_peak_v=1.2373, slew_v_us=1.3824, mil_min_v=0.49774, core_sink_peak_ua=12.19 |
+| rewake | iload=2m | t_wake_us=1.8928, vout_peak_v=1.2154, slew_v_us=1.4157, mil_min_v=-0.25551, core_sink_peak_ua=14.796 |
+| pd | | ipd_ua=0.00057012 |
+| tran | | vout_err_pct=0.20003 |
+| clamp | iload=-0.1m vdd=1.62 | pm_deg=69.134, ugf_hz=1.7112e+06, gm_db=16.384, p2_hz=3.5886e+06, phase_10meg_deg=-200, dc_gain_db=35.915, vout_op_v=1.3223 |
+| clamp | iload=-0.1m vdd=1.98 | pm_deg=64.51, ugf_hz=2.0615e+06, gm_db=14.961, p2_hz=3.6081e+06, phase_10meg_deg=-198.58, dc_gain_db=37.613, vout_op_v=1.3026 |
+| clamp | iload=-0.4m vdd=1.62 | pm_deg=92.691, ugf_hz=5.2036e+05, gm_db=32.191, p2_hz=8.6923e+06, phase_10meg_deg=-141.75, dc_gain_db=21.903, vout_op_v=1.5046 |
+| clamp | iload=-0.4m vdd=1.98 | pm_deg=87.317, ugf_hz=1.0038e+06, gm_db=26.821, p2_hz=7.8672e+06, phase_10meg_deg=-146.74, dc_gain_db=27.425, vout_op_v=1.4323 |
+| windows | | vdsat_tail=0.12369, vdsat_down=0.11146, vdsat_up=0.13194, vdsat_sink_0m1=0.14905, vdsat_sink_2m=0.26964, vdsat_pair_1v62=0.13675, vdsat_pair_1v98=0.13463, i_div_ua=39.179, i_min_ua=140.58, vsg_pass_2m_1v62=1.15, vsg_pass_min_1v62=0.98324, gate_low_1v62=0.47001, gate_high_1v62=0.63676, vsg_in_1v62=0.6476, window1_1v62=0.24872, window2_1v62=0.8513, window3_1v62=0.30855, window5_1v62=0.43976, vsg_pass_2m_1v98=1.1388, vsg_pass_min_1v98=0.973, gate_low_1v98=0.84119, gate_high_1v98=1.007, vsg_in_1v98=0.70448, window1_1v98=0.55183, window2_1v98=0.84106, window3_1v98=0.67973, window5_1v98=0.49877, vsg10_0m1=0.34689, window4_0m1=0.70405, vout_hold_0m1=0.49595 and 35 more |
+| uvlo | | von_v=1.512, voff_v=1.4344, hysteresis_mv=77.551 |
+| powerup | iload=0.1m ramp=1u vdd=1.62 | vout_peak_v=1.2424, vin_release_v=1.62, vout_held_v=0.023787 |
+| powerup | iload=0.1m ramp=1u vdd=1.98 | vout_peak_v=1.2481, vin_release_v=1.98, vout_held_v=0.026197 |
+| powerup | iload=0.1m ramp=10u vdd=1.62 | vout_peak_v=1.2425, vin_release_v=1.62, vout_held_v=0.0043845 |
+| powerup | iload=0.1m ramp=10u vdd=1.98 | vout_peak_v=1.2748, vin_release_v=1.6489, vout_held_v=0.0052701 |
+| powerup | iload=0.1m ramp=100u vdd=1.62 | vout_peak_v=1.2417, vin_release_v=1.5327, vout_held_v=0.00037531 |
+| powerup | iload=0.1m ramp=100u vdd=1.98 | vout_peak_v=1.2416, vin_release_v=1.5367, vout_held_v=0.00046399 |
+| powerup | iload=2m ramp=1u vdd=1.62 | vout_peak_v=1.2136, vin_release_v=1.62, vout_held_v=0.0059831 |
+| powerup | iload=2m ramp=1u vdd=1.98 | vout_peak_v=1.2202, vin_release_v=1.98, vout_held_v=0.006643 |
+| powerup | iload=2m ramp=10u vdd=1.62 | vout_peak_v=1.2137, vin_release_v=1.62, vout_held_v=0.00072103 |
+| powerup | iload=2m ramp=10u vdd=1.98 | vout_peak_v=1.2425, vin_release_v=1.6489, vout_held_v=0.00085937 |
+| powerup | iload=2m ramp=100u vdd=1.62 | vout_peak_v=1.2117, vin_release_v=1.5327, vout_held_v=6.0938e-05 |
+| powerup | iload=2m ramp=100u vdd=1.98 | vout_peak_v=1.2114, vin_release_v=1.5367, vout_held_v=7.5294e-05 |
+| onset | | onset_mv=83.99, vout_settled_v=1.2025 |
+| en | vdd=1.62 | vil_v=0.58765, vih_v=0.59117, ien_ua=0 |
+| en | vdd=1.98 | vil_v=0.73309, vih_v=0.73739, ien_ua=0 |
 
 | Bench | Verdict |
 |---|---|
 | dc | no row judged |
-| ac | row pm, met on the schematic: 58.2171 deg (at least 50) at ff_-40_1v98_rchigh iload=0.1m vdd=1.98; 4 values from 58.217 to 80.163 |
-| ac | row pm_60, missed on the schematic: 58.2171 deg (at least 60) at ff_-40_1v98_rchigh iload=0.1m vdd=1.98; 4 values from 58.217 to 80.163, 1 outside |
-| ac | row psrr, met on the schematic: 19.22671 dB (at least 16) at ff_-40_1v98_rchigh iload=2m vdd=1.62; 2 values from 19.227 to 20.164 |
-| step | row undershoot, met on the schematic: 100.7732 mV (at most 180) at ff_-40_1v98_rchigh |
-| wake | row wake_time, met on the schematic: 1.567802 us (at most 5) at ff_-40_1v98_rchigh |
-| wake | row wake_peak, met on the schematic: 1.201418 V (at most 1.32) at ff_-40_1v98_rchigh |
-| rewake | row rewake_time, met on the schematic: 1.745398 us (at most 5) at ff_-40_1v98_rchigh iload=2m; 2 values from 0.93358 to 1.7454 |
-| rewake | row rewake_peak, met on the schematic: 1.210992 V (at most 1.32) at ff_-40_1v98_rchigh iload=0.1m; 2 values from 1.2009 to 1.211 |
-| pd | row ipd, met on the schematic: 0.0003206 uA (at most 2) at ff_-40_1v98_rchigh |
-| tran | row function_tt, met on the schematic: 0.2044046 % (at most 3) at ff_-40_1v98_rchigh |
-| tran | row function, met on the schematic: 0.2044046 % (at most 3) at ff_-40_1v98_rchigh |
-| clamp | row clamp_pm, met on the schematic: 61.91579 deg (at least 45) at ff_-40_1v98_rchigh iload=-0.1m vdd=1.98; 4 values from 61.916 to 86.298 |
+| ac | row pm, met: 58.64776 deg (at least 50) at ff_-40_1v98_rchigh iload=0.1m vdd=1.98; 4 values from 58.648 to 80.093 |
+| ac | row pm_60, missed: 58.64776 deg (at least 60) at ff_-40_1v98_rchigh iload=0.1m vdd=1.98; 4 values from 58.648 to 80.093, 1 outside |
+| ac | row psrr, met: 19.26867 dB (at least 16) at ff_-40_1v98_rchigh iload=2m vdd=1.62; 2 values from 19.269 to 20.204 |
+| step | row undershoot, met: 97.86904 mV (at most 180) at ff_-40_1v98_rchigh |
+| wake | row wake_time, met: 1.886071 us (at most 5) at ff_-40_1v98_rchigh |
+| wake | row wake_peak, met: 1.218713 V (at most 1.32) at ff_-40_1v98_rchigh |
+| wake | row mil_min, met: -0.2587128 V (at least -0.3) at ff_-40_1v98_rchigh iload=0.1m; 2 values from -0.25871 to -0.25602 |
+| rewake | row rewake_time, met: 1.892787 us (at most 5) at ff_-40_1v98_rchigh iload=2m; 2 values from 1.387 to 1.8928 |
+| rewake | row rewake_mil_min, met: -0.2555054 V (at least -0.3) at ff_-40_1v98_rchigh iload=2m; 2 values from -0.25551 to 0.49774 |
+| rewake | row rewake_peak, met: 1.23729 V (at most 1.32) at ff_-40_1v98_rchigh iload=0.1m; 2 values from 1.2154 to 1.2373 |
+| pd | row ipd, met: 0.00057012 uA (at most 2) at ff_-40_1v98_rchigh |
+| tran | row function_tt, met: 0.2000265 % (at most 3) at ff_-40_1v98_rchigh |
+| tran | row function, met: 0.2000265 % (at most 3) at ff_-40_1v98_rchigh |
+| clamp | row clamp_pm, met: 64.51038 deg (at least 45) at ff_-40_1v98_rchigh iload=-0.1m vdd=1.98; 4 values from 64.51 to 92.691 |
 | windows | no row judged |
+| uvlo | row uvlo_hysteresis, met: 77.55138 mV (at least 30) at ff_-40_1v98_rchigh |
+| powerup | row powerup_peak, met: 1.274766 V (at most 1.32) at ff_-40_1v98_rchigh iload=0.1m ramp=10u vdd=1.98; 12 values from 1.2114 to 1.2748 |
+| onset | no row judged |
+| en | row en_current, met: 0 uA (at most 1) at ff_-40_1v98_rchigh vdd=1.62; 2 values from 0 to 0 |
 
 ## ff_125_1v98_rchigh
 
@@ -222,36 +342,60 @@ Fast devices (ff) at 125 C and 1.98 V, resistors and capacitors high.
 
 | Bench | Conditions | Figures |
 |---|---|---|
-| dc | | vout_min=1.2016, vout_max=1.2046, load_reg_mv_ma=1.5813 |
-| ac | iload=0.1m vdd=1.62 | pm_deg=57.681, ugf_hz=6.1103e+05, gm_db=18.983, p2_hz=9.0106e+05, phase_10meg_deg=-262.34, dc_gain_db=61.489, psrr_100k_db=16.759 |
-| ac | iload=0.1m vdd=1.98 | pm_deg=55.968, ugf_hz=6.4513e+05, gm_db=18.724, p2_hz=8.9923e+05, phase_10meg_deg=-259.22, dc_gain_db=63.185, psrr_100k_db=17.356 |
-| ac | iload=2m vdd=1.62 | pm_deg=79.97, ugf_hz=6.9152e+05, gm_db=22.459, p2_hz=3.1314e+06, phase_10meg_deg=-214.77, dc_gain_db=63.312, psrr_100k_db=16.812 |
-| ac | iload=2m vdd=1.98 | pm_deg=79.499, ugf_hz=7.4471e+05, gm_db=22.187, p2_hz=3.2263e+06, phase_10meg_deg=-211.55, dc_gain_db=66.626, psrr_100k_db=17.448 |
-| step | | undershoot_mv=153.76, settle_us=0.56167 |
-| wake | | t_wake_us=1.3698, vout_peak_v=1.2025, slew_v_us=1.4519 |
-| rewake | iload=0.1m | t_wake_us=0.83554, vout_peak_v=1.219, slew_v_us=1.127 |
-| rewake | iload=2m | t_wake_us=1.6514, vout_peak_v=1.2016, slew_v_us=1.4362 |
-| pd | | ipd_ua=0.21263 |
-| tran | | vout_err_pct=0.37373 |
-| clamp | iload=-0.1m vdd=1.62 | pm_deg=64.414, ugf_hz=1.5225e+06, gm_db=14.355, p2_hz=2.6295e+06, phase_10meg_deg=-228.99, dc_gain_db=35.994, vout_op_v=1.3 |
-| clamp | iload=-0.1m vdd=1.98 | pm_deg=61.464, ugf_hz=1.687e+06, gm_db=13.604, p2_hz=2.6365e+06, phase_10meg_deg=-227.47, dc_gain_db=36.944, vout_op_v=1.287 |
-| clamp | iload=-0.4m vdd=1.62 | pm_deg=84.34, ugf_hz=1.0275e+06, gm_db=22.744, p2_hz=5.6607e+06, phase_10meg_deg=-168.46, dc_gain_db=28.926, vout_op_v=1.4515 |
-| clamp | iload=-0.4m vdd=1.98 | pm_deg=81.992, ugf_hz=1.2479e+06, gm_db=21.386, p2_hz=5.5525e+06, phase_10meg_deg=-169.17, dc_gain_db=30.554, vout_op_v=1.4189 |
-| windows | | vdsat_tail=0.15669, vdsat_down=0.1577, vdsat_up=0.167, vdsat_sink_0m1=0.1792, vdsat_sink_2m=0.35391, vdsat_pair_1v62=0.16849, vdsat_pair_1v98=0.16702, i_div_ua=35.961, i_min_ua=137.33, vsg_pass_2m_1v62=0.86704, vsg_pass_min_1v62=0.61944, gate_low_1v62=0.75296, gate_high_1v62=1.0006, vsg_in_1v62=0.41319, window1_1v62=0.45012, window2_1v62=0.45244, window3_1v62=0.54526, window5_1v62=0.26017, vsg_pass_2m_1v98=0.85233, vsg_pass_min_1v98=0.60433, gate_low_1v98=1.1277, gate_high_1v98=1.3757, vsg_in_1v98=0.47132, window1_1v98=0.75199, window2_1v98=0.43733, window3_1v98=0.91997, window5_1v98=0.31977, vsg10_0m1=0.086038, window4_0m1=0.93477, vout_hold_0m1=0.26523 and 35 more |
+| dc | | vout_min=1.2017, vout_max=1.2046, load_reg_mv_ma=1.5466 |
+| ac | iload=0.1m vdd=1.62 | pm_deg=57.479, ugf_hz=6.164e+05, gm_db=18.921, p2_hz=9.0259e+05, phase_10meg_deg=-262.3, dc_gain_db=63.255, psrr_100k_db=16.873 |
+| ac | iload=0.1m vdd=1.98 | pm_deg=55.94, ugf_hz=6.5001e+05, gm_db=18.67, p2_hz=9.0502e+05, phase_10meg_deg=-259.43, dc_gain_db=64.727, psrr_100k_db=17.447 |
+| ac | iload=2m vdd=1.62 | pm_deg=79.921, ugf_hz=6.9352e+05, gm_db=22.408, p2_hz=3.1282e+06, phase_10meg_deg=-215.1, dc_gain_db=64.141, psrr_100k_db=16.865 |
+| ac | iload=2m vdd=1.98 | pm_deg=79.453, ugf_hz=7.4728e+05, gm_db=22.127, p2_hz=3.2267e+06, phase_10meg_deg=-211.87, dc_gain_db=67.841, psrr_100k_db=17.507 |
+| step | | undershoot_mv=151.2, settle_us=0.55598 |
+| wake | | t_wake_us=1.6838, vout_peak_v=1.2025, slew_v_us=1.4688, mil_min_v=-0.019066, core_sink_peak_ua=16.399 |
+| wake | iload=0.1m | t_wake_us=1.9487, vout_peak_v=1.2377, slew_v_us=1.5115, mil_min_v=-0.02259, core_sink_peak_ua=16.367 |
+| wake | iload=2m | t_wake_us=1.7563, vout_peak_v=1.2016, slew_v_us=1.4402, mil_min_v=-0.018488, core_sink_peak_ua=16.401 |
+| rewake | iload=0.1m | t_wake_us=1.0128, vout_peak_v=1.2231, slew_v_us=1.3081, mil_min_v=0.72968, core_sink_peak_ua=12.725 |
+| rewake | iload=2m | t_wake_us=1.7582, vout_peak_v=1.2016, slew_v_us=1.4402, mil_min_v=-0.018485, core_sink_peak_ua=14.819 |
+| pd | | ipd_ua=0.14792 |
+| tran | | vout_err_pct=0.37439 |
+| clamp | iload=-0.1m vdd=1.62 | pm_deg=66.542, ugf_hz=1.4097e+06, gm_db=15.325, p2_hz=2.6374e+06, phase_10meg_deg=-226.72, dc_gain_db=35.354, vout_op_v=1.3401 |
+| clamp | iload=-0.1m vdd=1.98 | pm_deg=63.466, ugf_hz=1.5771e+06, gm_db=14.471, p2_hz=2.6385e+06, phase_10meg_deg=-225.48, dc_gain_db=36.382, vout_op_v=1.3248 |
+| clamp | iload=-0.4m vdd=1.62 | pm_deg=87.921, ugf_hz=7.5311e+05, gm_db=25.566, p2_hz=6.3547e+06, phase_10meg_deg=-161.5, dc_gain_db=26.343, vout_op_v=1.5186 |
+| clamp | iload=-0.4m vdd=1.98 | pm_deg=85.198, ugf_hz=9.8541e+05, gm_db=23.74, p2_hz=6.005e+06, phase_10meg_deg=-164, dc_gain_db=28.603, vout_op_v=1.4754 |
+| windows | | vdsat_tail=0.15669, vdsat_down=0.1577, vdsat_up=0.167, vdsat_sink_0m1=0.1792, vdsat_sink_2m=0.35391, vdsat_pair_1v62=0.16849, vdsat_pair_1v98=0.16702, i_div_ua=35.961, i_min_ua=137.33, vsg_pass_2m_1v62=0.8603, vsg_pass_min_1v62=0.61627, gate_low_1v62=0.7597, gate_high_1v62=1.0037, vsg_in_1v62=0.41319, window1_1v62=0.45012, window2_1v62=0.44927, window3_1v62=0.552, window5_1v62=0.26017, vsg_pass_2m_1v98=0.84736, vsg_pass_min_1v98=0.60478, gate_low_1v98=1.1326, gate_high_1v98=1.3752, vsg_in_1v98=0.47132, window1_1v98=0.75199, window2_1v98=0.43778, window3_1v98=0.92494, window5_1v98=0.31977, vsg10_0m1=0.086038, window4_0m1=0.93477, vout_hold_0m1=0.26523 and 35 more |
+| uvlo | | von_v=1.5035, voff_v=1.4294, hysteresis_mv=74.066 |
+| powerup | iload=0.1m ramp=1u vdd=1.62 | vout_peak_v=1.2364, vin_release_v=1.62, vout_held_v=0.023903 |
+| powerup | iload=0.1m ramp=1u vdd=1.98 | vout_peak_v=1.238, vin_release_v=1.98, vout_held_v=0.027442 |
+| powerup | iload=0.1m ramp=10u vdd=1.62 | vout_peak_v=1.2349, vin_release_v=1.618, vout_held_v=0.0054327 |
+| powerup | iload=0.1m ramp=10u vdd=1.98 | vout_peak_v=1.28, vin_release_v=1.636, vout_held_v=0.0061602 |
+| powerup | iload=0.1m ramp=100u vdd=1.62 | vout_peak_v=1.2384, vin_release_v=1.5213, vout_held_v=0.00092154 |
+| powerup | iload=0.1m ramp=100u vdd=1.98 | vout_peak_v=1.2394, vin_release_v=1.5249, vout_held_v=0.0011115 |
+| powerup | iload=2m ramp=1u vdd=1.62 | vout_peak_v=1.2016, vin_release_v=1.62, vout_held_v=0.0065564 |
+| powerup | iload=2m ramp=1u vdd=1.98 | vout_peak_v=1.2016, vin_release_v=1.98, vout_held_v=0.0078015 |
+| powerup | iload=2m ramp=10u vdd=1.62 | vout_peak_v=1.2016, vin_release_v=1.6182, vout_held_v=0.0010532 |
+| powerup | iload=2m ramp=10u vdd=1.98 | vout_peak_v=1.2427, vin_release_v=1.6363, vout_held_v=0.0012253 |
+| powerup | iload=2m ramp=100u vdd=1.62 | vout_peak_v=1.2054, vin_release_v=1.5213, vout_held_v=0.00016132 |
+| powerup | iload=2m ramp=100u vdd=1.98 | vout_peak_v=1.2062, vin_release_v=1.5249, vout_held_v=0.00019503 |
+| onset | | onset_mv=97.694, vout_settled_v=1.2046 |
+| en | vdd=1.62 | vil_v=0.6403, vih_v=0.64381, ien_ua=0.00035797 |
+| en | vdd=1.98 | vil_v=0.77269, vih_v=0.77698, ien_ua=0.00036043 |
 
 | Bench | Verdict |
 |---|---|
 | dc | no row judged |
-| ac | row pm, met on the schematic: 55.96809 deg (at least 50) at ff_125_1v98_rchigh iload=0.1m vdd=1.98; 4 values from 55.968 to 79.97 |
-| ac | row pm_60, missed on the schematic: 55.96809 deg (at least 60) at ff_125_1v98_rchigh iload=0.1m vdd=1.98; 4 values from 55.968 to 79.97, 2 outside |
-| ac | row psrr, met on the schematic: 16.8122 dB (at least 16) at ff_125_1v98_rchigh iload=2m vdd=1.62; 2 values from 16.812 to 17.448 |
-| step | row undershoot, met on the schematic: 153.7554 mV (at most 180) at ff_125_1v98_rchigh |
-| wake | row wake_time, met on the schematic: 1.36984 us (at most 5) at ff_125_1v98_rchigh |
-| wake | row wake_peak, met on the schematic: 1.202456 V (at most 1.32) at ff_125_1v98_rchigh |
-| rewake | row rewake_time, met on the schematic: 1.651394 us (at most 5) at ff_125_1v98_rchigh iload=2m; 2 values from 0.83554 to 1.6514 |
-| rewake | row rewake_peak, met on the schematic: 1.219047 V (at most 1.32) at ff_125_1v98_rchigh iload=0.1m; 2 values from 1.2016 to 1.219 |
-| pd | row ipd, met on the schematic: 0.2126259 uA (at most 2) at ff_125_1v98_rchigh |
-| tran | row function_tt, met on the schematic: 0.373725 % (at most 3) at ff_125_1v98_rchigh |
-| tran | row function, met on the schematic: 0.373725 % (at most 3) at ff_125_1v98_rchigh |
-| clamp | row clamp_pm, met on the schematic: 61.46363 deg (at least 45) at ff_125_1v98_rchigh iload=-0.1m vdd=1.98; 4 values from 61.464 to 84.34 |
+| ac | row pm, met: 55.93963 deg (at least 50) at ff_125_1v98_rchigh iload=0.1m vdd=1.98; 4 values from 55.94 to 79.921 |
+| ac | row pm_60, missed: 55.93963 deg (at least 60) at ff_125_1v98_rchigh iload=0.1m vdd=1.98; 4 values from 55.94 to 79.921, 2 outside |
+| ac | row psrr, met: 16.86527 dB (at least 16) at ff_125_1v98_rchigh iload=2m vdd=1.62; 2 values from 16.865 to 17.507 |
+| step | row undershoot, met: 151.1987 mV (at most 180) at ff_125_1v98_rchigh |
+| wake | row wake_time, met: 1.683789 us (at most 5) at ff_125_1v98_rchigh |
+| wake | row wake_peak, met: 1.202515 V (at most 1.32) at ff_125_1v98_rchigh |
+| wake | row mil_min, met: -0.02259025 V (at least -0.3) at ff_125_1v98_rchigh iload=0.1m; 2 values from -0.02259 to -0.018488 |
+| rewake | row rewake_time, met: 1.758163 us (at most 5) at ff_125_1v98_rchigh iload=2m; 2 values from 1.0128 to 1.7582 |
+| rewake | row rewake_mil_min, met: -0.01848537 V (at least -0.3) at ff_125_1v98_rchigh iload=2m; 2 values from -0.018485 to 0.72968 |
+| rewake | row rewake_peak, met: 1.223078 V (at most 1.32) at ff_125_1v98_rchigh iload=0.1m; 2 values from 1.2016 to 1.2231 |
+| pd | row ipd, met: 0.147918 uA (at most 2) at ff_125_1v98_rchigh |
+| tran | row function_tt, met: 0.374388 % (at most 3) at ff_125_1v98_rchigh |
+| tran | row function, met: 0.374388 % (at most 3) at ff_125_1v98_rchigh |
+| clamp | row clamp_pm, met: 63.46609 deg (at least 45) at ff_125_1v98_rchigh iload=-0.1m vdd=1.98; 4 values from 63.466 to 87.921 |
 | windows | no row judged |
+| uvlo | row uvlo_hysteresis, met: 74.06623 mV (at least 30) at ff_125_1v98_rchigh |
+| powerup | row powerup_peak, met: 1.280043 V (at most 1.32) at ff_125_1v98_rchigh iload=0.1m ramp=10u vdd=1.98; 12 values from 1.2016 to 1.28 |
+| onset | no row judged |
+| en | row en_current, met: 0.0003604264 uA (at most 1) at ff_125_1v98_rchigh vdd=1.98; 2 values from 0.00035797 to 0.00036043 |
