@@ -272,18 +272,9 @@ proc bench::wake {folder} {
     }
 
     # Take MIL's lowest and the core's peak sink current in the first 0.5 us after the edge
-    set mil_min {}
-    set sink_peak {}
-    foreach t $time v [dict get $table mil] i [dict get $table isink] {
-        if {$t >= $edge && $t <= $edge + 0.5e-6} {
-            if {$mil_min eq {} || $v < $mil_min} {
-                set mil_min $v
-            }
-            if {$sink_peak eq {} || $i > $sink_peak} {
-                set sink_peak $i
-            }
-        }
-    }
+    set close [expr {$edge + 0.5e-6}]
+    set mil_min [measure::furthest $time [dict get $table mil] $edge low $close]
+    set sink_peak [measure::furthest $time [dict get $table isink] $edge high $close]
     if {$mil_min eq {}} {
         fail "wake.dat: no sample in the 0.5 us after the enable edge"
     }

@@ -390,11 +390,11 @@ proc measure::excursion {time vout load label direction} {
     return [list $start [expr {max(0.0, $sign * ($before - $furthest))}] $before]
 }
 
-# Give the lowest or highest ys at or after a start, or an empty string when no sample is there
-proc measure::furthest {xs ys start side} {
+# Give the lowest or highest ys from a start to an optional stop, or an empty string when no sample is there
+proc measure::furthest {xs ys start side {stop Inf}} {
     set found {}
     foreach x $xs y $ys {
-        if {$x >= $start && ($found eq {} || ($side eq "low" ? $y < $found : $y > $found))} {
+        if {$x >= $start && $x <= $stop && ($found eq {} || ($side eq "low" ? $y < $found : $y > $found))} {
             set found $y
         }
     }
