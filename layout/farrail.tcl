@@ -55,6 +55,11 @@ proc leaf_pin {cell name} {
     }
     set layer [lindex $layers $index]
     select clear
+    return [metal_under $cell $name $layer]
+}
+
+# Return the layer and rectangle of metal that grows from the box, which sits on a label, in um
+proc metal_under {cell name layer} {
     select chunk $layer
     set rectangle [lmap value [select bbox] { um $value }]
     select clear
@@ -86,10 +91,7 @@ proc leaf_pins {cell name} {
     foreach entry [lsort -unique $points] {
         lassign $entry layer x y
         area [um $x] [um $y] [um $x] [um $y]
-        select chunk $layer
-        set rectangle [lmap value [select bbox] { um $value }]
-        select clear
-        lappend found [list $layer {*}$rectangle]
+        lappend found [metal_under $cell $name $layer]
     }
     if {$found eq ""} { fail "$cell has no label $name" }
     return $found
