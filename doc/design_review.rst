@@ -5,13 +5,14 @@ The plan was reviewed once before any design work, from the specification and th
 alone, with each case worked by hand from the kit's model cards (R1 to R9). Rows S1 and S2
 come from a second reading of the plan, and S3 and S4 from the first simulations. Rows V1 to V5
 come from closing the corners, drawing the core and running the crossing corners, and M1 to
-M6 and D1 from the model, its CDR record and the datasheet's curves. Rows W1 to W12 come from a
-review of the design after the model, and X1 to X5 from a review of revision 2's plan (the
-current-mirror error amplifier). Rows Y1 to Y10 come from a review of revision 2 and of the plan
-for the whole macro, and U1 to U5 from drawing the macro. Figures in rows up to X5 are from the
-extracted core in the loop, and in rows Y1 to U5 from the three extracted leaves, each from
-``signoff run signoff/farrail.toml`` unless a row says otherwise; rows R1 to M6 keep the first
-cut's figures where they describe what was found then.
+M6, D1 and D2 from the model, its CDR record and the datasheet's curves and figures. Rows W1
+to W12 come from a review of the design after the model, and X1 to X5 from a review of
+revision 2's plan (the current-mirror error amplifier). Rows Y1 to Y10 come from a review of
+revision 2 and of the plan for the whole macro, and U1 to U5 from drawing the macro. Figures in
+rows up to X5 are from the extracted core in the loop, and in rows Y1 to U5 from the three
+extracted leaves, each from ``signoff run signoff/farrail.toml`` unless a row says otherwise;
+rows R1 to M6 keep the first cut's figures where they describe what was found then. Row D2's
+figures are from the datasheet's line run at tt_25_1v80 on the three extracted leaves.
 Each row gives the failing case, its severity, the fix taken or the reason for none, and
 the testbench or run that covers it. Every covering bench named here runs in
 ``signoff run signoff/farrail.toml`` unless the row says otherwise.
@@ -258,6 +259,11 @@ the testbench or run that covers it. Every covering bench named here runs in
      - Reported in the datasheet as characterisation, with the curve from 10 Hz to 10 MHz.
        No change was made, since the row at 100 kHz holds at every corner.
      - ``make datasheet`` (the psrr testbench of the datasheet, at tt_25_1v80).
+   * - D2
+     - The line reading took each level 7.5 ns into the supply's edge, where VOUT had moved.
+     - Datasheet line regulation -3.1 mV/V, not -0.26.
+     - Levels are means over the settled window, ended half an edge early.
+     - measure_test.tcl; ``make datasheet`` (line).
    * - W1
      - ff_125_1v98, 1.98 V, 0.1 mA: VOUT 1.353 V, loop gain 27.9 dB, supply rejection
        -0.4 dB; ss_125_1v62 run at 1.98 V heads the same way.

@@ -941,7 +941,21 @@ lappend lines "| Load current (VOUT) | 0.1 to 2 mA |"
 lappend lines "| Output decoupling | 200 pF MIM, placed outside the macro |"
 lappend lines "| Junction temperature | -40 to 125 C |"
 lappend lines "| Reference (VREF) | 0.60 V through 10 kohm |"
-lappend lines "| Bias (IBIAS) | 5 uA sourced into the pin |"
+# The supply rejection's margin at the bias that every row is judged with
+set psrr_row {}
+foreach row $rows {
+    if {[dict get $row name] eq "psrr"} {
+        set psrr_row $row
+    }
+}
+if {$psrr_row eq {} || ![regexp {^(\S+) dB$} [dict get $psrr_row worst] -> psrr_worst]} {
+    stop "row psrr has no worst figure in dB, which the bias condition quotes"
+}
+set psrr_corner [lindex [split [dict get $psrr_row where] ,] 0]
+set psrr_margin [expr {$psrr_worst - $limit(psrr)}]
+set psrr_words [expr {$psrr_margin >= 0 ? "[format %.1f $psrr_margin] dB above" : "[format %.1f [expr {-$psrr_margin}]] dB below"}]
+lappend lines "| Bias (IBIAS) | 5 uA sourced into the pin, the bias with which every row is judged. A lower bias\
+lowers the supply rejection, whose worst figure in the results below is $psrr_words its limit, at $psrr_corner |"
 lappend lines "| Enable (EN) | 1.8 V CMOS, high = on |"
 lappend lines ""
 

@@ -1078,31 +1078,34 @@ try {
 
     expect_failure "psrr without a data file" psrr [folder] {psrr.dat: no such file}
 
-    # Move the output up on the supply's rise and down on its fall, 6 mV apart when settled
-    proc line_rows {{ringing 0}} {
+    # Move the output up on the supply's rise and down on its fall, from the level low at 1.62 V and
+    # high at 1.98 V; the edges start shift after 10 and 40 us and are sampled every step
+    proc line_rows {{ringing 0} {step 0.02e-6} {shift 0} {low 1.195} {high 1.201}} {
         global pi
         set rows {}
-        foreach t [grid 0 70e-6 0.02e-6] {
-            if {$t <= 10e-6 || $t >= 41e-6} {
+        set rise [expr {10e-6 + $shift}]
+        set fall [expr {40e-6 + $shift}]
+        foreach t [grid 0 70e-6 $step] {
+            if {$t <= $rise || $t >= $fall + 1e-6} {
                 set supply 1.62
-            } elseif {$t < 11e-6} {
-                set supply [expr {1.62 + 0.36 * ($t - 10e-6) / 1e-6}]
-            } elseif {$t <= 40e-6} {
+            } elseif {$t < $rise + 1e-6} {
+                set supply [expr {1.62 + 0.36 * ($t - $rise) / 1e-6}]
+            } elseif {$t <= $fall} {
                 set supply 1.98
             } else {
-                set supply [expr {1.98 - 0.36 * ($t - 40e-6) / 1e-6}]
+                set supply [expr {1.98 - 0.36 * ($t - $fall) / 1e-6}]
             }
-            if {$t <= 10e-6} {
-                set vout 1.195
-            } elseif {$t <= 11e-6} {
-                set vout [expr {1.195 + 0.06 * ($t - 10e-6) / 1e-6}]
-            } elseif {$t <= 40e-6} {
-                set vout [expr {1.201 + 0.054 * exp(-($t - 11e-6) / 0.5e-6)}]
+            if {$t <= $rise} {
+                set vout $low
+            } elseif {$t <= $rise + 1e-6} {
+                set vout [expr {$low + 0.06 * ($t - $rise) / 1e-6}]
+            } elseif {$t <= $fall} {
+                set vout [expr {$high + ($low + 0.06 - $high) * exp(-($t - $rise - 1e-6) / 0.5e-6)}]
                 set vout [expr {$vout + $ringing * sin(2 * $pi * $t / 1e-6)}]
-            } elseif {$t <= 41e-6} {
-                set vout [expr {1.201 - 0.05 * ($t - 40e-6) / 1e-6}]
+            } elseif {$t <= $fall + 1e-6} {
+                set vout [expr {$high - 0.05 * ($t - $fall) / 1e-6}]
             } else {
-                set vout [expr {1.195 - 0.044 * exp(-($t - 41e-6) / 0.5e-6)}]
+                set vout [expr {$low + ($high - 0.05 - $low) * exp(-($t - $fall - 1e-6) / 0.5e-6)}]
             }
             lappend rows [list $t $vout $supply]
         }
@@ -1112,6 +1115,15 @@ try {
     write_table $path line.dat {time vout vin} [line_rows]
     expect "line step up and down" line $path \
         [list rise_move_mv 60 1e-6 fall_move_mv -50 1e-6 line_reg_mv_v [expr {6 / 0.36}] 1e-6]
+
+    # Sample every 5 ns with each edge 2.5 ns after a sample, so that the samples nearest each edge's
+    # start already lie inside it, where the output has moved 0.45 mV up on the rise and 0.375 mV
+    # down on the fall; the settled levels fall by 0.1 mV from 1.62 to 1.98 V. The edges' ends lie
+    # 2.5 ns after a sample too, so the largest sampled moves are 0.9975 of 60 and of -50 mV.
+    set path [folder]
+    write_table $path line.dat {time vout vin} [line_rows 0 5e-9 2.5e-9 1.2016 1.2015]
+    expect "line whose output moves from the start of each edge" line $path \
+        [list rise_move_mv 59.85 1e-6 fall_move_mv -49.875 1e-6 line_reg_mv_v [expr {-0.1 / 0.36}] 1e-6]
 
     # Refuse a flat supply, an output that still rings and a missing column
     set path [folder]
@@ -1125,6 +1137,13 @@ try {
     set path [folder]
     write_table $path line.dat {time vout} [lmap row [line_rows] {lrange $row 0 1}]
     expect_failure "line without the vin column" line $path {no column 'vin'}
+
+    # Refuse edges of 12 us, whose half would reach past the 3 us window before them
+    set path [folder]
+    write_table $path line.dat {time vout vin} [lmap t [grid 0 70e-6 0.02e-6] {
+        list $t 1.2 [expr {1.62 + 0.36 * min(1.0, max(0.0, ($t - 10e-6) / 12e-6)) - 0.36 * min(1.0, max(0.0, ($t - 40e-6) / 12e-6))}]
+    }]
+    expect_failure "line with edges too slow for their spacing" line $path {too slow}
 
     expect_failure "unknown bench" nobench [folder] {unknown}
 } finally {

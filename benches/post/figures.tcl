@@ -291,7 +291,9 @@ proc bench::release {folder} {
 }
 
 # Measure the output's move on a supply step up and back down
-# Each move is the largest deviation from the level just before the edge, with its sign.
+# The level before each edge is VOUT's mean over the window in which it must have settled, ended
+# half an edge before the supply leaves its level, so that no sample taken inside the edge enters
+# it. Each move is the largest deviation from that level, with its sign.
 proc bench::line {folder} {
     variable nominal
     set table [sweep $folder line.dat {vout vin}]
@@ -327,8 +329,15 @@ proc bench::line {folder} {
         }
     }
 
-    set before_rise [measure::value_at $time $vout $rise_start]
-    set before_fall [measure::value_at $time $vout $fall_start]
+    # Average each settled level up to half an edge, start to mid-swing, before the edge
+    set rise_guard [expr {[measure::at $time $up] - $rise_start}]
+    set fall_guard [expr {[measure::at $time $down] - $fall_start}]
+    set window [expr {0.1 * ($fall_start - $rise_start)}]
+    if {$rise_guard >= $window || $fall_guard >= $window} {
+        fail "line.dat: the supply's edges are too slow for their spacing, no settled window before them"
+    }
+    set before_rise [measure::mean_over $time $vout [expr {$rise_start - $window}] [expr {$rise_start - $rise_guard}]]
+    set before_fall [measure::mean_over $time $vout [expr {$fall_start - $window}] [expr {$fall_start - $fall_guard}]]
     set regulation [expr {1000 * ($before_fall - $before_rise) / ($high - $low)}]
     return [list rise_move_mv [largest_move $time $vout $before_rise $rise_start $fall_start] \
         fall_move_mv [largest_move $time $vout $before_fall $fall_start $stop] line_reg_mv_v $regulation]

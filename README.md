@@ -23,7 +23,7 @@ VIN and VOUT on the right, VSS, VREF, IBIAS and EN on the bottom.
 | VSS | ground | met3 on the bottom edge |
 | VOUT | output | 1.20 V, 0.1 to 2 mA, 200 pF MIM decoupling outside the macro; met4 on the right edge |
 | VREF | input | 0.60 V reference from the bandgap through 10 kohm; drives gates only. With VREF missing the regulator stays off |
-| IBIAS | input | 5 uA sourced into the pin; opened in power-down, so the source stops at its own rail |
+| IBIAS | input | 5 uA sourced into the pin, the bias with which every row is judged; a lower bias lowers the supply rejection, whose worst figure in the results below is 1.1 dB above its limit, at ss_125_1v62. Opened in power-down, so the source stops at its own rail |
 | EN | input | CMOS enable on VIN's rail, high = on, ANDed with the undervoltage lock-out; an antenna diode sits on it inside the macro |
 
 ## Design
