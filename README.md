@@ -167,7 +167,7 @@ limits through a copy that is never edited (signoff/NAME.limits.toml).
 | signoff/div.toml | analog | the divider's DRC, LVS and extraction, and pm with it extracted |
 | signoff/macro.toml | analog | the whole macro's DRC, LVS, extraction and LEF, and the load step on the fully extracted macro, the only run that includes the top-level wiring |
 
-The last clean-clone run of `.ci/run` (2026-12-25, with an empty HOME and nothing beside the
+The last clean-clone run of `.ci/run` (2026-12-26, with an empty HOME and nothing beside the
 clone) gives SIGNOFF PASS for all five configurations, and every planted fault is caught. The
 stretch row pm_60 is printed there as missed and gates nothing. No `--release` run was made of
 this revision.
@@ -194,8 +194,8 @@ with its logic and the logic's fault, is not built yet.
 | `make cdr` | writes the CDR load record, tests/cases/cdr_load.pwl, from its generator with a fixed seed |
 | `make datasheet` | the datasheet, doc/datasheet.md with its plots, and the results table above from the last `signoff run signoff/farrail.toml` and its own runs at tt_25_1v80 (build/datasheet); outside CI |
 
-`.ci/run` installs what is missing and runs `make test`. Its last clean-clone run (2026-12-25,
-with an empty HOME and nothing beside the clone) took 1261 s of wall time on 8 cores, most of it
+`.ci/run` installs what is missing and runs `make test`. Its last clean-clone run (2026-12-26,
+with an empty HOME and nothing beside the clone) took 1419 s of wall time on 8 cores, most of it
 in the rows of signoff/farrail.toml. It printed the same figures as the run that the results table
 above was generated from.
 
