@@ -460,7 +460,7 @@ proc build_rows {specs benches results values notes pending source} {
 
         lappend rows [dict create name $name label [row_label $spec $kind] about $about kind $kind \
             limit "[dict get {min >= max <=} $kind] $bound $unit" \
-            worst [expr {$verdict eq "not measured" ? "not measured" : "$worst $unit"}] \
+            worst [expr {$verdict eq "not measured" ? "not measured" : "$worst $unit"}] figure $worst \
             where [place [dict get $line Where]] status $text source $origin verdict $verdict \
             bench $bench bench_built [expr {$bench in $benches}]]
     }
@@ -948,11 +948,11 @@ foreach row $rows {
         set psrr_row $row
     }
 }
-if {$psrr_row eq {} || ![regexp {^(\S+) dB$} [dict get $psrr_row worst] -> psrr_worst]} {
-    stop "row psrr has no worst figure in dB, which the bias condition quotes"
+if {$psrr_row eq {} || ![string is double -strict [dict get $psrr_row figure]]} {
+    stop "row psrr has no worst figure, which the bias condition quotes"
 }
 set psrr_corner [lindex [split [dict get $psrr_row where] ,] 0]
-set psrr_margin [expr {$psrr_worst - $limit(psrr)}]
+set psrr_margin [expr {[dict get $psrr_row figure] - $limit(psrr)}]
 set psrr_words [expr {$psrr_margin >= 0 ? "[format %.1f $psrr_margin] dB above" : "[format %.1f [expr {-$psrr_margin}]] dB below"}]
 lappend lines "| Bias (IBIAS) | 5 uA sourced into the pin, the bias with which every row is judged. A lower bias\
 lowers the supply rejection, whose worst figure in the results below is $psrr_words its limit, at $psrr_corner |"

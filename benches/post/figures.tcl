@@ -320,9 +320,9 @@ proc bench::line {folder} {
     set fall_start [edge_start $time $supply [lindex $down 0] [expr {$high - $margin}] above]
     set stop [lindex $time end]
 
-    # Require a settled output before each edge and at the end
-    foreach {from to} [list [expr {$rise_start - 0.1 * ($fall_start - $rise_start)}] $rise_start \
-            [expr {$fall_start - 0.1 * ($fall_start - $rise_start)}] $fall_start \
+    # Require a settled output over a tenth of the spacing before each edge and at the end
+    set window [expr {0.1 * ($fall_start - $rise_start)}]
+    foreach {from to} [list [expr {$rise_start - $window}] $rise_start [expr {$fall_start - $window}] $fall_start \
             [expr {$stop - 0.1 * ($stop - $fall_start)}] $stop] {
         if {$from < [lindex $time 0] || [measure::spread $time $vout $from $to] > 0.001 * $nominal} {
             fail "line.dat: VOUT has not settled before [format %.4g [expr {$to * 1e6}]] us"
@@ -332,7 +332,6 @@ proc bench::line {folder} {
     # Average each settled level up to half an edge, start to mid-swing, before the edge
     set rise_guard [expr {[measure::at $time $up] - $rise_start}]
     set fall_guard [expr {[measure::at $time $down] - $fall_start}]
-    set window [expr {0.1 * ($fall_start - $rise_start)}]
     if {$rise_guard >= $window || $fall_guard >= $window} {
         fail "line.dat: the supply's edges are too slow for their spacing, no settled window before them"
     }
