@@ -195,7 +195,7 @@ with its logic and the logic's fault, is not built yet.
 | `make datasheet` | the datasheet, doc/datasheet.md with its plots, and the results table above from the last `signoff run signoff/farrail.toml` and its own runs at tt_25_1v80 (build/datasheet); outside CI |
 
 `.ci/run` installs what is missing and runs `make test`. Its last clean-clone run (2026-12-26,
-with an empty HOME and nothing beside the clone) took 1419 s of wall time on 8 cores, most of it
+with an empty HOME and nothing beside the clone) took 1181 s of wall time on 8 cores, most of it
 in the rows of signoff/farrail.toml. It printed the same figures as the run that the results table
 above was generated from.
 
